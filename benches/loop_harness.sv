@@ -1,0 +1,131 @@
+// Loop bench wrapper: register writes from the bench, optional behavioural divider and TDC.
+`timescale 1ps/1fs
+
+module loop_harness (
+    input  logic        clk_ref,
+    input  logic        done,
+    input  logic        p000,
+    input  logic        div_in,
+    input  logic [43:0] tdc_q_in,
+    input  logic        pfd_up,
+    input  logic        pfd_dn,
+    input  logic        pfd_sign,
+    input  logic        dir_sense,
+    output logic [4:0]  coarse,
+    output logic [8:0]  fine,
+    output logic        dco_en,
+    output logic        dco_dir,
+    output logic        div_rst_n,
+    output logic        tdc_clear,
+    output logic        locked,
+    output logic        lol,
+    output logic        div_out,
+    output logic [5:0]  code
+);
+
+`include "loop_presets.vh"
+
+    localparam int N = 44;
+    localparam int K = 22;
+
+    logic        rst_n;
+    logic        clk_retime;
+    logic [43:0] tdc_q;
+    logic        stop;
+    logic [3:0]  reg_addr;
+    logic [15:0] reg_wdata;
+    logic        reg_we;
+    logic [15:0] reg_rdata;
+    logic        cal_fail;
+
+    aborot_logic dut (
+        .clk_ref, .clk_retime, .rst_n, .tdc_q, .pfd_up, .pfd_dn, .pfd_sign, .dir_sense,
+        .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .coarse, .fine,
+        .dco_en, .dco_dir, .div_rst_n, .tdc_clear, .locked, .lol, .cal_fail
+    );
+
+    // RESET AND REGISTER WRITES
+    int cycle = 0;
+    initial begin
+        rst_n = 1'b0;
+        reg_we = 1'b0;
+        reg_addr = '0;
+        reg_wdata = '0;
+    end
+
+    always @(posedge clk_ref) begin
+        cycle <= cycle + 1;
+        if (cycle == RESET_CYCLES) rst_n <= 1'b1;
+        reg_we <= 1'b0;
+        // the logic's reset synchroniser drops writes on the first two edges after release
+        if (cycle >= RESET_CYCLES + 2 && cycle - RESET_CYCLES - 2 < NUM_WRITES) begin
+            reg_we <= 1'b1;
+            reg_addr <= write_addr(cycle - RESET_CYCLES - 2);
+            reg_wdata <= write_data(cycle - RESET_CYCLES - 2);
+        end
+    end
+
+    // DIVIDER
+`ifdef BEH_DIV
+    int count = 12;
+    always @(posedge p000 or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            count <= 12;
+            div_out <= 1'b0;
+        end else begin
+            count <= (count == 23) ? 0 : count + 1;
+            div_out <= (count == 23) || (count < 11);
+        end
+    end
+    assign stop = div_out;
+`else
+    assign div_out = div_in;
+    assign stop = div_in;
+`endif
+
+    // TDC
+`ifdef BEH_TDC
+    realtime t_start, t_stop;
+    bit got_start, got_stop;
+    int code_beh;
+
+    always @(clk_ref) clk_retime <= #(RETIME_DELAY_PS) clk_ref;
+
+    always @(posedge clk_ref) if (!tdc_clear) begin
+        t_start = $realtime;
+        got_start = 1'b1;
+    end
+    always @(posedge stop) if (!tdc_clear) begin
+        t_stop = $realtime;
+        got_stop = 1'b1;
+    end
+    always @(posedge tdc_clear) begin
+        got_start = 1'b0;
+        got_stop = 1'b0;
+    end
+
+    // q_i is 1 when START reached stage i first: i < K + e/step
+    always @(*) begin
+        if (!got_start) code_beh = 0;
+        else if (!got_stop) code_beh = N;
+        else begin
+            code_beh = $rtoi($ceil(K + (t_stop - t_start) / TDC_STEP_PS));
+            if (code_beh < 0) code_beh = 0;
+            if (code_beh > N) code_beh = N;
+        end
+        for (int i = 0; i < N; i++) tdc_q[i] = (i < code_beh);
+    end
+`else
+    assign clk_retime = done;
+    assign tdc_q = tdc_q_in;
+`endif
+
+    // MONITOR
+    int ones;
+    always @(posedge clk_retime) begin
+        ones = 0;
+        for (int i = 0; i < N; i++) ones += tdc_q[i];
+        code <= ones[5:0];
+    end
+
+endmodule

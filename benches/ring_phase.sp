@@ -1,0 +1,34 @@
+* Aborot ring, divider and reference buffer under the logic, up to the first comparison
+.include header.spice
+.include cells.spice
+.include levels.spice
+.include ring_run.inc
+
+* SUPPLY AND REFERENCE
+Vsupply vdd 0 {vdd}
+Rsource ref_source ref_in 50
+Vzero zero 0 0
+
+* ANALOG
+Xref_buffer ref_in ref_clk vdd 0 ref_buffer
+Xwire_ref ref_clk 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+Xwire_div div 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+Xring en dir c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 div_rst_n
++ p000 p045 p090 p135 p180 p225 p270 p315 div dir_sense vdd 0 aborot_ring
+
+* LOGIC
+.model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1e-15)
+.model harness d_cosim simulation="ivlng" sim_args=["loop_harness.vvp"] delay=20p
+
+asense [ ref_clk p000 div dir_sense zero ] [ d_ref_clk d_p000 d_div d_dir_sense d_zero ] sense
+aharness [ d_ref_clk d_zero d_p000 d_div d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero
++ d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero
++ d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero
++ d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero
++ d_dir_sense ] [ d_c4 d_c3 d_c2 d_c1 d_c0 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_en
++ d_dir d_divrst d_clear d_locked d_lol d_divout d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 ] harness
+adrive [ d_c4 d_c3 d_c2 d_c1 d_c0 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_en d_dir
++ d_divrst ] [ c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 en dir div_rst_n ] drive
+
+.end

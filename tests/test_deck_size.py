@@ -1,0 +1,61 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from aborot import netlist
+from aborot.netlist import NetlistError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMIT = 1400
+
+
+def test_count_known_netlist():
+    text = """
+.subckt inv a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.15 m=4
+.ends
+.subckt pair a b
++ vdd vss
+X1 a b vdd vss inv
+X2 b a vdd vss inv
+XC a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+M3 a b vss vss nmos_plain w=1 l=1
+.ends pair
+.subckt top a b vdd vss
+Xp0 a b vdd vss pair
+Xp1 b a vdd vss pair
+Xi a b vdd vss inv
+.ends
+"""
+    cells = netlist.parse(text)
+    assert netlist.count_mosfets("inv", cells) == 2
+    assert netlist.count_mosfets("pair", cells) == 5
+    assert netlist.count_mosfets("TOP", cells) == 12
+
+
+def test_count_refuses_bad_netlists():
+    with pytest.raises(NetlistError):
+        netlist.parse(".subckt a x\nX1 x b\n")
+    with pytest.raises(NetlistError):
+        netlist.count_mosfets("a", netlist.parse(".subckt a x\nX1 x missing\n.ends\n"))
+    with pytest.raises(NetlistError):
+        netlist.count_mosfets("a", netlist.parse(".subckt a x\nX1 x a\n.ends\n"))
+    with pytest.raises(NetlistError):
+        netlist.parse("+ x y\n")
+    with pytest.raises(NetlistError):
+        netlist.count_mosfets("b", netlist.parse(".subckt a x\n.ends\n"))
+
+
+def loop_deck_count():
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    paths = sorted((ROOT / "circuits").glob("*.spice")) + [kit]
+    cells = netlist.parse(netlist.read_files(paths))
+    return netlist.count_mosfets("aborot_analog", cells)
+
+
+def test_loop_deck_under_limit():
+    count = loop_deck_count()
+    print(f"loop deck MOSFETs = {count}")
+    assert 0 < count <= LIMIT
