@@ -30,8 +30,8 @@ RHO_G = 0.0006
 
 # TIMELINE (reference cycles from t = 0)
 RESET_CYCLES = 2
-DIR_WAIT = 8
-TRACK_CYCLES = 44
+DIR_WAIT = 4
+TRACK_CYCLES = 36
 
 
 class BenchError(RuntimeError):
@@ -170,11 +170,15 @@ def ring_frequency(run, coarse, fine_low, fine_high):
 
 def first_error(run, deck, waves, div_lag=0.0):
     """t(div) - t(ref) at the first divided edge, with its reference cycle."""
-    data = measure.read_wrdata(run.folder / waves, ["v(ref_clk)", "v(div)"])
+    data = measure.read_wrdata(run.folder / waves, ["v(ref_clk)", "v(div)", "v(div_rst_n)"])
     ref = measure.crossings(data["time"], data["v(ref_clk)"], run.vdd / 2)
+    release = measure.crossings(data["time"], data["v(div_rst_n)"], run.vdd / 2)
+    if release.size != 1:
+        raise BenchError(f"{deck}: the divider was released {release.size} times")
     div = measure.crossings(data["time"], data["v(div)"], run.vdd / 2) - div_lag
+    div = div[div > release[0]]
     if div.size == 0:
-        raise BenchError(f"{deck}: the divider gave no edge")
+        raise BenchError(f"{deck}: the divider gave no edge after its release")
     times, errors = measure.phase_errors(ref, div[:1], REF_PERIOD)
     if times.size != 1:
         raise BenchError(f"{deck}: the first divided edge has no reference edge within half a period")
@@ -254,7 +258,7 @@ def behavioural(run):
 
     # first pass finds the error at the first comparison
     probe_cycles = RESET_CYCLES + len(writes) + DIR_WAIT + 12
-    vectors = ["v(ref_clk)", "v(div)", "v(locked)"]
+    vectors = ["v(ref_clk)", "v(div)", "v(locked)", "v(div_rst_n)"]
     text = params + f"Vref ref_source 0 PWL({reference_pwl(run.vdd, probe_cycles)})\n"
     text += control_block(probe_cycles * REF_PERIOD, 5e-12, vectors, "probe_waves.txt")
     run.ngspice("loop_beh.sp", "loop_run.inc", text, "probe.log")
@@ -297,7 +301,7 @@ def transistor(run, coarse_choice):
     writes = register_writes(coarse, fine, norm)
     run.compile_harness(presets_vh(writes), ("BEH_TDC",))
     probe_cycles = RESET_CYCLES + len(writes) + DIR_WAIT + 12
-    vectors = ["v(ref_clk)", "v(div)", "v(p000)", "v(p090)"]
+    vectors = ["v(ref_clk)", "v(div)", "v(div_rst_n)", "v(p000)", "v(p090)"]
     text = f"Vref ref_source 0 PWL({reference_pwl(run.vdd, probe_cycles)})\n"
     text += control_block(probe_cycles * REF_PERIOD, 5e-12, vectors, "probe_waves.txt")
     run.ngspice("ring_phase.sp", "ring_run.inc", text, "ring_phase.log")

@@ -23,9 +23,9 @@ aharness [d_ref d_ref d_p000 d_zero
 + d_en d_dir d_divrst d_clear d_locked d_lol d_divout d_k5 d_k4 d_k3 d_k2 d_k1 d_k0] harness
 aconst [zero] [d_zero] sense
 
-adrive [d_c4 d_c3 d_c2 d_c1 d_c0 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_en d_locked d_lol d_divout
+adrive [d_c4 d_c3 d_c2 d_c1 d_c0 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_en d_divrst d_locked d_lol d_divout
 + d_k5 d_k4 d_k3 d_k2 d_k1 d_k0]
-+ [c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 en locked lol div k5 k4 k3 k2 k1 k0] drive
++ [c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 en div_rst_n locked lol div k5 k4 k3 k2 k1 k0] drive
 
 * OSCILLATOR MODEL
 Bcode coarse_code 0 V = (16*v(c4)+8*v(c3)+4*v(c2)+2*v(c1)+v(c0))/vdd

@@ -67,11 +67,12 @@ module loop_harness (
 
     // DIVIDER
 `ifdef BEH_DIV
-    int count = 12;
+    // restart state as the transistor divider: high, falling 12 and rising 24 DCO cycles after release
+    int count = 0;
     always @(posedge p000 or negedge div_rst_n) begin
         if (!div_rst_n) begin
-            count <= 12;
-            div_out <= 1'b0;
+            count <= 0;
+            div_out <= 1'b1;
         end else begin
             count <= (count == 23) ? 0 : count + 1;
             div_out <= (count == 23) || (count < 11);

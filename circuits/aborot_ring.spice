@@ -20,15 +20,15 @@ Xbuffer_p270 b2 a2 p270 vdd vss phase_buffer
 Xbuffer_p315 b3 a3 p315 vdd vss phase_buffer
 
 * DATA-PATH LOADS
-* clkbuf_4 input (2.1 fF) and 20 fF of wire, as one MIM plate of 22.1 fF
-Xdata_p000 p000 vss sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
-Xdata_p045 p045 vss sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
-Xdata_p090 p090 vss sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
-Xdata_p135 p135 vss sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
-Xdata_p180 p180 vss sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
-Xdata_p225 p225 vss sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
-Xdata_p270 p270 vss sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
-Xdata_p315 p315 vss sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
+* clkbuf_4 input (1.71 fF, measured at tt) and 20 fF of wire, as one MIM plate
+Xdata_p000 p000 vss sky130_fd_pr__cap_mim_m3_1 w=3.295 l=3.295
+Xdata_p045 p045 vss sky130_fd_pr__cap_mim_m3_1 w=3.295 l=3.295
+Xdata_p090 p090 vss sky130_fd_pr__cap_mim_m3_1 w=3.295 l=3.295
+Xdata_p135 p135 vss sky130_fd_pr__cap_mim_m3_1 w=3.295 l=3.295
+Xdata_p180 p180 vss sky130_fd_pr__cap_mim_m3_1 w=3.295 l=3.295
+Xdata_p225 p225 vss sky130_fd_pr__cap_mim_m3_1 w=3.295 l=3.295
+Xdata_p270 p270 vss sky130_fd_pr__cap_mim_m3_1 w=3.295 l=3.295
+Xdata_p315 p315 vss sky130_fd_pr__cap_mim_m3_1 w=3.295 l=3.295
 
 * DIVIDER AND ITS DUMMIES
 Xdivider p000 div_rst_n div vdd vss divider

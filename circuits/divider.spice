@@ -2,14 +2,14 @@
 .subckt divider clk rst_n out vdd vss
 
 * CLOCK AND RESET INPUTS
-XCKN clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sole load on clk, 30 ps edge into the first stage
+XCKN clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sole load on clk, drives the four first-stage clock gates
 XCKP clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n for equal edges
 XRSN rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow control, minimum
 XRSP rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slow control
 
 * FIRST DIVIDE BY TWO AT 2.4 GHZ
 * Reset holds c1 high against a cut pull-down while clkb runs. On release c1 falls at once if clkb is high, else at the next clkb
-* rise, which counts the release as half a clock and centres the first edge on 24 clocks despite the 1 T chain latency.
+* rise. Counting the release as half a clock cancels most of the chain latency, which is about one clock period.
 XS1AP1 s1x c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master pull-up, two in series
 XS1AP2 s1a clkb s1x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transparent while clkb low
 XS1AN1 s1a c1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device, half the stack width

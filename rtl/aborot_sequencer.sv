@@ -35,7 +35,6 @@ module aborot_sequencer (
   } state_t;
 
   state_t state;
-  logic   div_release;
 
   // DIRECTION SENSE SYNCHRONISER
   logic [1:0] dir_sense_meta;
@@ -69,7 +68,7 @@ module aborot_sequencer (
       state         <= Idle;
       dco_en        <= 1'b0;
       dco_dir       <= 1'b0;
-      div_release   <= 1'b0;
+      div_rst_n     <= 1'b0;
       coarse        <= 5'd16;
       count         <= '0;
       match_history <= '0;
@@ -80,7 +79,7 @@ module aborot_sequencer (
     end else if (!enable || restart) begin
       state         <= Idle;
       dco_en        <= 1'b0;
-      div_release   <= 1'b0;
+      div_rst_n     <= 1'b0;
       count         <= '0;
       match_history <= '0;
       skip          <= '0;
@@ -134,7 +133,7 @@ module aborot_sequencer (
 
         Load: begin
           state     <= Track;
-          div_release <= 1'b1;
+          div_rst_n <= 1'b1;
           skip      <= 2'd2;
         end
 
@@ -145,14 +144,6 @@ module aborot_sequencer (
         default: state <= Idle;
       endcase
     end
-  end
-
-  // DIVIDER RELEASE
-  // The divider restarts twelve DCO cycles short of its first rising edge, so it is released on the
-  // falling edge of the reference. Its first edge then lands near the next rising reference edge.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) div_rst_n <= 1'b0;
-    else        div_rst_n <= div_release;
   end
 
   // FILTER CONTROL

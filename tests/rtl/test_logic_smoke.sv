@@ -177,7 +177,6 @@ module test_logic_smoke;
     check(dco_dir === 1'b0, "clockwise command");
 
     wait (div_rst_n === 1'b1);
-    check(clk_ref === 1'b0, "divider released on a falling reference edge");
     #500;
     check(div_release_edge == 5 + DirWait,
           $sformatf("div_rst_n rose at edge %0d, not %0d", div_release_edge, 5 + DirWait));
@@ -187,7 +186,7 @@ module test_logic_smoke;
 
     // first filter step: code 28 for a late divided edge must raise the fine code
     // (270 * 4096 + 6 * 70 + 6 * 46 * 256 + 2048) / 4096 = 287
-    @(posedge clk_ref);
+    repeat (2) @(posedge clk_ref);
     #500 check(fine === 9'(LockFine), "fine holds while the first two codes are dropped");
     @(posedge clk_ref);
     #500 check(fine === 9'd287, $sformatf("first step fine %0d, expected 287", fine));
