@@ -47,8 +47,10 @@ class Run:
         self.vdd = vdd
         self.cpu = 0.0
         if header is not None:
-            shutil.copy(header, self.folder / "header.spice")
-            shutil.copy(netlist, self.folder / "cells.spice")
+            for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+                target = self.folder / name
+                if not target.exists() or not target.samefile(source):
+                    shutil.copy(source, target)
         levels = [ROOT / "circuits" / "aborot_ring.spice", ROOT / "circuits" / "aborot_analog.spice"]
         (self.folder / "levels.spice").write_text("".join(p.read_text() for p in levels))
 
@@ -191,6 +193,8 @@ def first_error(run, deck, waves, div_lag=0.0):
 def parse(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", action="store_true", help="behavioural oscillator, divider and TDC")
+    parser.add_argument("--swap-tdc", action="store_true",
+                        help="with --behavioural: transistor reference buffer, TDC and PFD")
     parser.add_argument("--folder", default=None, help="run folder when signoff does not give one")
     parser.add_argument("--coarse", type=int, default=None, help="coarse preset (default: nearest to 2.4 GHz)")
     return parser.parse_args(argv)
@@ -218,13 +222,13 @@ def main(argv=None):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     Path(folder).mkdir(parents=True, exist_ok=True)
-    if args.behavioural:
+    if args.behavioural and not args.swap_tdc:
         header = netlist = None
     elif not header or not netlist:
         header, netlist = standalone_header(folder, vdd)
     run = Run(folder, header, netlist, vdd)
     if args.behavioural:
-        return behavioural(run)
+        return behavioural(run, args.swap_tdc)
     return transistor(run, args.coarse)
 
 
@@ -247,29 +251,32 @@ def settle_figures(run, waves, vectors, div_lag=0.0):
 BRIDGE_LAG = 45e-12
 
 
-def behavioural(run):
+def behavioural(run, swap_tdc=False):
     f_mid, k_coarse, k_fine = F_TARGET + 0.1e6, 15e6, 75e3
+    deck = "loop_swap_tdc.sp" if swap_tdc else "loop_beh.sp"
+    defines = ("BEH_DIV",) if swap_tdc else ("BEH_DIV", "BEH_TDC")
+    lag = 0.0 if swap_tdc else BRIDGE_LAG
     gain = k_fine * REF_PERIOD / (F_TARGET * TDC_STEP)
     norm = int(round(256 * 0.035 / gain))
     fine = 256
     params = f".param vdd={run.vdd} f_mid={f_mid} k_coarse={k_coarse} k_fine={k_fine}\n"
     writes = register_writes(16, fine, norm)
-    run.compile_harness(presets_vh(writes), ("BEH_DIV", "BEH_TDC"))
+    run.compile_harness(presets_vh(writes), defines)
 
     # first pass finds the error at the first comparison
     probe_cycles = RESET_CYCLES + len(writes) + DIR_WAIT + 12
     vectors = ["v(ref_clk)", "v(div)", "v(locked)", "v(div_rst_n)"]
     text = params + f"Vref ref_source 0 PWL({reference_pwl(run.vdd, probe_cycles)})\n"
     text += control_block(probe_cycles * REF_PERIOD, 5e-12, vectors, "probe_waves.txt")
-    run.ngspice("loop_beh.sp", "loop_run.inc", text, "probe.log")
-    e0, cycle = first_error(run, "loop_beh.sp", "probe_waves.txt", BRIDGE_LAG)
+    run.ngspice(deck, "loop_run.inc", text, "probe.log")
+    e0, cycle = first_error(run, deck, "probe_waves.txt", lag)
     shift = 6.5 * TDC_STEP - e0
 
     cycles = cycle + TRACK_CYCLES
     text = params + f"Vref ref_source 0 PWL({reference_pwl(run.vdd, cycles, cycle, shift)})\n"
     text += control_block(cycles * REF_PERIOD, 5e-12, vectors, "waves.txt")
-    run.ngspice("loop_beh.sp", "loop_run.inc", text, "loop_beh.log")
-    data, ref, div, phase_error, held, times, errors = settle_figures(run, "waves.txt", vectors, BRIDGE_LAG)
+    run.ngspice(deck, "loop_run.inc", text, "loop_beh.log")
+    data, ref, div, phase_error, held, times, errors = settle_figures(run, "waves.txt", vectors, lag)
     locked = int(held and phase_error < PHASE_LIMIT)
     print(measure.figure("start_error_steps", error_at_cycle(times, errors, cycle) / TDC_STEP))
     print(measure.figure("phase_error_ps", phase_error * 1e12))

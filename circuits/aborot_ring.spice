@@ -1,4 +1,6 @@
-.subckt aborot_ring en dir coarse4 coarse3 coarse2 coarse1 coarse0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 div_rst_n p000 p045 p090 p135 p180 p225 p270 p315 div dir_sense vdd vss
+.subckt aborot_ring en dir coarse4 coarse3 coarse2 coarse1 coarse0 fine8 fine7 fine6 fine5 fine4
++ fine3 fine2 fine1 fine0 div_rst_n p000 p045 p090 p135 p180 p225 p270 p315 div dir_sense vdd
++ vss
 
 * LINE
 Xsegment0 a0 b0 a1 b1 vdd vss rtwo_segment
@@ -7,7 +9,8 @@ Xsegment2 a2 b2 a3 b3 vdd vss rtwo_segment
 Xsegment3 a3 b3 b0 a0 vdd vss rtwo_segment  ; crossed
 
 * CORE
-Xcore a0 a1 a2 a3 b0 b1 b2 b3 en dir coarse4 coarse3 coarse2 coarse1 coarse0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss dco_core
+Xcore a0 a1 a2 a3 b0 b1 b2 b3 en dir coarse4 coarse3 coarse2 coarse1 coarse0 fine8 fine7 fine6
++ fine5 fine4 fine3 fine2 fine1 fine0 vdd vss dco_core
 
 * PHASE BUFFERS
 Xbuffer_p000 a0 b0 p000 vdd vss phase_buffer

@@ -1,4 +1,3 @@
-* direction sampler input dummy
 .subckt dir_load in vdd vss
 
 * The same four gates as one sampler input, sources and drains on a rail so that none conducts.

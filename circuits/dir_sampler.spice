@@ -1,4 +1,3 @@
-* direction sampler
 .subckt dir_sampler p000 p090 q vdd vss
 
 * ARBITER

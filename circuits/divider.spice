@@ -1,4 +1,3 @@
-* divider
 .subckt divider clk rst_n out vdd vss
 
 * CLOCK AND RESET INPUTS

@@ -1,4 +1,3 @@
-* pfd
 .subckt pfd ref div rst_n up dn sign vdd vss
 
 * PHASE-FREQUENCY FLOPS

@@ -1,4 +1,3 @@
-* ref_buffer
 .subckt ref_buffer in out vdd vss
 
 * INPUT STAGE

@@ -26,6 +26,8 @@ module aborot_retime #(
 
   // CLEAR PULSE
   // Only one toggle flop changes at each edge of clk_retime, so the XOR cannot glitch.
+  // clk_retime is the TDC's own done edge, which falls only after a clear. The clear is therefore
+  // held through reset, or a TDC left set before reset would never give another edge.
   logic toggle_rise;
   logic toggle_fall;
 
@@ -39,6 +41,6 @@ module aborot_retime #(
     else        toggle_fall <= toggle_rise;
   end
 
-  assign tdc_clear = toggle_rise ^ toggle_fall;
+  assign tdc_clear = (toggle_rise ^ toggle_fall) | ~rst_n;
 
 endmodule

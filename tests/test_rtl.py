@@ -37,6 +37,7 @@ def test_logic_smoke(tmp_path, bench):
     build = run(["iverilog", "-g2012", "-o", "smoke.vvp", str(bench)] + RTL, tmp_path)
     assert build.returncode == 0, build.stderr
     result = run(["vvp", "-n", "smoke.vvp"], tmp_path)
-    lines = result.stdout.strip().splitlines()
+    verdicts = [line.strip() for line in result.stdout.splitlines() if line.strip() in ("PASS", "FAIL")]
     assert result.returncode == 0, result.stdout
-    assert lines and lines[-1].strip() == "PASS", result.stdout[-2000:]
+    assert not any(line.startswith("FAIL") for line in result.stdout.splitlines()), result.stdout[-2000:]
+    assert verdicts == ["PASS"], result.stdout[-2000:]

@@ -149,7 +149,7 @@ module test_logic_smoke;
     #(4 * 2 * ReferenceHalfPeriod);
 
     // reset values
-    check(dco_en === 1'b0 && div_rst_n === 1'b0 && tdc_clear === 1'b0, "reset drives");
+    check(dco_en === 1'b0 && div_rst_n === 1'b0 && tdc_clear === 1'b1, "reset drives, TDC held clear");
     check(locked === 1'b0 && lol === 1'b0 && cal_fail === 1'b0, "reset flags");
     check(coarse === 5'd16 && fine === 9'd256, "reset codes");
 

@@ -1,0 +1,103 @@
+Design failures
+===============
+
+Each note gives what went wrong, why, and what we changed. Figures are from schematic runs at tt unless a
+note says otherwise.
+
+Oscillator
+----------
+
+Slow first switch-on step
+   The first delay stage of the direction sequencer took 4.1 ns, because its pull-up was a minimum pfet with a
+   long channel. We shortened the channel to 0.8 um and widened the pfet, which gives steps of 1.3 to 1.6 ns.
+
+Ring far above band
+   At coarse 16 the first ring ran at 2.64 GHz. The pairs, buffers and fine bank load each tap with less than the
+   0.3 pF planned. We added a fixed MIM plate on every tap and recalibrated the coarse unit, which put coarse 16,
+   fine 256 at 2.3996 GHz.
+
+Start from a tiny seed
+   The ring first rested at vss through a hold-down device on a0. The pairs then had no gain for 3 to 4 ns while
+   the tap nodes charged, so the switch-on order acted on a seed of about 0.1 mV and coarse 0 had not settled by
+   25 ns. A weak rest bias now holds the ring off vss and releases after the first step. The seed is still under
+   1 mV, so the direction is decided while the wave is small. This is open until the phases bench runs the
+   mismatch seeds.
+
+Too little start-up margin
+   Pairs of 12/36 um gave 2.3 times the tank loss at Q = 10 with the coarse bank full. We widened them to
+   16/48 um (3.1 times) and trimmed the fixed plate to hold the band.
+
+Buffer duty
+   The phase buffer gave 47.8 % because its input threshold sat above the ring's common mode of 0.82 V. We reduced
+   the input pfet from 2 to 1.5 um and set the output pfet to 3.8 um. A change of 0.2 um moves the duty by about
+   1 %, so the buffer needs the mismatch run of the phases bench.
+
+Spacing error from single-tap fine bits
+   The small fine bits first sat on single taps and gave about 2 ps of spacing error. They are now spread so that
+   every tap pair carries 15 or 16 units, and the error is under 0.4 ps.
+
+Direction arbiter
+-----------------
+
+Holding latch overpowered
+   The first holding latch was two cross-coupled inverters that the update stacks could not flip at ss. A pull-up
+   pfet that is off whenever its stack conducts, driving a NAND latch, replaced it.
+
+Output left between rails
+   With the NAND latch driving the 12 fF on q directly, a counter-clockwise wave with a 130 ps quadrature offset
+   left q between 0 and 1 V. Minimum-size latch halves and a separate output inverter fixed it.
+
+Dummy heavier than the input
+   A dummy with every gate over a channel at vss came out 0.2 to 0.4 fF above the real input, because the real
+   top stack gate sits over a channel near vdd. That gate's copy now has its drain and source on vdd. A difference
+   of 0.25 to 0.3 fF between the first and the second phase remains, because it depends on internal node states.
+
+Divider and PFD
+---------------
+
+Late first edge after restart
+   Holding the first stage's precharge node in reset made counting begin at the clock edge after release, and the
+   chain latency of about one period put the first edge 22 to 439 ps late. The first stage output is now held high
+   with its pull-down cut, so a release while the internal clock is high counts at once. The first rising edge
+   now lands between 120 ps early and 292 ps late against 24 periods.
+
+Weak output stage
+   The divider output rose in 85 ps into 12 fF. The output inverter was widened to n 1.5 um, p 3 um (62 ps).
+
+Logic
+-----
+
+Keyword clash
+   Signals named ``small`` and ``large`` stopped Verilator, since both are Verilog keywords. They were renamed.
+
+Constant selects in always blocks
+   Icarus refused the filter clamp inside ``always_*``. The clamp moved into continuous assignments.
+
+Rounding offset below zero
+   The first rounding offset of the filter could go negative with a zero gain. It was corrected before the smoke
+   test ran.
+
+Capture-to-fine path too long
+   A scratch mapping of the logic to the kit's Liberty, timed with OpenSTA without sizing or wires, gave 11.3 ns
+   at tt and 22.8 ns at ss for the path from the retiming register through the ones count, the gain multiply and
+   the integrator add to the fine code, against the 7 ns that one cycle of latency leaves after clk_retime. This
+   is open. The flow bench will show the real slack, and a pipeline stage (two cycles of latency, with the model
+   to match) is the planned fix.
+
+Loop integration
+----------------
+
+Lost register writes
+   The loop bench's first register writes came on the first two reference edges after reset release, which the
+   logic's reset synchroniser drops. The bench now writes from the third edge.
+
+Divider release edge
+   We first released the divider on the falling reference edge, expecting its first rising edge twelve DCO cycles
+   later. The divider holds its output high in reset and rises 24 cycles after release, so the first compared edge
+   came 5 ns late. The logic releases it on the rising reference edge again, and the behavioural divider in the
+   loop harness now restarts in the same state.
+
+Bridge delay in the behavioural loop
+   The behavioural divider runs in Icarus, so its edge reaches the deck 45 ps after the TDC model sees it (20 ps
+   of cosim delay and half of the bridge's 50 ps edge). The bench read this as a settled error of 32 ps. It now
+   takes the 45 ps off the divided edges of behavioural runs.

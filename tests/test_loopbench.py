@@ -1,0 +1,87 @@
+import numpy as np
+import pytest
+
+from aborot import loopbench
+from aborot.loopbench import BenchError
+from aborot.measure import MeasureError
+
+
+def pwl_points(text):
+    values = [float(word) for word in text.split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_reference_step_moves_later_edges_earlier():
+    t, v = pwl_points(loopbench.reference_pwl(1.8, 4))
+    t_step, v_step = pwl_points(loopbench.reference_pwl(1.8, 4, step_after=2, shift=60e-12))
+    rises = t[1::4][:4]
+    rises_step = t_step[1::4][:4]
+    assert rises == pytest.approx([5e-9, 15e-9, 25e-9, 35e-9])
+    assert rises_step - rises == pytest.approx([0, 0, -60e-12, -60e-12], abs=1e-18)
+    assert np.all(np.diff(t_step) >= 0)
+    assert v.max() == pytest.approx(1.8)
+
+
+def write_waves(path, ref_rises, release, div_rises, t_end=100e-9, step=5e-12):
+    time = np.arange(0, t_end, step)
+
+    def square(rises, high):
+        value = np.zeros_like(time)
+        for rise in rises:
+            value[(time >= rise) & (time < rise + high)] = 1.8
+        return value
+
+    rst = np.where(time >= release, 1.8, 0.0)
+    data = np.column_stack([time, square(ref_rises, 5e-9), square(div_rises, 5e-9), rst])
+    np.savetxt(path, data, header="time v(ref_clk) v(div) v(div_rst_n)", comments="")
+
+
+class FakeRun:
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = 1.8
+
+
+@pytest.mark.parametrize("offset", [+40e-12, -70e-12])
+def test_first_error_sign_and_cycle(tmp_path, offset):
+    ref = [5e-9 + 10e-9 * k for k in range(9)]
+    # a divided edge before the release is ignored
+    div = [2e-9, 55e-9 + offset, 65e-9 + offset]
+    write_waves(tmp_path / "w.txt", ref, 45e-9, div)
+    error, cycle = loopbench.first_error(FakeRun(tmp_path), "deck", "w.txt")
+    assert error == pytest.approx(offset, abs=6e-12)
+    assert cycle == 5
+    lagged, _ = loopbench.first_error(FakeRun(tmp_path), "deck", "w.txt", div_lag=45e-12)
+    assert lagged == pytest.approx(offset - 45e-12, abs=6e-12)
+
+
+def test_first_error_refuses_missing_release_or_edge(tmp_path):
+    ref = [5e-9 + 10e-9 * k for k in range(9)]
+    write_waves(tmp_path / "norelease.txt", ref, 200e-9, [55e-9])
+    with pytest.raises(BenchError):
+        loopbench.first_error(FakeRun(tmp_path), "deck", "norelease.txt")
+    write_waves(tmp_path / "noedge.txt", ref, 45e-9, [2e-9])
+    with pytest.raises(BenchError):
+        loopbench.first_error(FakeRun(tmp_path), "deck", "noedge.txt")
+    (tmp_path / "garbled.txt").write_text("time v(ref_clk)\n0 x\n")
+    with pytest.raises(MeasureError):
+        loopbench.first_error(FakeRun(tmp_path), "deck", "garbled.txt")
+
+
+def test_error_at_cycle():
+    times = np.array([5e-9, 15e-9, 25e-9])
+    errors = np.array([1e-12, -2e-12, 3e-12])
+    assert loopbench.error_at_cycle(times, errors, 1) == pytest.approx(-2e-12)
+    assert loopbench.error_at_cycle(times, errors, 2) == pytest.approx(3e-12)
+    with pytest.raises(BenchError):
+        loopbench.error_at_cycle(times, errors, 5)
+
+
+def test_presets_and_writes():
+    writes = loopbench.register_writes(coarse=16, fine=257, norm=250)
+    assert writes[0] == (11, loopbench.DIR_WAIT)
+    assert (8, 8) in writes and (2, 16) in writes and (3, 257) in writes and (4, 257) in writes
+    text = loopbench.presets_vh(writes)
+    assert f"localparam int NUM_WRITES = {len(writes)};" in text
+    assert "2: write_addr = 4'd8;" in text
+    assert "4: write_data = 16'd257;" in text
