@@ -108,6 +108,7 @@ def control_block(stop, max_step, vectors, waves="waves.txt"):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "save " + " ".join(vectors),
         f"tran 1p {stop:.6e} 0 {max_step:.3e}",
         f"wrdata {waves} " + " ".join(vectors),
         ".endc",
@@ -342,10 +343,3 @@ def transistor(run, coarse_choice):
     np.savetxt(run.folder / "phase_errors.txt", np.column_stack([times, errors]), header="t_ref error")
     return 0
 
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, MeasureError) as error:
-        print(f"loop bench: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -6,7 +6,8 @@ module loop_harness (
     input  logic        done,
     input  logic        p000,
     input  logic        div_in,
-    input  logic [43:0] tdc_q_in,
+    input  logic [43:32] tdc_q_high,     // split: the Icarus cosim shim passes at most 32 bits a port
+    input  logic [31:0] tdc_q_low,
     input  logic        pfd_up,
     input  logic        pfd_dn,
     input  logic        pfd_sign,
@@ -118,7 +119,7 @@ module loop_harness (
     end
 `else
     assign clk_retime = done;
-    assign tdc_q = tdc_q_in;
+    assign tdc_q = {tdc_q_high, tdc_q_low};
 `endif
 
     // MONITOR
@@ -127,6 +128,9 @@ module loop_harness (
         ones = 0;
         for (int i = 0; i < N; i++) ones += tdc_q[i];
         code <= ones[5:0];
+`ifdef TRACE
+        $display("%0t retime %b %0d", $realtime, tdc_q, ones);
+`endif
     end
 
 endmodule

@@ -64,6 +64,27 @@ Late first edge after restart
 Weak output stage
    The divider output rose in 85 ps into 12 fF. The output inverter was widened to n 1.5 um, p 3 um (62 ps).
 
+TDC
+---
+
+Stop edge hidden by clear
+   A purely edge-set front end loses a stop edge that arrives while clear is high. With clear from 3 to 8 ns
+   after the reference, an edge 2 to 5 ns early would read as late. The first cut therefore also set a level when
+   clear was released with its input still high. With the clear in the loop (below) this turned out wrong.
+
+Slow clear release
+   Setting a level at the release of clear needed ``clear_n`` to rise fast, but it drives 22 long reset gates and
+   took 700 ps. Both clear inverters were enlarged to n 2 um, p 4 um.
+
+Undecided last bit
+   With four slow cells after the last stage (218 ps), q43 was still moving at ``done`` and two near-tie cycles
+   left a bit undecided. Six slow cells now follow the last stage, and ``done`` comes 2.80 ns after the start
+   edge. Two long-channel cells had pushed it to 3.10 ns.
+
+Arbiter inputs over budget
+   Arbiters reset through their own inputs needed two copy devices on every offset tap, about 744 MOSFETs. The
+   latches are reset by weak long-channel devices gated by clear instead, so each tap drives one gate.
+
 Logic
 -----
 
@@ -101,3 +122,16 @@ Bridge delay in the behavioural loop
    The behavioural divider runs in Icarus, so its edge reaches the deck 45 ps after the TDC model sees it (20 ps
    of cosim delay and half of the bridge's 50 ps edge). The bench read this as a settled error of 32 ps. It now
    takes the 45 ps off the divided edges of behavioural runs.
+
+TDC stuck after reset
+   The first transistor loop never moved its fine code, and the TDC code read 18 in every cycle. ``clk_retime`` is
+   the TDC's own ``done``, which falls only after a clear, and the logic held ``tdc_clear`` low in reset. Edges
+   before reset release left the TDC set, so ``done`` never rose again and no clear came. The logic now holds
+   ``tdc_clear`` high through reset.
+
+Levels set again at the release of clear
+   With the TDC in the loop (behavioural oscillator and divider), the loop still did not correct. The clear is
+   self-timed by ``done``, so it ends while the 50 % reference and divided clocks are still high, and the first-cut
+   front ends set both levels again at its release. The last capture of each cycle then read about zero. The
+   front ends are now kit flip-flops (dfstp_1) set by the rising edge alone. An edge hidden by the clear, 2.8 to
+   about 5.6 ns after the reference at tt, reads as late.
