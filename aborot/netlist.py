@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-MOSFET_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
+MOSFET_MODEL = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_\w+$", re.IGNORECASE)
 
 
 class NetlistError(RuntimeError):

@@ -135,3 +135,10 @@ Levels set again at the release of clear
    front ends set both levels again at its release. The last capture of each cycle then read about zero. The
    front ends are now kit flip-flops (dfstp_1) set by the rising edge alone. An edge hidden by the clear, 2.8 to
    about 5.6 ns after the reference at tt, reads as late.
+
+Upper TDC bits lost at the cosim boundary
+   With the transistor TDC in the loop the logic decoded the right code as 32 in every cycle and drove the fine
+   code to a rail. A trace of the retiming register in Icarus showed bits 43 to 32 as unknown or undriven: the
+   Icarus shim of ngspice's d_cosim passes at most 32 bits a port. The loop wrapper now takes the TDC code as two
+   ports of 12 and 32 bits. The logic's own 44-bit port is unchanged, since it never meets the shim outside the
+   benches. This also spoiled the first whole transistor loop run.

@@ -15,6 +15,7 @@ def test_count_known_netlist():
 .subckt inv a y vdd vss
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.15 m=4
+X3 y a vss vss sky130_fd_pr__special_nfet_01v8 w=0.42 l=0.15
 .ends
 .subckt pair a b
 + vdd vss
@@ -30,9 +31,9 @@ Xi a b vdd vss inv
 .ends
 """
     cells = netlist.parse(text)
-    assert netlist.count_mosfets("inv", cells) == 2
-    assert netlist.count_mosfets("pair", cells) == 5
-    assert netlist.count_mosfets("TOP", cells) == 12
+    assert netlist.count_mosfets("inv", cells) == 3
+    assert netlist.count_mosfets("pair", cells) == 7
+    assert netlist.count_mosfets("TOP", cells) == 17
 
 
 def test_count_refuses_bad_netlists():

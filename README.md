@@ -25,7 +25,52 @@ divided clock (TSPC ÷2 ÷2 ÷6), and SystemVerilog logic closes the loop with a
 Every row of the specification, with its limit and the run that gave the figure. All figures come from
 schematic runs (no block is drawn yet). Pending rows are listed with their reasons in `signoff/pending`.
 
-RESULTS_TABLE
+| row | figure | limit | value | run | status |
+|---|---|---|---|---|---|
+| range_low | dco.f_low_ghz | ≤ 2.34 GHz | — | — | pending: dco bench not built (schematic tt ring: 2.187 GHz at coarse 0, oscillator design runs) |
+| range_high | dco.f_high_ghz | ≥ 2.46 GHz | — | — | pending: dco bench not built (schematic tt ring: 2.668 GHz at coarse 31, oscillator design runs) |
+| band_overlap | dco.band_overlap | ≥ 1/3 step | — | — | pending: dco bench not built |
+| phase_spacing | phases.spacing_error_ps | ≤ 4 ps | — | — | pending: phases bench not built |
+| phase_spacing_mismatch | phases.spacing_error_ps, 10 seeds | ≤ 4 ps | — | — | pending |
+| direction | phases.clockwise | 1 | — | — | pending: phases bench not built |
+| direction_mismatch | phases.clockwise, 10 seeds | 1 | — | — | pending |
+| direction_sense | phases.sense_ok | 1 | — | — | pending: phases bench not built |
+| direction_sense_mismatch | phases.sense_ok, 10 seeds | 1 | — | — | pending |
+| duty_low / duty_high | phases.duty_min_pct / duty_max_pct | 48 to 52 % | — | — | pending: phases bench not built |
+| duty_low_mismatch / duty_high_mismatch | the same, 10 seeds | 48 to 52 % | — | — | pending |
+| tdc_step | tdc.step_ps | < 15 ps | — | — | pending: tdc bench not built (schematic tt design run: 8.64 ps) |
+| tdc_range | tdc.range_ps | ≥ 250 ps | — | — | pending: tdc bench not built (schematic tt design run: −186 to +186 ps) |
+| static_phase_error | tdc.static_phase_error_ps | ≤ 20 ps | — | — | pending: tdc bench not built |
+| jitter | model.jitter_rms_ps | ≤ 2.5 ps rms | — | — | pending: model bench not built |
+| bandwidth | model.bandwidth_mhz | 1.4 to 2.6 MHz | — | — | pending: model bench not built |
+| peaking | model.peaking_db | ≤ 1 dB | — | — | pending: model bench not built |
+| lock_time | model.lock_time_us | ≤ 10 us | — | — | pending: model bench, band search and acquisition not built |
+| lock_typical | loop.locked | 1 | LOCKED_FIG | loop bench, schematic, tt | LOCKED_STATUS |
+| model_agreement_typical | loop.step_error_pct | ≤ 20 % | — | — | pending: model not built |
+| analog_power | loop.power_mw | ≤ 50 mW | POWER_FIG | loop bench, schematic, tt | POWER_STATUS |
+| lock_settling | settle.locked | 1 | — | — | pending: settle bench not built |
+| lock_count | cycles.count | 24 | — | — | pending: cycles bench not built |
+| lock_correction | cycles.correction_ok | 1 | — | — | pending: cycles bench not built |
+| model_agreement | cycles.step_error_pct | ≤ 20 % | — | — | pending |
+| logic_failures / logic_cases | logic.failures / logic.cases | 0 / ≥ 5 | — | — | pending: cocotb logic bench not built (an Icarus smoke test runs in pytest) |
+| calibration_failure | logic.cal_fail_flagged | 1 | — | — | pending: band search not built |
+| reset_unknowns | logic.unknown_outputs | 0 | — | — | pending as a signoff row (the Icarus smoke test checks for unknown outputs after reset) |
+| setup_slack / hold_slack | flow slack, 5 % derate | ≥ 0 ns | — | — | pending: flow bench not built |
+| route_violations | flow.route_violations | 0 | — | — | pending: flow bench not built |
+| logic_power | flow.power_mw | ≤ 50 mW | — | — | pending: flow bench not built |
+| total power (goal) | analog_power + logic_power | ≤ 50 mW | — | — | pending: needs the flow bench |
+| jitter_stretch | model.jitter_rms_ps | ≤ 1.8 ps rms (stretch) | — | — | not measured |
+| reference_spur | model.ref_spur_rejection_db | ≥ 45 dB (stretch) | — | — | not measured |
+
+Rows of the project's own configuration, from the review of the plan:
+
+| row | figure | limit | value | run | status |
+|---|---|---|---|---|---|
+| pfd_sign_early | pfd_sign.sign_early_v | −0.18 to 0.18 V | PFD_EARLY | pfd_sign bench, schematic, tt ss ff | PFD_EARLY_STATUS |
+| pfd_sign_late | pfd_sign.sign_late_v | ≥ 1.53 V | PFD_LATE | pfd_sign bench, schematic, tt ss ff | PFD_LATE_STATUS |
+| pfd_restart_clears | pfd_sign.sign_cleared_v | −0.18 to 0.18 V | PFD_CLEAR | pfd_sign bench, schematic, tt ss ff | PFD_CLEAR_STATUS |
+| arbiter_clockwise_steady | arbiter.q_clockwise_max_v | −0.18 to 0.18 V | ARB_CW | arbiter bench, schematic, tt ss ff | ARB_CW_STATUS |
+| arbiter_counter_steady | arbiter.q_counter_min_v | ≥ 1.53 V | ARB_CCW | arbiter bench, schematic, tt ss ff | ARB_CCW_STATUS |
 
 The loop bench starts the ring clockwise through the direction control, lets the arbiter confirm the direction,
 loads preset codes in manual mode with `lock_count` written to 8 (the register default is 32), and runs from a
@@ -47,12 +92,12 @@ cycles is under 20 ps.
 | dir_sampler, dir_load (×6) | circuits/dir_sampler.spice, circuits/dir_load.spice | 30, 4 |
 | divider, divider_load (×7) | circuits/divider.spice, circuits/divider_load.spice | 59, 2 |
 | ref_buffer | circuits/ref_buffer.spice | 4 |
-| tdc | circuits/tdc.spice | TDC_COUNT |
-| pfd | circuits/pfd.spice | 106 (kit flip-flops) |
+| tdc | circuits/tdc.spice | 744 (two kit flip-flops in the front end) |
+| pfd | circuits/pfd.spice | 106 (kit flip-flops and gates) |
 | ring and analog levels | circuits/aborot_ring.spice, circuits/aborot_analog.spice | |
 | logic | rtl/aborot_logic.sv and its parts | |
 
-The loop deck holds DECK_COUNT MOSFETs (`tests/test_deck_size.py`, limit 1,400). The retiming flops run inside
+The loop deck holds 1,219 MOSFETs (`tests/test_deck_size.py`, limit 1,400). The retiming flops run inside
 the logic there, and each data-path load is a capacitor equal to the measured clkbuf_4 input (1.71 fF) plus
 20 fF of wire.
 
