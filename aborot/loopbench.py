@@ -93,12 +93,17 @@ def reference_pwl(vdd, cycles, step_after=None, shift=0.0):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def error_at_cycle(times, errors, cycle):
-    """The measured error whose reference edge belongs to reference cycle `cycle`."""
-    index = np.nonzero(np.abs(times - (cycle * REF_PERIOD + REF_PERIOD / 2)) < REF_PERIOD / 2)[0]
-    if index.size != 1:
-        raise BenchError(f"reference cycle {cycle} has {index.size} compared edges")
-    return float(errors[index[0]])
+def rising_edge_after(cycle):
+    """Nominal time of reference edge `cycle` at the source, before any phase step."""
+    return cycle * REF_PERIOD + REF_PERIOD / 2
+
+
+def first_compared_error(times, errors, release):
+    """The first measured error whose reference edge follows the divider's release."""
+    after = np.nonzero(times > release)[0]
+    if after.size == 0:
+        raise BenchError("no compared edge after the divider release")
+    return float(errors[after[0]]), float(times[after[0]])
 
 
 def control_block(stop, max_step, vectors, waves="waves.txt"):
@@ -279,7 +284,9 @@ def behavioural(run, swap_tdc=False):
     run.ngspice(deck, "loop_run.inc", text, "loop_beh.log")
     data, ref, div, phase_error, held, times, errors = settle_figures(run, "waves.txt", vectors, lag)
     locked = int(held and phase_error < PHASE_LIMIT)
-    print(measure.figure("start_error_steps", error_at_cycle(times, errors, cycle) / TDC_STEP))
+    release = measure.crossings(data["time"], data["v(div_rst_n)"], run.vdd / 2)
+    start_error, _ = first_compared_error(times, errors, release[-1])
+    print(measure.figure("start_error_steps", start_error / TDC_STEP))
     print(measure.figure("phase_error_ps", phase_error * 1e12))
     print(measure.figure("lock_held", int(held)))
     print(measure.figure("locked", locked))
@@ -318,12 +325,19 @@ def transistor(run, coarse_choice):
 
     run.compile_harness(presets_vh(writes), ())
     cycles = cycle + TRACK_CYCLES
-    vectors = ["v(ref_clk)", "v(div)", "v(locked)", "v(p000)", "v(p090)", "i(vsupply)",
-               "v(k5)", "v(k4)", "v(k3)", "v(k2)", "v(k1)", "v(k0)", "v(lol)", "v(en)", "v(div_rst_n)"]
+    vectors = LOOP_VECTORS
     text = f"Vref ref_source 0 PWL({reference_pwl(run.vdd, cycles, cycle, shift)})\n"
     text += control_block(cycles * REF_PERIOD, 5e-12, vectors, "waves.txt")
     run.ngspice("loop.sp", "loop_run.inc", text, "loop.log")
+    return loop_figures(run, vectors, cycle)
 
+
+LOOP_VECTORS = ["v(ref_clk)", "v(div)", "v(locked)", "v(p000)", "v(p090)", "i(vsupply)",
+                "v(k5)", "v(k4)", "v(k3)", "v(k2)", "v(k1)", "v(k0)", "v(lol)", "v(en)", "v(div_rst_n)"]
+
+
+def loop_figures(run, vectors, cycle):
+    """Figures of a transistor loop run from its waves.txt; `cycle` is the planned first compared cycle."""
     data, ref, div, phase_error, held, times, errors = settle_figures(run, "waves.txt", vectors)
     t = data["time"]
     last = ref[-HOLD_CYCLES - 1:]
@@ -333,7 +347,11 @@ def transistor(run, coarse_choice):
     window = (p000 > last[0]) & (p000 < last[-1])
     clockwise = int(measure.wave_direction(p000[window], p090[(p090 > last[0]) & (p090 < last[-1])]) == 1)
     locked = int(held and clockwise and phase_error < PHASE_LIMIT)
-    print(measure.figure("start_error_steps", error_at_cycle(times, errors, cycle) / TDC_STEP))
+    # A direction restart in the loop run moves the release; the start error is then not the one planned.
+    release = measure.crossings(t, data["v(div_rst_n)"], run.vdd / 2)
+    start_error, start_time = first_compared_error(times, errors, release[-1])
+    print(measure.figure("release_cycle_shift", round((start_time - rising_edge_after(cycle)) / REF_PERIOD)))
+    print(measure.figure("start_error_steps", start_error / TDC_STEP))
     print(measure.figure("phase_error_ps", phase_error * 1e12))
     print(measure.figure("lock_held", int(held)))
     print(measure.figure("clockwise", clockwise))

@@ -142,3 +142,18 @@ Upper TDC bits lost at the cosim boundary
    Icarus shim of ngspice's d_cosim passes at most 32 bits a port. The loop wrapper now takes the TDC code as two
    ports of 12 and 32 bits. The logic's own 44-bit port is unchanged, since it never meets the shim outside the
    benches. This also spoiled the first whole transistor loop run.
+
+Whole transistor loop not locked at typical
+   Three whole transistor runs at tt are recorded. The first never corrected, because the TDC stayed set after
+   reset and the upper TDC bits were lost at the cosim boundary (both above). The second, with the transistor
+   reference buffer, TDC and PFD around the behavioural oscillator and divider, failed on the front ends that set
+   again at the release of clear. After both fixes that loop locks (mean error 1.5 ps). The third ran every
+   analog block as transistors in the CI run of the loop bench and did not lock within its 36 cycles. Its first
+   direction check failed and restarted the ring, because a dir_wait of 4 cycles judges the arbiter about 10 ns
+   after the ring starts, before it has settled. The release therefore came nine cycles after the bench's own
+   phase probe, so the start error was -10.8 steps rather than 5 to 8. The loop then pulled the error from
+   -108 ps to -34 ps, still settling. The fine preset came from a window 12 to 25 ns after the ring starts and
+   left the ring about 0.8 MHz fast in the loop, which the integrator (rho times G of 0.0006) removes over about
+   170 cycles. lock_typical stays pending with this run's figures (locked 0, mean |t(div) - t(ref)| 36.2 ps over
+   the last 10 cycles, 19.0 mW). The next run uses a dir_wait of 8, measures the preset later in the ring's life
+   and refuses a run whose release differs from the probe's.

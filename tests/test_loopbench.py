@@ -68,13 +68,13 @@ def test_first_error_refuses_missing_release_or_edge(tmp_path):
         loopbench.first_error(FakeRun(tmp_path), "deck", "garbled.txt")
 
 
-def test_error_at_cycle():
+def test_first_compared_error_after_release():
     times = np.array([5e-9, 15e-9, 25e-9])
     errors = np.array([1e-12, -2e-12, 3e-12])
-    assert loopbench.error_at_cycle(times, errors, 1) == pytest.approx(-2e-12)
-    assert loopbench.error_at_cycle(times, errors, 2) == pytest.approx(3e-12)
+    assert loopbench.first_compared_error(times, errors, 10e-9) == pytest.approx((-2e-12, 15e-9))
+    assert loopbench.first_compared_error(times, errors, 20e-9) == pytest.approx((3e-12, 25e-9))
     with pytest.raises(BenchError):
-        loopbench.error_at_cycle(times, errors, 5)
+        loopbench.first_compared_error(times, errors, 30e-9)
 
 
 def test_presets_and_writes():

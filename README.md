@@ -45,9 +45,9 @@ schematic runs (no block is drawn yet). Pending rows are listed with their reaso
 | bandwidth | model.bandwidth_mhz | 1.4 to 2.6 MHz | — | — | pending: model bench not built |
 | peaking | model.peaking_db | ≤ 1 dB | — | — | pending: model bench not built |
 | lock_time | model.lock_time_us | ≤ 10 us | — | — | pending: model bench, band search and acquisition not built |
-| lock_typical | loop.locked | 1 | LOCKED_FIG | loop bench, schematic, tt | LOCKED_STATUS |
+| lock_typical | loop.locked | 1 | 0 (mean \|t(div) − t(ref)\| 36.2 ps, still settling) | loop bench, schematic, tt, CI run | unmet, pending after three recorded attempts |
 | model_agreement_typical | loop.step_error_pct | ≤ 20 % | — | — | pending: model not built |
-| analog_power | loop.power_mw | ≤ 50 mW | POWER_FIG | loop bench, schematic, tt | POWER_STATUS |
+| analog_power | loop.power_mw | ≤ 50 mW | 19.0 mW | loop bench, schematic, tt, CI run | met |
 | lock_settling | settle.locked | 1 | — | — | pending: settle bench not built |
 | lock_count | cycles.count | 24 | — | — | pending: cycles bench not built |
 | lock_correction | cycles.correction_ok | 1 | — | — | pending: cycles bench not built |
@@ -66,11 +66,17 @@ Rows of the project's own configuration, from the review of the plan:
 
 | row | figure | limit | value | run | status |
 |---|---|---|---|---|---|
-| pfd_sign_early | pfd_sign.sign_early_v | −0.18 to 0.18 V | PFD_EARLY | pfd_sign bench, schematic, tt ss ff | PFD_EARLY_STATUS |
-| pfd_sign_late | pfd_sign.sign_late_v | ≥ 1.53 V | PFD_LATE | pfd_sign bench, schematic, tt ss ff | PFD_LATE_STATUS |
-| pfd_restart_clears | pfd_sign.sign_cleared_v | −0.18 to 0.18 V | PFD_CLEAR | pfd_sign bench, schematic, tt ss ff | PFD_CLEAR_STATUS |
-| arbiter_clockwise_steady | arbiter.q_clockwise_max_v | −0.18 to 0.18 V | ARB_CW | arbiter bench, schematic, tt ss ff | ARB_CW_STATUS |
-| arbiter_counter_steady | arbiter.q_counter_min_v | ≥ 1.53 V | ARB_CCW | arbiter bench, schematic, tt ss ff | ARB_CCW_STATUS |
+| pfd_sign_early | pfd_sign.sign_early_v | −0.18 to 0.18 V | ≈ 0 V | pfd_sign bench, schematic, tt ss ff | met at tt, ss and ff |
+| pfd_sign_late | pfd_sign.sign_late_v | ≥ 1.53 V | 1.8 V | pfd_sign bench, schematic, tt ss ff | met at tt, ss and ff |
+| pfd_restart_clears | pfd_sign.sign_cleared_v | −0.18 to 0.18 V | ≈ 0 V | pfd_sign bench, schematic, tt ss ff | met at tt, ss and ff |
+| arbiter_clockwise_steady | arbiter.q_clockwise_max_v | −0.18 to 0.18 V | 0.9 mV at tt | arbiter bench, schematic, tt ss ff | met at tt, ss and ff |
+| arbiter_counter_steady | arbiter.q_counter_min_v | ≥ 1.53 V | 1.80 V at tt | arbiter bench, schematic, tt ss ff | met at tt, ss and ff |
+
+The whole transistor loop has not locked yet. In its CI run the first direction check restarted the ring, so
+the loop started 10.8 steps early instead of 5 to 8 steps late, and it had pulled the error to −34 ps and was
+still settling when the run ended. The same loop with the behavioural oscillator and divider around the
+transistor reference buffer, TDC and PFD locks with a mean error of 1.5 ps (`make loop-beh` closes the
+all-behavioural loop in seconds). `doc/failures.rst` records the three attempts and the changes for the next run.
 
 The loop bench starts the ring clockwise through the direction control, lets the arbiter confirm the direction,
 loads preset codes in manual mode with `lock_count` written to 8 (the register default is 32), and runs from a
@@ -140,7 +146,8 @@ the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 
 The Python environment is a virtual environment with numpy, scipy, control, pytest, cocotb and matplotlib.
 
-CI_TIME
+CI took about 65 minutes on 8 cores in its last run, nearly all of it the loop bench (3,627 s of CPU for
+the two short ring runs and the whole transistor loop).
 
 ## Documents
 
