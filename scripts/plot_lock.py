@@ -24,7 +24,7 @@ def main(folder, output):
     top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, "o-", markersize=3)
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("t(div) - t(ref) (ps)")
-    top.set_title("Typical lock, transistor blocks and logic (schematic)")
+    top.set_title("Loop bench at tt, every analog block as transistors (schematic)")
     bottom.plot(data["time"] * 1e9, data["v(locked)"], color="tab:green")
     bottom.set_ylabel("locked (V)")
     bottom.set_xlabel("time (ns)")
