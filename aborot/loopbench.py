@@ -11,7 +11,6 @@ from pathlib import Path
 import numpy as np
 
 from aborot import measure
-from aborot.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 
