@@ -54,8 +54,8 @@ yet, the entry says so and the item stands in ``signoff/pending``.
      - Divider restart latency made the PFD read phase instead of frequency and biased each band decision by 7 to
        12 MHz.
      - medium
-     - The divider restarts into a state that cancels most of its latency. Built: the first rising edge lands
-       within -120 to +292 ps of 24 periods after release. The sign read at the end of the window and the
+     - The divider restarts into a state that cancels most of its latency. Built: in the divider's design runs (schematic, tt) the
+       first rising edge lands within -120 to +292 ps of 24 periods after release. The sign read at the end of the window and the
        neighbour comparison come with band search.
      - The logic bench case with a 1.2 ns restart latency is not built yet (pending).
    * - R7
@@ -76,7 +76,7 @@ yet, the entry says so and the item stands in ``signoff/pending``.
    * - R9
      - The kit's cap corner moves the centre by about 5 %, which left 1 % of margin at each end of the range.
      - medium
-     - C_max/C_min of about 1.5 and 40 fF a tap reserved for wiring. The schematic covers 2.187 to 2.668 GHz at tt.
+     - C_max/C_min of about 1.5 and 40 fF a tap reserved for wiring. The oscillator's design runs (schematic, tt, outside the project's benches) cover 2.187 to 2.668 GHz.
      - The dco bench at ss and ff is not built yet (pending).
    * - R10
      - The divider and the sampler loaded only p000 and p090, a spacing error of 1.5 to 2 ps.

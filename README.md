@@ -75,8 +75,9 @@ Rows of the project's own configuration, from the review of the plan:
 The whole transistor loop has not locked yet. In its CI run the first direction check restarted the ring, so
 the loop started 10.8 steps early instead of 5 to 8 steps late, and it had pulled the error to −34 ps and was
 still settling when the run ended. The same loop with the behavioural oscillator and divider around the
-transistor reference buffer, TDC and PFD locks with a mean error of 1.5 ps (`make loop-beh` closes the
-all-behavioural loop in seconds). `doc/failures.rst` records the three attempts and the changes for the next run.
+transistor reference buffer, TDC and PFD locks with a mean error of 1.5 ps (loop bench with `--behavioural
+--swap-tdc`, schematic, tt, run outside CI). `make loop-beh` closes the all-behavioural loop (model blocks, mean
+error 7 ps) in seconds. `doc/failures.rst` records the three attempts and the changes for the next run.
 
 The loop bench starts the ring clockwise through the direction control, lets the arbiter confirm the direction,
 loads preset codes in manual mode with `lock_count` written to 8 (the register default is 32), and runs from a
