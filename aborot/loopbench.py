@@ -1,4 +1,4 @@
-"""Closed-loop bench: presets from short ring runs, then the loop from a phase error of 5 to 8 TDC steps."""
+"""Closed-loop bench: presets and start error from one pre-run, then the loop from a phase error of 5 to 8 TDC steps."""
 
 import argparse
 import os
@@ -27,10 +27,29 @@ TDC_STEP = 9.0e-12
 ALPHA_G = 0.10
 RHO_G = 0.0006
 
-# TIMELINE (reference cycles from t = 0)
-RESET_CYCLES = 2
-DIR_WAIT = 4
-TRACK_CYCLES = 36
+# TIMELINE (reference cycles from t = 0, rising edges at k*T + T/2)
+# With reset released on the first edge the ring is switched on at 35 ns. The sequencer judges the last
+# four dir_sense samples of its wait, which it takes 50 to 20 ns before the wait ends. With a wait of 6
+# the first of them comes 20 ns after switch-on, three times the arbiter settling of the pre-run at tt.
+RESET_CYCLES = 0
+DIR_WAIT = 6
+SWITCH_ON = 35e-9
+JUDGED_FROM = SWITCH_ON + (DIR_WAIT - 4) * REF_PERIOD
+ARBITER_MARGIN = 5e-9
+TRACK_CYCLES = 34
+
+# PRE-RUN
+# The ring runs at the first fine estimate, the divider is released as in the loop, and the fine code
+# steps once after the first compared edge. The settled frequency comes from the window before the
+# step, the fine gain from the two windows.
+PRE_STOP = 150e-9
+FINE_FIRST = 256
+FINE_PROBE = 96          # 256 to 352 sets bit 6, whose edge times the step
+SETTLED_FROM = 80e-9
+PRESET_LIMIT = 0.2e6
+START_STEPS = 6.0
+START_RANGE = (5.0, 8.0)
+RELEASE_MARGIN = 20e-12
 
 
 class BenchError(RuntimeError):
@@ -120,10 +139,12 @@ def control_block(stop, max_step, vectors, waves="waves.txt"):
     ])
 
 
-def presets_vh(writes, retime_delay_ps=3000.0):
+def presets_vh(writes, retime_delay_ps=3000.0, fine_step_ps=1e9, fine_step=0):
     lines = [f"localparam int RESET_CYCLES = {RESET_CYCLES};",
              f"localparam int NUM_WRITES = {len(writes)};",
              f"localparam real RETIME_DELAY_PS = {retime_delay_ps};",
+             f"localparam real FINE_STEP_PS = {fine_step_ps};",
+             f"localparam int FINE_STEP = {fine_step};",
              f"localparam real TDC_STEP_PS = {TDC_STEP * 1e12};",
              "function automatic logic [3:0] write_addr(input int index);",
              "    case (index)"]
@@ -152,28 +173,7 @@ def code_bits(prefix, value, width):
     return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
 
 
-# PRE-RUNS
-
-def ring_frequency(run, coarse, fine_low, fine_high):
-    """Frequency of the transistor ring at two fine codes, from one run that steps the code."""
-    t_step, t_stop = 25e-9, 50e-9
-    lines = [f"Ven en_source 0 PWL(0 0 1n 0 1.05n {run.vdd})", "Vdir dir_source 0 0", "Vrestart rst_source 0 0"]
-    for name, bit in code_bits("c", coarse, 5).items():
-        lines.append(f"V{name} {name} 0 {bit * run.vdd}")
-    for i in range(9):
-        low, high = (fine_low >> i) & 1, (fine_high >> i) & 1
-        lines.append(f"Vf{i} f{i} 0 PWL(0 {low * run.vdd} {t_step:.4e} {low * run.vdd} "
-                     f"{t_step + 50e-12:.4e} {high * run.vdd})")
-    text = "\n".join(lines) + "\n" + control_block(t_stop, 2e-12, ["v(p000)", "v(p090)"], "ring_waves.txt")
-    run.ngspice("ring_freq.sp", "ring_run.inc", text, "ring_freq.log")
-    data = measure.read_wrdata(run.folder / "ring_waves.txt", ["v(p000)", "v(p090)"])
-    edges = measure.crossings(data["time"], data["v(p000)"], run.vdd / 2)
-    p090 = measure.crossings(data["time"], data["v(p090)"], run.vdd / 2)
-    low = edges[(edges > 12e-9) & (edges < t_step)]
-    high = edges[edges > t_step + 8e-9]
-    direction = measure.wave_direction(edges[edges > 12e-9], p090[p090 > 12e-9])
-    return 1 / measure.mean_period(low), 1 / measure.mean_period(high), direction
-
+# PRE-RUN
 
 def first_error(run, deck, waves, div_lag=0.0):
     """t(div) - t(ref) at the first divided edge, with its reference cycle."""
@@ -201,7 +201,8 @@ def parse(argv):
     parser.add_argument("--swap-tdc", action="store_true",
                         help="with --behavioural: transistor reference buffer, TDC and PFD")
     parser.add_argument("--folder", default=None, help="run folder when signoff does not give one")
-    parser.add_argument("--coarse", type=int, default=None, help="coarse preset (default: nearest to 2.4 GHz)")
+    parser.add_argument("--coarse", type=int, default=None, help="coarse preset (default 16)")
+    parser.add_argument("--pre-only", action="store_true", help="stop after the pre-run and its checks")
     return parser.parse_args(argv)
 
 
@@ -234,7 +235,7 @@ def main(argv=None):
     run = Run(folder, header, netlist, vdd)
     if args.behavioural:
         return behavioural(run, args.swap_tdc)
-    return transistor(run, args.coarse)
+    return transistor(run, args.coarse, args.pre_only)
 
 
 def settle_figures(run, waves, vectors, div_lag=0.0):
@@ -275,7 +276,7 @@ def behavioural(run, swap_tdc=False):
     text += control_block(probe_cycles * REF_PERIOD, 5e-12, vectors, "probe_waves.txt")
     run.ngspice(deck, "loop_run.inc", text, "probe.log")
     e0, cycle = first_error(run, deck, "probe_waves.txt", lag)
-    shift = 6.5 * TDC_STEP - e0
+    shift = START_STEPS * TDC_STEP - e0
 
     cycles = cycle + TRACK_CYCLES
     text = params + f"Vref ref_source 0 PWL({reference_pwl(run.vdd, cycles, cycle, shift)})\n"
@@ -294,49 +295,124 @@ def behavioural(run, swap_tdc=False):
     return 0
 
 
-def transistor(run, coarse_choice):
-    # ring frequency and fine gain at the preset band
+PRE_VECTORS = ["v(ref_clk)", "v(div)", "v(div_rst_n)", "v(p000)", "v(p090)", "v(dir_sense)", "v(en)", "v(f6)"]
+
+
+def pre_run(run, coarse, norm):
+    """Pre-run at the first fine estimate: settled frequency, fine gain, arbiter settling and start error."""
+    writes = register_writes(coarse, FINE_FIRST, norm)
+    step_time = rising_edge_after(DIR_WAIT + 6) + 1.5e-9
+    run.compile_harness(presets_vh(writes, fine_step_ps=step_time * 1e12, fine_step=FINE_PROBE), ("PRE_RUN",))
+    text = f"Vref ref_source 0 PWL({reference_pwl(run.vdd, int(PRE_STOP / REF_PERIOD) + 1)})\n"
+    text += control_block(PRE_STOP, 5e-12, PRE_VECTORS, "pre_waves.txt")
+    run.ngspice("loop_pre.sp", "loop_run.inc", text, "loop_pre.log")
+    data = measure.read_wrdata(run.folder / "pre_waves.txt", PRE_VECTORS)
+    figures = pre_run_figures(data, run.vdd)
+    figures["start_error"], figures["cycle"] = first_error(run, "loop_pre.sp", "pre_waves.txt")
+    return figures
+
+
+def pre_run_figures(data, vdd):
+    """Ring, arbiter and release figures of the pre-run waves (everything but the start error)."""
+    t = data["time"]
+    level = vdd / 2
+    switch_on = measure.crossings(t, data["v(en)"], level)
+    if switch_on.size != 1:
+        raise BenchError(f"pre-run: the ring was switched on {switch_on.size} times")
+    steps = measure.crossings(t, data["v(f6)"], level)
+    if steps.size != 1:
+        raise BenchError(f"pre-run: the fine code stepped {steps.size} times")
+    release = measure.crossings(t, data["v(div_rst_n)"], level)
+    if release.size != 1:
+        raise BenchError(f"pre-run: the divider was released {release.size} times")
+    p000 = measure.crossings(t, data["v(p000)"], level)
+    p090 = measure.crossings(t, data["v(p090)"], level)
+    settled = (p000 > SETTLED_FROM) & (p000 < steps[0] - 0.3e-9)
+    stepped = p000 > steps[0] + 0.5e-9
+    f_settled = measure.fitted_frequency(p000[settled])
+    f_stepped = measure.fitted_frequency(p000[stepped])
+    direction = measure.wave_direction(p000[p000 > SETTLED_FROM], p090[p090 > SETTLED_FROM])
+    sense = np.concatenate([measure.crossings(t, data["v(dir_sense)"], level, edge)
+                            for edge in ("rise", "fall")])
+    sense = sense[sense > switch_on[0]]
+    return {
+        "switch_on": float(switch_on[0]),
+        "step_time": float(steps[0]),
+        "release": float(release[0]),
+        "f_settled": f_settled,
+        "k_fine": (f_stepped - f_settled) / FINE_PROBE,
+        "clockwise": int(direction == 1 and data["v(dir_sense)"][-1] < level),
+        "arbiter_settle": float(sense.max() - switch_on[0]) if sense.size else 0.0,
+        "release_margin": float(np.min(np.abs(p000 - release[0]))),
+    }
+
+
+def start_after_correction(error, delta_f, frequency, first_edge, load):
+    """Start error once the fine code loaded at `load` runs delta_f faster up to the first divided edge."""
+    return error - delta_f / frequency * (first_edge - load)
+
+
+def transistor(run, coarse_choice, pre_only=False):
     coarse = 16 if coarse_choice is None else coarse_choice
-    f_low, f_high, direction = ring_frequency(run, coarse, 128, 384)
-    if direction != 1:
-        raise BenchError("the ring started counter-clockwise with dir = 0")
-    k_fine = (f_high - f_low) / 256
+
+    # PRE-RUN
+    pre = pre_run(run, coarse, 256)
+    k_fine = pre["k_fine"]
     if k_fine <= 0:
         raise BenchError(f"fine bank gives {k_fine:.3g} Hz a code: wrong sign or no effect")
-    fine = int(round(128 + (F_TARGET - f_low) / k_fine))
+    fine = FINE_FIRST + int(round((F_TARGET - pre["f_settled"]) / k_fine))
     if not 0 <= fine <= 511:
-        raise BenchError(f"coarse {coarse} needs fine code {fine} for 2.4 GHz (f = {f_low / 1e9:.4f} GHz at 128)")
+        raise BenchError(f"coarse {coarse} needs fine code {fine} for 2.4 GHz "
+                         f"(f = {pre['f_settled'] / 1e9:.5f} GHz at {FINE_FIRST})")
+    delta_f = (fine - FINE_FIRST) * k_fine
+    preset_error = pre["f_settled"] + delta_f - F_TARGET
     gain = k_fine * REF_PERIOD / (F_TARGET * TDC_STEP)
     norm = int(round(256 * 0.035 / gain))
-    print(measure.figure("ring_f_ghz", f_low / 1e9 + (fine - 128) * k_fine / 1e9))
+    first_edge = rising_edge_after(pre["cycle"]) + pre["start_error"]
+    load = pre["release"] - REF_PERIOD
+    start = start_after_correction(pre["start_error"], delta_f, F_TARGET, first_edge, load)
+    print(measure.figure("ring_f_ghz", pre["f_settled"] / 1e9))
     print(measure.figure("fine_step_khz", k_fine / 1e3))
     print(measure.figure("fine_preset", fine))
+    print(measure.figure("preset_error_mhz", preset_error / 1e6))
+    print(measure.figure("arbiter_settle_ns", pre["arbiter_settle"] * 1e9))
+    print(measure.figure("release_margin_ps", pre["release_margin"] * 1e12))
+    print(measure.figure("pre_start_error_ps", pre["start_error"] * 1e12))
 
+    # REFUSALS
+    if not pre["clockwise"]:
+        raise BenchError("pre-run: the ring did not run clockwise with dir = 0, or the arbiter read it wrong")
+    if pre["switch_on"] + pre["arbiter_settle"] > JUDGED_FROM - ARBITER_MARGIN:
+        raise BenchError(f"the arbiter settles {pre['arbiter_settle'] * 1e9:.1f} ns after switch-on, too late "
+                         f"for a wait of {DIR_WAIT}")
+    if abs(preset_error) > PRESET_LIMIT:
+        raise BenchError(f"preset {preset_error / 1e6:.3f} MHz off 2.4 GHz")
+    if pre["release_margin"] < RELEASE_MARGIN + abs(delta_f) / F_TARGET * REF_PERIOD:
+        raise BenchError(f"a DCO edge lies {pre['release_margin'] * 1e12:.1f} ps from the divider release")
+    if first_edge > pre["step_time"] - 0.5e-9:
+        raise BenchError("pre-run: the fine code stepped before the first divided edge")
+    if pre_only:
+        print(measure.figure("cpu_s", run.cpu))
+        return 0
+
+    # LOOP
     writes = register_writes(coarse, fine, norm)
-    run.compile_harness(presets_vh(writes), ("BEH_TDC",))
-    probe_cycles = RESET_CYCLES + len(writes) + DIR_WAIT + 12
-    vectors = ["v(ref_clk)", "v(div)", "v(div_rst_n)", "v(p000)", "v(p090)"]
-    text = f"Vref ref_source 0 PWL({reference_pwl(run.vdd, probe_cycles)})\n"
-    text += control_block(probe_cycles * REF_PERIOD, 5e-12, vectors, "probe_waves.txt")
-    run.ngspice("ring_phase.sp", "ring_run.inc", text, "ring_phase.log")
-    e0, cycle = first_error(run, "ring_phase.sp", "probe_waves.txt")
-    shift = 6.5 * TDC_STEP - e0
-
     run.compile_harness(presets_vh(writes), ())
-    cycles = cycle + TRACK_CYCLES
+    cycles = pre["cycle"] + TRACK_CYCLES
+    shift = START_STEPS * TDC_STEP - start
     vectors = LOOP_VECTORS
-    text = f"Vref ref_source 0 PWL({reference_pwl(run.vdd, cycles, cycle, shift)})\n"
+    text = f"Vref ref_source 0 PWL({reference_pwl(run.vdd, cycles, pre['cycle'], shift)})\n"
     text += control_block(cycles * REF_PERIOD, 5e-12, vectors, "waves.txt")
     run.ngspice("loop.sp", "loop_run.inc", text, "loop.log")
-    return loop_figures(run, vectors, cycle)
+    return loop_figures(run, vectors, pre["cycle"], PRE_STOP + cycles * REF_PERIOD)
 
 
 LOOP_VECTORS = ["v(ref_clk)", "v(div)", "v(locked)", "v(p000)", "v(p090)", "i(vsupply)",
                 "v(k5)", "v(k4)", "v(k3)", "v(k2)", "v(k1)", "v(k0)", "v(lol)", "v(en)", "v(div_rst_n)"]
 
 
-def loop_figures(run, vectors, cycle):
-    """Figures of a transistor loop run from its waves.txt; `cycle` is the planned first compared cycle."""
+def loop_figures(run, vectors, cycle, simulated):
+    """Figures of a transistor loop run from its waves.txt; `cycle` is the first compared cycle of the pre-run."""
     data, ref, div, phase_error, held, times, errors = settle_figures(run, "waves.txt", vectors)
     t = data["time"]
     last = ref[-HOLD_CYCLES - 1:]
@@ -346,17 +422,31 @@ def loop_figures(run, vectors, cycle):
     window = (p000 > last[0]) & (p000 < last[-1])
     clockwise = int(measure.wave_direction(p000[window], p090[(p090 > last[0]) & (p090 < last[-1])]) == 1)
     locked = int(held and clockwise and phase_error < PHASE_LIMIT)
-    # A direction restart in the loop run moves the release; the start error is then not the one planned.
+
+    # The presets hold from the load, a cycle before the release, until the first update three cycles after it.
     release = measure.crossings(t, data["v(div_rst_n)"], run.vdd / 2)
-    start_error, start_time = first_compared_error(times, errors, release[-1])
-    print(measure.figure("release_cycle_shift", round((start_time - rising_edge_after(cycle)) / REF_PERIOD)))
-    print(measure.figure("start_error_steps", start_error / TDC_STEP))
+    if release.size != 1:
+        raise BenchError(f"loop: the divider was released {release.size} times")
+    preset = (p000 > release[0] - REF_PERIOD + 1e-9) & (p000 < release[0] + 3 * REF_PERIOD - 1e-9)
+    preset_error = measure.fitted_frequency(p000[preset]) - F_TARGET
+    start_error, start_time = first_compared_error(times, errors, release[0])
+    shift = round((start_time - rising_edge_after(cycle)) / REF_PERIOD)
+    steps = start_error / TDC_STEP
+    print(measure.figure("loop_preset_error_mhz", preset_error / 1e6))
+    print(measure.figure("release_cycle_shift", shift))
+    print(measure.figure("start_error_steps", steps))
     print(measure.figure("phase_error_ps", phase_error * 1e12))
     print(measure.figure("lock_held", int(held)))
     print(measure.figure("clockwise", clockwise))
     print(measure.figure("power_mw", power * 1e3))
-    print(measure.figure("locked", locked))
-    print(measure.figure("cpu_s", run.cpu))
     np.savetxt(run.folder / "phase_errors.txt", np.column_stack([times, errors]), header="t_ref error")
-    return 0
 
+    # A run that did not start as planned is refused rather than judged.
+    if shift != 0:
+        raise BenchError(f"the loop released the divider {shift} cycles after the pre-run")
+    if not START_RANGE[0] <= steps <= START_RANGE[1]:
+        raise BenchError(f"the loop started {steps:.2f} steps off, outside 5 to 8")
+    print(measure.figure("locked", locked))
+    print(measure.figure("sim_ns", simulated * 1e9))
+    print(measure.figure("cpu_s", run.cpu))
+    return 0

@@ -172,3 +172,18 @@ def figure(name, value):
     if value is None or (isinstance(value, float) and not math.isfinite(value)):
         raise MeasureError(f"figure {name} has no value")
     return f"{name} = {value:.6g}"
+
+
+def fitted_frequency(edges):
+    """Frequency from a least-squares line through successive edge times."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasureError("too few edges for a frequency")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise MeasureError("edge times do not increase")
+    if periods.max() > 1.5 * np.median(periods):
+        raise MeasureError("an edge is missing in the window")
+    index = np.arange(edges.size)
+    slope = np.polyfit(index, edges, 1)[0]
+    return float(1 / slope)

@@ -38,12 +38,35 @@ module loop_harness (
     logic        reg_we;
     logic [15:0] reg_rdata;
     logic        cal_fail;
+    logic [4:0]  coarse_logic;
+    logic [8:0]  fine_logic;
+    logic [8:0]  fine_code;
+    logic        dco_en_logic;
+    logic        dco_dir_logic;
+    logic        div_rst_n_logic;
+    logic        locked_logic;
+    logic        lol_logic;
 
     aborot_logic dut (
         .clk_ref, .clk_retime, .rst_n, .tdc_q, .pfd_up, .pfd_dn, .pfd_sign, .dir_sense,
-        .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .coarse, .fine,
-        .dco_en, .dco_dir, .div_rst_n, .tdc_clear, .locked, .lol, .cal_fail
+        .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .coarse(coarse_logic), .fine(fine_logic),
+        .dco_en(dco_en_logic), .dco_dir(dco_dir_logic), .div_rst_n(div_rst_n_logic), .tdc_clear,
+        .locked(locked_logic), .lol(lol_logic), .cal_fail
     );
+
+    // LOGIC OUTPUTS
+    // The clk_ref outputs leave through the clock-to-output delay of the logic's flops and wires. The
+    // delay also keeps them apart from a divided-clock edge at lock: d_cosim drops the earlier of two
+    // output changes that reach ngspice in one time step.
+    localparam real OUTPUT_DELAY_PS = 300.0;
+
+    assign #(OUTPUT_DELAY_PS) coarse    = coarse_logic;
+    assign #(OUTPUT_DELAY_PS) fine      = fine_code;
+    assign #(OUTPUT_DELAY_PS) dco_en    = dco_en_logic;
+    assign #(OUTPUT_DELAY_PS) dco_dir   = dco_dir_logic;
+    assign #(OUTPUT_DELAY_PS) div_rst_n = div_rst_n_logic;
+    assign #(OUTPUT_DELAY_PS) locked    = locked_logic;
+    assign #(OUTPUT_DELAY_PS) lol       = lol_logic;
 
     // RESET AND REGISTER WRITES
     int cycle = 0;
@@ -81,12 +104,27 @@ module loop_harness (
     end
     assign stop = div_out;
 `else
-    assign div_out = div_in;
+    // held, so that no output change follows the divided edge
+    assign div_out = 1'b0;
     assign stop = div_in;
 `endif
 
+    // FINE CODE
+`ifdef PRE_RUN
+    // The pre-run steps the fine code once, after the first compared edge, to measure the fine gain.
+    logic fine_stepped = 1'b0;
+    initial #(FINE_STEP_PS) fine_stepped = 1'b1;
+    assign fine_code = fine_stepped ? fine_logic + 9'(FINE_STEP) : fine_logic;
+`else
+    assign fine_code = fine_logic;
+`endif
+
     // TDC
-`ifdef BEH_TDC
+`ifdef PRE_RUN
+    // zero error in every cycle, so the filter holds its preset
+    always @(clk_ref) clk_retime <= #(RETIME_DELAY_PS) clk_ref;
+    assign tdc_q = {{(N - K){1'b0}}, {K{1'b1}}};
+`elsif BEH_TDC
     realtime t_start, t_stop;
     bit got_start, got_stop;
     int code_beh;

@@ -89,6 +89,18 @@ XCD1P coarse_gate1 coarse1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as
 XCD0N coarse_gate0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate of 40 um of switches
 XCD0P coarse_gate0 coarse0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gate of 40 um of switches
 
+* COARSE BIAS DRIVERS
+XCB4N coarse_bias4 coarse_gate4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high while the bit is set
+XCB4P coarse_bias4 coarse_gate4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; high while the bit is set
+XCB3N coarse_bias3 coarse_gate3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high while the bit is set
+XCB3P coarse_bias3 coarse_gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; high while the bit is set
+XCB2N coarse_bias2 coarse_gate2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high while the bit is set
+XCB2P coarse_bias2 coarse_gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; high while the bit is set
+XCB1N coarse_bias1 coarse_gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high while the bit is set
+XCB1P coarse_bias1 coarse_gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; high while the bit is set
+XCB0N coarse_bias0 coarse_gate0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; high while the bit is set
+XCB0P coarse_bias0 coarse_gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; high while the bit is set
+
 * COARSE BANK
 * A set bit turns its switches off and removes the MIM, so a higher code runs faster.
 XCC4A0 a0 coarse4_a0 sky130_fd_pr__cap_mim_m3_1 w=3.447 l=3.447 m=16 ; 16 units of the step
@@ -172,15 +184,60 @@ XSC0A3 coarse0_a3 coarse_gate0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.4
 XCC0B3 b3 coarse0_b3 sky130_fd_pr__cap_mim_m3_1 w=3.447 l=3.447 ; one unit of the step
 XSC0B3 coarse0_b3 coarse_gate0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; about 100 ohm a unit, switched-MIM Q above 20
 
+* COARSE PLATE BIAS
+* While a bit is set its switches are off and each bottom plate is held at its tap's mean level through
+* a small nfet. The plate then follows the tap within the rails, so no switch junction conducts and the
+* plate settles within a few ns of a code change instead of pumping itself below ground.
+XBC4A0 a0 coarse_bias4 coarse4_a0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC4A1 a1 coarse_bias4 coarse4_a1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC4A2 a2 coarse_bias4 coarse4_a2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC4A3 a3 coarse_bias4 coarse4_a3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC4B0 b0 coarse_bias4 coarse4_b0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC4B1 b1 coarse_bias4 coarse4_b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC4B2 b2 coarse_bias4 coarse4_b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC4B3 b3 coarse_bias4 coarse4_b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC3A0 a0 coarse_bias3 coarse3_a0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC3A1 a1 coarse_bias3 coarse3_a1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC3A2 a2 coarse_bias3 coarse3_a2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC3A3 a3 coarse_bias3 coarse3_a3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC3B0 b0 coarse_bias3 coarse3_b0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC3B1 b1 coarse_bias3 coarse3_b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC3B2 b2 coarse_bias3 coarse3_b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC3B3 b3 coarse_bias3 coarse3_b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC2A0 a0 coarse_bias2 coarse2_a0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC2A1 a1 coarse_bias2 coarse2_a1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC2A2 a2 coarse_bias2 coarse2_a2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC2A3 a3 coarse_bias2 coarse2_a3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC2B0 b0 coarse_bias2 coarse2_b0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC2B1 b1 coarse_bias2 coarse2_b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC2B2 b2 coarse_bias2 coarse2_b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC2B3 b3 coarse_bias2 coarse2_b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC1A0 a0 coarse_bias1 coarse1_a0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC1A1 a1 coarse_bias1 coarse1_a1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC1A2 a2 coarse_bias1 coarse1_a2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC1A3 a3 coarse_bias1 coarse1_a3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC1B0 b0 coarse_bias1 coarse1_b0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC1B1 b1 coarse_bias1 coarse1_b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC1B2 b2 coarse_bias1 coarse1_b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC1B3 b3 coarse_bias1 coarse1_b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC0A0 a0 coarse_bias0 coarse0_a0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC0A1 a1 coarse_bias0 coarse0_a1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC0A2 a2 coarse_bias0 coarse0_a2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC0A3 a3 coarse_bias0 coarse0_a3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC0B0 b0 coarse_bias0 coarse0_b0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC0B1 b1 coarse_bias0 coarse0_b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC0B2 b2 coarse_bias0 coarse0_b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+XBC0B3 b3 coarse_bias0 coarse0_b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 15 kohm a unit, five times the unit MIM's reactance at 2.4 GHz
+
 * FIXED LOAD
-XCPADA0 a0 vss sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77 ; sets the band centre
-XCPADB0 b0 vss sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77 ; sets the band centre
-XCPADA1 a1 vss sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77 ; sets the band centre
-XCPADB1 b1 vss sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77 ; sets the band centre
-XCPADA2 a2 vss sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77 ; sets the band centre
-XCPADB2 b2 vss sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77 ; sets the band centre
-XCPADA3 a3 vss sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77 ; sets the band centre
-XCPADB3 b3 vss sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77 ; sets the band centre
+XCPADA0 a0 vss sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 ; sets the band centre
+XCPADB0 b0 vss sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 ; sets the band centre
+XCPADA1 a1 vss sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 ; sets the band centre
+XCPADB1 b1 vss sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 ; sets the band centre
+XCPADA2 a2 vss sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 ; sets the band centre
+XCPADB2 b2 vss sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 ; sets the band centre
+XCPADA3 a3 vss sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 ; sets the band centre
+XCPADB3 b3 vss sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 ; sets the band centre
 
 * FINE BANK DRIVERS
 XFD8N fine_drive8 fine8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives varactor sources and drains

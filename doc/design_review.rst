@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through
-it by reading and arithmetic and ran no circuit simulation. A second review of the plan added C1 to C5. The
-table keeps each finding with its fix and the test or run that covers it. Where that test or run does not exist
+it by reading and arithmetic and ran no circuit simulation. A second review of the plan added C1 to C5. R12 to R14 come from reading the
+first transistor loop (its netlists, the waveforms of its CI run and a ring-alone run), and R15 to R21 from a
+review of the plan revised after it. The table keeps each finding with its fix and the test or run that covers it. Where that test or run does not exist
 yet, the entry says so and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -88,6 +89,73 @@ yet, the entry says so and the item stands in ``signoff/pending``.
      - medium
      - Budgets corrected; CI is planned at about 40 minutes on 8 cores.
      - The CI run time is recorded in the README.
+   * - R12
+     - At coarse 16 the bottom plates of the unselected bit-4 units floated between -0.64 and +0.86 V, the
+       switch junction conducted, and the ring drifted by more than 1 MHz over 150 ns after switch-on.
+     - high
+     - Every unselected plate is tied to its tap through a small nfet while its bit is set. Built in dco_core.
+     - Ring alone at coarse 16 (schematic, tt): 2.383481 GHz held to 0.1 kHz from 20 to 150 ns. The loop bench
+       prints the pre-run's preset error and the preset error measured in the loop. The dco bench's drift row
+       at every corner is not built yet (pending).
+   * - R13
+     - A preset 0.8 MHz off leaves about 35 ps of proportional-path error, which the integrator removes over
+       about 190 cycles, so a short run ends above the 20 ps of ``locked``.
+     - high
+     - The loop bench takes the preset from a pre-run of the ring at the preset codes after it has settled,
+       corrects the fine code once from the fine gain measured in the same run, and refuses to start the loop
+       when the preset is more than 0.2 MHz off.
+     - Loop bench (preset_error_mhz, loop_preset_error_mhz); lock_typical.
+   * - R14
+     - A dir_wait of 4 judged the arbiter about 10 ns after switch-on. The check failed in the loop run but not
+       in the probe run, the ring restarted and the loop started -10.8 steps off.
+     - medium
+     - The sequencer judges only the last four samples of its wait. The loop bench measures the arbiter settling
+       in its pre-run (6.2 ns at tt), uses a wait of 6 (first judged sample 20 ns after switch-on), and refuses
+       a run whose release cycle differs from the pre-run's.
+     - Loop bench (arbiter_settle_ns, release_cycle_shift). The phases bench's arbiter settle time at every
+       corner and the logic bench's late-settling case are not built yet (pending).
+   * - R15
+     - The path from the retiming register through the decode, the gain multiply and the integrator add needs
+       about 11 ns at tt against the 7 ns that one cycle of latency leaves.
+     - high
+     - Two cycles of latency with the gains derived again. Not built yet.
+     - Flow bench setup slack and the model (pending).
+   * - R16
+     - A plain TDC acts as a dead zone one step wide, so the edge wanders across the step inside the jitter
+       band.
+     - high
+     - A 2-bit subtractive dither on START and a first-order sigma-delta on the fine code. Not built yet.
+     - Model bench jitter and the tdc bench's dither step (pending).
+   * - R17
+     - The acquisition gear of alpha x 4 and rho x 16 runs on the raw gain and goes unstable at 1.5 times
+       nominal with two cycles of latency.
+     - high
+     - A gear of alpha x 3 and rho x 9. Not built yet.
+     - Model bench lock_time at ff and the logic bench cases at 0.6 and 1.6 times nominal gain (pending).
+   * - R18
+     - With two cycles of latency the one-cycle gains give 2.34 MHz, so a 7 % gain error leaves the bandwidth
+       window.
+     - medium
+     - alpha G of about 0.088 and rho G of about 0.00046. Not built yet.
+     - Model bench bandwidth and peaking (pending).
+   * - R19
+     - The dither stage's insertion delay on START has nothing to match it on STOP, so the loop would lock that
+       much late.
+     - high
+     - A copy of the dither stage held at setting 0 on STOP. Not built yet.
+     - tdc bench code k at zero time and static_phase_error (pending).
+   * - R20
+     - The model starts on frequency while the transistor loop starts up to 0.2 MHz off, which gives 20 to 33 %
+       of step error.
+     - medium
+     - The model starts from the measured preset offset and the logic's own dither sequence. Not built yet.
+     - model_agreement_typical (pending).
+   * - R21
+     - The 135-degree modes keep most of the start-up margin, and an identical restart repeats the same mode.
+     - medium
+     - Start the ring from rest at both coarse ends at every corner and in the mismatch seeds, and restart at
+       coarse 0 after a failed band search. Not built yet.
+     - Modes bench and the logic bench's failed band search (pending).
    * - C1
      - The PFD's up and dn are short pulses, so the logic could not read the sign of an error beyond the TDC
        range.

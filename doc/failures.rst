@@ -32,6 +32,15 @@ Buffer duty
    the input pfet from 2 to 1.5 um and set the output pfet to 3.8 um. A change of 0.2 um moves the duty by about
    1 %, so the buffer needs the mismatch run of the phases bench.
 
+Floating coarse plates
+   With a coarse bit set, its switches are off and the bottom plates of its MIM units floated. At coarse 16 the
+   plate of the bit-4 units swung from -0.64 to +0.86 V, so the switch junction conducted on every trough and
+   pumped the plate, and the ring drifted from 2.4003 GHz (50 to 60 ns after switch-on) to 2.4010 GHz (140 to
+   150 ns) and was still moving (ring alone at fine 256, schematic, tt). A small nfet (0.42/0.5 um a unit) now
+   ties each plate to its own tap while the bit is set. The plate then follows the tap between 0.10 and 1.43 V,
+   and the same run holds 2.383481 GHz to 0.1 kHz from 20 to 150 ns. The bias device's channel adds to the
+   load of a removed unit and moved the band 17 MHz down, so the fixed plate was trimmed from 7.77 to 7.0 um.
+
 Spacing error from single-tap fine bits
    The small fine bits first sat on single taps and gave about 2 ps of spacing error. They are now spread so that
    every tap pair carries 15 or 16 units, and the error is under 0.4 ps.

@@ -85,3 +85,61 @@ def test_presets_and_writes():
     assert f"localparam int NUM_WRITES = {len(writes)};" in text
     assert "2: write_addr = 4'd8;" in text
     assert "4: write_data = 16'd257;" in text
+
+
+# PRE-RUN
+
+def pre_waves(f_first=2.3996e9, f_stepped=2.4062e9, lag=0.25, sense_fall=50e-9, step=137e-9, release=125.06e-9):
+    """Pre-run waves: ring switched on at 35 ns, arbiter settling low, divider release, one fine step."""
+    time = np.arange(0.0, 150e-9, 2e-12)
+    phase = np.where(time < step, f_first * time, f_first * step + f_stepped * (time - step))
+    ring = np.where(np.mod(phase, 1.0) < 0.5, 1.8, 0.0)
+    quarter = np.where(np.mod(phase - lag, 1.0) < 0.5, 1.8, 0.0)
+
+    def level(at):
+        return np.where(time >= at, 1.8, 0.0)
+
+    sense = np.where((time >= 36e-9) & (time < sense_fall), 1.8, 0.0)
+    return {"time": time, "v(p000)": ring, "v(p090)": quarter, "v(en)": level(35.05e-9),
+            "v(f6)": level(step), "v(div_rst_n)": level(release), "v(dir_sense)": sense}
+
+
+def test_pre_run_figures_known_answers():
+    figures = loopbench.pre_run_figures(pre_waves(), 1.8)
+    assert figures["f_settled"] == pytest.approx(2.3996e9, abs=5e3)
+    assert figures["k_fine"] == pytest.approx((2.4062e9 - 2.3996e9) / loopbench.FINE_PROBE, rel=0.01)
+    assert figures["arbiter_settle"] == pytest.approx(50e-9 - 35.05e-9, abs=5e-12)
+    assert figures["clockwise"] == 1
+    assert figures["release"] == pytest.approx(125.06e-9, abs=2e-12)
+    assert 0 <= figures["release_margin"] <= 0.5 / 2.3996e9
+
+
+def test_pre_run_figures_direction_and_sense():
+    assert loopbench.pre_run_figures(pre_waves(lag=0.75), 1.8)["clockwise"] == 0
+    late = loopbench.pre_run_figures(pre_waves(sense_fall=80e-9), 1.8)
+    assert late["arbiter_settle"] == pytest.approx(80e-9 - 35.05e-9, abs=5e-12)
+    stuck = pre_waves()
+    stuck["v(dir_sense)"] = np.where(stuck["time"] >= 36e-9, 1.8, 0.0)
+    assert loopbench.pre_run_figures(stuck, 1.8)["clockwise"] == 0
+
+
+def test_pre_run_figures_refuse_missing_events():
+    waves = pre_waves()
+    waves["v(f6)"] = np.zeros_like(waves["time"])
+    with pytest.raises(BenchError):
+        loopbench.pre_run_figures(waves, 1.8)
+    waves = pre_waves()
+    waves["v(div_rst_n)"] = np.zeros_like(waves["time"])
+    with pytest.raises(BenchError):
+        loopbench.pre_run_figures(waves, 1.8)
+    waves = pre_waves()
+    waves["v(p000)"][(waves["time"] > 90e-9) & (waves["time"] < 92e-9)] = 0.0
+    with pytest.raises(MeasureError):
+        loopbench.pre_run_figures(waves, 1.8)
+
+
+def test_start_after_correction_sign():
+    # 1 MHz faster for 20 ns moves the divided edge 8.3 ps earlier
+    moved = loopbench.start_after_correction(40e-12, 1e6, 2.4e9, 135e-9, 115e-9)
+    assert moved == pytest.approx(40e-12 - 8.333e-12, abs=0.01e-12)
+    assert loopbench.start_after_correction(40e-12, -1e6, 2.4e9, 135e-9, 115e-9) > 40e-12

@@ -135,3 +135,15 @@ def test_figure_line():
     assert measure.figure("power_mw", 12.5) == "power_mw = 12.5"
     with pytest.raises(MeasureError):
         measure.figure("locked", float("nan"))
+
+
+def test_fitted_frequency_known_and_refused():
+    edges = 3e-9 + np.arange(60) / 2.4e9
+    assert measure.fitted_frequency(edges) == pytest.approx(2.4e9, rel=1e-9)
+    assert measure.fitted_frequency(edges[::2]) == pytest.approx(1.2e9, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.fitted_frequency(edges[:2])
+    with pytest.raises(MeasureError):
+        measure.fitted_frequency(edges[::-1])
+    with pytest.raises(MeasureError):
+        measure.fitted_frequency(np.delete(edges, 30))

@@ -1,8 +1,8 @@
-* Aborot ring, divider and reference buffer under the logic, up to the first comparison
+* Aborot ring, divider and reference buffer under the logic: loop pre-run up to the first comparison
 .include header.spice
 .include cells.spice
 .include levels.spice
-.include ring_run.inc
+.include loop_run.inc
 
 * SUPPLY AND REFERENCE
 Vsupply vdd 0 {vdd}
@@ -15,6 +15,14 @@ Xwire_ref ref_clk 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 Xwire_div div 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 Xring en dir c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 div_rst_n
 + p000 p045 p090 p135 p180 p225 p270 p315 div dir_sense vdd 0 aborot_ring
+
+* TDC AND PFD INPUTS
+* The clock pins that the TDC front ends and the PFD put on ref_clk and div in the loop deck, so that
+* both edges arrive as they do there.
+Xstart_load ref_clk 0 vdd 0 0 vdd vdd start_load_q sky130_fd_sc_hd__dfstp_1
+Xup_load ref_clk vdd vdd 0 0 vdd vdd up_load_q sky130_fd_sc_hd__dfrtp_1
+Xstop_load div 0 vdd 0 0 vdd vdd stop_load_q sky130_fd_sc_hd__dfstp_1
+Xdn_load div vdd vdd 0 0 vdd vdd dn_load_q sky130_fd_sc_hd__dfrtp_1
 
 * LOGIC
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
