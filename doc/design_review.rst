@@ -43,7 +43,7 @@ yet, the entry says so and the item stands in ``signoff/pending``.
      - high
      - Retiming flops run inside the logic, data-path loads are capacitors equal to the measured clkbuf_4 input,
        and the deck stays under 1,400 MOSFETs.
-     - ``tests/test_deck_size.py`` counts the flattened loop deck (1,219). The loop bench prints its CPU time.
+     - ``tests/test_deck_size.py`` counts the flattened loop deck (1,269). The loop bench prints its CPU time.
    * - R5
      - With a saturated TDC the first lock after band search took 4 to 16 us, and the fine code could rest at a
        rail long enough to set a false ``cal_fail``.

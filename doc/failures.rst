@@ -153,16 +153,38 @@ Upper TDC bits lost at the cosim boundary
    benches. This also spoiled the first whole transistor loop run.
 
 Whole transistor loop not locked at typical
-   Three whole transistor runs at tt are recorded. The first never corrected, because the TDC stayed set after
-   reset and the upper TDC bits were lost at the cosim boundary (both above). The second, with the transistor
-   reference buffer, TDC and PFD around the behavioural oscillator and divider, failed on the front ends that set
-   again at the release of clear. After both fixes that loop locks (mean error 1.5 ps). The third ran every
-   analog block as transistors in the CI run of the loop bench and did not lock within its 36 cycles. Its first
-   direction check failed and restarted the ring, because a dir_wait of 4 cycles judges the arbiter about 10 ns
-   after the ring starts, before it has settled. The release therefore came nine cycles after the bench's own
-   phase probe, so the start error was -10.8 steps rather than 5 to 8. The loop then pulled the error from
-   -108 ps to -34 ps, still settling. The fine preset came from a window 12 to 25 ns after the ring starts and
-   left the ring about 0.8 MHz fast in the loop, which the integrator (rho times G of 0.0006) removes over about
-   170 cycles. lock_typical stays pending with this run's figures (locked 0, mean |t(div) - t(ref)| 36.2 ps over
-   the last 10 cycles, 19.0 mW). The next run uses a dir_wait of 8, measures the preset later in the ring's life
-   and refuses a run whose release differs from the probe's.
+   The first three whole transistor runs at tt did not lock. The first never corrected, because the TDC stayed
+   set after reset and the upper TDC bits were lost at the cosim boundary (both above). The second, with the
+   transistor reference buffer, TDC and PFD around the behavioural oscillator and divider, failed on the front
+   ends that set again at the release of clear. After both fixes that loop locks (mean error 1.5 ps). The third
+   ran every analog block as transistors in the CI run of the loop bench and did not lock within its 36 cycles.
+   Its first direction check failed and restarted the ring, because a dir_wait of 4 cycles judged the arbiter
+   about 10 ns after the ring started. The release therefore came nine cycles after the bench's own phase probe,
+   so the start error was -10.8 steps rather than 5 to 8. The loop then pulled the error from -108 ps to -34 ps
+   and was still settling. The fine preset came from a window 12 to 25 ns after switch-on and left the ring about
+   0.8 MHz fast, which the integrator removes over about 170 cycles, and the ring itself was still drifting
+   (floating coarse plates, above). That run gave locked 0, 36.2 ps and 19.0 mW.
+
+   The bench was then rebuilt around one pre-run of 150 ns at the loop's own timeline: the ring settles from
+   switch-on, the fine gain comes from one step of the fine code after the first compared edge, the preset is
+   corrected once, and the loop is refused when the preset is more than 0.2 MHz off, when the arbiter settles
+   too late for the wait, or when the loop releases the divider on another cycle. Together with the plate bias
+   the preset now holds: -0.033 MHz predicted by the pre-run and -0.032 MHz measured in the loop.
+
+Lock flag one cycle late
+   The first run of the rebuilt loop bench (signoff sim at tt, schematic) settled from 5.96 steps to a mean
+   |t(div) - t(ref)| of 2.2 ps, clockwise, at 19.05 mW, but printed locked 0. The flag rose at 335.7 ns, and the
+   last ten samples began at 328 ns. The TDC reads about 1.5 steps high near zero (code 25 at +12.9 ps, code 23
+   from +7.2 to -4.2 ps), so the lock window of two steps was reached only at +10.8 ps and the count of 8
+   started at 255 ns. The loop run was lengthened by three reference cycles to 460 ns, and the CI run that
+   followed printed locked 1 (flag from 335.7 ns, mean 3.6 ps over the last ten cycles, 19.05 mW). The TDC's
+   offset is left to the tdc bench and the static phase error row.
+
+Logic changes lost at the cosim boundary
+   In the behavioural loop with a start of 5.5 steps the lock flag was set in Icarus at 284.7 ns but never
+   reached the deck; ngspice's ``eprint`` showed the digital node unchanged. At lock the divided edge, which the
+   behavioural divider drives out of the harness, comes within picoseconds of the reference edge that sets the
+   flag. In d_cosim's source a second flush of output changes in one call marks every port outside it as
+   unchanged, so the first change is lost. The harness now holds ``div_out`` in the transistor decks, where
+   nothing reads it, and gives the clk_ref outputs 300 ps of clock-to-output delay, which keeps them apart from
+   any divided edge near lock. The same run then locks.

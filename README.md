@@ -27,8 +27,8 @@ schematic runs (no block is drawn yet). Pending rows are listed with their reaso
 
 | row | figure | limit | value | run | status |
 |---|---|---|---|---|---|
-| range_low | dco.f_low_ghz | ≤ 2.34 GHz | — | — | pending: dco bench not built (schematic tt ring: 2.187 GHz at coarse 0, oscillator design runs) |
-| range_high | dco.f_high_ghz | ≥ 2.46 GHz | — | — | pending: dco bench not built (schematic tt ring: 2.668 GHz at coarse 31, oscillator design runs) |
+| range_low | dco.f_low_ghz | ≤ 2.34 GHz | — | — | pending: dco bench not built (ring alone at coarse 0, fine 0: 2.180 GHz, schematic, tt, design run) |
+| range_high | dco.f_high_ghz | ≥ 2.46 GHz | — | — | pending: dco bench not built (ring alone at coarse 31, fine 511: 2.678 GHz, schematic, tt, design run) |
 | band_overlap | dco.band_overlap | ≥ 1/3 step | — | — | pending: dco bench not built |
 | phase_spacing | phases.spacing_error_ps | ≤ 4 ps | — | — | pending: phases bench not built |
 | phase_spacing_mismatch | phases.spacing_error_ps, 10 seeds | ≤ 4 ps | — | — | pending |
@@ -45,9 +45,9 @@ schematic runs (no block is drawn yet). Pending rows are listed with their reaso
 | bandwidth | model.bandwidth_mhz | 1.4 to 2.6 MHz | — | — | pending: model bench not built |
 | peaking | model.peaking_db | ≤ 1 dB | — | — | pending: model bench not built |
 | lock_time | model.lock_time_us | ≤ 10 us | — | — | pending: model bench, band search and acquisition not built |
-| lock_typical | loop.locked | 1 | 0 (mean \|t(div) − t(ref)\| 36.2 ps, still settling) | loop bench, schematic, tt, CI run | unmet, pending after three recorded attempts |
+| lock_typical | loop.locked | 1 | 1 (mean \|t(div) − t(ref)\| 3.6 ps over the last 10 cycles) | loop bench, schematic, tt, CI run | met |
 | model_agreement_typical | loop.step_error_pct | ≤ 20 % | — | — | pending: model not built |
-| analog_power | loop.power_mw | ≤ 50 mW | 19.0 mW | loop bench, schematic, tt, CI run | met |
+| analog_power | loop.power_mw | ≤ 50 mW | 19.05 mW | loop bench, schematic, tt, CI run | met |
 | lock_settling | settle.locked | 1 | — | — | pending: settle bench not built |
 | lock_count | cycles.count | 24 | — | — | pending: cycles bench not built |
 | lock_correction | cycles.correction_ok | 1 | — | — | pending: cycles bench not built |
@@ -72,20 +72,42 @@ Rows of the project's own configuration, from the review of the plan:
 | arbiter_clockwise_steady | arbiter.q_clockwise_max_v | −0.18 to 0.18 V | 0.9 mV at tt | arbiter bench, schematic, tt ss ff | met at tt, ss and ff |
 | arbiter_counter_steady | arbiter.q_counter_min_v | ≥ 1.53 V | 1.80 V at tt | arbiter bench, schematic, tt ss ff | met at tt, ss and ff |
 
-The whole transistor loop has not locked yet. In its CI run the first direction check restarted the ring, so
-the loop started 10.8 steps early instead of 5 to 8 steps late, and it had pulled the error to −34 ps and was
-still settling when the run ended. The same loop with the behavioural oscillator and divider around the
-transistor reference buffer, TDC and PFD locks with a mean error of 1.5 ps (loop bench with `--behavioural
---swap-tdc`, schematic, tt, run outside CI). `make loop-beh` closes the all-behavioural loop (model blocks, mean
-error 7 ps) in seconds. `doc/failures.rst` records the three attempts and the changes for the next run.
+The whole transistor loop locks at tt. The loop bench first runs the ring, divider and reference buffer under
+the logic for 150 ns (the pre-run), with the loop held and the TDC and PFD clock pins as loads. The ring
+starts clockwise through the direction control, the arbiter settles, and the logic releases the divider on
+the same cycle as in the loop. The pre-run gives the settled ring frequency at fine 256, the fine gain from
+one step of the fine code, the arbiter settling time and the start error. The fine code is corrected once, and
+the loop is refused when the preset is more than 0.2 MHz off, when the arbiter settles too late for the wait
+of 6 cycles, or when a DCO edge lies too close to the divider release. The whole transistor deck then runs
+460 ns: reset, switch-on at 35 ns, the direction check, the presets in manual mode with `lock_count` written
+to 8 (the register default is 32), and a reference step that puts the first compared edge 6 TDC steps late.
+`locked` is 1 only when the flag holds over the last 10 cycles, the wave runs clockwise, and the mean
+|t(div) − t(ref)| at the TDC inputs over those cycles is under 20 ps. A run whose start lies outside 5 to 8
+steps or whose divider release moved is refused.
 
-The loop bench starts the ring clockwise through the direction control, lets the arbiter confirm the direction,
-loads preset codes in manual mode with `lock_count` written to 8 (the register default is 32), and runs from a
-phase error of 5 to 8 TDC steps until the lock flag has held for 10 reference cycles. The preset fine code
-comes from the bench's own short run of the transistor ring, and the phase error from a second short run of the
-ring, divider and logic, after which the reference takes a phase step. `locked` is 1 only when the flag holds
-over the last 10 cycles, the wave runs clockwise, and the mean |t(div) − t(ref)| at the TDC inputs over those
-cycles is under 20 ps.
+| figure | value (loop bench, schematic, tt, CI run) |
+|---|---|
+| ring at coarse 16, fine 256 (pre-run) | 2.39888 GHz |
+| fine step (pre-run) | 68.2 kHz |
+| fine preset | 272 |
+| preset error, pre-run / measured in the loop | −0.033 / −0.032 MHz |
+| arbiter settling after switch-on | 6.2 ns |
+| start error | 5.96 steps of 9 ps |
+| mean \|t(div) − t(ref)\|, last 10 cycles | 3.6 ps |
+| power | 19.05 mW |
+| simulated time, CPU time | 150 + 460 ns, 3,836 s |
+
+The pre-run and the loop share a 5 ps step limit, at which the trapezoidal rule runs the ring about 1 MHz
+slower than at 2 ps, so ring figures from the two kinds of run differ by that much. The whole deck, with the
+TDC switching, gives the pre-run's frequency within 10 kHz at fine 256 (one run of the whole deck held at its
+presets, outside CI), so the preset carries over. The TDC reads about 1.5 steps high near zero (code 23 from
++7 to −4 ps in the first run of this bench, `doc/failures.rst`), which the tdc bench and the static phase
+error row will measure.
+
+The same loop with the behavioural oscillator and divider around the transistor reference buffer, TDC and
+PFD locks with a mean error of 1.8 ps (`loop_bench.py --behavioural --swap-tdc`, schematic, tt, outside
+CI). `make loop-beh` closes the all-behavioural loop (model blocks, mean error 4.2 ps) in seconds.
+`doc/failures.rst` records the earlier attempts.
 
 ![Loop run at tt](doc/lock_transient.png)
 
@@ -97,7 +119,7 @@ The plot is generated by `scripts/plot_lock.py` from the loop bench's run folder
 | block | file | MOSFETs |
 |---|---|---|
 | rtwo_segment | circuits/rtwo_segment.spice | 0 (ideal RLGC, outside the drawn cells) |
-| dco_core | circuits/dco_core.spice | 158 |
+| dco_core | circuits/dco_core.spice | 208 |
 | phase_buffer (×8) | circuits/phase_buffer.spice | 10 |
 | dir_sampler, dir_load (×6) | circuits/dir_sampler.spice, circuits/dir_load.spice | 30, 4 |
 | divider, divider_load (×7) | circuits/divider.spice, circuits/divider_load.spice | 59, 2 |
@@ -107,7 +129,7 @@ The plot is generated by `scripts/plot_lock.py` from the loop bench's run folder
 | ring and analog levels | circuits/aborot_ring.spice, circuits/aborot_analog.spice | |
 | logic | rtl/aborot_logic.sv and its parts | |
 
-The loop deck holds 1,219 MOSFETs (`tests/test_deck_size.py`, limit 1,400). The retiming flops run inside
+The loop deck holds 1,269 MOSFETs (`tests/test_deck_size.py`, limit 1,400). The retiming flops run inside
 the logic there, and each data-path load is a capacitor equal to the measured clkbuf_4 input (1.71 fF) plus
 20 fF of wire.
 
@@ -150,8 +172,9 @@ the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 
 The Python environment is a virtual environment with numpy, scipy, control, pytest, cocotb and matplotlib.
 
-CI took about 65 minutes on 8 cores in its last run, nearly all of it the loop bench (3,627 s of CPU for
-the two short ring runs and the whole transistor loop).
+CI took 65 minutes on 8 cores in its last run (clean clone, empty HOME), nearly all of it the loop bench:
+610 simulated ns (150 of pre-run and 460 of whole transistor loop) and 3,836 s of CPU. The other benches run
+beside it. The loop bench's limit is 100 minutes.
 
 ## Documents
 
