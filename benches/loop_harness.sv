@@ -56,8 +56,8 @@ module loop_harness (
 
     // LOGIC OUTPUTS
     // The clk_ref outputs leave through the clock-to-output delay of the logic's flops and wires. The
-    // delay also keeps them apart from a divided-clock edge at lock: d_cosim drops the earlier of two
-    // output changes that reach ngspice in one time step.
+    // delay also keeps them apart from a divided-clock edge at lock, because d_cosim loses an output
+    // change that a second one follows within the same ngspice step.
     localparam real OUTPUT_DELAY_PS = 300.0;
 
     assign #(OUTPUT_DELAY_PS) coarse    = coarse_logic;
