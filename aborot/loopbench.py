@@ -22,10 +22,8 @@ HOLD_CYCLES = 10
 LOCK_COUNT = 8
 PHASE_LIMIT = 20e-12
 
-# Nominal block figures at tt (schematic runs of the block benches); the ring's own are measured here.
+# The planned TDC step at tt; the ring's own figures are measured here.
 TDC_STEP = 9.0e-12
-ALPHA_G = 0.10
-RHO_G = 0.0006
 
 # TIMELINE (reference cycles from t = 0, rising edges at k*T + T/2)
 # With reset released on the first edge the ring is switched on at 35 ns. The sequencer judges the last
@@ -167,10 +165,6 @@ def register_writes(coarse, fine, norm):
         (4, fine),            # integrator integer part
         (7, norm),
     ]
-
-
-def code_bits(prefix, value, width):
-    return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
 
 
 # PRE-RUN

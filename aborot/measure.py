@@ -160,13 +160,6 @@ def wave_direction(p000_edges, p090_edges):
     raise MeasureError(f"p090 lags p000 by {lag:.3f} of a period, not a quarter either way")
 
 
-def mean_period(edges):
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 2:
-        raise MeasureError("too few edges for a period")
-    return float((edges[-1] - edges[0]) / (edges.size - 1))
-
-
 def figure(name, value):
     """One figure line as the bench prints it."""
     if value is None or (isinstance(value, float) and not math.isfinite(value)):

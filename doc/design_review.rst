@@ -110,7 +110,7 @@ yet, the entry says so and the item stands in ``signoff/pending``.
        in the probe run, the ring restarted and the loop started -10.8 steps off.
      - medium
      - The sequencer judges only the last four samples of its wait. The loop bench measures the arbiter settling
-       in its pre-run (6.2 ns at tt), uses a wait of 6 (first judged sample 20 ns after switch-on), and refuses
+       in its pre-run (6.2 ns, schematic, tt, CI run), uses a wait of 6 (first judged sample 20 ns after switch-on), and refuses
        a run whose release cycle differs from the pre-run's.
      - Loop bench (arbiter_settle_ns, release_cycle_shift). The phases bench's arbiter settle time at every
        corner and the logic bench's late-settling case are not built yet (pending).

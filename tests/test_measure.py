@@ -99,12 +99,6 @@ def test_direction_both_ways_and_refusal():
         measure.wave_direction(p000[:2], p000[:2])
 
 
-def test_mean_period():
-    assert measure.mean_period([0.0, 2.0, 4.0, 6.0]) == pytest.approx(2.0)
-    with pytest.raises(MeasureError):
-        measure.mean_period([1.0])
-
-
 # FILES
 
 def test_read_wrdata(tmp_path):
