@@ -1,12 +1,10 @@
 // Thermometer decode of the retimed TDC word with bubble correction.
 module aborot_decode #(
   parameter int N         = 44,
-  parameter int K         = 22,
   parameter int CodeWidth = $clog2(N + 1)
 ) (
-  input  logic [N-1:0]           thermometer,
-  output logic [CodeWidth-1:0]   code,
-  output logic signed [CodeWidth:0] error
+  input  logic [N-1:0]         thermometer,
+  output logic [CodeWidth-1:0] code
 );
 
   // BUBBLE CORRECTION
@@ -28,7 +26,5 @@ module aborot_decode #(
       code = code + CodeWidth'(corrected[i]);
     end
   end
-
-  assign error = $signed({1'b0, code}) - $signed((CodeWidth + 1)'(K));
 
 endmodule

@@ -1,92 +1,106 @@
-// Proportional-integral loop filter that sets the fine code.
+// Proportional-integral loop filter with a first-order sigma-delta on the fine code.
 module aborot_filter #(
-  parameter int K         = 22,
-  parameter int CodeWidth = 6
+  parameter int ErrorWidth = 9
 ) (
   input  logic                         clk,
   input  logic                         rst_n,
-  input  logic [CodeWidth-1:0]         code,
-  input  logic                         run,          // a valid TDC code this cycle
+  input  logic signed [ErrorWidth-1:0] error,         // quarter TDC steps
+  input  logic                         error_valid,
   input  logic                         load,
-  input  logic                         use_presets,  // manual mode
+  input  logic                         use_presets,   // manual mode
   input  logic [8:0]                   fine_preset,
   input  logic [8:0]                   integrator_preset,
-  input  logic [7:0]                   alpha,        // 1/16 fine code per TDC step
-  input  logic [7:0]                   rho,          // 1/4096 fine code per step per cycle
-  input  logic [9:0]                   norm,         // 256 = 1.0
+  input  logic                         update,
+  input  logic                         use_error,     // low during normalisation, which holds the integrator
+  input  logic signed [9:0]            fine_offset,
+  input  logic                         gear,          // acquisition gains
+  input  logic                         handoff,       // last edge of the gear gains, one edge ahead
+  input  logic [7:0]                   alpha,         // 1/16 fine code per TDC step
+  input  logic [7:0]                   rho,           // 1/4096 fine code per step per cycle
+  input  logic [9:0]                   norm,          // 256 = 1.0
   output logic [8:0]                   fine,
   output logic [8:0]                   integrator_integer
 );
 
-  localparam int FractionBits    = 12;
+  localparam int FractionBits    = 16;
   localparam int IntegratorWidth = 9 + FractionBits;
-  localparam int SumWidth        = 28;
+  localparam int SumWidth        = 36;
 
-  localparam logic [8:0]                 MidScale       = 9'd256;
-  localparam logic [IntegratorWidth-1:0] IntegratorMax  = '1;
+  localparam logic [8:0]                 MidScale      = 9'd256;
+  localparam logic [IntegratorWidth-1:0] IntegratorMax = '1;
 
-  // GAIN NORMALISATION
-  // The static gains and their offsets at code K are registered, so the update multiplies the
-  // unsigned code and keeps the normalisation and the error sign off the path from the retiming register.
-  logic [9:0]  alpha_normalised;
-  logic [9:0]  rho_normalised;
-  logic [18:0] fine_gain_next;
-  logic [9:0]  rho_effective;
-  logic [18:0] fine_gain;      // alpha_eff * 256 + rho_eff, in 1/4096 fine code per step
-  logic [24:0] rho_offset;     // K * rho_eff
-  logic [24:0] fine_offset;    // K * fine_gain
+  // GAINS
+  // Both gains are scaled to 2^-16 fine code per quarter step and registered, so the normalisation
+  // and gear multiplies stay off the update path. The proportional gain carries rho as well, because
+  // the fine code adds it to the integrator before the integrator update.
+  logic [21:0] alpha_scaled;
+  logic [21:0] rho_scaled;
+  logic [19:0] alpha_geared;
+  logic [21:0] rho_geared;
+  logic [17:0] alpha_norm;
+  logic [17:0] rho_norm;
+  logic [22:0] fine_gain;
+  logic [22:0] integrator_gain;
 
-  assign alpha_normalised = 10'((18'(alpha) * 18'(norm)) >> 8);
-  assign rho_normalised   = 10'((18'(rho) * 18'(norm)) >> 8);
-  assign fine_gain_next   = {1'b0, alpha_normalised, 8'd0} + {9'd0, rho_normalised};
+  assign alpha_norm   = 18'(alpha) * 18'(norm);
+  assign rho_norm     = 18'(rho) * 18'(norm);
+  assign alpha_geared = gear ? 20'(alpha_norm) + 20'({alpha_norm, 1'b0}) : 20'(alpha_norm);
+  assign rho_geared   = gear ? 22'(rho_norm) + 22'({rho_norm, 3'b000}) : 22'(rho_norm);
+  assign alpha_scaled = {alpha_geared, 2'b00};
+  assign rho_scaled   = 22'(rho_geared >> 6);
 
+  // On the last gear edge the integrator also takes the two thirds of the proportional term that the
+  // gear change removes, so the fine code does not step and the phase stays where the gear left it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      rho_effective <= '0;
-      fine_gain     <= '0;
-      rho_offset    <= '0;
-      fine_offset   <= '0;
+      fine_gain       <= '0;
+      integrator_gain <= '0;
     end else begin
-      rho_effective <= rho_normalised;
-      fine_gain     <= fine_gain_next;
-      rho_offset    <= 25'(K) * 25'(rho_normalised);
-      fine_offset   <= 25'(K) * 25'(fine_gain_next);
+      fine_gain       <= 23'(alpha_scaled) + 23'(rho_scaled);
+      integrator_gain <= handoff ? 23'({alpha_norm, 3'b000}) + 23'(rho_scaled) : 23'(rho_scaled);
     end
   end
 
   // UPDATE
-  // The fine code adds the combined gain to the integrator before its clamp to keep the clamp off
-  // the path. It differs from the clamped sum only while the integrator is at a rail.
   logic [IntegratorWidth-1:0] integrator;
+  logic [FractionBits-1:0]    residue;       // sigma-delta state
+  logic signed [ErrorWidth-1:0] error_used;
   logic signed [SumWidth-1:0] integrator_sum;
   logic signed [SumWidth-1:0] fine_sum;
-  logic signed [SumWidth-1:0] fine_rounded;
+  logic signed [SumWidth-1:0] fine_floor;
   logic [IntegratorWidth-1:0] integrator_next;
   logic [8:0]                 fine_next;
 
-  assign integrator_sum = SumWidth'(integrator) + SumWidth'(code) * SumWidth'(rho_effective)
-                        - SumWidth'(rho_offset);
-  assign fine_sum       = SumWidth'(integrator) + SumWidth'(code) * SumWidth'(fine_gain)
-                        - SumWidth'(fine_offset) + SumWidth'(1 << (FractionBits - 1));
-  assign fine_rounded   = fine_sum >>> FractionBits;
+  assign error_used = (use_error && error_valid) ? error : '0;
+
+  assign integrator_sum = $signed(SumWidth'(integrator))
+                        + SumWidth'(error_used) * $signed(SumWidth'(integrator_gain));
+  assign fine_sum       = $signed(SumWidth'(integrator))
+                        + SumWidth'(error_used) * $signed(SumWidth'(fine_gain))
+                        + $signed(SumWidth'(residue))
+                        + (SumWidth'(fine_offset) <<< FractionBits);
+  assign fine_floor     = fine_sum >>> FractionBits;
 
   assign integrator_next = (integrator_sum < 0) ? '0
                          : (integrator_sum > $signed(SumWidth'(IntegratorMax))) ? IntegratorMax
                          : integrator_sum[IntegratorWidth-1:0];
 
-  assign fine_next = (fine_rounded < 0) ? '0
-                   : (fine_rounded > $signed(SumWidth'(511))) ? 9'd511
-                   : fine_rounded[8:0];
+  assign fine_next = (fine_floor < 0) ? '0
+                   : (fine_floor > $signed(SumWidth'(511))) ? 9'd511
+                   : fine_floor[8:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integrator <= {MidScale, {FractionBits{1'b0}}};
+      residue    <= '0;
       fine       <= MidScale;
     end else if (load) begin
       integrator <= {(use_presets ? integrator_preset : MidScale), {FractionBits{1'b0}}};
+      residue    <= '0;
       fine       <= use_presets ? fine_preset : MidScale;
-    end else if (run) begin
+    end else if (update) begin
       integrator <= integrator_next;
+      residue    <= fine_sum[FractionBits-1:0];
       fine       <= fine_next;
     end
   end

@@ -1,18 +1,20 @@
-// Lock and loss-of-lock detector on the TDC error.
+// Lock and loss-of-lock detector on the registered phase error.
 module aborot_lock #(
-  parameter int ErrorWidth = 7
+  parameter int ErrorWidth = 9
 ) (
   input  logic                         clk,
   input  logic                         rst_n,
-  input  logic                         clear,
+  input  logic                         clear,         // outside tracking
+  input  logic                         clear_flags,   // idle
   input  logic                         run,
-  input  logic signed [ErrorWidth-1:0] error,
+  input  logic signed [ErrorWidth-1:0] error,         // quarter TDC steps
   input  logic [3:0]                   lock_threshold,
   input  logic [3:0]                   loss_threshold,
   input  logic [7:0]                   lock_count,
-  input  logic [8:0]                   integrator_integer,
+  input  logic                         integrator_rail,
   output logic                         locked,
-  output logic                         lol
+  output logic                         lol,
+  output logic                         lost           // one cycle at a loss of lock
 );
 
   // ERROR CLASSES
@@ -21,17 +23,15 @@ module aborot_lock #(
   logic                  outside_loss;
 
   assign magnitude    = error < 0 ? ErrorWidth'(-error) : ErrorWidth'(error);
-  assign inside_lock  = magnitude <= ErrorWidth'(lock_threshold);
-  assign outside_loss = magnitude >= ErrorWidth'(loss_threshold);
+  assign inside_lock  = magnitude <= ErrorWidth'({lock_threshold, 2'b00});
+  assign outside_loss = magnitude >= ErrorWidth'({loss_threshold, 2'b00});
 
   // LOSS WINDOW
   logic [6:0] window;
   logic [7:0] window_next;
   logic [3:0] loss_count;
-  logic       integrator_rail;
 
-  assign window_next     = {window[6:0], outside_loss};
-  assign integrator_rail = integrator_integer == 9'd0 || integrator_integer == 9'd511;
+  assign window_next = {window[6:0], outside_loss};
 
   always_comb begin
     loss_count = '0;
@@ -41,37 +41,50 @@ module aborot_lock #(
   end
 
   // FLAGS
-  // Loss of lock is watched only once locked, so the pull-in from the start phase cannot raise it.
-  // It then holds until the sequencer restarts.
+  // Loss of lock is watched only once locked, so the pull-in cannot raise it. After a loss the
+  // detector stops until the sequencer leaves tracking, and lol holds until the next lock.
   logic [7:0] lock_run;
   logic [7:0] lock_run_next;
+  logic       stopped;
 
   assign lock_run_next = (lock_run == 8'hff) ? lock_run : lock_run + 8'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       lock_run <= '0;
-      window    <= '0;
-      locked    <= 1'b0;
-      lol       <= 1'b0;
+      window   <= '0;
+      locked   <= 1'b0;
+      stopped  <= 1'b0;
+      lost     <= 1'b0;
+      lol      <= 1'b0;
     end else if (clear) begin
       lock_run <= '0;
-      window    <= '0;
-      locked    <= 1'b0;
-      lol       <= 1'b0;
-    end else if (run) begin
-      if (locked) begin
-        window <= window_next[6:0];
-        if (loss_count >= 4'd4 || integrator_rail) begin
-          locked <= 1'b0;
-          lol    <= 1'b1;
-        end
-      end else if (!lol) begin
-        if (inside_lock) begin
-          lock_run <= lock_run_next;
-          if (lock_run_next >= lock_count) locked <= 1'b1;
-        end else begin
-          lock_run <= '0;
+      window   <= '0;
+      locked   <= 1'b0;
+      stopped  <= 1'b0;
+      lost     <= 1'b0;
+      if (clear_flags) lol <= 1'b0;
+    end else begin
+      lost <= 1'b0;
+      if (run) begin
+        if (locked) begin
+          window <= window_next[6:0];
+          if (loss_count >= 4'd4 || integrator_rail) begin
+            locked  <= 1'b0;
+            stopped <= 1'b1;
+            lost    <= 1'b1;
+            lol     <= 1'b1;
+          end
+        end else if (!stopped) begin
+          if (inside_lock) begin
+            lock_run <= lock_run_next;
+            if (lock_run_next >= lock_count) begin
+              locked <= 1'b1;
+              lol    <= 1'b0;
+            end
+          end else begin
+            lock_run <= '0;
+          end
         end
       end
     end

@@ -22,12 +22,20 @@ module aborot_regs #(
   input  logic [8:0]           fine,
   input  logic [8:0]           integrator_integer,
   input  logic [CodeWidth-1:0] tdc_code,
+  input  logic [4:0]           band,
+  input  logic                 band_moved,
+  input  logic                 band_missing,
+  input  logic                 ring_restarted,
+  input  logic signed [11:0]   gain,
+  input  logic [9:0]           norm_measured,
+  input  logic                 norm_write,
 
   // settings
   output logic                 enable,
   output logic                 manual,
   output logic                 direction,
   output logic                 restart,
+  output logic                 dither_on,
   output logic [4:0]           coarse_preset,
   output logic [8:0]           fine_preset,
   output logic [8:0]           integrator_preset,
@@ -37,7 +45,9 @@ module aborot_regs #(
   output logic [7:0]           lock_count,
   output logic [3:0]           lock_threshold,
   output logic [3:0]           loss_threshold,
-  output logic [7:0]           dir_wait
+  output logic [7:0]           dir_wait,
+  output logic [7:0]           gear_cycles,
+  output logic [6:0]           band_window
 );
 
   // ADDRESSES
@@ -55,9 +65,8 @@ module aborot_regs #(
   localparam logic [3:0] AddrDirWait    = 4'd11;
   localparam logic [3:0] AddrGear       = 4'd12;
   localparam logic [3:0] AddrBandWindow = 4'd13;
-
-  logic [7:0] gear_cycles;  // acquisition gear length
-  logic [6:0] band_window;  // band search window
+  localparam logic [3:0] AddrBand       = 4'd14;
+  localparam logic [3:0] AddrGain       = 4'd15;
 
   // WRITE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -66,11 +75,12 @@ module aborot_regs #(
       manual            <= 1'b0;
       direction         <= 1'b0;
       restart           <= 1'b0;
+      dither_on         <= 1'b0;
       coarse_preset     <= 5'd16;
       fine_preset       <= 9'd256;
       integrator_preset <= 9'd256;
-      alpha             <= 8'd46;
-      rho               <= 8'd70;
+      alpha             <= 8'd40;
+      rho               <= 8'd54;
       norm              <= 10'd256;
       lock_count        <= 8'd32;
       lock_threshold    <= 4'd2;
@@ -83,9 +93,10 @@ module aborot_regs #(
       if (reg_we) begin
         case (reg_addr)
           AddrControl: begin
-            enable    <= reg_wdata[0];
-            manual    <= reg_wdata[1];
-            direction <= reg_wdata[2];
+            enable     <= reg_wdata[0];
+            manual     <= reg_wdata[1];
+            direction  <= reg_wdata[2];
+            dither_on  <= reg_wdata[4];
           end
           AddrCoarse:     coarse_preset     <= reg_wdata[4:0];
           AddrFine:       fine_preset       <= reg_wdata[8:0];
@@ -104,6 +115,7 @@ module aborot_regs #(
           default: ;
         endcase
       end
+      if (norm_write) norm <= norm_measured;
     end
   end
 
@@ -111,7 +123,7 @@ module aborot_regs #(
   always_comb begin
     reg_rdata = '0;
     case (reg_addr)
-      AddrControl:    reg_rdata[3:0]  = {restart, direction, manual, enable};
+      AddrControl:    reg_rdata[4:0]  = {dither_on, restart, direction, manual, enable};
       AddrStatus:     reg_rdata[11:0] = {state_code, 1'b0, restarts, dir_sense_sync,
                                          dir_fault, cal_fail, lol, locked};
       AddrCoarse:     reg_rdata[4:0]  = coarse_preset;
@@ -126,6 +138,8 @@ module aborot_regs #(
       AddrDirWait:    reg_rdata[7:0]  = dir_wait;
       AddrGear:       reg_rdata[7:0]  = gear_cycles;
       AddrBandWindow: reg_rdata[6:0]  = band_window;
+      AddrBand:       reg_rdata[7:0]  = {ring_restarted, band_missing, band_moved, band};
+      AddrGain:       reg_rdata[11:0] = gain;
       default: ;
     endcase
   end

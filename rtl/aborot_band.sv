@@ -1,0 +1,293 @@
+// Coarse band search: binary search on the PFD sign, then a neighbour comparison on the TDC drift.
+module aborot_band #(
+  parameter int ErrorWidth = 9
+) (
+  input  logic                         clk,
+  input  logic                         rst_n,
+  input  logic                         start,
+  input  logic                         cancel,
+  input  logic [6:0]                   window,        // cycles from the divider release to the sign read
+  input  logic                         pfd_sign,      // retimed, high when the DCO is slow
+  input  logic signed [ErrorWidth-1:0] error,         // quarter TDC steps
+  input  logic                         saturated,
+  output logic                         trial,         // a trial starts on this edge
+  output logic                         release_divider,
+  output logic [4:0]                   code,          // trial code with trial, band with done
+  output logic                         done,
+  output logic                         found,
+  output logic [4:0]                   band,
+  output logic                         moved,         // the band is not the last code of the binary search
+  output logic                         no_band
+);
+
+  // A higher coarse code switches capacitance out, so a slow DCO keeps the trial bit.
+  typedef enum logic [1:0] {
+    Off     = 2'd0,
+    Search  = 2'd1,
+    Compare = 2'd2,
+    Span    = 2'd3
+  } phase_t;
+
+  localparam int         DriftWidth = ErrorWidth + 1;
+  localparam logic [7:0] FirstRead  = 8'd3;   // the first divided edge after the release
+  localparam logic [2:0] Retries    = 3'd4;
+
+  phase_t     phase;
+  logic [2:0] bit_index;
+  logic [4:0] result;
+  logic [4:0] trial_code;
+  logic [7:0] count;
+  logic [7:0] sign_read;
+
+  assign sign_read = (window < 7'd8) ? 8'd9 : 8'(window) + 8'd1;
+
+  // DRIFT
+  // The drift is the change of the phase error over two cycles, taken from the first two or three
+  // consecutive readings inside the TDC range, so it does not depend on the phase at which the
+  // divider restarts. A pair gives twice its one-cycle difference, and a third reading refines it.
+  // Unlike the loop filter, the search reads the divider's first edge, because a code two steps
+  // from the target can cross the whole range in the next two cycles.
+  logic signed [ErrorWidth-1:0] previous_error;
+  logic signed [ErrorWidth-1:0] older_error;
+  logic                         previous_in_range;
+  logic                         measured;
+  logic                         refining;
+  logic signed [DriftWidth-1:0] drift;
+  logic                         reading_window;
+
+  assign reading_window = count >= FirstRead && count <= sign_read;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      previous_error    <= '0;
+      older_error       <= '0;
+      previous_in_range <= 1'b0;
+      measured          <= 1'b0;
+      refining          <= 1'b0;
+      drift             <= '0;
+    end else if (trial) begin
+      previous_in_range <= 1'b0;
+      measured          <= 1'b0;
+      refining          <= 1'b0;
+    end else if (reading_window) begin
+      previous_error    <= error;
+      older_error       <= previous_error;
+      previous_in_range <= !saturated;
+      refining          <= 1'b0;
+      if (!measured && !saturated && previous_in_range) begin
+        measured <= 1'b1;
+        refining <= 1'b1;
+        drift    <= (DriftWidth'(error) - DriftWidth'(previous_error)) <<< 1;
+      end
+      if (refining && !saturated) drift <= DriftWidth'(error) - DriftWidth'(older_error);
+    end
+  end
+
+  function automatic logic [DriftWidth-1:0] magnitude_of(input logic signed [DriftWidth-1:0] value);
+    return value < 0 ? DriftWidth'(-value) : DriftWidth'(value);
+  endfunction
+
+  // BRACKET
+  // The binary search ends on a code (first) whose neighbour (second) lies on the other side of the
+  // target. The code with the smaller drift is the band. A code without a drift is tried again, four
+  // times at most in all, because its restart phase moves with the DCO phase at the release.
+  logic [4:0]                   first_code;
+  logic                         first_slow;
+  logic                         first_measured;
+  logic signed [DriftWidth-1:0] first_drift;
+  logic [4:0]                   second_code;
+  logic                         second_tried;
+  logic                         second_measured;
+  logic signed [DriftWidth-1:0] second_drift;
+  logic [2:0]                   retries_left;
+
+  // TRIAL END
+  // A comparison trial ends once its drift is in, or once its phase sits beyond the range on the side
+  // it drifts to, which no later reading can change. The first trial at code 0 runs its whole window,
+  // because its sign also decides whether there is a band at all.
+  logic trial_late;      // the code in trial drifts late (it is slow)
+  logic drift_ready;
+  logic runaway;
+  logic sign_needed;
+  logic ending;
+  logic reading;
+
+  assign trial_late  = (trial_code == first_code) ? first_slow
+                     : (trial_code == second_code) ? !first_slow
+                     : (first_measured ? first_slow : !first_slow);
+  assign drift_ready = measured && !refining;
+  assign runaway     = count > FirstRead && saturated && !measured && ((error > 0) == trial_late);
+  assign sign_needed = phase == Compare && !second_tried && trial_code == 5'd0;
+  assign ending      = (phase == Compare || phase == Span) && !sign_needed && (drift_ready || runaway);
+  assign reading     = phase != Off && (count == sign_read || ending);
+
+  // SPAN
+  // Where only one code of the bracket gets a drift (the other one's phase runs away from a restart
+  // outside the range every time), the code beyond the measured one gives the coarse step S as the
+  // difference of the two drifts. The unmeasured code is closer when the measured drift exceeds S/2.
+  logic                         first_now;       // the trial just read belongs to the first code
+  logic                         first_known;
+  logic                         second_known;
+  logic signed [DriftWidth-1:0] first_value;
+  logic signed [DriftWidth-1:0] second_value;
+  logic [4:0]                   measured_code;
+  logic [4:0]                   unmeasured_code;
+  logic signed [DriftWidth-1:0] measured_drift;
+  logic [4:0]                   span_code;
+  logic                         span_possible;
+  logic signed [DriftWidth:0]   step_drift;
+  logic [DriftWidth:0]          step_magnitude;
+  logic [4:0]                   closer_code;
+  logic [4:0]                   span_choice;
+
+  assign first_now    = phase == Compare && trial_code == first_code;
+  assign first_known  = first_measured || (first_now && measured);
+  assign second_known = second_measured || (phase == Compare && !first_now && measured);
+  assign first_value  = (first_now && measured) ? drift : first_drift;
+  assign second_value = (phase == Compare && !first_now && measured) ? drift : second_drift;
+
+  assign measured_code   = first_known ? first_code : second_code;
+  assign unmeasured_code = first_known ? second_code : first_code;
+  assign measured_drift  = first_known ? first_value : second_value;
+  assign span_possible   = measured_code > unmeasured_code ? measured_code != 5'd31 : measured_code != 5'd0;
+  assign span_code       = measured_code > unmeasured_code ? measured_code + 5'd1 : measured_code - 5'd1;
+  assign closer_code     = magnitude_of(second_value) < magnitude_of(first_value) ? second_code : first_code;
+
+  assign step_drift     = (DriftWidth + 1)'(drift) - (DriftWidth + 1)'(measured_drift);
+  assign step_magnitude = step_drift < 0 ? (DriftWidth + 1)'(-step_drift) : (DriftWidth + 1)'(step_drift);
+  assign span_choice    = (measured && {magnitude_of(measured_drift), 1'b0} > step_magnitude) ?
+                          unmeasured_code : measured_code;
+
+  // DECISIONS
+  logic       slow;
+  logic [4:0] result_next;
+  logic       retry;
+  logic       spanning;
+
+  assign slow        = pfd_sign;
+  assign result_next = slow ? (result | (5'd1 << bit_index)) : result;
+
+  always_comb begin
+    trial           = 1'b0;
+    release_divider = phase != Off && count == 8'd0;
+    done            = 1'b0;
+    found           = 1'b0;
+    retry           = 1'b0;
+    spanning        = 1'b0;
+    code            = trial_code;
+    if (start) begin
+      trial = 1'b1;
+      code  = 5'b10000;
+    end else if (reading && phase == Search) begin
+      if (bit_index != 3'd0) begin
+        trial = 1'b1;
+        code  = result_next | (5'd1 << (bit_index - 3'd1));
+      end else if (slow && trial_code == 5'd31) begin
+        done = 1'b1;
+      end else begin
+        trial = 1'b1;
+        code  = slow ? trial_code + 5'd1 : trial_code - 5'd1;
+      end
+    end else if (reading && phase == Compare) begin
+      if (sign_needed && !slow) begin
+        done = 1'b1;
+      end else if (first_known && second_known) begin
+        done  = 1'b1;
+        found = 1'b1;
+        code  = closer_code;
+      end else if (retries_left != 3'd0) begin
+        trial = 1'b1;
+        retry = 1'b1;
+        code  = second_known ? first_code : second_code;
+      end else if ((first_known || second_known) && span_possible) begin
+        trial    = 1'b1;
+        spanning = 1'b1;
+        code     = span_code;
+      end else begin
+        done  = 1'b1;
+        found = 1'b1;
+        code  = (first_known || second_known) ? measured_code : first_code;
+      end
+    end else if (reading && phase == Span) begin
+      done  = 1'b1;
+      found = 1'b1;
+      code  = span_choice;
+    end
+  end
+
+  // TRIALS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase           <= Off;
+      bit_index       <= '0;
+      result          <= '0;
+      trial_code      <= '0;
+      count           <= '0;
+      first_code      <= '0;
+      first_slow      <= 1'b0;
+      first_measured  <= 1'b0;
+      first_drift     <= '0;
+      second_code     <= '0;
+      second_tried    <= 1'b0;
+      second_measured <= 1'b0;
+      second_drift    <= '0;
+      retries_left    <= '0;
+      band            <= '0;
+      moved           <= 1'b0;
+      no_band         <= 1'b0;
+    end else begin
+      if (count != 8'hff) count <= count + 8'd1;
+
+      if (cancel) begin
+        phase <= Off;
+      end else if (start) begin
+        phase     <= Search;
+        bit_index <= 3'd4;
+        result    <= '0;
+        moved     <= 1'b0;
+        no_band   <= 1'b0;
+      end else if (reading && phase == Search) begin
+        result    <= result_next;
+        bit_index <= bit_index - 3'd1;
+        if (bit_index == 3'd0) begin
+          first_code      <= trial_code;
+          first_slow      <= slow;
+          first_measured  <= measured;
+          first_drift     <= drift;
+          second_code     <= code;
+          second_tried    <= 1'b0;
+          second_measured <= 1'b0;
+          retries_left    <= Retries;
+          if (done) phase <= Off;
+          else      phase <= Compare;
+        end
+      end else if (reading && phase == Compare) begin
+        if (first_now) begin
+          first_measured <= first_known;
+          first_drift    <= first_value;
+        end else begin
+          second_tried    <= 1'b1;
+          second_measured <= second_known;
+          second_drift    <= second_value;
+        end
+        if (retry)    retries_left <= retries_left - 3'd1;
+        if (done)     phase <= Off;
+        if (spanning) phase <= Span;
+      end else if (reading) begin
+        phase <= Off;
+      end
+
+      if (done && found) begin
+        band  <= code;
+        moved <= code != first_code;
+      end
+      if (done && !found) no_band <= 1'b1;
+
+      if (trial) begin
+        trial_code <= code;
+        count      <= '0;
+      end
+    end
+  end
+
+endmodule
