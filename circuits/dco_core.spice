@@ -240,29 +240,32 @@ XCPADA3 a3 vss sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 ; sets the band centre
 XCPADB3 b3 vss sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 ; sets the band centre
 
 * FINE BANK DRIVERS
-XFD8N fine_drive8 fine8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives varactor sources and drains
-XFD8P fine_drive8 fine8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives varactor sources and drains
-XFD7N fine_drive7 fine7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives varactor sources and drains
-XFD7P fine_drive7 fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives varactor sources and drains
-XFD6N fine_drive6 fine6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives varactor sources and drains
-XFD6P fine_drive6 fine6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives varactor sources and drains
-XFD5N fine_drive5 fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives varactor sources and drains
-XFD5P fine_drive5 fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives varactor sources and drains
-XFD4N fine_drive4 fine4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives varactor sources and drains
-XFD4P fine_drive4 fine4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives varactor sources and drains
-XFD3N fine_drive3 fine3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives varactor sources and drains
-XFD3P fine_drive3 fine3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives varactor sources and drains
-XFD2N fine_drive2 fine2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives varactor sources and drains
-XFD2P fine_drive2 fine2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives varactor sources and drains
-XFD1N fine_drive1 fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives varactor sources and drains
-XFD1P fine_drive1 fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives varactor sources and drains
-XFD0N fine_drive0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives varactor sources and drains
-XFD0P fine_drive0 fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives varactor sources and drains
+XFD8N fine_drive8 fine8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD8P fine_drive8 fine8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD7N fine_drive7 fine7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD7P fine_drive7 fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD6N fine_drive6 fine6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD6P fine_drive6 fine6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD5N fine_drive5 fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD5P fine_drive5 fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD4N fine_drive4 fine4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD4P fine_drive4 fine4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD3N fine_drive3 fine3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD3P fine_drive3 fine3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD2N fine_drive2 fine2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD2P fine_drive2 fine2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD1N fine_drive1 fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD1P fine_drive1 fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD0N fine_drive0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
+XFD0P fine_drive0 fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a driver unit for each 16 varactor units, so every bit settles within 2 ns
 
 * FINE BANK
 * p varactors: a set bit puts 0 V on source and drain, the channel cannot form and the node sees
-* only the depletion capacitance. The three large bits are spread evenly and the small ones placed so
-* that every tap pair carries 15 or 16 units.
+* only the depletion capacitance. The four large bits are spread evenly over the taps, bit 4 sits on
+* tap pair 0 and bits 3 to 0 on pair 1, every bit but the LSB split evenly between the two lines of its
+* pair. A unit that is not matched by one on the other line pumps its drive node at the ring frequency
+* through the driver's resistance and adds less than its share of capacitance: with bits 3 to 0 on one
+* line each, the low bits ran 59 kHz a code against 68 kHz for bits 5 and 6 at tt, and paired they run 68.
 XFV8A0 fine_drive8 a0 fine_drive8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 ; one unit is a fine step over the ring
 XFV8B0 fine_drive8 b0 fine_drive8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 ; one unit is a fine step over the ring
 XFV8A1 fine_drive8 a1 fine_drive8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 ; one unit is a fine step over the ring
@@ -293,10 +296,13 @@ XFV5A3 fine_drive5 a3 fine_drive5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0
 XFV5B3 fine_drive5 b3 fine_drive5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 ; one unit is a fine step over the ring
 XFV4A0 fine_drive4 a0 fine_drive4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 ; one unit is a fine step over the ring
 XFV4B0 fine_drive4 b0 fine_drive4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 ; one unit is a fine step over the ring
-XFV3A1 fine_drive3 a1 fine_drive3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 ; one unit is a fine step over the ring
-XFV2B1 fine_drive2 b1 fine_drive2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; one unit is a fine step over the ring
-XFV1B1 fine_drive1 b1 fine_drive1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; one unit is a fine step over the ring
-XFV0B1 fine_drive0 b1 fine_drive0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one unit is a fine step over the ring
+XFV3A1 fine_drive3 a1 fine_drive3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; half on each line of the pair, so the drive node sees no differential swing
+XFV3B1 fine_drive3 b1 fine_drive3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; half on each line of the pair, so the drive node sees no differential swing
+XFV2A1 fine_drive2 a1 fine_drive2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; half on each line of the pair, so the drive node sees no differential swing
+XFV2B1 fine_drive2 b1 fine_drive2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; half on each line of the pair, so the drive node sees no differential swing
+XFV1A1 fine_drive1 a1 fine_drive1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half on each line of the pair, so the drive node sees no differential swing
+XFV1B1 fine_drive1 b1 fine_drive1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half on each line of the pair, so the drive node sees no differential swing
+XFV0B1 fine_drive0 b1 fine_drive0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one unit cannot be split, so the LSB's node swings and it runs light (under a code)
 
 * WIRE ESTIMATE
 CWA0 a0 vss 40f ; tap wiring, reserved until extraction
