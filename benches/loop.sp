@@ -31,7 +31,7 @@ aharness [ d_ref_clk d_done d_p000 d_div d_q43 d_q42 d_q41 d_q40 d_q39 d_q38 d_q
 + d_q19 d_q18 d_q17 d_q16 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3
 + d_q2 d_q1 d_q0 d_up d_dn d_sign d_dir_sense ] [ d_c4 d_c3 d_c2 d_c1 d_c0 d_f8 d_f7 d_f6 d_f5
 + d_f4 d_f3 d_f2 d_f1 d_f0 d_en d_dir d_divrst d_clear d_locked d_lol d_divout d_k5 d_k4 d_k3
-+ d_k2 d_k1 d_k0 ] harness
++ d_k2 d_k1 d_k0 d_dith1 d_dith0 ] harness
 adrive [ d_c4 d_c3 d_c2 d_c1 d_c0 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_en d_dir
 + d_divrst d_clear d_locked d_lol d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 ] [ c4 c3 c2 c1 c0 f8 f7 f6 f5
 + f4 f3 f2 f1 f0 en dir div_rst_n tdc_clear locked lol k5 k4 k3 k2 k1 k0 ] drive

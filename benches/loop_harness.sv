@@ -21,7 +21,8 @@ module loop_harness (
     output logic        locked,
     output logic        lol,
     output logic        div_out,
-    output logic [5:0]  code
+    output logic [5:0]  code,
+    output logic [1:0]  dither
 );
 
 `include "loop_presets.vh"
@@ -46,11 +47,13 @@ module loop_harness (
     logic        div_rst_n_logic;
     logic        locked_logic;
     logic        lol_logic;
+    logic [1:0]  dither_logic;
 
     aborot_logic dut (
         .clk_ref, .clk_retime, .rst_n, .tdc_q, .pfd_up, .pfd_dn, .pfd_sign, .dir_sense,
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .coarse(coarse_logic), .fine(fine_logic),
         .dco_en(dco_en_logic), .dco_dir(dco_dir_logic), .div_rst_n(div_rst_n_logic), .tdc_clear,
+        .tdc_dither(dither_logic),
         .locked(locked_logic), .lol(lol_logic), .cal_fail
     );
 
@@ -67,25 +70,27 @@ module loop_harness (
     assign #(OUTPUT_DELAY_PS) div_rst_n = div_rst_n_logic;
     assign #(OUTPUT_DELAY_PS) locked    = locked_logic;
     assign #(OUTPUT_DELAY_PS) lol       = lol_logic;
+    assign #(OUTPUT_DELAY_PS) dither    = dither_logic;
 
     // RESET AND REGISTER WRITES
+    // Reset is released before the first reference edge. The logic's synchroniser holds it over edges 0
+    // and 1, so the first write is set up on edge 1 and registered on edge 2.
     int cycle = 0;
     initial begin
         rst_n = 1'b0;
         reg_we = 1'b0;
         reg_addr = '0;
         reg_wdata = '0;
+        #(RESET_RELEASE_PS) rst_n = 1'b1;
     end
 
     always @(posedge clk_ref) begin
         cycle <= cycle + 1;
-        if (cycle == RESET_CYCLES) rst_n <= 1'b1;
         reg_we <= 1'b0;
-        // the logic's reset synchroniser drops writes on the first two edges after release
-        if (cycle >= RESET_CYCLES + 2 && cycle - RESET_CYCLES - 2 < NUM_WRITES) begin
+        if (cycle >= 1 && cycle - 1 < NUM_WRITES) begin
             reg_we <= 1'b1;
-            reg_addr <= write_addr(cycle - RESET_CYCLES - 2);
-            reg_wdata <= write_data(cycle - RESET_CYCLES - 2);
+            reg_addr <= write_addr(cycle - 1);
+            reg_wdata <= write_data(cycle - 1);
         end
     end
 
@@ -131,8 +136,9 @@ module loop_harness (
 
     always @(clk_ref) clk_retime <= #(RETIME_DELAY_PS) clk_ref;
 
+    // the dither stage delays START by quarter steps
     always @(posedge clk_ref) if (!tdc_clear) begin
-        t_start = $realtime;
+        t_start = $realtime + dither * TDC_STEP_PS / 4.0;
         got_start = 1'b1;
     end
     always @(posedge stop) if (!tdc_clear) begin

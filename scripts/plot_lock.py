@@ -1,5 +1,3 @@
-"""Lock transient plot from a loop bench run folder."""
-
 import sys
 from pathlib import Path
 
