@@ -4,7 +4,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 export TMPDIR := /tmp
 
-.PHONY: all venv rtl test lock loop-beh signoff clean
+.PHONY: all venv rtl test lock logic loop-beh signoff clean
 
 all: rtl
 
@@ -30,6 +30,10 @@ $(BUILD)/rtl/aborot_logic.json: $(RTL)
 # TESTS
 test: venv rtl
 	$(PYTHON) -m pytest -q tests
+
+# LOGIC BENCH
+logic: venv rtl
+	signoff sim signoff/aborot.toml logic
 
 # BEHAVIOURAL LOOP
 loop-beh: venv
