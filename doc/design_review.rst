@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through
 it by reading and arithmetic and ran no circuit simulation. A second review of the plan added C1 to C5. R12 to R14 come from reading the
 first transistor loop (its netlists, the waveforms of its CI run and a ring-alone run), and R15 to R21 from a
-review of the plan revised after it. The table keeps each finding with its fix and the test or run that covers it. Where that test or run does not exist
-yet, the entry says so and the item stands in ``signoff/pending``.
+review of the plan revised after it. R22 to R34 come from a review of the calibration and corner work that CI
+refused for its run time, with timed decks and scratch runs of the ring and the TDC at tt, ss and ff. The table
+keeps each finding with its fix and the test or run that covers it. Where that test or run does not exist yet,
+the entry says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -110,33 +112,40 @@ yet, the entry says so and the item stands in ``signoff/pending``.
        in the probe run, the ring restarted and the loop started -10.8 steps off.
      - medium
      - The sequencer judges only the last four samples of its wait. The loop bench measures the arbiter settling
-       in its pre-run (6.2 ns, schematic, tt, CI run), uses a wait of 6 (first judged sample 20 ns after switch-on), and refuses
-       a run whose release cycle differs from the pre-run's.
-     - Loop bench (arbiter_settle_ns, release_cycle_shift). The phases bench's arbiter settle time at every
-       corner and the logic bench's late-settling case are not built yet (pending).
+       in its pre-run, takes the shorter of a wait of 5 and 6 whose first judged sample comes 2.5 ns or more after
+       it, and refuses a run whose release cycle differs from the pre-run's.
+     - Loop bench (arbiter_settle_ns, dir_wait, release_cycle_shift); the logic bench's direction_settles_late
+       case. The phases bench's arbiter settle time at every corner is not built yet (pending).
    * - R15
      - The path from the retiming register through the decode, the gain multiply and the integrator add needs
        about 11 ns at tt against the 7 ns that one cycle of latency leaves.
      - high
-     - Two cycles of latency with the gains derived again. Not built yet.
-     - Flow bench setup slack and the model (pending).
+     - Two cycles of latency with the gains derived again. Built in the logic: the decoded error is registered
+       on ``clk_ref`` and the filter uses it on the next edge.
+     - The cycle model carries the latency and matches the logic edge for edge (``tests/test_model.py``). The flow
+       bench's setup slack is not built yet (pending).
    * - R16
      - A plain TDC acts as a dead zone one step wide, so the edge wanders across the step inside the jitter
        band.
      - high
-     - A 2-bit subtractive dither on START and a first-order sigma-delta on the fine code. Not built yet.
-     - Model bench jitter and the tdc bench's dither step (pending).
+     - A 2-bit subtractive dither on START and a first-order sigma-delta on the fine code. The logic's LFSR,
+       its add-back in quarter steps and the sigma-delta are built; the dither is off at reset and stays off
+       until the TDC has its dither stage.
+     - Logic bench lock_point case (dither on around the cycle model) and the planted logic fault. The TDC's dither
+       stage, its step and the model bench's jitter are not built yet (pending).
    * - R17
      - The acquisition gear of alpha x 4 and rho x 16 runs on the raw gain and goes unstable at 1.5 times
        nominal with two cycles of latency.
      - high
-     - A gear of alpha x 3 and rho x 9. Not built yet.
-     - Model bench lock_time at ff and the logic bench cases at 0.6 and 1.6 times nominal gain (pending).
+     - A gear of alpha x 3 and rho x 9. Built in the logic.
+     - Logic bench cold_start_gain_0.6 and cold_start_gain_1.6. The model bench's lock_time at ff is not built yet
+       (pending).
    * - R18
      - With two cycles of latency the one-cycle gains give 2.34 MHz, so a 7 % gain error leaves the bandwidth
        window.
      - medium
-     - alpha G of about 0.088 and rho G of about 0.00046. Not built yet.
+     - alpha G of about 0.088 and rho G of about 0.00046. Built as the register defaults (alpha 40, rho 54 at
+       G = 0.035).
      - Model bench bandwidth and peaking (pending).
    * - R19
      - The dither stage's insertion delay on START has nothing to match it on STOP, so the loop would lock that
@@ -154,8 +163,8 @@ yet, the entry says so and the item stands in ``signoff/pending``.
      - The 135-degree modes keep most of the start-up margin, and an identical restart repeats the same mode.
      - medium
      - Start the ring from rest at both coarse ends at every corner and in the mismatch seeds, and restart at
-       coarse 0 after a failed band search. Not built yet.
-     - Modes bench and the logic bench's failed band search (pending).
+       coarse 0 after a failed band search. The restart at coarse 0 is built in the sequencer.
+     - Logic bench no_usable_band case. The starts from rest at every corner are not built yet (pending).
    * - C1
      - The PFD's up and dn are short pulses, so the logic could not read the sign of an error beyond the TDC
        range.
@@ -168,8 +177,8 @@ yet, the entry says so and the item stands in ``signoff/pending``.
      - The PFD was not reset with the divider, so a trial band up to 37 MHz fast could read as slow.
      - high
      - The PFD's ``rst_n`` is the divider's ``div_rst_n``, so the restart clears both flops and the held sign.
-     - Own row pfd_restart_clears at every corner. Trials just above and below 2.4 GHz after a previous trial
-       come with band search (pending).
+     - Own row pfd_restart_clears at every corner. Logic bench band_trials_near_target: band 17 at 1 MHz below and
+       above 2.4 GHz, reached after other trials, is chosen.
    * - C3
      - In lock the edge wanders across a whole TDC step, which a white-noise budget and a small-signal bandwidth
        do not see.
@@ -191,3 +200,88 @@ yet, the entry says so and the item stands in ``signoff/pending``.
      - Frequency-selective loss so that these modes cannot start, checked by small-signal runs, and a ring
        restart when band search fails before ``cal_fail`` is set.
      - Still open (pending). The loop bench at tt checks the frequency and direction of its one start.
+   * - R22
+     - CI ran past its 120 minutes three times. The whole transistor loop alone took about 60 CPU minutes, a
+       behavioural 2.4 GHz oscillator around the transistor TDC still costs about 4.5 CPU s a simulated ns,
+       and faults rerun their rows at every corner after every bench.
+     - high
+     - Every bench capped by count with its measured cost, each part landed on its own. The loop bench runs its
+       pre-run and loop with KLU and one 8 ps step limit, releases the divider 20 ns earlier (reset released
+       before the first edge, a wait of 5 when the arbiter allows it) and ends its tracking a counted number of
+       cycles after the flag can have held.
+     - README's CI table, from the CI run. The benches of the later parts are not built yet (pending).
+   * - R23
+     - The ring's start-up at ss is three times slower than at tt (21.5 ns at coarse 0), which puts the threefold
+       start-up margin at ss in doubt, and a direction wait set at tt judges a ring still building up.
+     - high
+     - The default ``dir_wait`` of 16 cycles judges samples from 120 ns after switch-on, more than twice the ss
+       start-up at coarse 0. The start-up time at every corner and the margin at ss are for the phases bench and
+       the drawn core.
+     - Logic bench direction_settles_late (a reading wrong for 40 ns and for 100 ns after switch-on). The ring's
+       part is not built yet (pending).
+   * - R24
+     - The first loop's TDC read about a step high near zero, which at ss is about the whole static phase error
+       limit.
+     - medium
+     - The tdc bench prints the zero crossing of code k at every corner and the cells are matched to hold it
+       within half a step. Not built yet.
+     - tdc bench (pending).
+   * - R25
+     - With the ring's own buffered phases the direction arbiter does not update at ss above about 2.1 GHz.
+     - high
+     - Size the update path for ss with the real phases and judge it with them at every corner. Not built yet.
+     - Phases bench (pending).
+   * - R26
+     - The buffered duty is 47.0 to 47.7 % at ss.
+     - high
+     - A phase buffer that holds 50 +- 1 % at every corner before mismatch. Not built yet.
+     - Phases bench (pending).
+   * - R27
+     - Four mismatch seeds gave 3.0 to 8.3 ps of spacing error against 4 ps.
+     - high
+     - Size the buffers' input stage and edge devices for about 1 ps rms a phase. Not built yet.
+     - Phases bench in ten seeds (pending).
+   * - R28
+     - The caps added up to more CPU than the total allowed, and the wall-time estimate left out the total over the
+       cores.
+     - high
+     - Wall time is the larger of the longest run and the total over the cores, plus faults, build and the core;
+       at most 360 CPU minutes for signoff, aim 60 minutes on 8 cores.
+     - README's CI table, from the CI run.
+   * - R29
+     - The whole loop deck costs about 8 CPU s a simulated ns without its pre-run, so the loop needs about 42 CPU
+       minutes even with KLU and an 8 ps step, and the cycles run about 33 a corner.
+     - high
+     - Loop capped at 45 CPU minutes with the tracking cut to the counted cycles; the cycles run starts the ring at
+       once in manual mode, about 130 ns.
+     - Loop bench ``cpu_s`` in the CI table. The cycles run is not built yet (pending).
+   * - R30
+     - The settle, tdc and model caps assumed cheap comparisons without a measured cost.
+     - high
+     - Free step between edges, at most 40 comparisons a settle start, at most 60 in the tdc bench, and a model
+       bench that takes the TDC step from a few comparisons. Not built yet.
+     - settle, tdc and model benches' ``cpu_s`` (pending).
+   * - R31
+     - The phases bench at ss needs six starts from rest, and the modes check in ten seeds broke the rule that
+       seeds run only on short benches.
+     - medium
+     - One phases bench with six starts in one run, at most 4 CPU minutes, at every corner and seed. Not built yet.
+     - Phases bench (pending).
+   * - R32
+     - The TDC's zero rests on matching alone, with nothing to measure it under mismatch.
+     - medium
+     - An own row of the zero crossing of code k in ten seeds at tt. Not built yet.
+     - tdc bench's seeds (pending).
+   * - R33
+     - The lines take their reset as a wave through all 66 cells, so ``done`` falls 8.9 to 9.4 ns after START at
+       ss against a 10 ns period.
+     - high
+     - Reset the cells in parallel while clear is high. Not built yet.
+     - tdc bench recovery time at every corner (pending).
+   * - R34
+     - The TDC transfer was not monotonic with other input edges, and its zero moved by about 100 ps with the
+       STOP edge's source.
+     - high
+     - Front ends insensitive to the input edge rates, and a tdc bench that drives START through ref_buffer and
+       STOP through the divider's own output stage. Not built yet.
+     - tdc bench rows (pending).

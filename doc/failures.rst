@@ -45,6 +45,23 @@ Spacing error from single-tap fine bits
    The small fine bits first sat on single taps and gave about 2 ps of spacing error. They are now spread so that
    every tap pair carries 15 or 16 units, and the error is under 0.4 ps.
 
+A falling fine code settles slowly
+   When the fine code falls through 256, fine_drive8 rises through its 1 um pfet while it charges the inversion
+   charge of the 256 MSB varactor units. In scratch ring runs at tt the ring was 0.66 MHz above its final value
+   5 ns after the change and within 0.1 MHz after about 8 ns, while a rising code settled within 2 ns. In the
+   whole loop this showed as a kick of about -17 ps in one cycle when the fine code crossed 256. The drivers now
+   scale with their load: one driver unit (0.5 um n, 1 um p) for every 16 varactor units, so m = 16, 8, 4 and 2
+   for bits 8 to 5. In a scratch ring run at tt (coarse 17, 2 ns windows) the step from 255 to 256 left the ring
+   1.83 MHz off its final value in the first window before and 0.20 MHz after.
+
+Light low fine bits and a large MSB step
+   Bits 3 to 0 sat on one line each. A unit with no partner on the other line of its pair pumps its drive node at
+   the ring frequency through the driver's resistance, so it adds less capacitance than a unit whose node sees
+   the two lines cancel. In a scratch ring run at tt the low five bits gave 58.7 kHz a code, bits 5 and 6 gave
+   68.5 kHz, and the MSB's step was 6.35 low-bit codes more than the sum of the bits below it. Bits 3 to 1 are
+   now split evenly between a1 and b1, and the LSB's single unit cannot be split. The same run then gives
+   67.9 kHz a code for the low bits and an MSB step 1.24 codes over the sum below it.
+
 Direction arbiter
 -----------------
 
@@ -113,6 +130,65 @@ Capture-to-fine path too long
    the integrator add to the fine code, against the 7 ns that one cycle of latency leaves after clk_retime. This
    is open. The flow bench will show the real slack, and a pipeline stage (two cycles of latency, with the model
    to match) is the planned fix.
+
+   The decoded error is now registered on ``clk_ref`` and the filter uses it on the next edge, so the loop
+   latency is two cycles, with the gains derived again for it (alpha 40, rho 54). The flow bench is not built
+   yet.
+
+Band search upside down
+   The first band search kept the trial bit on a fast reading, on the view that a set coarse bit adds
+   capacitance. Each bit drives its switches through an inverter, so a set bit switches its units out and a
+   higher code runs faster. The RTL's own testbench model had the same wrong slope and passed; the logic
+   bench's cycle model follows the transistors, and its first run ended every cold start in cal_fail at coarse
+   0. A slow reading now keeps the bit.
+
+Stale comparisons at the start of acquisition
+   The valid flag of the error register covered the comparisons after a release but not those still in the
+   pipeline when the divider restarted, so the first two acquisition updates used the last band trial's errors.
+   The flag now also needs the divider out of reset on the two edges after the comparison.
+
+First band trial at the old code
+   The sequencer set the trial code and held the divider in reset only while in band search, so the first trial
+   after the direction check, or after a loss of lock, ran at the old coarse code without a restart. The first
+   trial is now applied on the edge that starts the search.
+
+Step at the end of the gear
+   At the end of the gear the proportional gain drops to a third while the integrator still holds the gear's
+   steady state, so the fine code stepped and the error took about 190 cycles to come back. Locking took up to
+   894 cycles. On the last gear edge the integrator now takes the two thirds of the proportional term that the
+   change removes.
+
+Integrator windup on a large phase error
+   Cold starts whose reference stepped by 5 to 8.75 ns as acquisition began ended in cal_fail. The TDC stayed
+   saturated while the gear slewed the phase, the integrator wound into a fine rail and settling timed out.
+   After 16 consecutive saturated errors the divider now restarts on the reference and the gear starts again,
+   at most three times.
+
+Neighbour codes lost to the restart phase
+   A divider released asynchronously to the DCO restarts anywhere within one DCO period (417 ps), more than the
+   TDC range, so a code whose restart phase fell beyond the range on its drift side never got a drift reading,
+   and seven cold starts of the logic bench chose a band 11 to 15 MHz off. The drift now comes from the first
+   readings in range anywhere in the window, a code without one is tried again up to four times, and where only
+   one code of the bracket gets a reading a trial at the next code measures the coarse step.
+
+Normalisation beyond the TDC range
+   At 1.6 times nominal gain the loop entered normalisation still drifting, the readings saturated and the
+   measured gain came out 5 % low. A measurement with a saturated reading is now repeated once, then flagged as
+   a calibration failure.
+
+Dither on before the TDC has its stage
+   The logic's dither first ran from reset. Without a dither stage in the TDC its add-back puts 0 to 3 quarter
+   steps into every comparison with no START delay to match. A pre-run whose stand-in TDC reads code K showed
+   the effect: the filter saw 1.5 quarter steps of error on average and moved the fine code by about one step
+   at a time. The dither is now off at reset and turned on by control bit 4, and every transistor run keeps it
+   off.
+
+A wait of four judges the switch-on edge
+   Behind its two-flop synchroniser the sequencer's four judged ``dir_sense`` samples are those of edges W - 2
+   to W + 1, so with a wait of 4 the first is taken on the edge that switches the ring on, before the ring runs.
+   The logic around the cycle model with a wait of 4 and a reading that is wrong on the switch-on cycle only
+   restarted the ring three times and ended in a direction fault. The loop bench uses a wait of 5 or 6, chosen
+   from the arbiter settling that its pre-run measures.
 
 Loop integration
 ----------------
@@ -188,3 +264,22 @@ Logic changes lost at the cosim boundary
    unchanged, so the first change is lost. The harness now holds ``div_out`` in the transistor decks, where
    nothing reads it, and gives the clk_ref outputs 300 ps of clock-to-output delay, which keeps them apart from
    any divided edge near lock. The same run then locks.
+
+Loop too slow for 34 cycles with two cycles of latency
+   The first whole transistor loop with the two-cycle logic (dither off, larger phase buffers, run outside CI)
+   settled to 2.0 ps but raised its flag 25 cycles after the first comparison, one cycle after the last ten
+   samples began, with 34 tracking cycles. The bench's tracking count is now derived rather than guessed: the
+   pull-in to within 2 steps, the lock count, the three edges from an error to the flag, the 10-cycle hold and
+   the edge after it. Two runs of this bench at tt outside CI, with 36 and 37 tracking cycles, raised the flag
+   22 cycles after the first comparison and locked (8.4 and 8.8 ps). The waves of the first, cut after 33
+   tracking cycles, still lock (6.8 ps) and cut after 32 do not hold the flag, so the pull-in is 11 cycles and
+   the loop runs 33.
+
+Preset across the fine MSB
+   A loop run outside CI needed fine 249, below its pre-run's 256. It held its lock flag with a mean error of
+   5.6 ps but started 4.33 steps off, so the bench refused it. The load of 249 dropped the fine MSB, whose slow
+   driver ran the ring 8.8 MHz fast for about 5 ns before the release, and the settled ring at 249 lay 0.23 MHz
+   under the line through 256 and 352. The pre-run now loads its fine code on the same side of 256 as the loop's
+   preset: at 224 with a step to 255 that only raises bits, or at 256 with a step to 352, and its settled window
+   opens 14 ns after a load under 256.
+
