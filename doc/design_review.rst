@@ -209,7 +209,8 @@ the entry says so and the item stands in ``signoff/pending``.
        pre-run and loop with KLU and one 8 ps step limit, releases the divider 20 ns earlier (reset released
        before the first edge, a wait of 5 when the arbiter allows it) and ends its tracking a counted number of
        cycles after the flag can have held.
-     - README's CI table, from the CI run. The benches of the later parts are not built yet (pending).
+     - README's CI table, from the CI run: the loop bench took 1,439 CPU s for 575 simulated ns, and ``.ci/run``
+       took 1,512 s. The benches of the later parts are not built yet (pending).
    * - R23
      - The ring's start-up at ss is three times slower than at tt (21.5 ns at coarse 0), which puts the threefold
        start-up margin at ss in doubt, and a direction wait set at tt judges a ring still building up.
@@ -254,7 +255,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - high
      - Loop capped at 45 CPU minutes with the tracking cut to the counted cycles; the cycles run starts the ring at
        once in manual mode, about 130 ns.
-     - Loop bench ``cpu_s`` in the CI table. The cycles run is not built yet (pending).
+     - Loop bench ``cpu_s`` in the CI table (1,439 s, about 3.1 CPU s a simulated ns over the loop after the
+       145 ns pre-run). The cycles run is not built yet (pending).
    * - R30
      - The settle, tdc and model caps assumed cheap comparisons without a measured cost.
      - high

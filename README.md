@@ -44,18 +44,18 @@ schematic runs (no block is drawn yet). Pending rows are listed with their reaso
 | jitter | model.jitter_rms_ps | ≤ 2.5 ps rms | — | — | pending: model bench not built |
 | bandwidth | model.bandwidth_mhz | 1.4 to 2.6 MHz | — | — | pending: model bench not built |
 | peaking | model.peaking_db | ≤ 1 dB | — | — | pending: model bench not built |
-| lock_time | model.lock_time_us | ≤ 10 us | — | — | pending: model bench not built (the logic bench's cold starts around the nominal cycle model lock within @LOGIC_LOCK@) |
-| lock_typical | loop.locked | 1 | @LOCKED@ | loop bench, schematic, tt, CI run | @LOCK_STATUS@ |
+| lock_time | model.lock_time_us | ≤ 10 us | — | — | pending: model bench not built (the logic bench's cold starts around the nominal cycle model lock within 6.0 to 6.8 us) |
+| lock_typical | loop.locked | 1 | 1 (flag held, mean \|t(div) − t(ref)\| 6.82 ps over the last 10 cycles) | loop bench, schematic, tt, CI run | met |
 | model_agreement_typical | loop.step_error_pct | ≤ 20 % | — | — | pending: the loop bench does not run the model yet |
-| analog_power | loop.power_mw | ≤ 50 mW | @POWER@ | loop bench, schematic, tt, CI run | @POWER_STATUS@ |
+| analog_power | loop.power_mw | ≤ 50 mW | 19.04 mW | loop bench, schematic, tt, CI run | met |
 | lock_settling | settle.locked | 1 | — | — | pending: settle bench not built |
 | lock_count | cycles.count | 24 | — | — | pending: cycles bench not built |
 | lock_correction | cycles.correction_ok | 1 | — | — | pending: cycles bench not built |
 | model_agreement | cycles.step_error_pct | ≤ 20 % | — | — | pending |
-| logic_failures | logic.failures | 0 | @LOGIC_FAILURES@ | logic bench, Icarus around the cycle model, CI run | @LOGIC_STATUS@ |
-| logic_cases | logic.cases | ≥ 5 | @LOGIC_CASES@ | logic bench, CI run | met |
-| calibration_failure | logic.cal_fail_flagged | 1 | @CAL_FAIL@ | logic bench, CI run | met |
-| reset_unknowns | logic.unknown_outputs | 0 | @UNKNOWN@ | logic bench's reset test, Icarus, CI run | met |
+| logic_failures | logic.failures | 0 | 0 | logic bench, Icarus around the cycle model, CI run | met |
+| logic_cases | logic.cases | ≥ 5 | 16 | logic bench, CI run | met |
+| calibration_failure | logic.cal_fail_flagged | 1 | 1 | logic bench, CI run | met |
+| reset_unknowns | logic.unknown_outputs | 0 | 0 | logic bench's reset test, Icarus, CI run | met |
 | setup_slack / hold_slack | flow slack, 5 % derate | ≥ 0 ns | — | — | pending: flow bench not built |
 | route_violations | flow.route_violations | 0 | — | — | pending: flow bench not built |
 | logic_power | flow.power_mw | ≤ 50 mW | — | — | pending: flow bench not built |
@@ -67,16 +67,16 @@ Rows of the project's own configuration, from the review of the plan:
 
 | row | figure | limit | value | run | status |
 |---|---|---|---|---|---|
-| pfd_sign_early | pfd_sign.sign_early_v | −0.18 to 0.18 V | ≈ 0 V | pfd_sign bench, schematic, tt ss ff, CI run | @PFD_STATUS@ |
-| pfd_sign_late | pfd_sign.sign_late_v | ≥ 1.53 V | 1.8 V | pfd_sign bench, schematic, tt ss ff, CI run | @PFD_STATUS@ |
-| pfd_restart_clears | pfd_sign.sign_cleared_v | −0.18 to 0.18 V | ≈ 0 V | pfd_sign bench, schematic, tt ss ff, CI run | @PFD_STATUS@ |
-| arbiter_clockwise_steady | arbiter.q_clockwise_max_v | −0.18 to 0.18 V | ≈ 0 V | arbiter bench, schematic, tt ss ff, CI run | @ARB_STATUS@ |
-| arbiter_counter_steady | arbiter.q_counter_min_v | ≥ 1.53 V | 1.80 V | arbiter bench, schematic, tt ss ff, CI run | @ARB_STATUS@ |
+| pfd_sign_early | pfd_sign.sign_early_v | −0.18 to 0.18 V | ≈ 0 V | pfd_sign bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
+| pfd_sign_late | pfd_sign.sign_late_v | ≥ 1.53 V | 1.8 V | pfd_sign bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
+| pfd_restart_clears | pfd_sign.sign_cleared_v | −0.18 to 0.18 V | ≈ 0 V | pfd_sign bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
+| arbiter_clockwise_steady | arbiter.q_clockwise_max_v | −0.18 to 0.18 V | ≈ 0 V | arbiter bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
+| arbiter_counter_steady | arbiter.q_counter_min_v | ≥ 1.53 V | 1.80 V | arbiter bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
 
 Two planted faults run in CI, each a patch that signoff applies to a copy of the tree. The logic fault
 (`tests/faults/logic_dither_sign.patch`) subtracts the dither instead of adding it back, and the circuit fault
 (`tests/faults/pfd_sign_pins_swapped.patch`) swaps the clock and data pins of the PFD's held-sign flop. In the CI
-run both turned their rows red (@FAULT_RESULT@).
+run both turned their rows red (logic_failures read 1 with the logic fault, and pfd_sign_early read 1.71 to 1.89 V at the three corners with the circuit fault; both took 29 s).
 
 ## Closed loop on transistors
 
@@ -105,18 +105,33 @@ The loop then runs from reset on the same timeline, with a reference step that p
 6 TDC steps late, and ends 33 cycles after the first comparison: 11 cycles of pull-in to within 2 steps, the
 lock count of 8, three edges from an error to the flag, the 10 cycles of the hold and the edge after it. Runs of
 this bench at tt outside CI with 36 and 37 tracking cycles raised the flag 22 cycles after the first comparison,
-and their waves cut after 32 tracking cycles no longer hold it over the last 10. `locked` is 1 when the flag holds over the last 10 cycles, the wave runs clockwise and the mean
-|t(div) − t(ref)| at the TDC inputs over those cycles is under 20 ps.
+and their waves cut after 32 tracking cycles no longer hold it over the last 10. `locked` is 1 when the flag
+holds over the last 10 cycles, the wave runs clockwise and the mean |t(div) − t(ref)| at the TDC inputs over
+those cycles is under 20 ps.
 
 | figure (loop bench, schematic, tt) | CI run |
 |---|---|
-@LOOP_TABLE@
+| coarse code, pre-run fine code, ring there | 16, 256, 2.39727 GHz |
+| fine gain (pre-run) | 68.12 kHz a code |
+| fine preset | 296 |
+| preset error, pre-run / measured in the loop | −0.0018 / −0.0034 MHz |
+| arbiter settling after switch-on, wait | 6.24 ns, 5 cycles |
+| release margin (nearest DCO edge to the release) | 123 ps |
+| start error | 6.06 steps of 9 ps, release on the pre-run's cycle |
+| flag | rose 22 cycles after the first comparison, held over the last 10 |
+| mean \|t(div) − t(ref)\|, last 10 cycles | 6.82 ps |
+| power | 19.04 mW |
+| simulated time, CPU time | 575 ns (145 of pre-run, 430 of loop), 1,439 s |
 
 ![Loop run at tt](doc/lock_transient.png)
 
+The error crosses zero at 296 ns and is still moving at the end (−8.9 ps on the last compared cycle), as the
+integrator takes up the proportional path with its time constant of about α/ρ ≈ 190 cycles. The run is judged on
+the flag and the mean over the last 10 cycles, not on a settled value.
+
 `scripts/plot_lock.py` draws the plot from a run folder of the loop bench, here the CI run above, and
 `make lock` runs the bench and draws it again. `make loop-beh` closes the same loop on the behavioural
-oscillator, divider and TDC in a few seconds (@BEH_RESULT@), and `benches/loop_bench.py --behavioural
+oscillator, divider and TDC in a few seconds (locked, mean error 5.1 ps), and `benches/loop_bench.py --behavioural
 --swap-tdc` puts the transistor reference buffer, TDC and PFD in it. The TDC's zero sits about a step off
 (R24 in `doc/design_review.rst`), which the tdc bench will measure.
 
@@ -227,8 +242,8 @@ of the netlist that signoff hands the bench, and the rest of the model takes its
 | lock_point | manual start with the dither on, 2000 cycles: mean error in the middle of code K, and `tdc_dither` follows the LFSR |
 
 The bench prints `failures`, `cases` and `cal_fail_flagged`, and runs the reset testbench for `unknown_outputs`.
-In the CI run it simulated @LOGIC_CYCLES@ reference cycles in @LOGIC_CPU@ CPU seconds. With the planted logic
-fault the lock_point case fails on its mean error.
+In the CI run it simulated 91,588 reference cycles in 7.5 CPU seconds. With the planted logic
+fault the lock_point case fails on its mean error (+2.27 ps against −4.50 ± 1.12 ps in a run outside CI).
 
 ## Blocks
 
@@ -269,14 +284,19 @@ The Python environment is a virtual environment with numpy, scipy, control, pyte
 ## CI time
 
 signoff runs the benches side by side on 8 cores, the loop bench first, and the faults after every bench. The
-figures below come from one run of `.ci/run` on a clean clone with an empty HOME (@CI_COMMIT@), the same run that
-the figures above come from.
+figures below come from one run of `.ci/run` on a clean clone with an empty HOME (commit 4525612, started
+18:51), the same run that the figures above come from.
 
 | bench | corner | simulated ns | CPU s |
 |---|---|---|---|
-@CI_TABLE@
+| loop | tt | 575 | 1,439 |
+| logic | no corner | 915,880 (91,588 reference cycles in the cycle model) | 7.5 |
+| pfd_sign | tt, ss, ff | 70 each | 19.9, 20.7, 19.9 |
+| arbiter | tt, ss, ff | 15 each | 30.8, 36.0, 29.5 |
 
-@CI_WALL@
+The whole of `.ci/run` took 1,512 s (25 minutes) on 8 cores: the build and 113 tests, then signoff's spec
+stage in 1,446 s, which the loop bench sets, and the two faults in 29 s. The benches' CPU adds up to about
+1,600 s, so the loop bench's run sets the wall time. Its time-out is 60 minutes.
 
 ## Documents
 
