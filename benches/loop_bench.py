@@ -47,8 +47,9 @@ FLAG_LATENCY = 3
 TRACK_CYCLES = PULL_IN_CYCLES + LOCK_COUNT + FLAG_LATENCY + HOLD_CYCLES + 1
 
 # One step limit for the pre-run and the loop, so that the ring runs at the same frequency in both:
-# ngspice's trapezoidal rule runs it about 1.3 MHz slower at 8 ps than at 5 ps.
-MAX_STEP = 8e-12
+# ngspice's trapezoidal rule runs it about 1.3 MHz slower at 8 ps than at 5 ps. A limit of exactly 8 ps
+# stalled ring runs one step short of a breakpoint (timestep too small), so it is held just under.
+MAX_STEP = 7.9937e-12
 
 # PRE-RUN
 # The ring runs at a first fine code, the divider is released as in the loop, and the fine code steps
@@ -78,8 +79,9 @@ STEP_SETTLING = 0.03     # or, after the fine step, by under this part of the st
 # planned coarse step that moves the next try. The code nearest 2.4 GHz is taken, which keeps the
 # pre-run's fine correction under half a coarse step, so that the loop's divider counts from the DCO
 # edge that the pre-run predicts; a code whose fine preset lies within FINE_MARGIN of a rail is passed
-# over. At tt coarse 16 ran 2.39888 GHz at fine 256 with a 5 ps step, so its preset lies above 256.
-FIRST_TRY = {"tt": (16, FINE_HIGH)}
+# over. At tt coarse 19 ran 2.4062 GHz at fine 256 (ring alone, 20 to 30 ns after switch-on), so its
+# preset lies below 256.
+FIRST_TRY = {"tt": (19, FINE_LOW)}
 COARSE_STEP = 15e6
 COARSE_TRIES = 3
 FINE_MARGIN = 64

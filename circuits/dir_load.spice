@@ -5,8 +5,8 @@
 * (on set_n or reset_n), so its channel charge is that of a gate over a high channel, not over vss.
 XMA2N vss in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the arbiter NAND pull-down
 XMA1P vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the arbiter NAND pull-up
-XMS1 vdd in vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the top stack gate
-XMS2 vss in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the middle stack gate
+XMS1 vdd in vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the top stack gate
+XMS2 vss in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the middle stack gate
 
 * WIRE ESTIMATE
 Cw in vss 1f

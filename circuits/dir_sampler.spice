@@ -24,12 +24,12 @@ XMC2P won090 g090 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 * A stack conducts only while both phases are high, and each phase drives one top and one middle gate.
 * The grant gate sits at the bottom: while the loser's grant rises, the phase that has just fallen keeps it
 * away from set_n or reset_n, which then only meets the precharged node under its top gate.
-XMS1 set_n p000 sa1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, keeps the input load small; the stack fights no keeper
-XMS2 sa1 p090 sa2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XMS1
-XMS3 sa2 won000 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; grant gate, off the input, so twice as wide
-XMS4 reset_n p090 sb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror of XMS1
-XMS5 sb1 p000 sb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror of XMS2
-XMS6 sb2 won090 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror of XMS3
+XMS1 set_n p000 sa1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice minimum, a minimum stack left reset_n at 0.58 V at ss and the latch stalled
+XMS2 sa1 p090 sa2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as XMS1
+XMS3 sa2 won000 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; grant gate, off the input, so twice as wide
+XMS4 reset_n p090 sb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror of XMS1
+XMS5 sb1 p000 sb2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; mirror of XMS2
+XMS6 sb2 won090 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; mirror of XMS3
 * The pull-up is off whenever its stack can conduct, so set_n and reset_n float only for a fraction of a period.
 XMU1 set_n won000 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, has most of a period to restore set_n
 XMU2 reset_n won090 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror of XMU1

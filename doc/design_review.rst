@@ -215,11 +215,15 @@ the entry says so and the item stands in ``signoff/pending``.
      - The ring's start-up at ss is three times slower than at tt (21.5 ns at coarse 0), which puts the threefold
        start-up margin at ss in doubt, and a direction wait set at tt judges a ring still building up.
      - high
-     - The default ``dir_wait`` of 16 cycles judges samples from 120 ns after switch-on, more than twice the ss
-       start-up at coarse 0. The start-up time at every corner and the margin at ss are for the phases bench and
-       the drawn core.
-     - Logic bench direction_settles_late (a reading wrong for 40 ns and for 100 ns after switch-on). The ring's
-       part is not built yet (pending).
+     - The default ``dir_wait`` of 16 cycles judges samples from 120 ns after switch-on. The small-signal
+       startup bench gave a margin of 1.48 at ss with the coarse bank fully on, so the pairs are now standard
+       Vt at 0.15 um (n 46 um, p 110 um), which gives 3.15 at ss, and the line carries 0.64 pF a tap so that
+       the band holds at the larger swing. Steering inverters set the direction, since the stronger pairs grew
+       the wave before the switch-on order could act.
+     - Logic bench direction_settles_late. Startup bench at tt, ss and ff (own row ring_startup_margin, 5.30,
+       3.15, 10.68). Phases bench at tt, ss and ff: the slowest start is coarse 0 at ss, 12.0 ns to a settled
+       wave and 8.6 ns to the arbiter's reading, a tenth of the default wait. The drawn core's own row waits for
+       the layout (pending).
    * - R24
      - The first loop's TDC read about a step high near zero, which at ss is about the whole static phase error
        limit.
@@ -230,18 +234,22 @@ the entry says so and the item stands in ``signoff/pending``.
    * - R25
      - With the ring's own buffered phases the direction arbiter does not update at ss above about 2.1 GHz.
      - high
-     - Size the update path for ss with the real phases and judge it with them at every corner. Not built yet.
-     - Phases bench (pending).
+     - Update stacks twice minimum width, dummies to match. The arbiter bench drives it through phase buffers
+       from sine taps at both band ends of each corner.
+     - Phases bench (direction_sense at tt, ss and ff, every start read right, settling 3.0 to 8.6 ns) and
+       arbiter bench at tt, ss and ff; direction_sense_mismatch in the ten seeds at tt.
    * - R26
      - The buffered duty is 47.0 to 47.7 % at ss.
      - high
-     - A phase buffer that holds 50 +- 1 % at every corner before mismatch. Not built yet.
-     - Phases bench (pending).
+     - A middle inverter between the input latch and the output stage, so that no stage runs a slow edge into
+       a large one.
+     - Phases bench: duty 49.97 to 50.18 % at tt, 49.94 to 50.21 % at ss, 49.74 to 49.92 % at ff; the duty
+       rows in the ten seeds at tt.
    * - R27
      - Four mismatch seeds gave 3.0 to 8.3 ps of spacing error against 4 ps.
      - high
-     - Size the buffers' input stage and edge devices for about 1 ps rms a phase. Not built yet.
-     - Phases bench in ten seeds (pending).
+     - Every buffer stage four times its first size (about 0.5 ps rms of delay spread a buffer).
+     - Phases bench in the ten seeds at tt (phase_spacing_mismatch and the duty rows).
    * - R28
      - The caps added up to more CPU than the total allowed, and the wall-time estimate left out the total over the
        cores.
@@ -267,8 +275,10 @@ the entry says so and the item stands in ``signoff/pending``.
      - The phases bench at ss needs six starts from rest, and the modes check in ten seeds broke the rule that
        seeds run only on short benches.
      - medium
-     - One phases bench with six starts in one run, at most 4 CPU minutes, at every corner and seed. Not built yet.
-     - Phases bench (pending).
+     - One phases bench with six starts in one run (25 ns on, 11 ns off), at every corner and seed; the modes
+       rows take its ``fundamental``.
+     - Phases bench: 206 simulated ns, 214 CPU s at tt, 220 at ss and 263 at ff in ``signoff sim`` runs on a
+       loaded host, so ff runs over the 4-minute plan by about 10 %; the CI table gives the CI run.
    * - R32
      - The TDC's zero rests on matching alone, with nothing to measure it under mismatch.
      - medium

@@ -20,8 +20,7 @@ Start from a tiny seed
    The ring first rested at vss through a hold-down device on a0. The pairs then had no gain for 3 to 4 ns while
    the tap nodes charged, so the switch-on order acted on a seed of about 0.1 mV and coarse 0 had not settled by
    25 ns. A weak rest bias now holds the ring off vss and releases after the first step. The seed is still under
-   1 mV, so the direction is decided while the wave is small. This is open until the phases bench runs the
-   mismatch seeds.
+   1 mV, so the direction was decided while the wave was small; the steering inverters below now set it.
 
 Too little start-up margin
    Pairs of 12/36 um gave 2.3 times the tank loss at Q = 10 with the coarse bank full. We widened them to
@@ -62,6 +61,54 @@ Light low fine bits and a large MSB step
    now split evenly between a1 and b1, and the LSB's single unit cannot be split. The same run then gives
    67.9 kHz a code for the low bits and an MSB step 1.24 codes over the sum below it.
 
+Start-up margin at ss
+   The small-signal startup bench gave 1.48 times the tank loss at ss with the coarse bank fully on (2.63 at tt,
+   4.47 at ff) for pairs of 16 um lvt n and 48/0.35 um lvt p, not the 3.1 of the hand estimate. In the phases
+   bench at ss the start at coarse 0 became a clean wave only 31 ns after switch-on, and its spacing error was
+   still 10.8 ps 33 to 40 ns after switch-on. The lvt pfet cannot be shorter than 0.35 um, so most of the pair's
+   capacitance was its gate. Both pair devices are now standard Vt at 0.15 um (n 46 um, p 110 um), with the
+   foot twice and the head eight times the n width, and the fixed plates went from 7.0 to 1.95 um to hold the
+   tap capacitance. The margin is 3.15 at ss, 5.30 at tt and 10.7 at ff, and the ss start at coarse 0 takes
+   12 ns.
+
+Band lowered by the full swing
+   The stronger pairs drive the taps from rail to rail, and the band fell by 2 to 3 % at fine 256 (coarse 16 at
+   tt from 2.384 to 2.287 GHz in a ring run), although the small-signal tap capacitance was unchanged. The
+   fixed plates could not give it back, so the line now carries 0.64 pF a tap on each side instead of 0.8 pF.
+   This also lowers the line's loss, which scales with the capacitance it resonates.
+
+Direction lost with the stronger pairs
+   With the new pairs, every dir = 0 start at ff ran counter-clockwise, and the loop bench's pre-run at tt ran
+   counter-clockwise and was restarted. At ff the wave now grows about e^7 times within one switch-on step, so
+   it is full size while only pair 0 is on. Gain at one tap grows a standing wave, which holds both directions
+   equally, so the switch-on order only tipped a wave that was still small, and mismatch or the previous start
+   decided the rest. Scaling the switch drivers did not help. Each tap is now also driven from its upstream
+   tap through two small inverters, whose delay of about 45 degrees puts that drive in phase with the tap only
+   for the commanded direction. Every start of the phases bench then ran in its commanded direction at tt, ss
+   and ff.
+
+Ring runs stalled at a breakpoint
+   With a largest step of exactly 8 ps, ring runs stopped with "timestep too small" one step short of a
+   breakpoint: at the switch-off after the second start of the phases bench (at tt and ss, with the edge moved
+   or slowed down) and at the stop time of 30 ns ring runs. Gear integration passed but took about 40 % more
+   CPU time. The phases and loop benches now hold the step at 7.9937 ps, and the dco bench gives its sources
+   102 ps edges on a 4 ps grid.
+
+Phase buffers
+-------------
+
+Buffer duty over corners
+   The first phase buffer gave 49.9 % at tt but 47.0 to 47.7 % at ss and 50.6 to 51.3 % at ff in ring runs,
+   against 48 to 52 %. The input inverters ran slow edges into a large output inverter, and each stage's
+   pulse-width distortion grows with its edge time. A middle inverter between the input latch and the output
+   stage brought the duty within 49.7 to 50.3 % at every corner (phases bench).
+
+Spacing error under mismatch
+   With the buffer at its first size, mismatch seeds gave up to 8.3 ps of spacing error against 4 ps. The error
+   of each phase was the same in both directions and differed between p000 and p180, which share their taps, so
+   it came from the buffers. Every stage is now four times wider, which brought the delay spread of one buffer
+   from 1.9 ps rms to about 0.5 ps rms. The phases bench in the ten seeds at tt gives 0.65 to 2.12 ps.
+
 Direction arbiter
 -----------------
 
@@ -77,6 +124,13 @@ Dummy heavier than the input
    A dummy with every gate over a channel at vss came out 0.2 to 0.4 fF above the real input, because the real
    top stack gate sits over a channel near vdd. That gate's copy now has its drain and source on vdd. A difference
    of 0.25 to 0.3 fF between the first and the second phase remains, because it depends on internal node states.
+
+Arbiter stalled at ss in the ring
+   In the ring at ss the arbiter never changed its reading. With the new buffer the set side flipped, but
+   reset_n stopped at 0.58 V and the holding latch stalled half way, because the minimum stacks pulled it that
+   far only in the 110 ps in which both phases and the grant are high. The arbiter bench had passed at ss with
+   its sharper inverter-driven edges, so it now drives the arbiter through phase buffers from sine taps at the
+   band ends. The update stacks are twice minimum width and the dummies follow.
 
 Divider and PFD
 ---------------

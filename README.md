@@ -3,7 +3,7 @@
 Aborot is an all-digital PLL IP in SKY130 (1.8 V ± 5 %, −40 to 100 °C) that delivers eight phases of 2.4 GHz
 from a 100 MHz reference to the PHY of a 4.8 Gb/s DRAM interface. The oscillator is a four-segment rotary
 travelling-wave ring whose eight taps are the eight phases, 52.1 ps apart. The direction of the wave is set by
-the order in which the four cross-coupled pairs are switched on, checked by a symmetric arbiter on p000 and
+small steering inverters that drive each tap from its upstream tap, checked by a symmetric arbiter on p000 and
 p090, and retried by the sequencer when it is wrong. A vernier TDC compares the buffered reference with the
 divided clock (TSPC ÷2 ÷2 ÷6), and SystemVerilog logic closes the loop with a PI filter at 100 MHz.
 
@@ -73,10 +73,60 @@ Rows of the project's own configuration, from the review of the plan:
 | arbiter_clockwise_steady | arbiter.q_clockwise_max_v | −0.18 to 0.18 V | ≈ 0 V | arbiter bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
 | arbiter_counter_steady | arbiter.q_counter_min_v | ≥ 1.53 V | 1.80 V | arbiter bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
 
-Two planted faults run in CI, each a patch that signoff applies to a copy of the tree. The logic fault
-(`tests/faults/logic_dither_sign.patch`) subtracts the dither instead of adding it back, and the circuit fault
-(`tests/faults/pfd_sign_pins_swapped.patch`) swaps the clock and data pins of the PFD's held-sign flop. In the CI
+Three planted faults run in CI, each a patch that signoff applies to a copy of the tree. The logic fault
+(`tests/faults/logic_dither_sign.patch`) subtracts the dither instead of adding it back, the first circuit fault
+(`tests/faults/pfd_sign_pins_swapped.patch`) swaps the clock and data pins of the PFD's held-sign flop, and the
+second (`tests/faults/arbiter_grants_crossed.patch`) crosses the grant gates at the foot of the direction
+arbiter's update stacks, so that the arbiter latches the wrong direction (row arbiter_clockwise_steady). In the CI
 run both turned their rows red (logic_failures read 1 with the logic fault, and pfd_sign_early read 1.71 to 1.89 V at the three corners with the circuit fault; both took 29 s).
+
+## Ring
+
+The ring is four line segments closed with a crossover, so that a wave runs twice round it in a period and
+the eight taps are the eight phases. Each tap pair carries a cross-coupled pair of standard-Vt devices at
+0.15 um (n 46 um, p 110 um), switched by a foot and a head device, and the switch-on chain turns the pairs on
+one after another. The pairs alone grow a standing wave, which holds both directions equally, so each tap is
+also driven from its upstream tap through two small inverters. Their delay of about 45 degrees, added to the 45
+degrees between taps, puts that drive in phase with the tap for the commanded direction and in quadrature for
+the other. `dir` selects the upstream side by switching the two steering sets. The coarse bank removes
+switched MIM units (a set bit raises the frequency), and the fine bank is a p-varactor bank of 511 units.
+
+Each phase buffer senses its tap pair with two inverters tied by a weak latch, so that its edge follows the
+crossing of the two taps, then drives the phase load through a middle and an output inverter. Every stage is
+four times its first size for matching. The direction arbiter on p000 and p090 has update stacks of twice
+minimum width, so that it updates with the buffers' real edges at ss.
+
+### Ring benches
+
+| bench | what it runs | figures |
+|---|---|---|
+| phases (`benches/phases_bench.py`, deck `ring.sp`) | the ring with all its loads, started from rest six times in one run: coarse 0, 16 and 31, each clockwise then counter-clockwise, fine 256, on for 25 ns and off for 11 ns between starts | spacing_error_ps, clockwise, duty_min_pct, duty_max_pct, sense_ok, fundamental, arbiter_settle_ns, startup_ns, and each start's frequency, mode, spacing, settling and start-up time |
+| startup (`benches/startup_bench.py`, deck `startup.sp`) | dco_core and the buffers with their loads at the pairs' own DC bias, coarse 0 (bank fully on), small-signal admittance of each tap pair at 2.4 GHz with the pairs on and off | margin, g_pair_ms, g_tank_ms, c_tap_pf, v_cm |
+| arbiter (`benches/arbiter.sp`) | four arbiters driven through phase buffers from sine tap pairs at both ends of the corner's band, both directions, each latch starting on the wrong reading | q_clockwise_max_v, q_counter_min_v |
+
+The phases bench reads each start over its last 6 ns. `clockwise` is 1 when every dir = 0 start runs clockwise
+and every dir = 1 start counter-clockwise, `sense_ok` is 1 when `dir_sense` holds the direction in which each
+start actually runs, and `fundamental` is 1 when every start runs in the 45-degree mode (every phase within T/16
+of its place). The start-up time runs from switch-on to the first p000 edge from which the start stays in its
+mode and direction with its final period within 1 %. Each start begins with the arbiter's latch on the other
+reading, so the arbiter has to flip for every start but one that it already read during the off time.
+The start-up margin is the pairs' negative conductance, the real part of the tap pair's admittance with the
+pairs off less that with them on, over the tank loss, which is the core's own loss plus the line's loss
+ω·C_tap/Q at the corner's line Q. The worst of the four pairs is printed.
+
+| figure (schematic) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| phases: spacing_error_ps | 0.164 | 0.198 | 0.153 | ≤ 4 ps |
+| phases: clockwise, sense_ok, fundamental | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 |
+| phases: duty_min_pct to duty_max_pct | 49.97 to 50.18 | 49.94 to 50.21 | 49.74 to 49.92 | 48 to 52 % |
+| phases: startup_ns (worst start), arbiter_settle_ns | 8.5, 5.2 | 12.0, 8.6 | 5.8, 3.0 | |
+| phases: ring at coarse 0 / 31, fine 256 | 2.165 / 2.603 GHz | 2.098 / 2.578 GHz | 2.207 / 2.607 GHz | |
+| startup: margin | 5.30 | 3.15 | 10.68 | ≥ 3 |
+| startup: g_pair / g_tank, C_tap | 9.00 / 1.70 mS, 0.947 pF | 7.29 / 2.32 mS, 1.047 pF | 13.75 / 1.29 mS, 0.852 pF | |
+| arbiter: q_clockwise_max_v, q_counter_min_v | 0.0007, 1.80 V | 0.0008, 1.71 V | | |
+
+These figures come from `signoff sim` runs of each bench at each corner on the schematic, with the circuits of
+this commit; the results table above gives those of the CI run.
 
 ## Closed loop on transistors
 
@@ -250,8 +300,8 @@ fault the lock_point case fails on its mean error (+2.27 ps against −4.50 ± 1
 | block | file | MOSFETs |
 |---|---|---|
 | rtwo_segment | circuits/rtwo_segment.spice | 0 (ideal RLGC, outside the drawn cells) |
-| dco_core | circuits/dco_core.spice | 211 |
-| phase_buffer (×8) | circuits/phase_buffer.spice | 10 |
+| dco_core | circuits/dco_core.spice | 283 (72 of them in the direction steering) |
+| phase_buffer (×8) | circuits/phase_buffer.spice | 12 |
 | dir_sampler, dir_load (×6) | circuits/dir_sampler.spice, circuits/dir_load.spice | 30, 4 |
 | divider, divider_load (×7) | circuits/divider.spice, circuits/divider_load.spice | 59, 2 |
 | ref_buffer | circuits/ref_buffer.spice | 4 |
@@ -260,7 +310,7 @@ fault the lock_point case fails on its mean error (+2.27 ps against −4.50 ± 1
 | ring and analog levels | circuits/aborot_ring.spice, circuits/aborot_analog.spice | |
 | logic | rtl/aborot_logic.sv and its parts | |
 
-The loop deck holds 1,272 MOSFETs (`tests/test_deck_size.py`, limit 1,400). The retiming flops run inside
+The loop deck holds 1,360 MOSFETs (`tests/test_deck_size.py`, limit 1,400). The retiming flops run inside
 the logic there, and each data-path load is a capacitor equal to the measured clkbuf_4 input (1.71 fF) plus
 20 fF of wire.
 
