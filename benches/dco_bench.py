@@ -1,0 +1,432 @@
+import argparse
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from aborot import measure, ringrun  # noqa: E402
+from aborot.measure import MeasureError  # noqa: E402
+from aborot.ringrun import RunError  # noqa: E402
+
+COARSE_BITS = 5
+FINE_BITS = 9
+BANDS = 2 ** COARSE_BITS
+FINE_TOP = 2 ** FINE_BITS - 1
+FINE_BAND = 16
+TABLE = "tuning_table.txt"
+
+# One step limit for every ring bench; see the loop bench for its effect on the frequency.
+MAX_STEP = 8e-12
+
+# After a breakpoint ngspice steps 0.8, 1.6, 3.2 and 6.4 ps and then 8 ps, so a 100 ps source edge ends
+# exactly on its time grid. A time point that lands a rounding error short of a breakpoint stops the run
+# with "timestep too small" (it did at a coarse change 11.9 ns after the end of the release edge). Edges of
+# 102 ps, and breakpoints a whole number of 4 ps apart, keep every breakpoint 2 ps off the grid.
+SOURCE_EDGE = 102e-12
+
+# START AND DRIFT
+# At tt the ring is within 50 kHz of its final frequency 15 ns after switch-on at coarse 15.
+FIRST_ON = 1e-9
+RELEASE_AFTER = 12e-9
+DRIFT_FROM = (15, 256)
+DRIFT_TO = (16, 256)
+DRIFT_CHANGE = FIRST_ON + 16e-9
+DRIFT_EARLY = (50e-9, 70e-9)
+DRIFT_LATE = (130e-9, 150e-9)
+SWEEP_START = DRIFT_CHANGE + DRIFT_LATE[1]
+
+# SWEEP
+# Both fine ends are swept downwards in coarse code, because after a step up the ring creeps on upwards for
+# several ns: at ss a change of bit 1 up left the halves of a 3 ns window 13 kHz apart 3 ns after it, and
+# one down 7 kHz, and a sweep of fine 0 upwards failed 20 of its 32 windows. A step down settles in a time
+# set by the bit it clears, and the tails of the steps before it add up. With these times every window at
+# tt and ss changed by under 12 kHz from its first group of periods to its last. The first point (fine
+# 256 to 0, coarse 16 to 31) and the turn to fine 511 (coarse 0 to 31) get times of their own: at tt the
+# turn leaves the ring 80 kHz high 5 ns after it and about 10 kHz 7.5 ns after it.
+SETTLE_BY_BIT = (2e-9, 3e-9, 3.5e-9, 4e-9, 6.5e-9)
+SETTLE_FIRST = 8e-9
+SETTLE_TURN = 8e-9
+WINDOW = 3e-9
+TAIL = 0.5e-9
+
+# The divider's first two stages load p000, and through its buffer the tap, differently on each of four
+# cycles: at coarse 29 and fine 511 (tt) the periods ran 5, -11, -4 and 13 fs about their mean. Frequencies
+# are therefore taken over whole groups of four periods, from the first edge to the last. A window whose
+# first group and last group differ by more than SETTLED_LIMIT is still settling and fails the run. The
+# limit sits above the tap's own error near the top of the range, where a crossing moves by up to 15 fs
+# with its place in ngspice's 8 ps step (coarse 30, fine 511, tt), which moves a group of four periods by
+# up to 50 kHz; elsewhere the groups agreed within 12 kHz at tt and ss.
+GROUP = 4
+SETTLED_LIMIT = 100e3
+
+
+class BenchError(RuntimeError):
+    """The run's waves do not give the bench's figures."""
+
+
+# SCHEDULE
+
+@dataclass(frozen=True)
+class Point:
+    coarse: int
+    fine: int
+    change: float
+    start: float
+    stop: float
+
+
+def sweep_codes(bands=BANDS):
+    """Codes of the sweep in order: every band from the top down at fine 0, then at fine 511."""
+    return [(coarse, fine) for fine in (0, FINE_TOP) for coarse in reversed(range(bands))]
+
+
+def settle_time(previous, code):
+    """Settle time after the change from `previous` to `code`, both (coarse, fine)."""
+    if code[1] < previous[1]:
+        return SETTLE_FIRST
+    if code[1] > previous[1]:
+        return SETTLE_TURN
+    moved = previous[0] ^ code[0]
+    if not moved:
+        raise BenchError(f"no change from {previous} to {code}")
+    return SETTLE_BY_BIT[moved.bit_length() - 1]
+
+
+def schedule(codes=None, start=SWEEP_START, previous=DRIFT_TO):
+    """The sweep's points, each from its code change through its settle time and window."""
+    points = []
+    t = start
+    for code in codes if codes is not None else sweep_codes():
+        settle = settle_time(previous, code)
+        points.append(Point(code[0], code[1], t, t + settle, t + settle + WINDOW))
+        t += settle + WINDOW
+        previous = code
+    return points
+
+
+def run_stop(points):
+    return points[-1].stop + TAIL
+
+
+def code_changes(points):
+    """(time, coarse, fine) of every code the run sets, from t = 0."""
+    return [(0.0,) + DRIFT_FROM, (DRIFT_CHANGE,) + DRIFT_TO] + [(p.change, p.coarse, p.fine) for p in points]
+
+
+def breakpoints(points):
+    """Every time at which a source starts or ends an edge, in order."""
+    starts = [FIRST_ON, FIRST_ON + RELEASE_AFTER] + [t for t, _, _ in code_changes(points)[1:]]
+    return sorted(starts + [t + SOURCE_EDGE for t in starts])
+
+
+# STIMULUS
+
+def code_sources(prefix, changes, bits, vdd):
+    """One PWL source a bit, as ringrun's, with SOURCE_EDGE edges."""
+    for _, code in changes:
+        if not 0 <= code < 2 ** bits:
+            raise BenchError(f"code {code} does not fit {bits} bits")
+    return [f"V{prefix}{bit} {prefix}{bit} 0 {ringrun.pwl(ringrun.bit_levels(changes, bit, vdd), SOURCE_EDGE)}"
+            for bit in range(bits)]
+
+
+def run_include(vdd, vectors, waves, points, max_step=MAX_STEP):
+    """Sources of the switch-on, the release and the codes, and the control block."""
+    changes = code_changes(points)
+    enable = ringrun.pwl([(0.0, 0.0), (FIRST_ON, vdd)], SOURCE_EDGE)
+    release = ringrun.pwl([(0.0, 0.0), (FIRST_ON + RELEASE_AFTER, vdd)], SOURCE_EDGE)
+    lines = [f"Ven en_source 0 {enable}",
+             "Vdir dir_source 0 0",
+             f"Vrelease release_source 0 {release}"]
+    lines += code_sources("c_source", [(t, coarse) for t, coarse, _ in changes], COARSE_BITS, vdd)
+    lines += code_sources("f_source", [(t, fine) for t, _, fine in changes], FINE_BITS, vdd)
+    lines += ringrun.control_block(run_stop(points), max_step, vectors, waves)
+    return "\n".join(lines)
+
+
+# EDGES
+# p000's edges move with the phase of ngspice's 8 ps grid by about 27 fs either way, which is 60 kHz over a
+# 4 ns window and 8 kHz over a drift window. The tap pair's differential zero crossing, from a cubic through
+# the four samples around it, moves by under 1 fs, so the frequency is taken there; p000 and p090 give the
+# direction and must follow the tap.
+
+def rising_zeros(time, value):
+    """Times at which value rises through zero, each from the cubic through the two samples either side."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 4:
+        raise MeasureError("time and value must be equal arrays of four or more points")
+    above = value > 0
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    index = index[(index >= 1) & (index + 2 < time.size)]
+    around = index[:, None] + np.arange(-1, 3)
+    t, v = time[around], value[around]
+    low, high = t[:, 1].copy(), t[:, 2].copy()
+    for _ in range(48):
+        middle = (low + high) / 2
+        positive = cubic(t, v, middle) > 0
+        high = np.where(positive, middle, high)
+        low = np.where(positive, low, middle)
+    return (low + high) / 2
+
+
+def cubic(t, v, x):
+    """Lagrange cubic through the four points of each row of t and v, at x."""
+    total = np.zeros_like(x)
+    for j in range(4):
+        term = v[:, j].copy()
+        for m in range(4):
+            if m != j:
+                term *= (x - t[:, m]) / (t[:, j] - t[:, m])
+        total += term
+    return total
+
+
+@dataclass
+class Edges:
+    tap: np.ndarray
+    p000: np.ndarray
+    p090: np.ndarray
+
+
+def edges_from(data, vdd):
+    t = data["time"]
+    return Edges(tap=rising_zeros(t, data["v(xring.a0)"] - data["v(xring.b0)"]),
+                 p000=measure.crossings(t, data["v(p000)"], vdd / 2, "rise"),
+                 p090=measure.crossings(t, data["v(p090)"], vdd / 2, "rise"))
+
+
+def inside(edges, window):
+    return edges[(edges > window[0]) & (edges < window[1])]
+
+
+# MEASUREMENTS
+
+def group_frequency(edges, group=GROUP):
+    """Frequency from the first edge to the last of the largest whole number of groups of periods."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < group + 1:
+        raise MeasureError(f"{edges.size} edges, at least {group + 1} needed")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise MeasureError("edge times do not increase")
+    if periods.max() > 1.5 * np.median(periods):
+        raise MeasureError("an edge is missing")
+    count = (periods.size // group) * group
+    return float(count / (edges[count] - edges[0]))
+
+
+def window_edges(edges, window):
+    """The tap's rising zero crossings in a window; refused unless the wave runs clockwise there and p000
+    rises once for each of the tap's periods."""
+    tap = inside(edges.tap, window)
+    p000 = inside(edges.p000, window)
+    span = f"between {window[0] * 1e9:.1f} and {window[1] * 1e9:.1f} ns"
+    if measure.wave_direction(p000, inside(edges.p090, window)) != 1:
+        raise BenchError(f"the wave runs counter-clockwise {span}")
+    if abs(p000.size - tap.size) > 1:
+        raise BenchError(f"p000 rises {p000.size} times and the tap {tap.size} times {span}")
+    return tap
+
+
+def window_frequency(edges, window):
+    return group_frequency(window_edges(edges, window))
+
+
+def settled_frequency(edges, window, limit=SETTLED_LIMIT):
+    """Frequency over a window and the change from its first group of periods to its last; a window whose
+    ends differ by more than `limit` is refused."""
+    tap = window_edges(edges, window)
+    change = group_frequency(tap[-GROUP - 1:]) - group_frequency(tap[:GROUP + 1])
+    if abs(change) > limit:
+        raise BenchError(f"the ring moves {change / 1e3:+.1f} kHz from the start of the window from "
+                         f"{window[0] * 1e9:.1f} to {window[1] * 1e9:.1f} ns to its end: not settled")
+    return group_frequency(tap), change
+
+
+def sweep_frequencies(edges, points, limit=SETTLED_LIMIT):
+    """Frequency at each code of the sweep, and the largest change within a window; every window that fails
+    is named."""
+    found = {}
+    largest = 0.0
+    failures = []
+    for point in points:
+        try:
+            frequency, change = settled_frequency(edges, (point.start, point.stop), limit)
+        except (BenchError, MeasureError) as error:
+            failures.append(f"coarse {point.coarse} fine {point.fine}: {error}")
+            continue
+        found[(point.coarse, point.fine)] = frequency
+        largest = max(largest, abs(change))
+    if failures:
+        raise BenchError(f"{len(failures)} windows failed: " + "; ".join(failures[:6]))
+    return found, largest
+
+
+def band_rows(found, bands=BANDS):
+    """Rows (coarse, f at fine 0, f at fine 511) of every band; a band that lacks either end is refused."""
+    missing = [key for coarse in range(bands) for key in ((coarse, 0), (coarse, FINE_TOP)) if key not in found]
+    if missing:
+        raise BenchError(f"no window at {missing}")
+    return [(coarse, found[(coarse, 0)], found[(coarse, FINE_TOP)]) for coarse in range(bands)]
+
+
+def check_table(rows, bands=BANDS):
+    rows = sorted(rows)
+    codes = [row[0] for row in rows]
+    if codes != list(range(bands)):
+        raise BenchError(f"band table holds codes {codes}, not 0 to {bands - 1} once each")
+    for coarse, low, high in rows:
+        if not (np.isfinite(low) and np.isfinite(high) and low > 0 and high > 0):
+            raise BenchError(f"coarse {coarse}: frequencies {low}, {high} are not positive numbers")
+        if high <= low:
+            raise BenchError(f"coarse {coarse}: fine {FINE_TOP} is not above fine 0")
+    return rows
+
+
+def band_figures(rows, bands=BANDS, fine_band=FINE_BAND):
+    """Range, overlap and steps of a band table (rows of coarse, f at fine 0, f at fine 511, in Hz)."""
+    rows = check_table(rows, bands)
+    low = np.array([row[1] for row in rows])
+    high = np.array([row[2] for row in rows])
+    steps = np.diff(low)
+    if np.any(steps <= 0):
+        band = int(np.argmin(steps))
+        raise BenchError(f"coarse {band + 1} at fine 0 is not above coarse {band}")
+    overlaps = (high[:-1] - low[1:]) / steps
+    fine_steps = (high - low) / FINE_TOP
+    return {
+        "f_low": float(min(low.min(), high.min())),
+        "f_high": float(max(low.max(), high.max())),
+        "band_overlap": float(overlaps.min()),
+        "overlap_band": int(np.argmin(overlaps)),
+        "coarse_step": float(steps.mean()),
+        "coarse_step_min": float(steps.min()),
+        "coarse_step_max": float(steps.max()),
+        "fine_step": float(fine_steps[fine_band]),
+        "fine_step_min": float(fine_steps.min()),
+        "fine_step_max": float(fine_steps.max()),
+        "fine_steps": fine_steps,
+        "overlaps": overlaps,
+    }
+
+
+def drift_fine_steps(early, late, fine_step):
+    """Size of the frequency change between two windows, in fine steps."""
+    if not (np.isfinite(early) and np.isfinite(late)):
+        raise BenchError("a drift window has no frequency")
+    if not fine_step > 0:
+        raise BenchError(f"fine step {fine_step} Hz is not positive")
+    return abs(late - early) / fine_step
+
+
+# BAND TABLE
+
+def write_table(path, rows, caption):
+    with open(path, "w") as handle:
+        handle.write(f"# {caption}\n# coarse f_fine0_hz f_fine511_hz\n")
+        for coarse, low, high in rows:
+            handle.write(f"{coarse:d} {low:.1f} {high:.1f}\n")
+
+
+def read_table(path, bands=BANDS):
+    """Caption and rows (coarse, f at fine 0, f at fine 511) of a band table, sorted by coarse code."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise BenchError(f"{path}: no caption on the first line")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise BenchError(f"{path}:{number}: {len(words)} fields, 3 expected")
+        try:
+            rows.append((int(words[0]), float(words[1]), float(words[2])))
+        except ValueError as error:
+            raise BenchError(f"{path}:{number}: unparsed line {line!r}") from error
+    return lines[0][2:], check_table(rows, bands)
+
+
+# MAIN
+
+VECTORS = ["v(p000)", "v(p090)", "v(xring.a0)", "v(xring.b0)"]
+
+
+def run_caption():
+    """The run behind a band table: schematic, corner and the time of the run."""
+    when = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        return f"dco bench, schematic, corner tt outside signoff, run {when}"
+    return (f"dco bench, schematic, corner {corner} ({os.environ.get('SIGNOFF_PROCESS', '?')}, "
+            f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C), run {when}")
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description="dco bench: every band at both fine ends and the drift")
+    parser.add_argument("--folder", default=None, help="run folder when signoff does not give one")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse(argv if argv is not None else sys.argv[1:])
+    run = ringrun.open_run(args.folder)
+    points = schedule()
+    stop = run_stop(points)
+    waves = run.run("dco", run_include(run.vdd, VECTORS, "dco_waves.txt", points), stop)
+    data = measure.read_wrdata(waves, VECTORS)
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"the waves end at {data['time'][-1] * 1e9:.2f} ns, before the sweep does")
+    edges = edges_from(data, run.vdd)
+
+    # BANDS
+    found, largest = sweep_frequencies(edges, points)
+    rows = band_rows(found)
+    write_table(run.folder / TABLE, rows, run_caption())
+    figures = band_figures(rows)
+
+    # DRIFT
+    early = window_frequency(edges, (DRIFT_CHANGE + DRIFT_EARLY[0], DRIFT_CHANGE + DRIFT_EARLY[1]))
+    late = window_frequency(edges, (DRIFT_CHANGE + DRIFT_LATE[0], DRIFT_CHANGE + DRIFT_LATE[1]))
+    drift = drift_fine_steps(early, late, figures["fine_step"])
+
+    report = {
+        "f_low_ghz": figures["f_low"] / 1e9,
+        "f_high_ghz": figures["f_high"] / 1e9,
+        "band_overlap": figures["band_overlap"],
+        "overlap_band": figures["overlap_band"],
+        "fine_step_khz": figures["fine_step"] / 1e3,
+        "fine_step_min_khz": figures["fine_step_min"] / 1e3,
+        "fine_step_max_khz": figures["fine_step_max"] / 1e3,
+        "coarse_step_mhz": figures["coarse_step"] / 1e6,
+        "coarse_step_min_mhz": figures["coarse_step_min"] / 1e6,
+        "coarse_step_max_mhz": figures["coarse_step_max"] / 1e6,
+        "drift_early_ghz": early / 1e9,
+        "drift_khz": (late - early) / 1e3,
+        "drift_fine_steps": drift,
+        "window_change_max_khz": largest / 1e3,
+        "sim_ns": run.simulated * 1e9,
+        "cpu_s": run.cpu + ringrun.cpu_self(),
+    }
+    for name, value in report.items():
+        print(measure.figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, RunError, MeasureError) as error:
+        print(f"dco bench: {error}", file=sys.stderr)
+        sys.exit(1)
