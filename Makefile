@@ -4,7 +4,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 export TMPDIR := /tmp
 
-.PHONY: all venv rtl test lock logic loop-beh signoff clean
+.PHONY: all venv rtl test lock tuning logic loop-beh signoff clean
 
 all: rtl
 
@@ -43,6 +43,11 @@ loop-beh: venv
 lock: venv rtl
 	signoff sim signoff/aborot.toml loop --corner tt
 	$(PYTHON) scripts/plot_lock.py $(BUILD)/signoff/aborot.sim.loop/spec/loop/tt doc/lock_transient.png
+
+# TUNING CURVES
+tuning: venv
+	signoff sim signoff/aborot.toml dco --samples 0
+	$(PYTHON) scripts/plot_tuning.py doc/tuning_curves.png $(addprefix $(BUILD)/signoff/aborot.sim.dco/spec/dco/,tt ss ff)
 
 signoff: venv rtl
 	signoff run signoff/aborot.toml -j 8

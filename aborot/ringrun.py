@@ -34,6 +34,13 @@ def standalone_files(folder, vdd=1.8):
     return header, netlist
 
 
+def ngspice_errors(log):
+    """Lines of an ngspice log that void its run."""
+    return [line for line in log.splitlines()
+            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+            or "timestep too small" in line.lower() or "could not find a valid modelname" in line.lower()]
+
+
 class RingRun:
     """One bench's folder: header, cells, the ring level and the deck; counts ngspice's CPU time."""
 
@@ -66,10 +73,7 @@ class RingRun:
             result = subprocess.run(["ngspice", "-b", DECK], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        text = (self.folder / f"{name}.log").read_text(errors="replace")
-        bad = [line for line in text.splitlines()
-               if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-               or "timestep too small" in line.lower() or "could not find a valid modelname" in line.lower()]
+        bad = ngspice_errors((self.folder / f"{name}.log").read_text(errors="replace"))
         if result.returncode != 0 or bad or not waves.exists():
             raise RunError(f"ngspice run {name} failed (exit {result.returncode}): " + "; ".join(bad[:5]))
         self.simulated += stop

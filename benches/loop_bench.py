@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from aborot import measure  # noqa: E402
+from aborot import measure, ringrun  # noqa: E402
 
 REF_PERIOD = 10e-9
 REF_EDGE = 300e-12
@@ -94,11 +94,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def cpu_self():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
-
-
 # RUN FOLDER
 
 class Run:
@@ -133,10 +128,7 @@ class Run:
             result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        text = (self.folder / log_name).read_text(errors="replace")
-        bad = [line for line in text.splitlines()
-               if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-               or "timestep too small" in line.lower() or "could not find a valid modelname" in line.lower()]
+        bad = ringrun.ngspice_errors((self.folder / log_name).read_text(errors="replace"))
         if result.returncode != 0 or bad:
             raise BenchError(f"ngspice {deck} failed (exit {result.returncode}): " + "; ".join(bad[:5]))
 
@@ -258,21 +250,6 @@ def parse(argv):
     return parser.parse_args(argv)
 
 
-def standalone_header(folder, vdd):
-    """Header for runs outside signoff: the kit's .lib at tt."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("PDK_ROOT is not set")
-    header = Path(folder) / "standalone_header.spice"
-    header.write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n"
-                      f".param vdd={vdd}\n.param line_q=11\n.param line_c=1.0\n")
-    netlist = Path(folder) / "standalone_cells.spice"
-    cells = sorted(p for p in (ROOT / "circuits").glob("*.spice") if not p.name.startswith("aborot_"))
-    kit = f"{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    netlist.write_text(f".include {kit}\n" + "".join(p.read_text() for p in cells))
-    return header, netlist
-
-
 def main(argv=None):
     args = parse(argv if argv is not None else sys.argv[1:])
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -283,14 +260,14 @@ def main(argv=None):
     if args.behavioural and not args.swap_tdc:
         header = netlist = None
     elif not header or not netlist:
-        header, netlist = standalone_header(folder, vdd)
+        header, netlist = ringrun.standalone_files(folder, vdd)
     run = Run(folder, header, netlist, vdd)
     if args.behavioural:
         return behavioural(run, args.swap_tdc)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     transistor(run, args.coarse, args.pre_only, corner)
     print(measure.figure("sim_ns", run.simulated * 1e9))
-    print(measure.figure("cpu_s", run.cpu + cpu_self()))
+    print(measure.figure("cpu_s", run.cpu + ringrun.cpu_self()))
     return 0
 
 
@@ -348,7 +325,7 @@ def behavioural(run, swap_tdc=False):
     print(measure.figure("lock_held", int(held)))
     print(measure.figure("locked", locked))
     print(measure.figure("sim_ns", (probe_cycles + cycles) * REF_PERIOD * 1e9))
-    print(measure.figure("cpu_s", run.cpu + cpu_self()))
+    print(measure.figure("cpu_s", run.cpu + ringrun.cpu_self()))
     np.savetxt(run.folder / "phase_errors.txt", np.column_stack([times, errors]), header="t_ref error")
     return 0
 

@@ -248,3 +248,10 @@ def test_run_refuses_missing_cells(tmp_path):
     header.write_text("* header\n")
     with pytest.raises(RunError):
         ringrun.RingRun(tmp_path / "run", header, tmp_path / "nocells.spice", VDD)
+
+
+def test_ngspice_errors_pick_the_failing_lines():
+    log = "Circuit: ring\nNote: gmin stepping\ndoAnalyses: TRAN:  Timestep too small; time = 9.3e-08\n" \
+          "tran simulation(s) aborted\nError: incomplete or empty netlist\nNo. of Data Rows : 10\n"
+    assert len(ringrun.ngspice_errors(log)) == 3
+    assert ringrun.ngspice_errors("Circuit: ring\nNo. of Data Rows : 10\n") == []

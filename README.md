@@ -102,6 +102,7 @@ minimum width, so that it updates with the buffers' real edges at ss.
 |---|---|---|
 | phases (`benches/phases_bench.py`, deck `ring.sp`) | the ring with all its loads, started from rest six times in one run: coarse 0, 16 and 31, each clockwise then counter-clockwise, fine 256, on for 25 ns and off for 11 ns between starts | spacing_error_ps, clockwise, duty_min_pct, duty_max_pct, sense_ok, fundamental, arbiter_settle_ns, startup_ns, and each start's frequency, mode, spacing, settling and start-up time |
 | startup (`benches/startup_bench.py`, deck `startup.sp`) | dco_core and the buffers with their loads at the pairs' own DC bias, coarse 0 (bank fully on), small-signal admittance of each tap pair at 2.4 GHz with the pairs on and off | margin, g_pair_ms, g_tank_ms, c_tap_pf, v_cm |
+| dco (`benches/dco_bench.py`, deck `ring.sp`) | the ring with all its loads, switched on once at coarse 15 and fine 256; the coarse step to 16 and two 20 ns windows 50 and 130 ns after it; then every band from 31 down to 0 at fine 0 and again at fine 511, each code held for a settle time set by the highest bit it changes and a 3 ns window | f_low_ghz, f_high_ghz, band_overlap, fine_step_khz (band 16, with its smallest and largest over the bands), coarse_step_mhz (mean, smallest, largest), drift_fine_steps |
 | arbiter (`benches/arbiter.sp`) | four arbiters driven through phase buffers from sine tap pairs at both ends of the corner's band, both directions, each latch starting on the wrong reading | q_clockwise_max_v, q_counter_min_v |
 
 The phases bench reads each start over its last 6 ns. `clockwise` is 1 when every dir = 0 start runs clockwise
@@ -110,6 +111,12 @@ start actually runs, and `fundamental` is 1 when every start runs in the 45-degr
 of its place). The start-up time runs from switch-on to the first p000 edge from which the start stays in its
 mode and direction with its final period within 1 %. Each start begins with the arbiter's latch on the other
 reading, so the arbiter has to flip for every start but one that it already read during the off time.
+The dco bench takes each frequency from the differential zero crossings of the p000 tap pair (a cubic through
+four samples), which move far less with ngspice's time grid than the buffered edge, and fails a window whose
+groups of four periods still move by more than 100 kHz. `band_overlap` is the worst over adjacent bands of the
+overlap of band c's fine range with band c + 1's, as a share of the coarse step at fine 0. `drift_fine_steps` is
+the change between the two drift windows in fine steps of band 16. The sweep runs downwards in coarse code,
+because after a step up the ring creeps on upwards for several ns.
 The start-up margin is the pairs' negative conductance, the real part of the tap pair's admittance with the
 pairs off less that with them on, over the tank loss, which is the core's own loss plus the line's loss
 ω·C_tap/Q at the corner's line Q. The worst of the four pairs is printed.
@@ -131,9 +138,9 @@ this commit; the results table above gives those of the CI run.
 ## Closed loop on transistors
 
 The loop bench runs the whole analog deck as transistors at tt (`benches/loop_bench.py`, decks `loop_pre.sp`
-and `loop.sp`, 1,272 MOSFETs) with the logic in Icarus through d_cosim. Both decks run with KLU and one step
-limit of 8 ps, at which the trapezoidal rule runs the ring about 1.3 MHz slower than at 5 ps, so the pre-run and
-the loop share it.
+and `loop.sp`, 1,360 MOSFETs) with the logic in Icarus through d_cosim. Both decks run with KLU and one step
+limit of 7.9937 ps, at which the trapezoidal rule runs the ring about 1.3 MHz slower than at 5 ps, so the pre-run
+and the loop share it. A limit of exactly 8 ps stalled ring runs one step short of a breakpoint.
 
 Reset is released before the first reference edge, the ring switches on at 25 ns, and the bench writes the
 coarse preset, the control word (enable, manual, clockwise, the dither off), `dir_wait`, `lock_count` (8), the
@@ -325,6 +332,7 @@ the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
   then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 - `make lock` runs the typical lock on transistors through `signoff sim signoff/aborot.toml loop --corner tt`,
   then writes `doc/lock_transient.png`.
+- `make tuning` runs the dco bench at tt, ss and ff and draws `doc/tuning_curves.png`.
 - `make logic` runs the logic bench.
 - `make loop-beh` closes the loop on the behavioural oscillator, divider and TDC in a few seconds.
 - `signoff sim signoff/aborot.toml BENCH --corner tt` runs one bench at one corner.
