@@ -199,7 +199,9 @@ the entry says so and the item stands in ``signoff/pending``.
      - high
      - Frequency-selective loss so that these modes cannot start, checked by small-signal runs, and a ring
        restart when band search fails before ``cal_fail`` is set.
-     - Still open (pending). The loop bench at tt checks the frequency and direction of its one start.
+     - Phases bench (modes_fundamental and modes_fundamental_mismatch): every start from rest at coarse 0, 16
+       and 31 in both directions came up in the 45-degree mode at tt, ss, ff and in the ten seeds. The
+       frequency-selective loss and a small-signal run of the 135-degree modes are still open (pending).
    * - R22
      - CI ran past its 120 minutes three times. The whole transistor loop alone took about 60 CPU minutes, a
        behavioural 2.4 GHz oscillator around the transistor TDC still costs about 4.5 CPU s a simulated ns,
@@ -209,8 +211,9 @@ the entry says so and the item stands in ``signoff/pending``.
        pre-run and loop with KLU and one 8 ps step limit, releases the divider 20 ns earlier (reset released
        before the first edge, a wait of 5 when the arbiter allows it) and ends its tracking a counted number of
        cycles after the flag can have held.
-     - README's CI table, from the CI run: the loop bench took 1,439 CPU s for 575 simulated ns, and ``.ci/run``
-       took 1,512 s. The benches of the later parts are not built yet (pending).
+     - README's CI table, from the CI run: with the ring benches added, the loop bench took 2,527 CPU s for 575
+       simulated ns (the ring grew to 1,360 MOSFETs), and ``.ci/run`` took 3,254 s. The loop starts after the
+       dco and phases runs in row order. The benches of the later parts are not built yet (pending).
    * - R23
      - The ring's start-up at ss is three times slower than at tt (21.5 ns at coarse 0), which puts the threefold
        start-up margin at ss in doubt, and a direction wait set at tt judges a ring still building up.
@@ -263,8 +266,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - high
      - Loop capped at 45 CPU minutes with the tracking cut to the counted cycles; the cycles run starts the ring at
        once in manual mode, about 130 ns.
-     - Loop bench ``cpu_s`` in the CI table (1,439 s, about 3.1 CPU s a simulated ns over the loop after the
-       145 ns pre-run). The cycles run is not built yet (pending).
+     - Loop bench ``cpu_s`` in the CI table (2,527 s with eight runs at once, under the 45 minutes). The cycles
+       run is not built yet (pending).
    * - R30
      - The settle, tdc and model caps assumed cheap comparisons without a measured cost.
      - high
@@ -277,8 +280,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - medium
      - One phases bench with six starts in one run (25 ns on, 11 ns off), at every corner and seed; the modes
        rows take its ``fundamental``.
-     - Phases bench: 206 simulated ns, 214 CPU s at tt, 220 at ss and 263 at ff in ``signoff sim`` runs on a
-       loaded host, so ff runs over the 4-minute plan by about 10 %; the CI table gives the CI run.
+     - Phases bench: 206 simulated ns; 214, 220 and 263 CPU s at tt, ss and ff in ``signoff sim`` runs, and 273,
+       278 and 330 in the CI run with eight runs at once, over the plan's 4 minutes (CI table).
    * - R32
      - The TDC's zero rests on matching alone, with nothing to measure it under mismatch.
      - medium

@@ -87,12 +87,32 @@ Direction lost with the stronger pairs
    for the commanded direction. Every start of the phases bench then ran in its commanded direction at tt, ss
    and ff.
 
+Ring benches
+------------
+
 Ring runs stalled at a breakpoint
    With a largest step of exactly 8 ps, ring runs stopped with "timestep too small" one step short of a
    breakpoint: at the switch-off after the second start of the phases bench (at tt and ss, with the edge moved
    or slowed down) and at the stop time of 30 ns ring runs. Gear integration passed but took about 40 % more
    CPU time. The phases and loop benches now hold the step at 7.9937 ps, and the dco bench gives its sources
    102 ps edges on a 4 ps grid.
+
+Creep after a coarse step up
+   After a coarse step up the ring crept on upwards for several ns: at ss a change of bit 1 up left the halves
+   of a 3 ns window 13 kHz apart 3 ns after it, against 7 kHz after a step down, and a first dco sweep upwards
+   at fine 0 failed 20 of its 32 windows on its settling check. The sweep now runs downwards in coarse code,
+   with a settle time set by the highest bit that changes.
+
+Buffered edges on the time grid
+   p000's edges moved with their place in ngspice's 8 ps grid by about 27 fs either way, which is 60 kHz over a
+   4 ns window. The dco bench takes its frequencies from the differential zero crossings of the p000 tap pair,
+   from a cubic through four samples, which move by under 1 fs, and over whole groups of four periods, because
+   the divider loads p000 differently on each of its four cycles.
+
+dco bench past its time-out at ff
+   In a CI run that was stopped early, the dco bench at ff ran past its 15-minute time-out under the load of
+   eight runs at once, and gave no figures. It took 648 CPU s alone (458 at tt, 509 at ss), so it is over the
+   plan's 10 CPU minutes a corner at ff. The time-out is now 25 minutes.
 
 Phase buffers
 -------------

@@ -27,17 +27,17 @@ schematic runs (no block is drawn yet). Pending rows are listed with their reaso
 
 | row | figure | limit | value | run | status |
 |---|---|---|---|---|---|
-| range_low | dco.f_low_ghz | ≤ 2.34 GHz | — | — | pending: dco bench not built |
-| range_high | dco.f_high_ghz | ≥ 2.46 GHz | — | — | pending: dco bench not built |
-| band_overlap | dco.band_overlap | ≥ 1/3 step | — | — | pending: dco bench not built |
-| phase_spacing | phases.spacing_error_ps | ≤ 4 ps | — | — | pending: phases bench not built |
-| phase_spacing_mismatch | phases.spacing_error_ps, 10 seeds | ≤ 4 ps | — | — | pending |
-| direction | phases.clockwise | 1 | — | — | pending: phases bench not built |
-| direction_mismatch | phases.clockwise, 10 seeds | 1 | — | — | pending |
-| direction_sense | phases.sense_ok | 1 | — | — | pending: phases bench not built |
-| direction_sense_mismatch | phases.sense_ok, 10 seeds | 1 | — | — | pending |
-| duty_low / duty_high | phases.duty_min_pct / duty_max_pct | 48 to 52 % | — | — | pending: phases bench not built |
-| duty_low_mismatch / duty_high_mismatch | the same, 10 seeds | 48 to 52 % | — | — | pending |
+| range_low | dco.f_low_ghz | ≤ 2.34 GHz | 2.151 tt, 2.085 ss, 2.192 ff | dco bench, schematic, CI run | met |
+| range_high | dco.f_high_ghz | ≥ 2.46 GHz | 2.627 tt, 2.602 ss, 2.631 ff | dco bench, schematic, CI run | met |
+| band_overlap | dco.band_overlap | ≥ 1/3 step | 1.54 tt, 1.23 ss, 1.88 ff | dco bench, schematic, CI run | met |
+| phase_spacing | phases.spacing_error_ps | ≤ 4 ps | 0.16 tt, 0.20 ss, 0.15 ff | phases bench, schematic, CI run | met |
+| phase_spacing_mismatch | phases.spacing_error_ps, 10 seeds | ≤ 4 ps | 0.65 to 2.12 | phases bench, seeds 1 to 10 at tt, CI run | met |
+| direction | phases.clockwise | 1 | 1 at tt, ss and ff | phases bench, CI run | met |
+| direction_mismatch | phases.clockwise, 10 seeds | 1 | 1 in every seed | phases bench, CI run | met |
+| direction_sense | phases.sense_ok | 1 | 1 at tt, ss and ff | phases bench, CI run | met |
+| direction_sense_mismatch | phases.sense_ok, 10 seeds | 1 | 1 in every seed | phases bench, CI run | met |
+| duty_low / duty_high | phases.duty_min_pct / duty_max_pct | 48 to 52 % | 49.97 to 50.18 tt, 49.94 to 50.21 ss, 49.74 to 49.92 ff | phases bench, CI run | met |
+| duty_low_mismatch / duty_high_mismatch | the same, 10 seeds | 48 to 52 % | 49.65 to 50.52 | phases bench, seeds 1 to 10 at tt, CI run | met |
 | tdc_step | tdc.step_ps | < 15 ps | — | — | pending: tdc bench not built |
 | tdc_range | tdc.range_ps | ≥ 250 ps | — | — | pending: tdc bench not built |
 | static_phase_error | tdc.static_phase_error_ps | ≤ 20 ps | — | — | pending: tdc bench not built |
@@ -45,9 +45,9 @@ schematic runs (no block is drawn yet). Pending rows are listed with their reaso
 | bandwidth | model.bandwidth_mhz | 1.4 to 2.6 MHz | — | — | pending: model bench not built |
 | peaking | model.peaking_db | ≤ 1 dB | — | — | pending: model bench not built |
 | lock_time | model.lock_time_us | ≤ 10 us | — | — | pending: model bench not built (the logic bench's cold starts around the nominal cycle model lock within 6.0 to 6.8 us) |
-| lock_typical | loop.locked | 1 | 1 (flag held, mean \|t(div) − t(ref)\| 6.82 ps over the last 10 cycles) | loop bench, schematic, tt, CI run | met |
+| lock_typical | loop.locked | 1 | 1 (flag held, mean \|t(div) − t(ref)\| 6.13 ps over the last 10 cycles) | loop bench, schematic, tt, CI run | met |
 | model_agreement_typical | loop.step_error_pct | ≤ 20 % | — | — | pending: the loop bench does not run the model yet |
-| analog_power | loop.power_mw | ≤ 50 mW | 19.04 mW | loop bench, schematic, tt, CI run | met |
+| analog_power | loop.power_mw | ≤ 50 mW | 37.11 mW | loop bench, schematic, tt, CI run | met |
 | lock_settling | settle.locked | 1 | — | — | pending: settle bench not built |
 | lock_count | cycles.count | 24 | — | — | pending: cycles bench not built |
 | lock_correction | cycles.correction_ok | 1 | — | — | pending: cycles bench not built |
@@ -70,15 +70,20 @@ Rows of the project's own configuration, from the review of the plan:
 | pfd_sign_early | pfd_sign.sign_early_v | −0.18 to 0.18 V | ≈ 0 V | pfd_sign bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
 | pfd_sign_late | pfd_sign.sign_late_v | ≥ 1.53 V | 1.8 V | pfd_sign bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
 | pfd_restart_clears | pfd_sign.sign_cleared_v | −0.18 to 0.18 V | ≈ 0 V | pfd_sign bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
-| arbiter_clockwise_steady | arbiter.q_clockwise_max_v | −0.18 to 0.18 V | ≈ 0 V | arbiter bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
-| arbiter_counter_steady | arbiter.q_counter_min_v | ≥ 1.53 V | 1.80 V | arbiter bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
+| arbiter_clockwise_steady | arbiter.q_clockwise_max_v | −0.18 to 0.18 V | under 1 mV | arbiter bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
+| arbiter_counter_steady | arbiter.q_counter_min_v | ≥ 1.53 V | 1.80, 1.71, 1.89 V | arbiter bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
+| ring_startup_margin | startup.margin | ≥ 3 | 5.30 tt, 3.15 ss, 10.68 ff | startup bench, schematic, CI run | met at tt, ss and ff |
+| dco_drift | dco.drift_fine_steps | ≤ 0.25 fine steps | 0.003 tt, 0.002 ss, 0.029 ff | dco bench, schematic, CI run | met at tt, ss and ff |
+| modes_fundamental | phases.fundamental | 1 | 1 at tt, ss and ff | phases bench, CI run | met |
+| modes_fundamental_mismatch | phases.fundamental, 10 seeds | 1 | 1 in every seed | phases bench, seeds 1 to 10 at tt, CI run | met |
 
 Three planted faults run in CI, each a patch that signoff applies to a copy of the tree. The logic fault
 (`tests/faults/logic_dither_sign.patch`) subtracts the dither instead of adding it back, the first circuit fault
 (`tests/faults/pfd_sign_pins_swapped.patch`) swaps the clock and data pins of the PFD's held-sign flop, and the
 second (`tests/faults/arbiter_grants_crossed.patch`) crosses the grant gates at the foot of the direction
 arbiter's update stacks, so that the arbiter latches the wrong direction (row arbiter_clockwise_steady). In the CI
-run both turned their rows red (logic_failures read 1 with the logic fault, and pfd_sign_early read 1.71 to 1.89 V at the three corners with the circuit fault; both took 29 s).
+run all three turned their rows red in 34 s: logic_failures read 1 with the logic fault, pfd_sign_early 1.71 to
+1.89 V at the three corners with the PFD fault, and arbiter_clockwise_steady 1.71 to 1.89 V with the arbiter fault.
 
 ## Ring
 
@@ -128,12 +133,17 @@ pairs off less that with them on, over the tank loss, which is the core's own lo
 | phases: duty_min_pct to duty_max_pct | 49.97 to 50.18 | 49.94 to 50.21 | 49.74 to 49.92 | 48 to 52 % |
 | phases: startup_ns (worst start), arbiter_settle_ns | 8.5, 5.2 | 12.0, 8.6 | 5.8, 3.0 | |
 | phases: ring at coarse 0 / 31, fine 256 | 2.165 / 2.603 GHz | 2.098 / 2.578 GHz | 2.207 / 2.607 GHz | |
+| dco: f_low_ghz to f_high_ghz | 2.151 to 2.627 | 2.085 to 2.602 | 2.192 to 2.631 | ≤ 2.34, ≥ 2.46 GHz |
+| dco: band_overlap | 1.54 | 1.23 | 1.88 | ≥ 0.3334 |
+| dco: fine step of band 16, coarse step (mean) | 70.6 kHz, 13.8 MHz | 67.5 kHz, 15.1 MHz | 73.2 kHz, 12.6 MHz | |
+| dco: drift_fine_steps | 0.003 | 0.002 | 0.029 | ≤ 0.25 |
 | startup: margin | 5.30 | 3.15 | 10.68 | ≥ 3 |
 | startup: g_pair / g_tank, C_tap | 9.00 / 1.70 mS, 0.947 pF | 7.29 / 2.32 mS, 1.047 pF | 13.75 / 1.29 mS, 0.852 pF | |
-| arbiter: q_clockwise_max_v, q_counter_min_v | 0.0007, 1.80 V | 0.0008, 1.71 V | | |
+| arbiter: q_clockwise_max_v, q_counter_min_v | 0.0007, 1.80 V | 0.0008, 1.71 V | 0.0008, 1.89 V | ≤ 0.18, ≥ 1.53 V |
 
-These figures come from `signoff sim` runs of each bench at each corner on the schematic, with the circuits of
-this commit; the results table above gives those of the CI run.
+These figures come from the CI run named in the CI time table, on the schematic.
+
+![DCO tuning curves](doc/tuning_curves.png)
 
 ## Closed loop on transistors
 
@@ -168,21 +178,21 @@ those cycles is under 20 ps.
 
 | figure (loop bench, schematic, tt) | CI run |
 |---|---|
-| coarse code, pre-run fine code, ring there | 16, 256, 2.39727 GHz |
-| fine gain (pre-run) | 68.12 kHz a code |
-| fine preset | 296 |
-| preset error, pre-run / measured in the loop | −0.0018 / −0.0034 MHz |
-| arbiter settling after switch-on, wait | 6.24 ns, 5 cycles |
-| release margin (nearest DCO edge to the release) | 123 ps |
-| start error | 6.06 steps of 9 ps, release on the pre-run's cycle |
+| coarse code, pre-run fine code, ring there | 19, 224, 2.40503 GHz |
+| fine gain (pre-run) | 74.38 kHz a code |
+| fine preset | 156 |
+| preset error, pre-run / measured in the loop | −0.030 / −0.042 MHz |
+| arbiter settling after switch-on, wait | 0 ns (the latch powered up on the clockwise reading), 5 cycles |
+| release margin (nearest DCO edge to the release) | 186 ps |
+| start error | 5.90 steps of 9 ps, release on the pre-run's cycle |
 | flag | rose 22 cycles after the first comparison, held over the last 10 |
-| mean \|t(div) − t(ref)\|, last 10 cycles | 6.82 ps |
-| power | 19.04 mW |
-| simulated time, CPU time | 575 ns (145 of pre-run, 430 of loop), 1,439 s |
+| mean \|t(div) − t(ref)\|, last 10 cycles | 6.13 ps |
+| power | 37.11 mW |
+| simulated time, CPU time | 575 ns (145 of pre-run, 430 of loop), 2,527 s |
 
 ![Loop run at tt](doc/lock_transient.png)
 
-The error crosses zero at 296 ns and is still moving at the end (−8.9 ps on the last compared cycle), as the
+The error crosses zero at about 300 ns and is still moving at the end (−7.7 ps on the last compared cycle), as the
 integrator takes up the proportional path with its time constant of about α/ρ ≈ 190 cycles. The run is judged on
 the flag and the mean over the last 10 cycles, not on a settled value.
 
@@ -341,20 +351,28 @@ The Python environment is a virtual environment with numpy, scipy, control, pyte
 
 ## CI time
 
-signoff runs the benches side by side on 8 cores, the loop bench first, and the faults after every bench. The
-figures below come from one run of `.ci/run` on a clean clone with an empty HOME (commit 4525612, started
-18:51), the same run that the figures above come from.
+signoff runs the benches side by side on 8 cores, in the order of the specification's rows, and the faults after
+every bench. The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (commit
+9bae2a7, started 22:49), the same run that the figures above come from.
 
 | bench | corner | simulated ns | CPU s |
 |---|---|---|---|
-| loop | tt | 575 | 1,439 |
+| loop | tt | 575 | 2,527 |
+| dco | tt, ss, ff | 544.5 each | 719, 726, 848 |
+| phases | tt, ss, ff | 206 each | 273, 278, 330 |
+| phases | seeds 1 to 10 at tt | 206 each | 260 to 298 |
+| startup | tt, ss, ff | an operating point and one AC point | 2.1, 1.5, 5.0 |
 | logic | no corner | 915,880 (91,588 reference cycles in the cycle model) | 7.5 |
-| pfd_sign | tt, ss, ff | 70 each | 19.9, 20.7, 19.9 |
-| arbiter | tt, ss, ff | 15 each | 30.8, 36.0, 29.5 |
+| pfd_sign | tt, ss, ff | 70 each | 19.1, 20.0, 19.7 |
+| arbiter | tt, ss, ff | 15 each | 6.1, 5.5, 6.1 |
 
-The whole of `.ci/run` took 1,512 s (25 minutes) on 8 cores: the build and 113 tests, then signoff's spec
-stage in 1,446 s, which the loop bench sets, and the two faults in 29 s. The benches' CPU adds up to about
-1,600 s, so the loop bench's run sets the wall time. Its time-out is 60 minutes.
+The whole of `.ci/run` took 3,254 s (54 minutes) on 8 cores: the build and 193 tests, then signoff's spec stage in
+3,189 s and the three faults in 34 s. The loop bench comes after the dco and phases runs in row order, so it
+started about 10 minutes into the spec stage and its run of 46 minutes sets the wall time. The benches'
+CPU adds up to about 8,650 s. The CPU times were taken with up to eight runs at once, which costs 20 to 50 %
+over a run alone (the dco bench took 458, 509 and 648 CPU s alone at tt, ss and ff). The dco bench at ff and
+the phases bench at every corner are over the run-time plan's 10 and 4 CPU minutes a run on this loaded host;
+the loop bench is under its 45.
 
 ## Documents
 
