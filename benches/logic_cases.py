@@ -13,6 +13,15 @@ STATIC_LIMIT = 20e-12         # static phase error
 BAND_WINDOW_MHZ = 7.0         # band search residual with a slow divider restart
 PHASES = 8
 
+# Each corner's plant: fine step, coarse step and TDC step. The fine and coarse steps are the dco bench's
+# measurements. The TDC steps stand until a tdc bench measures them.
+CORNER_PLANTS = {
+    "tt": (70.6e3, 13.8e6, 9e-12),
+    "ss": (67.5e3, 15.1e6, 15e-12),
+    "ff": (73.2e3, 12.6e6, 7e-12),
+}
+CORNER_SEEDS = 16
+
 
 @dataclass
 class Case:
@@ -58,6 +67,18 @@ def cold_start_faults(job, trace, label):
     return faults
 
 
+def band_error(job, trace):
+    """Frequency of the final band at mid fine less the target, Hz."""
+    return job.plant.p.frequency(int(trace.coarse[-1]), 256) - TARGET
+
+
+def worst_band_error(jobs, traces):
+    """The band error of largest magnitude over the runs, Hz."""
+    if not jobs or len(jobs) != len(traces):
+        raise ValueError(f"{len(jobs)} runs against {len(traces)} traces")
+    return max((band_error(job, trace) for job, trace in zip(jobs, traces)), key=abs)
+
+
 def lock_summary(traces):
     cycles = [lock_cycle(trace) for trace in traces]
     held = [c for c in cycles if c is not None]
@@ -80,11 +101,25 @@ def cold_start(base, position, phases=PHASES, gain=1.0, name=None, covers=""):
         faults = []
         for index, (job, trace) in enumerate(zip(case.jobs, traces)):
             faults += cold_start_faults(job, trace, f"phase {index}/{phases}")
-        return faults, lock_summary(traces)
+        worst = worst_band_error(case.jobs, traces)
+        step = case.jobs[0].plant.p.coarse_step
+        band = f"worst band error {worst / 1e6:+.2f} MHz ({worst / step:+.2f} step)"
+        return faults, f"{band}, {lock_summary(traces)}"
 
     label = name or f"cold_start_band_{position:g}"
     return Case(label, covers or f"cold start to lock, target {position:g} coarse step above a band, "
                 f"{phases} starting phases over the period", jobs, judge)
+
+
+def corner_plant(base, corner, position):
+    fine_step, coarse_step, tdc_step = CORNER_PLANTS[corner]
+    plant = base.with_changes(fine_step=fine_step, coarse_step=coarse_step, tdc_step=tdc_step,
+                              dither_step=base.quarter / base.tdc_step * tdc_step)
+    covers = (f"{corner} plant ({fine_step / 1e3:g} kHz fine, {coarse_step / 1e6:g} MHz coarse, "
+              f"{tdc_step * 1e12:g} ps TDC step), target {position:g} coarse step above a band, "
+              f"{CORNER_SEEDS} starting phases (R37)")
+    return cold_start(plant, position, phases=CORNER_SEEDS, name=f"corner_{corner}_band_{position:g}",
+                      covers=covers)
 
 
 def restart_latency(base):
@@ -318,6 +353,7 @@ def all_cases(base):
     cases += [cold_start(base, position, phases=4, gain=gain, name=f"cold_start_gain_{gain:g}",
                          covers=f"raw loop gain {gain:g} times nominal, 4 phases, band position {position:g} (R17)")
               for gain, position in ((0.6, 0.5), (1.6, 0.5))]
+    cases += [corner_plant(base, corner, position) for corner in CORNER_PLANTS for position in (0.0, 0.5)]
     cases += [restart_latency(base), band_trials_near_target(base), direction_late(base),
               direction_wrong_then_right(base), direction_always_wrong(base), lock_flag_cycle(base),
               loss_of_lock(base), no_usable_band(base), lock_point(base)]

@@ -1,5 +1,6 @@
 // Coarse band search: binary search on the PFD sign, then a neighbour comparison on the TDC drift.
 module aborot_band #(
+  parameter int K          = 22,
   parameter int ErrorWidth = 9
 ) (
   input  logic                         clk,
@@ -13,6 +14,7 @@ module aborot_band #(
   output logic                         trial,         // a trial starts on this edge
   output logic                         release_divider,
   output logic [4:0]                   code,          // trial code with trial, band with done
+  output logic [8:0]                   fine,          // fine code of the trial
   output logic                         done,
   output logic                         found,
   output logic [4:0]                   band,
@@ -54,6 +56,7 @@ module aborot_band #(
   logic                         refining;
   logic signed [DriftWidth-1:0] drift;
   logic                         reading_window;
+  logic                         reading_valid;   // in range and taken at fine 256
 
   assign reading_window = count >= FirstRead && count <= sign_read;
 
@@ -72,14 +75,14 @@ module aborot_band #(
     end else if (reading_window) begin
       previous_error    <= error;
       older_error       <= previous_error;
-      previous_in_range <= !saturated;
+      previous_in_range <= reading_valid;
       refining          <= 1'b0;
-      if (!measured && !saturated && previous_in_range) begin
+      if (!measured && reading_valid && previous_in_range) begin
         measured <= 1'b1;
         refining <= 1'b1;
         drift    <= (DriftWidth'(error) - DriftWidth'(previous_error)) <<< 1;
       end
-      if (refining && !saturated) drift <= DriftWidth'(error) - DriftWidth'(older_error);
+      if (refining && reading_valid) drift <= DriftWidth'(error) - DriftWidth'(older_error);
     end
   end
 
@@ -102,9 +105,9 @@ module aborot_band #(
   logic [2:0]                   retries_left;
 
   // TRIAL END
-  // A comparison trial ends once its drift is in, or once its phase sits beyond the range on the side
-  // it drifts to, which no later reading can change. The first trial at code 0 runs its whole window,
-  // because its sign also decides whether there is a band at all.
+  // A comparison trial ends once its drift is in. A span trial also ends once its phase sits beyond the
+  // range on the side it drifts to, which no later reading can change. The first trial at code 0 runs
+  // its whole window without steering, because its sign also decides whether there is a band at all.
   logic trial_late;      // the code in trial drifts late (it is slow)
   logic drift_ready;
   logic runaway;
@@ -118,13 +121,66 @@ module aborot_band #(
   assign drift_ready = measured && !refining;
   assign runaway     = count > FirstRead && saturated && !measured && ((error > 0) == trial_late);
   assign sign_needed = phase == Compare && !second_tried && trial_code == 5'd0;
-  assign ending      = (phase == Compare || phase == Span) && !sign_needed && (drift_ready || runaway);
+  assign ending      = (phase == Compare && !sign_needed && drift_ready)
+                     || (phase == Span && (drift_ready || runaway));
   assign reading     = phase != Off && (count == sign_read || ending);
 
+  // STEERING
+  // A code close to the target drifts slowly, so a restart outside the TDC range can stay there for the
+  // whole trial, and a code on target lands on the same phase at every restart. A comparison trial
+  // therefore pulls a saturated phase back with the fine code at the rail that moves it towards zero,
+  // about 75 ps a cycle, until a reading lies within half the range. The other half takes the two
+  // cycles at the rail that are still in the pipeline. Their readings are dropped, and the drift is
+  // taken from the readings after them.
+  localparam logic signed [ErrorWidth-1:0] SteerLimit = ErrorWidth'(2 * K);
+
+  logic       steering;
+  logic       steer_late;       // the phase was late, so the fine code is at the top
+  logic [1:0] steered_left;     // readings still taken at the rail
+  logic       steer_next;
+  logic       steer_late_next;
+  logic       steer_allowed;
+  logic       inside_limit;
+
+  assign steer_allowed = phase == Compare && !sign_needed;
+  assign inside_limit  = !saturated && error >= -SteerLimit && error <= SteerLimit;
+  assign reading_valid = !saturated && !steering && steered_left == 2'd0;
+
+  always_comb begin
+    steer_next      = steering;
+    steer_late_next = steer_late;
+    if (trial || done || !steer_allowed) begin
+      steer_next = 1'b0;
+    end else if (reading_window && !measured) begin
+      if (steering) begin
+        if (inside_limit) steer_next = 1'b0;
+      end else if (steered_left == 2'd0 && saturated) begin
+        steer_next      = 1'b1;
+        steer_late_next = error > 0;
+      end
+    end
+  end
+
+  assign fine = !steer_next ? 9'd256 : steer_late_next ? 9'd511 : 9'd0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      steering     <= 1'b0;
+      steer_late   <= 1'b0;
+      steered_left <= '0;
+    end else begin
+      steering   <= steer_next;
+      steer_late <= steer_late_next;
+      if (trial)                       steered_left <= '0;
+      else if (steering && !steer_next) steered_left <= 2'd2;
+      else if (steered_left != 2'd0)   steered_left <= steered_left - 2'd1;
+    end
+  end
+
   // SPAN
-  // Where only one code of the bracket gets a drift (the other one's phase runs away from a restart
-  // outside the range every time), the code beyond the measured one gives the coarse step S as the
-  // difference of the two drifts. The unmeasured code is closer when the measured drift exceeds S/2.
+  // Where only one code of the bracket gets a drift (the other one drifts too fast to be steered and
+  // read), the code beyond the measured one gives the coarse step S as the difference of the two drifts.
+  // The unmeasured code is closer when the measured drift exceeds S/2.
   logic                         first_now;       // the trial just read belongs to the first code
   logic                         first_known;
   logic                         second_known;

@@ -7,6 +7,7 @@ module aborot_filter #(
   input  logic signed [ErrorWidth-1:0] error,         // quarter TDC steps
   input  logic                         error_valid,
   input  logic                         load,
+  input  logic [8:0]                   search_fine,   // fine code of a band search trial
   input  logic                         use_presets,   // manual mode
   input  logic [8:0]                   fine_preset,
   input  logic [8:0]                   integrator_preset,
@@ -97,7 +98,7 @@ module aborot_filter #(
     end else if (load) begin
       integrator <= {(use_presets ? integrator_preset : MidScale), {FractionBits{1'b0}}};
       residue    <= '0;
-      fine       <= use_presets ? fine_preset : MidScale;
+      fine       <= use_presets ? fine_preset : search_fine;
     end else if (update) begin
       integrator <= integrator_next;
       residue    <= fine_sum[FractionBits-1:0];

@@ -186,10 +186,11 @@ module aborot_logic #(
   logic       band_trial;
   logic       band_release;
   logic [4:0] band_code;
+  logic [8:0] band_fine;
   logic       band_done;
   logic       band_found;
 
-  aborot_band #(.ErrorWidth(ErrorWidth)) band_search (
+  aborot_band #(.K(K), .ErrorWidth(ErrorWidth)) band_search (
     .clk            (clk_ref),
     .rst_n          (reset_n),
     .start          (band_start),
@@ -201,6 +202,7 @@ module aborot_logic #(
     .trial          (band_trial),
     .release_divider(band_release),
     .code           (band_code),
+    .fine           (band_fine),
     .done           (band_done),
     .found          (band_found),
     .band           (band),
@@ -284,6 +286,7 @@ module aborot_logic #(
     .error             (error),
     .error_valid       (error_valid),
     .load              (load),
+    .search_fine       (band_fine),
     .use_presets       (use_presets),
     .fine_preset       (fine_preset),
     .integrator_preset (integrator_preset),

@@ -91,6 +91,37 @@ def test_cold_start_faults_see_a_wrong_band_and_a_late_lock():
     assert any("lock after" in fault for fault in logic_cases.cold_start_faults(job, late, "late"))
 
 
+
+def test_worst_band_error_takes_the_largest_magnitude_in_either_order():
+    base = nominal(coarse_step=12.6e6)
+    jobs = [Job(Plant(base), 4), Job(Plant(base), 4)]
+    low = trace(coarse=[16, 15])
+    high = trace(coarse=[16, 16])
+    assert logic_cases.band_error(jobs[0], low) == pytest.approx(-12.6e6)
+    assert logic_cases.band_error(jobs[0], high) == pytest.approx(0.0, abs=1.0)
+    assert logic_cases.worst_band_error(jobs, [low, high]) == pytest.approx(-12.6e6)
+    assert logic_cases.worst_band_error(jobs, [high, low]) == pytest.approx(-12.6e6)
+    above = trace(coarse=[16, 17])
+    assert logic_cases.worst_band_error(jobs, [above, high]) == pytest.approx(12.6e6)
+
+
+@pytest.mark.parametrize("runs, traces", [(0, 0), (2, 1), (1, 2)])
+def test_worst_band_error_refuses_missing_runs(runs, traces):
+    jobs = [Job(Plant(nominal()), 4)] * runs
+    with pytest.raises(ValueError):
+        logic_cases.worst_band_error(jobs, [trace(coarse=[16])] * traces)
+
+
+def test_corner_plants_keep_the_dither_a_quarter_step():
+    base = nominal(tdc_n=44, tdc_k=22, dither_step=9e-12 / 4)
+    case = logic_cases.corner_plant(base, "ff", 0.5)
+    params = case.jobs[0].plant.p
+    assert (params.fine_step, params.coarse_step, params.tdc_step) == (73.2e3, 12.6e6, 7e-12)
+    assert params.quarter == pytest.approx(1.75e-12)
+    assert len(case.jobs) == 16
+    assert params.band(16) + 256 * params.fine_step == pytest.approx(2.4e9 - 0.5 * 12.6e6)
+
+
 # RUNNER
 
 def manual_writes(fine):
@@ -161,6 +192,20 @@ def test_lfsr_dither_sequence():
     # zero until the enable is seen, then the LFSR from 16'hACE1: 0, 0, 0, 2, 3
     assert list(logic_cases.lfsr_dither(8, 1)) == [0, 0, 0, 0, 0, 0, 2, 3]
     assert list(logic_cases.lfsr_dither(10, 3)) == [0, 0, 0, 0, 0, 0, 0, 0, 2, 3]
+
+
+def test_band_search_steers_a_phase_on_target_into_the_range(tmp_path):
+    # fast corner plant with band 16 on target: this start restarts the divider 215 ps late at every
+    # trial of band 16, beyond the 154 ps range, and the search pulls it back with the fine code at 511
+    base = nominal(tdc_n=44, tdc_k=22, dither_step=9e-12 / 4)
+    job = logic_cases.corner_plant(base, "ff", 0.0).jobs[3]
+    result = cosim.run([job], tmp_path)[0]
+    search = result.state == cosim.BAND_SEARCH
+    steered = np.nonzero(search & (result.fine == 511))[0]
+    assert steered.size and np.all(result.coarse[steered] == 16)
+    assert not np.any(search & (result.fine == 0))
+    assert result.coarse[-1] == 16
+    assert cosim.lock_cycle(result) is not None
 
 
 def test_cold_start_lock_times_mark_no_lock(tmp_path):
