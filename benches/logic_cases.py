@@ -111,10 +111,16 @@ def cold_start(base, position, phases=PHASES, gain=1.0, name=None, covers=""):
                 f"{phases} starting phases over the period", jobs, judge)
 
 
+def corner_base(base, corner):
+    """The base plant with a corner's fine, coarse and TDC steps, the dither the same share of a step."""
+    fine_step, coarse_step, tdc_step = CORNER_PLANTS[corner]
+    return base.with_changes(fine_step=fine_step, coarse_step=coarse_step, tdc_step=tdc_step,
+                             dither_step=base.quarter / base.tdc_step * tdc_step)
+
+
 def corner_plant(base, corner, position):
     fine_step, coarse_step, tdc_step = CORNER_PLANTS[corner]
-    plant = base.with_changes(fine_step=fine_step, coarse_step=coarse_step, tdc_step=tdc_step,
-                              dither_step=base.quarter / base.tdc_step * tdc_step)
+    plant = corner_base(base, corner)
     covers = (f"{corner} plant ({fine_step / 1e3:g} kHz fine, {coarse_step / 1e6:g} MHz coarse, "
               f"{tdc_step * 1e12:g} ps TDC step), target {position:g} coarse step above a band, "
               f"{CORNER_SEEDS} starting phases (R37)")

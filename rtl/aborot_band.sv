@@ -30,7 +30,7 @@ module aborot_band #(
     Span    = 2'd3
   } phase_t;
 
-  localparam int         DriftWidth = ErrorWidth + 1;
+  localparam int         DriftWidth = ErrorWidth + 2;
   localparam logic [7:0] FirstRead  = 8'd3;   // the first divided edge after the release
   localparam logic [2:0] Retries    = 3'd4;
 
@@ -44,45 +44,57 @@ module aborot_band #(
   assign sign_read = (window < 7'd8) ? 8'd9 : 8'(window) + 8'd1;
 
   // DRIFT
-  // The drift is the change of the phase error over two cycles, taken from the first two or three
+  // The drift is the change of the phase error over four cycles, taken from the first run of
   // consecutive readings inside the TDC range, so it does not depend on the phase at which the
-  // divider restarts. A pair gives twice its one-cycle difference, and a third reading refines it.
-  // Unlike the loop filter, the search reads the divider's first edge, because a code two steps
-  // from the target can cross the whole range in the next two cycles.
-  logic signed [ErrorWidth-1:0] previous_error;
-  logic signed [ErrorWidth-1:0] older_error;
-  logic                         previous_in_range;
+  // divider restarts. A pair gives four times its one-cycle difference, a third reading twice its
+  // two-cycle difference, and a fifth reading its four-cycle difference. The longer spans resolve a
+  // quarter of a TDC step a cycle, which a target near the middle of two bands needs at the slow
+  // corner's step. Unlike the loop filter, the search reads the divider's first edge, because a code
+  // two steps from the target can cross the whole range in the next two cycles.
+  logic signed [ErrorWidth-1:0] run_start;       // first reading of the run
+  logic [2:0]                   run_length;      // readings in the run
   logic                         measured;
   logic                         refining;
   logic signed [DriftWidth-1:0] drift;
+  logic signed [DriftWidth-1:0] run_change;
   logic                         reading_window;
   logic                         reading_valid;   // in range and taken at fine 256
 
   assign reading_window = count >= FirstRead && count <= sign_read;
+  assign run_change     = DriftWidth'(error) - DriftWidth'(run_start);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      previous_error    <= '0;
-      older_error       <= '0;
-      previous_in_range <= 1'b0;
-      measured          <= 1'b0;
-      refining          <= 1'b0;
-      drift             <= '0;
+      run_start  <= '0;
+      run_length <= '0;
+      measured   <= 1'b0;
+      refining   <= 1'b0;
+      drift      <= '0;
     end else if (trial) begin
-      previous_in_range <= 1'b0;
-      measured          <= 1'b0;
-      refining          <= 1'b0;
+      run_length <= '0;
+      measured   <= 1'b0;
+      refining   <= 1'b0;
     end else if (reading_window) begin
-      previous_error    <= error;
-      older_error       <= previous_error;
-      previous_in_range <= reading_valid;
-      refining          <= 1'b0;
-      if (!measured && reading_valid && previous_in_range) begin
-        measured <= 1'b1;
-        refining <= 1'b1;
-        drift    <= (DriftWidth'(error) - DriftWidth'(previous_error)) <<< 1;
+      if (!reading_valid) begin
+        run_length <= '0;
+        refining   <= 1'b0;
+      end else if (!measured || refining) begin
+        if (run_length == 3'd0) run_start <= error;
+        run_length <= run_length + 3'd1;
+        case (run_length)
+          3'd1: begin
+            measured <= 1'b1;
+            refining <= 1'b1;
+            drift    <= run_change <<< 2;
+          end
+          3'd2: drift <= run_change <<< 1;
+          3'd4: begin
+            refining <= 1'b0;
+            drift    <= run_change;
+          end
+          default: ;
+        endcase
       end
-      if (refining && reading_valid) drift <= DriftWidth'(error) - DriftWidth'(older_error);
     end
   end
 

@@ -208,6 +208,16 @@ def test_band_search_steers_a_phase_on_target_into_the_range(tmp_path):
     assert cosim.lock_cycle(result) is not None
 
 
+def test_band_search_resolves_a_target_near_the_middle_of_two_bands(tmp_path):
+    # slow corner plant, target 0.45 step above band 16: a drift over two cycles resolves one 15 ps step
+    # against 126 ps a coarse step and picks band 17 from these starts, four cycles pick band 16
+    base = nominal(tdc_n=44, tdc_k=22, dither_step=9e-12 / 4)
+    case = logic_cases.cold_start(logic_cases.corner_base(base, "ss"), 0.45, phases=32)
+    jobs = [case.jobs[index] for index in (4, 6, 9, 10)]
+    results = cosim.run(jobs, tmp_path)
+    assert [int(result.coarse[-1]) for result in results] == [16] * 4
+
+
 def test_cold_start_lock_times_mark_no_lock(tmp_path):
     times = cosim.cold_start_lock_times(nominal().shifted(20.0), tmp_path, phases=2, positions=(0.0,),
                                         cycles=300)
