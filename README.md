@@ -226,7 +226,7 @@ edge that follows.
 |---|---|
 | 0 idle | switches the ring on in the commanded direction |
 | 1, 2 direction | waits `dir_wait` cycles and judges the last four `dir_sense` samples; up to three restarts (3), then a direction fault (4) with the ring off |
-| 7 band search | binary search of the coarse code with fine at 256, each trial a divider restart and the PFD sign `band_window` cycles later; then the two codes of the bracket are compared by their phase drift |
+| 7 band search | binary search of the coarse code with fine at 256, each trial a divider restart and the PFD sign `band_window` cycles later; then the two codes of the bracket are compared by their phase drift over up to four cycles, and a comparison trial whose phase is beyond the TDC range is first pulled back inside half the range with the fine code at a rail |
 | 8 acquisition | divider restart at the chosen band, gear (α × 3, ρ × 9) for `gear_cycles`; after 16 saturated errors the divider is restarted (at most three times) |
 | 9 settle | normal gains until 8 errors in a row within `lock_threshold` |
 | 10 normalisation | fine steps of +32, −32, +32 over 8, 16 and 8 cycles with the integrator held; S = φ(0) − 2φ(8) + 2φ(24) − φ(32) = 4096 G; norm = round(36700 / S) |
@@ -299,6 +299,7 @@ of the netlist that signoff hands the bench, and the rest of the model takes its
 |---|---|
 | cold_start_band_0 to cold_start_band_1 | cold start from reset with the target 0, ¼, ½, ¾ and 1 coarse step above a band, eight phases across the reference period each: lock within 10 µs held to the end, band within half a step, mean error within 20 ps |
 | cold_start_gain_0.6, cold_start_gain_1.6 | the same at 0.6 and 1.6 times the nominal raw loop gain |
+| corner_tt_band_0 to corner_ff_band_0.5 | cold start with each corner's plant, the target 0 and ½ coarse step above a band, 16 phases each: lock within 10 µs, band within half a step, mean error within 20 ps |
 | restart_latency_1p2ns | a divider restart latency of 1.2 ns: the band ends within ±7 MHz |
 | band_trials_near_target | band 17 at 1 MHz below and above 2.4 GHz, reached after other trials, is chosen |
 | direction_settles_late | a reading wrong for 40 ns and for 100 ns after switch-on: no restart |
@@ -308,9 +309,36 @@ of the netlist that signoff hands the bench, and the rest of the model takes its
 | no_usable_band | every band far below, then above, the target: one ring restart at coarse 0, then cal_fail |
 | lock_point | manual start with the dither on, 2000 cycles: mean error in the middle of code K, and `tdc_dither` follows the LFSR |
 
+The corner plants take the fine and coarse steps that the dco bench measures. Their TDC steps stand until a tdc
+bench measures them.
+
+| plant | fine step | coarse step | TDC step (range) |
+|---|---|---|---|
+| tt | 70.6 kHz | 13.8 MHz | 9 ps (±198 ps) |
+| ss | 67.5 kHz | 15.1 MHz | 15 ps (±330 ps) |
+| ff | 73.2 kHz | 12.6 MHz | 7 ps (±154 ps) |
+
+A divider restart lands anywhere in one DCO period, from −117 to +300 ps with the nominal restart latency, and a
+band on target drifts by nothing, so at ff and tt every restart of that band can fall beyond the TDC range. The
+search therefore steers such a phase back before it reads the drift. In a sweep outside CI with the three
+plants, 32 phases and the target from 0 to 1 step in steps of 0.05, every start chose the nearer band. At 0.47
+some chose the band 0.53 step off, so the drift resolves the nearer band to within about 0.03 step of the middle.
+
 The bench prints `failures`, `cases` and `cal_fail_flagged`, and runs the reset testbench for `unknown_outputs`.
-In the CI run it simulated 91,588 reference cycles in 7.5 CPU seconds. With the planted logic
-fault the lock_point case fails on its mean error (+2.27 ps against −4.50 ± 1.12 ps in a run outside CI).
+A run of `signoff sim signoff/aborot.toml logic` outside CI (cycle model) simulated 235,972 reference cycles in
+16.5 CPU seconds and passed every case. Its corner cases gave:
+
+| case | worst band error | worst lock |
+|---|---|---|
+| corner_tt_band_0 | 0 | 6.73 µs |
+| corner_tt_band_0.5 | +6.90 MHz (½ step) | 6.55 µs |
+| corner_ss_band_0 | 0 | 6.81 µs |
+| corner_ss_band_0.5 | +7.55 MHz (½ step) | 6.41 µs |
+| corner_ff_band_0 | 0 | 6.70 µs |
+| corner_ff_band_0.5 | +6.30 MHz (½ step) | 6.57 µs |
+
+With the planted logic fault the lock_point case fails on its mean error (+2.27 ps against −4.50 ± 1.12 ps in a
+run outside CI).
 
 ## Blocks
 
