@@ -39,20 +39,34 @@ DRIFT_TO = (16, 256)
 DRIFT_CHANGE = FIRST_ON + 16e-9
 DRIFT_EARLY = (50e-9, 70e-9)
 DRIFT_LATE = (130e-9, 150e-9)
-SWEEP_START = DRIFT_CHANGE + DRIFT_LATE[1]
+DRIFT_END = DRIFT_CHANGE + DRIFT_LATE[1]
+
+# CARRIES
+# Right after the drift the fine code of band 16 crosses the 255/256, 383/384 and 127/128 carries, each in
+# both directions, and moves between them. A change across a carry swaps every fine bit, so the 2 ns after
+# it show any bit that settles faster or slower than the others. Each code is held for a settle time and a
+# window; the step of a carry is taken between the mean frequencies of the windows on either side of it.
+CARRY_BAND = 16
+CARRIES = (256, 384, 128)
+CARRY_CODES = (255, 256, 383, 384, 383, 128, 127, 128)
+KICK = 2e-9
+SETTLE_CARRY = 2.5e-9
+SETTLE_MOVE = 5e-9
 
 # SWEEP
 # Both fine ends are swept downwards in coarse code, because after a step up the ring creeps on upwards for
 # several ns: at ss a change of bit 1 up left the halves of a 3 ns window 13 kHz apart 3 ns after it, and
 # one down 7 kHz, and a sweep of fine 0 upwards failed 20 of its 32 windows. A step down settles in a time
-# set by the bit it clears, and the tails of the steps before it add up. With these times every window at
-# tt and ss changed by under 12 kHz from its first group of periods to its last. The first point (fine
-# 256 to 0, coarse 16 to 31) and the turn to fine 511 (coarse 0 to 31) get times of their own: at tt the
-# turn leaves the ring 80 kHz high 5 ns after it and about 10 kHz 7.5 ns after it.
-SETTLE_BY_BIT = (2e-9, 3e-9, 3.5e-9, 4e-9, 6.5e-9)
-SETTLE_FIRST = 8e-9
-SETTLE_TURN = 8e-9
-WINDOW = 3e-9
+# set by the bit it clears, and the tails of the steps before it add up. The first point (fine 128 to 0,
+# coarse 16 to 31) and the turn to fine 511 (coarse 0 to 31) get times of their own: at tt the turn leaves
+# the ring 80 kHz high 5 ns after it and about 10 kHz 7.5 ns after it. Each time is a whole number of
+# 0.5 ns, so every breakpoint stays a whole number of 4 ps from the others. The windows are 2.5 ns, five
+# or six periods, and bits 0 to 3 settle for 1 to 3 ns, which pays for the carries within 10 CPU minutes
+# at ff. Bit 4 keeps 6.5 ns: after 4 ns the window at coarse 15 still moved by 130 kHz at ss.
+SETTLE_BY_BIT = (1e-9, 1.5e-9, 2.5e-9, 3e-9, 6.5e-9)
+SETTLE_FIRST = 5e-9
+SETTLE_TURN = 7.5e-9
+WINDOW = 2.5e-9
 TAIL = 0.5e-9
 
 # The divider's first two stages load p000, and through its buffer the tap, differently on each of four
@@ -61,7 +75,9 @@ TAIL = 0.5e-9
 # first group and last group differ by more than SETTLED_LIMIT is still settling and fails the run. The
 # limit sits above the tap's own error near the top of the range, where a crossing moves by up to 15 fs
 # with its place in ngspice's 8 ps step (coarse 30, fine 511, tt), which moves a group of four periods by
-# up to 50 kHz; elsewhere the groups agreed within 12 kHz at tt and ss.
+# up to 50 kHz; elsewhere the groups agreed within 12 kHz at tt and ss with 3 ns windows. In a 2.5 ns
+# window the first and last groups share two or three periods, so the check sees a quarter to a half of a
+# step in the middle of the window.
 GROUP = 4
 SETTLED_LIMIT = 100e3
 
@@ -81,6 +97,32 @@ class Point:
     stop: float
 
 
+def crossed_carry(previous, fine):
+    """The carry that a fine change from `previous` to `fine` crosses, or None."""
+    for carry in CARRIES:
+        if {previous, fine} == {carry - 1, carry}:
+            return carry
+    return None
+
+
+def carry_schedule(codes=CARRY_CODES, start=None, previous=DRIFT_TO):
+    """The carry points of band CARRY_BAND in order, each from its code change through its settle time
+    and window."""
+    if previous[0] != CARRY_BAND:
+        raise BenchError(f"the carries start from band {previous[0]}, not {CARRY_BAND}")
+    points = []
+    t = DRIFT_END if start is None else start
+    fine = previous[1]
+    for code in codes:
+        if code == fine:
+            raise BenchError(f"no change from fine {fine} to {code}")
+        settle = SETTLE_CARRY if crossed_carry(fine, code) else SETTLE_MOVE
+        points.append(Point(CARRY_BAND, code, t, t + settle, t + settle + WINDOW))
+        t += settle + WINDOW
+        fine = code
+    return points
+
+
 def sweep_codes(bands=BANDS):
     """Codes of the sweep in order: every band from the top down at fine 0, then at fine 511."""
     return [(coarse, fine) for fine in (0, FINE_TOP) for coarse in reversed(range(bands))]
@@ -98,8 +140,13 @@ def settle_time(previous, code):
     return SETTLE_BY_BIT[moved.bit_length() - 1]
 
 
-def schedule(codes=None, start=SWEEP_START, previous=DRIFT_TO):
-    """The sweep's points, each from its code change through its settle time and window."""
+def schedule(codes=None, start=None, previous=None):
+    """The sweep's points, each from its code change through its settle time and window; by default the
+    sweep follows the carries."""
+    if start is None:
+        start = SWEEP_START
+    if previous is None:
+        previous = (CARRY_BAND, CARRY_CODES[-1])
     points = []
     t = start
     for code in codes if codes is not None else sweep_codes():
@@ -123,6 +170,9 @@ def breakpoints(points):
     """Every time at which a source starts or ends an edge, in order."""
     starts = [FIRST_ON, FIRST_ON + RELEASE_AFTER] + [t for t, _, _ in code_changes(points)[1:]]
     return sorted(starts + [t + SOURCE_EDGE for t in starts])
+
+
+SWEEP_START = carry_schedule()[-1].stop
 
 
 # STIMULUS
@@ -269,6 +319,87 @@ def sweep_frequencies(edges, points, limit=SETTLED_LIMIT):
     return found, largest
 
 
+def mean_frequency(edges, window):
+    """Mean frequency over a window: the cycles between its ends over its length. The start is placed from
+    the period before it and the stop from the period after it, so a change of frequency right after the
+    start or right before the stop does not bend either end."""
+    edges = np.asarray(edges, dtype=float)
+    start, stop = window
+    if not stop > start:
+        raise MeasureError(f"window from {start} to {stop} s is empty")
+    if edges.size < 4 or edges[1] > start or edges[-2] < stop:
+        raise MeasureError(f"the edges do not span the window from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise MeasureError("edge times do not increase")
+    if periods.max() > 1.5 * np.median(periods):
+        raise MeasureError("an edge is missing")
+    before = int(np.searchsorted(edges, start, side="right")) - 1
+    after = int(np.searchsorted(edges, stop, side="left"))
+    first = before + (start - edges[before]) / periods[before - 1]
+    last = after - (edges[after] - stop) / periods[after]
+    return float((last - first) / (stop - start))
+
+
+@dataclass(frozen=True)
+class CarryReading:
+    previous: int
+    fine: int
+    frequency: float
+    kick: float
+
+
+def carry_readings(edges, points, previous=DRIFT_TO[1], limit=SETTLED_LIMIT):
+    """For each carry point: the fine code before and after its change, the settled frequency of its window
+    and the mean frequency over the KICK after its change. Every window that fails is named."""
+    readings = []
+    failures = []
+    for point in points:
+        try:
+            frequency, _ = settled_frequency(edges, (point.start, point.stop), limit)
+            around = (point.change - 2e-9, point.change + KICK + 2e-9)
+            window_edges(edges, around)
+            kick = mean_frequency(inside(edges.tap, around), (point.change, point.change + KICK))
+        except (BenchError, MeasureError) as error:
+            failures.append(f"fine {previous} to {point.fine}: {error}")
+        else:
+            readings.append(CarryReading(previous, point.fine, frequency, kick))
+        previous = point.fine
+    if failures:
+        raise BenchError(f"{len(failures)} carry windows failed: " + "; ".join(failures))
+    return readings
+
+
+def carry_figures(readings, fine_step, carries=CARRIES):
+    """Step of each carry (Hz) and its ratio to the fine step, and the kick of each change across a carry
+    in fine steps, as (previous, fine, kick); the step is taken between the mean frequencies of the
+    readings on either side."""
+    if not (np.isfinite(fine_step) and fine_step > 0):
+        raise BenchError(f"fine step {fine_step} Hz is not positive")
+    steps = {}
+    for carry in carries:
+        upper = [r.frequency for r in readings if r.fine == carry]
+        lower = [r.frequency for r in readings if r.fine == carry - 1]
+        if not upper or not lower:
+            raise BenchError(f"no reading on {'both sides' if not upper and not lower else 'one side'} "
+                             f"of the {carry - 1}/{carry} carry")
+        steps[carry] = float(np.mean(upper) - np.mean(lower))
+    kicks = [(r.previous, r.fine, (r.kick - r.frequency) / fine_step)
+             for r in readings if crossed_carry(r.previous, r.fine) in carries]
+    crossed = {crossed_carry(previous, fine) for previous, fine, _ in kicks}
+    if crossed != set(carries):
+        raise BenchError(f"changes cross the carries {sorted(crossed)}, not {sorted(carries)}")
+    ratios = {carry: step / fine_step for carry, step in steps.items()}
+    return steps, ratios, kicks
+
+
+def carry_extremes(ratios, kicks):
+    """Smallest and largest carry ratio and the size of the largest kick."""
+    if not ratios or not kicks:
+        raise BenchError("no carry ratio or no change across a carry")
+    return min(ratios.values()), max(ratios.values()), max(abs(kick) for _, _, kick in kicks)
+
+
 def band_rows(found, bands=BANDS):
     """Rows (coarse, f at fine 0, f at fine 511) of every band; a band that lacks either end is refused."""
     missing = [key for coarse in range(bands) for key in ((coarse, 0), (coarse, FINE_TOP)) if key not in found]
@@ -374,7 +505,7 @@ def run_caption():
 
 
 def parse(argv):
-    parser = argparse.ArgumentParser(description="dco bench: every band at both fine ends and the drift")
+    parser = argparse.ArgumentParser(description="dco bench: every band at both fine ends, the drift and the fine carries")
     parser.add_argument("--folder", default=None, help="run folder when signoff does not give one")
     return parser.parse_args(argv)
 
@@ -382,9 +513,10 @@ def parse(argv):
 def main(argv=None):
     args = parse(argv if argv is not None else sys.argv[1:])
     run = ringrun.open_run(args.folder)
+    carries = carry_schedule()
     points = schedule()
     stop = run_stop(points)
-    waves = run.run("dco", run_include(run.vdd, VECTORS, "dco_waves.txt", points), stop)
+    waves = run.run("dco", run_include(run.vdd, VECTORS, "dco_waves.txt", carries + points), stop)
     data = measure.read_wrdata(waves, VECTORS)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"the waves end at {data['time'][-1] * 1e9:.2f} ns, before the sweep does")
@@ -401,6 +533,10 @@ def main(argv=None):
     late = window_frequency(edges, (DRIFT_CHANGE + DRIFT_LATE[0], DRIFT_CHANGE + DRIFT_LATE[1]))
     drift = drift_fine_steps(early, late, figures["fine_step"])
 
+    # CARRIES
+    steps, ratios, kicks = carry_figures(carry_readings(edges, carries), figures["fine_step"])
+    ratio_min, ratio_max, kick_max = carry_extremes(ratios, kicks)
+
     report = {
         "f_low_ghz": figures["f_low"] / 1e9,
         "f_high_ghz": figures["f_high"] / 1e9,
@@ -416,9 +552,19 @@ def main(argv=None):
         "drift_khz": (late - early) / 1e3,
         "drift_fine_steps": drift,
         "window_change_max_khz": largest / 1e3,
+    }
+    for carry in sorted(steps):
+        report[f"carry_{carry}_step_khz"] = steps[carry] / 1e3
+        report[f"carry_{carry}_ratio"] = ratios[carry]
+    for previous, fine, kick in kicks:
+        report[f"kick_{previous}_to_{fine}_fine_steps"] = kick
+    report.update({
+        "carry_ratio_min": ratio_min,
+        "carry_ratio_max": ratio_max,
+        "carry_kick_fine_steps": kick_max,
         "sim_ns": run.simulated * 1e9,
         "cpu_s": run.cpu + ringrun.cpu_self(),
-    }
+    })
     for name, value in report.items():
         print(measure.figure(name, value))
     return 0

@@ -359,8 +359,8 @@ def test_repeated_code_is_refused():
 def test_breakpoints_stay_off_the_time_grid():
     # after a breakpoint ngspice steps 12 ps and then 8 ps at a time, so no breakpoint may lie a whole
     # number of steps after the previous one, with or without the first 12 ps
-    times = dco_bench.breakpoints(dco_bench.schedule())
-    assert len(times) == 2 * (2 + 1 + 64)
+    times = dco_bench.breakpoints(dco_bench.carry_schedule() + dco_bench.schedule())
+    assert len(times) == 2 * (2 + 1 + 8 + 64)
     step = dco_bench.MAX_STEP
     for before, after in zip(times, times[1:]):
         for offset in (0.0, 12e-12):
@@ -376,7 +376,7 @@ def test_drift_windows_end_before_the_sweep():
 
 
 def test_sources_carry_each_code_at_its_time():
-    points = dco_bench.schedule()
+    points = dco_bench.carry_schedule() + dco_bench.schedule()
     found = sources(dco_bench.run_include(VDD, dco_bench.VECTORS, "waves.txt", points))
     for point in points:
         for t in (point.start, point.stop - 1e-12):
@@ -404,6 +404,179 @@ def test_ring_switched_on_clockwise_and_divider_released():
     stop = dco_bench.run_stop(points)
     assert f"tran 1p {stop:.6e} 0 {dco_bench.MAX_STEP:.3e}" in include
     assert "wrdata waves.txt v(p000) v(p090) v(xring.a0) v(xring.b0)" in include
+
+
+def test_carries_follow_the_drift_in_band_16_and_cross_each_carry_both_ways():
+    points = dco_bench.carry_schedule()
+    assert points[0].change == pytest.approx(dco_bench.DRIFT_CHANGE + dco_bench.DRIFT_LATE[1])
+    assert {p.coarse for p in points} == {16}
+    assert [p.fine for p in points] == [255, 256, 383, 384, 383, 128, 127, 128]
+    for before, after in zip(points, points[1:]):
+        assert after.change == pytest.approx(before.stop)
+    assert dco_bench.schedule()[0].change == pytest.approx(points[-1].stop)
+    crossings = []
+    previous = 256
+    for point in points:
+        carry = dco_bench.crossed_carry(previous, point.fine)
+        settle = dco_bench.SETTLE_CARRY if carry else dco_bench.SETTLE_MOVE
+        assert point.start - point.change == pytest.approx(settle)
+        if carry:
+            crossings.append((carry, point.fine > previous))
+        previous = point.fine
+    assert sorted(crossings) == [(128, False), (128, True), (256, False), (256, True), (384, False), (384, True)]
+    assert dco_bench.SETTLE_CARRY >= dco_bench.KICK
+
+
+def test_crossed_carry():
+    assert dco_bench.crossed_carry(255, 256) == 256
+    assert dco_bench.crossed_carry(384, 383) == 384
+    assert dco_bench.crossed_carry(200, 201) is None
+    assert dco_bench.crossed_carry(256, 257) is None
+
+
+def test_carries_refuse_a_repeated_code_or_another_band():
+    with pytest.raises(BenchError):
+        dco_bench.carry_schedule((256,), start=0.0)
+    with pytest.raises(BenchError):
+        dco_bench.carry_schedule((255,), start=0.0, previous=(15, 256))
+
+
+def test_total_run_fits_the_cpu_budget():
+    # 0.90 and 1.14 CPU s a simulated ns at tt and ff, 600 s at most a corner
+    assert dco_bench.run_stop(dco_bench.schedule()) < 500e-9
+
+
+# MEAN FREQUENCY AND CARRIES
+
+def piecewise_edges(segments, stop, lag=0.25):
+    """Edges of a wave whose frequency is segments[i][1] from segments[i][0] on: the tap's, p000's 3 ps
+    later and p090's a quarter period after p000."""
+    tap = []
+    phase = 0.3
+    ends = [start for start, _ in segments[1:]] + [stop]
+    for (start, frequency), end in zip(segments, ends):
+        cycles = np.arange(np.floor(phase) + 1, phase + frequency * (end - start))
+        tap.append(start + (cycles - phase) / frequency)
+        phase += frequency * (end - start)
+    tap = np.concatenate(tap)
+    p000 = tap + 3e-12
+    return dco_bench.Edges(tap=tap, p000=p000, p090=p000 + lag * np.gradient(tap))
+
+
+def test_mean_frequency_of_a_step_in_mid_window():
+    edges = piecewise_edges([(0.0, 2.4e9), (11e-9, 2.41e9)], 20e-9).tap
+    assert dco_bench.mean_frequency(edges, (10e-9, 12e-9)) == pytest.approx(2.405e9, abs=100)
+    assert dco_bench.mean_frequency(edges, (11e-9, 13e-9)) == pytest.approx(2.41e9, abs=100)
+    assert dco_bench.mean_frequency(edges, (9e-9, 11e-9)) == pytest.approx(2.4e9, abs=100)
+    assert dco_bench.mean_frequency(edges, (10.3e-9, 11.5e-9)) == pytest.approx(2.4e9 + 0.5e7 / 1.2,
+                                                                                   abs=100)
+
+
+def test_mean_frequency_refuses_bad_edges():
+    edges = piecewise_edges([(0.0, 2.4e9)], 10e-9).tap
+    with pytest.raises(MeasureError):
+        dco_bench.mean_frequency(edges, (5e-9, 11e-9))
+    with pytest.raises(MeasureError):
+        dco_bench.mean_frequency(edges, (5e-9, 5e-9))
+    with pytest.raises(MeasureError):
+        dco_bench.mean_frequency(np.delete(edges, 12), (2e-9, 8e-9))
+    with pytest.raises(MeasureError):
+        dco_bench.mean_frequency(edges[::-1], (2e-9, 8e-9))
+    with pytest.raises(MeasureError):
+        dco_bench.mean_frequency(edges[:2], (edges[0], edges[1]))
+
+
+BASE = 2.39e9
+STEP = 70e3
+
+
+def carry_wave(errors=None, kicks=None, stop_early=None):
+    """Edges over the carry schedule: the ring at BASE + STEP * fine, `errors[fine]` off, and `kicks[fine]`
+    off for the KICK after each change into `fine`."""
+    errors = errors or {}
+    kicks = kicks or {}
+    points = dco_bench.carry_schedule(start=10e-9)
+    segments = [(0.0, BASE + STEP * 256 + errors.get(256, 0.0))]
+    for point in points:
+        settled = BASE + STEP * point.fine + errors.get(point.fine, 0.0)
+        segments += [(point.change, settled + kicks.get(point.fine, 0.0)),
+                     (point.change + dco_bench.KICK, settled)]
+    stop = stop_early or dco_bench.run_stop(points)
+    return piecewise_edges(segments, stop), points
+
+
+def test_carry_steps_ratios_and_kicks_of_a_known_wave():
+    # the 255/256 carry 1.5 codes short, the 127/128 carry 0.4 codes long, 383/384 true
+    errors = {256: -1.5 * STEP, 127: -0.4 * STEP}
+    kicks = {255: 0.9e6, 256: -0.2e6, 384: 35e3, 383: -70e3, 127: 0.14e6, 128: -0.1e6}
+    edges, points = carry_wave(errors, kicks)
+    readings = dco_bench.carry_readings(edges, points)
+    assert [(r.previous, r.fine) for r in readings] == [(256, 255), (255, 256), (256, 383), (383, 384),
+                                                        (384, 383), (383, 128), (128, 127), (127, 128)]
+    steps, ratios, found = dco_bench.carry_figures(readings, STEP)
+    assert steps[256] == pytest.approx(-0.5 * STEP, abs=1e3)
+    assert steps[384] == pytest.approx(STEP, abs=1e3)
+    assert steps[128] == pytest.approx(1.4 * STEP, abs=1e3)
+    assert ratios[256] == pytest.approx(-0.5, abs=0.02)
+    assert ratios[128] == pytest.approx(1.4, abs=0.02)
+    expected = {(256, 255): 0.9e6, (255, 256): -0.2e6, (383, 384): 35e3, (384, 383): -70e3,
+                (128, 127): 0.14e6, (127, 128): -0.1e6}
+    assert len(found) == 6
+    for previous, fine, kick in found:
+        assert kick == pytest.approx(expected[(previous, fine)] / STEP, abs=0.03)
+    assert dco_bench.carry_extremes(ratios, found) == pytest.approx((-0.5, 1.4, 0.9e6 / STEP), abs=0.03)
+
+
+def test_carry_extremes_in_both_orders():
+    low_first = {128: 0.7, 256: 1.3}
+    high_first = {256: 1.3, 128: 0.7}
+    up_worse = [(255, 256, 1.6), (256, 255, -0.4)]
+    down_worse = [(255, 256, 0.4), (256, 255, -1.6)]
+    for ratios in (low_first, high_first):
+        for kicks in (up_worse, down_worse, up_worse[::-1], down_worse[::-1]):
+            assert dco_bench.carry_extremes(ratios, kicks) == pytest.approx((0.7, 1.3, 1.6))
+
+
+def test_carry_figures_refuse_missing_readings():
+    edges, points = carry_wave()
+    readings = dco_bench.carry_readings(edges, points)
+    assert dco_bench.carry_figures(readings, STEP)[1][384] == pytest.approx(1.0, abs=0.02)
+    with pytest.raises(BenchError):
+        dco_bench.carry_figures([r for r in readings if r.fine != 384], STEP)
+    with pytest.raises(BenchError):
+        dco_bench.carry_figures([r for r in readings if (r.previous, r.fine) != (256, 255)][1:], STEP)
+    with pytest.raises(BenchError):
+        dco_bench.carry_figures(readings, 0.0)
+    with pytest.raises(BenchError):
+        dco_bench.carry_extremes({}, [])
+
+
+def test_carry_readings_fail_on_a_cut_or_gapped_wave():
+    edges, points = carry_wave(stop_early=dco_bench.carry_schedule(start=10e-9)[-1].start)
+    with pytest.raises(BenchError, match="fine 127 to 128"):
+        dco_bench.carry_readings(edges, points)
+    edges, points = carry_wave()
+    gap = (edges.tap > points[3].change + 0.5e-9) & (edges.tap < points[3].change + 0.6e-9)
+    gapped = dco_bench.Edges(tap=edges.tap[~gap], p000=edges.p000, p090=edges.p090)
+    with pytest.raises(BenchError, match="383 to 384"):
+        dco_bench.carry_readings(gapped, points)
+
+
+def test_carry_readings_fail_when_a_window_is_not_settled():
+    edges, points = carry_wave()
+    # the ring steps by 500 kHz in the middle of the window at 384; in a 2.5 ns window the two groups of
+    # four periods share three, so they see about a quarter of it
+    window = points[3]
+    middle = (window.start + window.stop) / 2
+    segments = [(0.0, BASE + STEP * 256)]
+    for point in points:
+        settled = BASE + STEP * point.fine
+        segments += [(point.change, settled)]
+        if point is window:
+            segments += [(middle, settled + 500e3)]
+    drifting = piecewise_edges(segments, dco_bench.run_stop(points))
+    with pytest.raises(BenchError, match="383 to 384"):
+        dco_bench.carry_readings(drifting, points)
 
 
 # WAVES
