@@ -505,7 +505,8 @@ def run_caption():
 
 
 def parse(argv):
-    parser = argparse.ArgumentParser(description="dco bench: every band at both fine ends, the drift and the fine carries")
+    parser = argparse.ArgumentParser(
+        description="dco bench: every band at both fine ends, the drift and the fine carries")
     parser.add_argument("--folder", default=None, help="run folder when signoff does not give one")
     return parser.parse_args(argv)
 

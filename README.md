@@ -107,7 +107,7 @@ minimum width, so that it updates with the buffers' real edges at ss.
 |---|---|---|
 | phases (`benches/phases_bench.py`, deck `ring.sp`) | the ring with all its loads, started from rest six times in one run: coarse 0, 16 and 31, each clockwise then counter-clockwise, fine 256, on for 25 ns and off for 11 ns between starts | spacing_error_ps, clockwise, duty_min_pct, duty_max_pct, sense_ok, fundamental, arbiter_settle_ns, startup_ns, and each start's frequency, mode, spacing, settling and start-up time |
 | startup (`benches/startup_bench.py`, deck `startup.sp`) | dco_core and the buffers with their loads at the pairs' own DC bias, coarse 0 (bank fully on), small-signal admittance of each tap pair at 2.4 GHz with the pairs on and off | margin, g_pair_ms, g_tank_ms, c_tap_pf, v_cm |
-| dco (`benches/dco_bench.py`, deck `ring.sp`) | the ring with all its loads, switched on once at coarse 15 and fine 256; the coarse step to 16 and two 20 ns windows 50 and 130 ns after it; then every band from 31 down to 0 at fine 0 and again at fine 511, each code held for a settle time set by the highest bit it changes and a 3 ns window | f_low_ghz, f_high_ghz, band_overlap, fine_step_khz (band 16, with its smallest and largest over the bands), coarse_step_mhz (mean, smallest, largest), drift_fine_steps |
+| dco (`benches/dco_bench.py`, deck `ring.sp`) | the ring with all its loads, switched on once at coarse 15 and fine 256; the coarse step to 16 and two 20 ns windows 50 and 130 ns after it; then band 16 across the fine carries 255/256, 383/384 and 127/128, both ways; then every band from 31 down to 0 at fine 0 and again at fine 511, each code held for a settle time set by the highest bit it changes and a 2.5 ns window | f_low_ghz, f_high_ghz, band_overlap, fine_step_khz (band 16, with its smallest and largest over the bands), coarse_step_mhz (mean, smallest, largest), drift_fine_steps, carry_ratio_min, carry_ratio_max, carry_kick_fine_steps, and each carry's step and ratio and each change's kick |
 | arbiter (`benches/arbiter.sp`) | four arbiters driven through phase buffers from sine tap pairs at both ends of the corner's band, both directions, each latch starting on the wrong reading | q_clockwise_max_v, q_counter_min_v |
 
 The phases bench reads each start over its last 6 ns. `clockwise` is 1 when every dir = 0 start runs clockwise
@@ -121,7 +121,13 @@ four samples), which move far less with ngspice's time grid than the buffered ed
 groups of four periods still move by more than 100 kHz. `band_overlap` is the worst over adjacent bands of the
 overlap of band c's fine range with band c + 1's, as a share of the coarse step at fine 0. `drift_fine_steps` is
 the change between the two drift windows in fine steps of band 16. The sweep runs downwards in coarse code,
-because after a step up the ring creeps on upwards for several ns.
+because after a step up the ring creeps on upwards for several ns. Between the drift and the sweep, band 16
+steps 256, 255, 256, 383, 384, 383, 128, 127, 128, each code held 2.5 ns (5 ns after a move between carries)
+and then read over 2.5 ns. The step of a carry is taken between the mean frequencies of the readings on its two
+sides, and `carry_ratio_min` and `carry_ratio_max` are the smallest and largest step over band 16's mean fine
+step. The kick of a change across a carry is the mean frequency over the 2 ns after it, from the tap's phase at
+both ends, less the settled frequency of the new code, in fine steps. `carry_kick_fine_steps` is the largest
+size over the six changes.
 The start-up margin is the pairs' negative conductance, the real part of the tap pair's admittance with the
 pairs off less that with them on, over the tank loss, which is the core's own loss plus the line's loss
 ω·C_tap/Q at the corner's line Q. The worst of the four pairs is printed.
@@ -133,10 +139,13 @@ pairs off less that with them on, over the tank loss, which is the core's own lo
 | phases: duty_min_pct to duty_max_pct | 49.97 to 50.18 | 49.94 to 50.21 | 49.74 to 49.92 | 48 to 52 % |
 | phases: startup_ns (worst start), arbiter_settle_ns | 8.5, 5.2 | 12.0, 8.6 | 5.8, 3.0 | |
 | phases: ring at coarse 0 / 31, fine 256 | 2.165 / 2.603 GHz | 2.098 / 2.578 GHz | 2.207 / 2.607 GHz | |
-| dco: f_low_ghz to f_high_ghz | 2.151 to 2.627 | 2.085 to 2.602 | 2.192 to 2.631 | ≤ 2.34, ≥ 2.46 GHz |
-| dco: band_overlap | 1.54 | 1.23 | 1.88 | ≥ 0.3334 |
-| dco: fine step of band 16, coarse step (mean) | 70.6 kHz, 13.8 MHz | 67.5 kHz, 15.1 MHz | 73.2 kHz, 12.6 MHz | |
-| dco: drift_fine_steps | 0.003 | 0.002 | 0.029 | ≤ 0.25 |
+| dco (signoff sim of d599295): f_low_ghz to f_high_ghz | 2.151 to 2.627 | 2.085 to 2.602 | 2.192 to 2.631 | ≤ 2.34, ≥ 2.46 GHz |
+| dco (signoff sim of d599295): band_overlap | 1.53 | 1.23 | 1.84 | ≥ 0.3334 |
+| dco (signoff sim of d599295): fine step of band 16, coarse step (mean) | 70.4 kHz, 13.8 MHz | 67.5 kHz, 15.1 MHz | 72.8 kHz, 12.6 MHz | |
+| dco (signoff sim of d599295): drift_fine_steps | 0.001 | 0.002 | 0.022 | ≤ 0.25 |
+| dco (signoff sim of d599295): steps across 127/128, 255/256, 383/384 in band 16 | 89.7, 86.8, 85.6 kHz | 74.1, 76.6, 79.5 kHz | 99.2, 84.3, 92.6 kHz | |
+| dco (signoff sim of d599295): carry_ratio_min to carry_ratio_max | 1.22 to 1.27 | 1.10 to 1.18 | 1.16 to 1.36 | 0.5 to 1.5 |
+| dco (signoff sim of d599295): carry_kick_fine_steps | 1.07 | 1.05 | 0.54 | ≤ 2 |
 | startup: margin | 5.30 | 3.15 | 10.68 | ≥ 3 |
 | startup: g_pair / g_tank, C_tap | 9.00 / 1.70 mS, 0.947 pF | 7.29 / 2.32 mS, 1.047 pF | 13.75 / 1.29 mS, 0.852 pF | |
 | arbiter: q_clockwise_max_v, q_counter_min_v | 0.0007, 1.80 V | 0.0008, 1.71 V | 0.0008, 1.89 V | ≤ 0.18, ≥ 1.53 V |
