@@ -3,10 +3,10 @@ Vsupply vdd 0 {vdd}
 
 * BAND ENDS
 * line_q is 10, 11 and 12 at ss, tt and ff, so it names the corner here. The ends are the ring's lowest
-* and highest frequencies at the corner (phases bench at coarse 0 and 31, less and plus half the fine
-* range), moved out by about 10 MHz.
-.param f_low = {line_q < 10.5 ? 2.07e9 : (line_q < 11.5 ? 2.14e9 : 2.18e9)}
-.param f_high = {line_q < 10.5 ? 2.61e9 : (line_q < 11.5 ? 2.63e9 : 2.64e9)}
+* and highest frequencies at the corner (dco bench at coarse 0, fine 0 and coarse 31, fine 511), moved out
+* by about 10 MHz.
+.param f_low = {line_q < 10.5 ? 2.095e9 : (line_q < 11.5 ? 2.14e9 : 2.17e9)}
+.param f_high = {line_q < 10.5 ? 2.65e9 : (line_q < 11.5 ? 2.655e9 : 2.64e9)}
 
 * TAP WAVES
 * Each tap pair is a differential sine about the ring's common mode, with the ring's swing, through the

@@ -1,7 +1,7 @@
 .subckt rtwo_segment ai bi ao bo vdd vss
 .param side_l=1.5n                            ; one side of one section, 3 nH differential
 .param side_r={2*3.14159265*2.4e9*side_l/line_q}   ; series loss giving Q = line_q at 2.4 GHz
-.param half_c={0.32p*line_c}                  ; half of the 0.64 pF of line per tap, the rest from the next section
+.param half_c={0.20p*line_c}                  ; half of the 0.40 pF of line per tap, the rest of the tap's load is the core's
 .param shunt_r=1g                             ; dielectric loss, negligible against the series R
 
 * SIDE A

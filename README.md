@@ -88,13 +88,17 @@ run all three turned their rows red in 34 s: logic_failures read 1 with the logi
 ## Ring
 
 The ring is four line segments closed with a crossover, so that a wave runs twice round it in a period and
-the eight taps are the eight phases. Each tap pair carries a cross-coupled pair of standard-Vt devices at
-0.15 um (n 46 um, p 110 um), switched by a foot and a head device, and the switch-on chain turns the pairs on
-one after another. The pairs alone grow a standing wave, which holds both directions equally, so each tap is
-also driven from its upstream tap through two small inverters. Their delay of about 45 degrees, added to the 45
-degrees between taps, puts that drive in phase with the tap for the commanded direction and in quadrature for
-the other. `dir` selects the upstream side by switching the two steering sets. The coarse bank removes
-switched MIM units (a set bit raises the frequency), and the fine bank is a p-varactor bank of 511 units.
+the eight taps are the eight phases. Each tap pair carries a cross-coupled pair at 0.15 um, a low-Vt n of
+80 um and a standard-Vt p of 150 um, switched by a foot (64 um) and a head (256 um) device, and the switch-on
+chain turns the pairs on one after another. At ss, -40 °C and 1.71 V the standard p runs only about 0.1 V over
+its threshold at the tap bias and sets the pair current, which the low-Vt n turns into gm. The line carries
+0.40 pF a tap, because the pairs load the taps more in full swing than in the small-signal reading. The pairs
+alone grow a standing wave, which holds both directions equally, so each tap is also driven from its upstream
+tap through two small inverters. Their delay of about 45 degrees, added to the 45 degrees between taps, puts
+that drive in phase with the tap for the commanded direction and in quadrature for the other. The first of
+the two has a low-Vt n, so that its threshold stays under the tap bias in the cold. `dir` selects the upstream
+side by switching the two steering sets. The coarse bank removes switched MIM units (a set bit raises the
+frequency), and the fine bank is a p-varactor bank of 511 units.
 
 Each phase buffer senses its tap pair with two inverters tied by a weak latch, so that its edge follows the
 crossing of the two taps, then drives the phase load through a middle and an output inverter. Every stage is
@@ -128,20 +132,30 @@ pairs off less that with them on, over the tank loss, which is the core's own lo
 
 | figure (schematic) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| phases: spacing_error_ps | 0.164 | 0.198 | 0.153 | ≤ 4 ps |
+| phases: spacing_error_ps | 0.155 | 0.189 | 0.115 | ≤ 4 ps |
 | phases: clockwise, sense_ok, fundamental | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 |
-| phases: duty_min_pct to duty_max_pct | 49.97 to 50.18 | 49.94 to 50.21 | 49.74 to 49.92 | 48 to 52 % |
-| phases: startup_ns (worst start), arbiter_settle_ns | 8.5, 5.2 | 12.0, 8.6 | 5.8, 3.0 | |
-| phases: ring at coarse 0 / 31, fine 256 | 2.165 / 2.603 GHz | 2.098 / 2.578 GHz | 2.207 / 2.607 GHz | |
-| dco: f_low_ghz to f_high_ghz | 2.151 to 2.627 | 2.085 to 2.602 | 2.192 to 2.631 | ≤ 2.34, ≥ 2.46 GHz |
-| dco: band_overlap | 1.54 | 1.23 | 1.88 | ≥ 0.3334 |
-| dco: fine step of band 16, coarse step (mean) | 70.6 kHz, 13.8 MHz | 67.5 kHz, 15.1 MHz | 73.2 kHz, 12.6 MHz | |
-| dco: drift_fine_steps | 0.003 | 0.002 | 0.029 | ≤ 0.25 |
-| startup: margin | 5.30 | 3.15 | 10.68 | ≥ 3 |
-| startup: g_pair / g_tank, C_tap | 9.00 / 1.70 mS, 0.947 pF | 7.29 / 2.32 mS, 1.047 pF | 13.75 / 1.29 mS, 0.852 pF | |
-| arbiter: q_clockwise_max_v, q_counter_min_v | 0.0007, 1.80 V | 0.0008, 1.71 V | 0.0008, 1.89 V | ≤ 0.18, ≥ 1.53 V |
+| phases: duty_min_pct to duty_max_pct | 50.12 to 50.37 | 50.00 to 50.32 | 49.91 to 50.14 | 48 to 52 % |
+| phases: startup_ns (worst start), arbiter_settle_ns | 7.3, 3.6 | 10.1, 5.1 | 5.2, 2.4 | |
+| phases: ring at coarse 0 / 31, fine 256 | 2.169 / 2.619 GHz | 2.122 / 2.615 GHz | 2.196 / 2.605 GHz | |
+| dco: f_low_ghz to f_high_ghz | 2.155 to 2.644 | 2.108 to 2.641 | no figure, see below | ≤ 2.34, ≥ 2.46 GHz |
+| dco: band_overlap | 1.65 | 1.35 | no figure | ≥ 0.3334 |
+| dco: fine step of band 16, coarse step (mean) | 74.3 kHz, 14.2 MHz | 73.5 kHz, 15.6 MHz | no figure | |
+| dco: drift_fine_steps | 0.005 | 0.008 | no figure | ≤ 0.25 |
+| startup: margin | 10.27 | 5.61 | 18.15 | ≥ 3 |
+| startup: g_pair / g_tank, C_tap | 17.03 / 1.66 mS, 0.905 pF | 12.58 / 2.24 mS, 0.991 pF | 22.96 / 1.27 mS, 0.821 pF | |
+| arbiter: q_clockwise_max_v, q_counter_min_v | 0.0008, 1.80 V | 0.0008, 1.71 V | 0.0008, 1.89 V | ≤ 0.18, ≥ 1.53 V |
 
-These figures come from the CI run named in the CI time table, on the schematic.
+These figures come from `signoff sim` runs of each bench at its corner on the schematic with the low-Vt pairs,
+not from a CI run. The dco bench at ff gave no figure: two of its 64 windows (coarse 25 at fine 0 and coarse
+24 at fine 511) moved by 116 and 239 kHz within the window, over its 100 kHz limit. At ff the sharper edges of
+the low-Vt pairs leave a repeating error of about 13 fs rms in the tap's period at ngspice's 8 ps step, against
+4 fs at tt. A scratch ring run at ff with a 2 ps step showed 0.2 fs and no such pattern.
+
+At ss and 1.71 V the start-up margin is 3.45 at −40 °C, 4.65 at 0 °C, 5.13 at 27 °C, 5.46 at 60 °C and 5.61
+at 100 °C (pairs 6.87 to 12.58 mS against a tank loss of 1.99 to 2.24 mS, tap bias 0.713 to 0.794 V). The
+phases bench at ss −40 °C meets every row: spacing 0.17 ps, duty 50.47 to 50.85 %, every start in its
+direction and the 45-degree mode, and the ring at 2.146 / 2.680 GHz at coarse 0 / 31. The tuning curves
+below come from the CI run before the pairs were changed.
 
 ![DCO tuning curves](doc/tuning_curves.png)
 
