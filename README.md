@@ -132,29 +132,33 @@ pairs off less that with them on, over the tank loss, which is the core's own lo
 
 | figure (schematic) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| phases: spacing_error_ps | 0.155 | 0.189 | 0.115 | ≤ 4 ps |
+| phases: spacing_error_ps | 0.171 | 0.248 | 0.139 | ≤ 4 ps |
 | phases: clockwise, sense_ok, fundamental | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 |
-| phases: duty_min_pct to duty_max_pct | 50.12 to 50.37 | 50.00 to 50.32 | 49.91 to 50.14 | 48 to 52 % |
-| phases: startup_ns (worst start), arbiter_settle_ns | 7.3, 3.6 | 10.1, 5.1 | 5.2, 2.4 | |
-| phases: ring at coarse 0 / 31, fine 256 | 2.169 / 2.619 GHz | 2.122 / 2.615 GHz | 2.196 / 2.605 GHz | |
+| phases: duty_min_pct to duty_max_pct | 50.09 to 50.34 | 49.99 to 50.31 | 49.89 to 50.13 | 48 to 52 % |
+| phases: startup_ns (worst start), arbiter_settle_ns | 7.3, 3.6 | 10.1, 5.2 | 5.2, 2.7 | |
+| phases: ring at coarse 0 / 31, fine 256 | 2.167 / 2.614 GHz | 2.121 / 2.614 GHz | 2.195 / 2.602 GHz | |
 | dco: f_low_ghz to f_high_ghz | 2.155 to 2.644 | 2.108 to 2.641 | no figure, see below | ≤ 2.34, ≥ 2.46 GHz |
 | dco: band_overlap | 1.65 | 1.35 | no figure | ≥ 0.3334 |
 | dco: fine step of band 16, coarse step (mean) | 74.3 kHz, 14.2 MHz | 73.5 kHz, 15.6 MHz | no figure | |
 | dco: drift_fine_steps | 0.005 | 0.008 | no figure | ≤ 0.25 |
-| startup: margin | 10.27 | 5.61 | 18.15 | ≥ 3 |
-| startup: g_pair / g_tank, C_tap | 17.03 / 1.66 mS, 0.905 pF | 12.58 / 2.24 mS, 0.991 pF | 22.96 / 1.27 mS, 0.821 pF | |
+| startup: margin | 10.26 | 5.60 | 18.13 | ≥ 3 |
+| startup: g_pair / g_tank, C_tap | 17.03 / 1.66 mS, 0.906 pF | 12.58 / 2.25 mS, 0.992 pF | 22.95 / 1.27 mS, 0.821 pF | |
 | arbiter: q_clockwise_max_v, q_counter_min_v | 0.0008, 1.80 V | 0.0008, 1.71 V | 0.0008, 1.89 V | ≤ 0.18, ≥ 1.53 V |
 
 These figures come from `signoff sim` runs of each bench at its corner on the schematic with the low-Vt pairs,
-not from a CI run. The dco bench at ff gave no figure: two of its 64 windows (coarse 25 at fine 0 and coarse
-24 at fine 511) moved by 116 and 239 kHz within the window, over its 100 kHz limit. At ff the sharper edges of
-the low-Vt pairs leave a repeating error of about 13 fs rms in the tap's period at ngspice's 8 ps step, against
-4 fs at tt. A scratch ring run at ff with a 2 ps step showed 0.2 fs and no such pattern.
+not from a CI run. The dco figures at tt and ss come from a run in which the steering drive n were low-Vt
+(3.36 um) as well, which moved the phases bench's frequencies by under 5 MHz. The dco bench at ff gave no
+figure: four of its 64 windows (coarse 27, 24, 23 and 22) moved by 102 to 212 kHz within the window, over its
+100 kHz limit. Read from the same waves without that check, the ring spans 2.180 to 2.627 GHz there. At ff
+the sharper edges of the low-Vt pairs leave a repeating error of about 13 fs rms in the tap's period at
+ngspice's 8 ps step, against 4 fs at tt. A scratch deck of the core, line and buffers at ff showed 8.6 fs at
+an 8 ps step and 0.2 fs, with no pattern, at 2 ps. The band rows at ff therefore have no figure from this
+change yet.
 
-At ss and 1.71 V the start-up margin is 3.45 at −40 °C, 4.65 at 0 °C, 5.13 at 27 °C, 5.46 at 60 °C and 5.61
-at 100 °C (pairs 6.87 to 12.58 mS against a tank loss of 1.99 to 2.24 mS, tap bias 0.713 to 0.794 V). The
-phases bench at ss −40 °C meets every row: spacing 0.17 ps, duty 50.47 to 50.85 %, every start in its
-direction and the 45-degree mode, and the ring at 2.146 / 2.680 GHz at coarse 0 / 31. The tuning curves
+At ss and 1.71 V the start-up margin is 3.45 at −40 °C, 4.65 at 0 °C, 5.13 at 27 °C, 5.46 at 60 °C and 5.60
+at 100 °C (pairs 6.87 to 12.58 mS against a tank loss of 1.99 to 2.25 mS, tap bias 0.713 to 0.794 V). The
+phases bench at ss −40 °C meets every row: spacing 0.18 ps, duty 50.47 to 50.84 %, every start in its
+direction and the 45-degree mode, and the ring at 2.146 / 2.679 GHz at coarse 0 / 31. The tuning curves
 below come from the CI run before the pairs were changed.
 
 ![DCO tuning curves](doc/tuning_curves.png)
