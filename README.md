@@ -88,13 +88,17 @@ run all three turned their rows red in 34 s: logic_failures read 1 with the logi
 ## Ring
 
 The ring is four line segments closed with a crossover, so that a wave runs twice round it in a period and
-the eight taps are the eight phases. Each tap pair carries a cross-coupled pair of standard-Vt devices at
-0.15 um (n 46 um, p 110 um), switched by a foot and a head device, and the switch-on chain turns the pairs on
-one after another. The pairs alone grow a standing wave, which holds both directions equally, so each tap is
-also driven from its upstream tap through two small inverters. Their delay of about 45 degrees, added to the 45
-degrees between taps, puts that drive in phase with the tap for the commanded direction and in quadrature for
-the other. `dir` selects the upstream side by switching the two steering sets. The coarse bank removes
-switched MIM units (a set bit raises the frequency), and the fine bank is a p-varactor bank of 511 units.
+the eight taps are the eight phases. Each tap pair carries a cross-coupled pair at 0.15 um, a low-Vt n of
+80 um and a standard-Vt p of 150 um, switched by a foot (64 um) and a head (256 um) device, and the switch-on
+chain turns the pairs on one after another. At ss, -40 °C and 1.71 V the standard p runs only about 0.1 V over
+its threshold at the tap bias and sets the pair current, which the low-Vt n turns into gm. The line carries
+0.40 pF a tap, because the pairs load the taps more in full swing than in the small-signal reading. The pairs
+alone grow a standing wave, which holds both directions equally, so each tap is also driven from its upstream
+tap through two small inverters. Their delay of about 45 degrees, added to the 45 degrees between taps, puts
+that drive in phase with the tap for the commanded direction and in quadrature for the other. The first of
+the two has a low-Vt n, so that its threshold stays under the tap bias in the cold. `dir` selects the upstream
+side by switching the two steering sets. The coarse bank removes switched MIM units (a set bit raises the
+frequency), and the fine bank is a p-varactor bank of 511 units.
 
 Each phase buffer senses its tap pair with two inverters tied by a weak latch, so that its edge follows the
 crossing of the two taps, then drives the phase load through a middle and an output inverter. Every stage is
@@ -134,23 +138,34 @@ pairs off less that with them on, over the tank loss, which is the core's own lo
 
 | figure (schematic) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| phases: spacing_error_ps | 0.164 | 0.198 | 0.153 | ≤ 4 ps |
+| phases: spacing_error_ps | 0.171 | 0.248 | 0.139 | ≤ 4 ps |
 | phases: clockwise, sense_ok, fundamental | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 |
-| phases: duty_min_pct to duty_max_pct | 49.97 to 50.18 | 49.94 to 50.21 | 49.74 to 49.92 | 48 to 52 % |
-| phases: startup_ns (worst start), arbiter_settle_ns | 8.5, 5.2 | 12.0, 8.6 | 5.8, 3.0 | |
-| phases: ring at coarse 0 / 31, fine 256 | 2.165 / 2.603 GHz | 2.098 / 2.578 GHz | 2.207 / 2.607 GHz | |
-| dco (signoff sim of d599295): f_low_ghz to f_high_ghz | 2.151 to 2.627 | 2.085 to 2.602 | 2.192 to 2.631 | ≤ 2.34, ≥ 2.46 GHz |
-| dco (signoff sim of d599295): band_overlap | 1.53 | 1.23 | 1.84 | ≥ 0.3334 |
-| dco (signoff sim of d599295): fine step of band 16, coarse step (mean) | 70.4 kHz, 13.8 MHz | 67.5 kHz, 15.1 MHz | 72.8 kHz, 12.6 MHz | |
-| dco (signoff sim of d599295): drift_fine_steps | 0.001 | 0.002 | 0.022 | ≤ 0.25 |
-| dco (signoff sim of d599295): steps across 127/128, 255/256, 383/384 in band 16 | 89.7, 86.8, 85.6 kHz | 74.1, 76.6, 79.5 kHz | 99.2, 84.3, 92.6 kHz | |
-| dco (signoff sim of d599295): carry_ratio_min to carry_ratio_max | 1.22 to 1.27 | 1.10 to 1.18 | 1.16 to 1.36 | 0.5 to 1.5 |
-| dco (signoff sim of d599295): carry_kick_fine_steps | 1.07 | 1.05 | 0.54 | ≤ 2 |
-| startup: margin | 5.30 | 3.15 | 10.68 | ≥ 3 |
-| startup: g_pair / g_tank, C_tap | 9.00 / 1.70 mS, 0.947 pF | 7.29 / 2.32 mS, 1.047 pF | 13.75 / 1.29 mS, 0.852 pF | |
-| arbiter: q_clockwise_max_v, q_counter_min_v | 0.0007, 1.80 V | 0.0008, 1.71 V | 0.0008, 1.89 V | ≤ 0.18, ≥ 1.53 V |
+| phases: duty_min_pct to duty_max_pct | 50.09 to 50.34 | 49.99 to 50.31 | 49.89 to 50.13 | 48 to 52 % |
+| phases: startup_ns (worst start), arbiter_settle_ns | 7.3, 3.6 | 10.1, 5.2 | 5.2, 2.7 | |
+| phases: ring at coarse 0 / 31, fine 256 | 2.167 / 2.614 GHz | 2.121 / 2.614 GHz | 2.195 / 2.602 GHz | |
+| dco: f_low_ghz to f_high_ghz | 2.155 to 2.644 | 2.108 to 2.641 | no figure, see below | ≤ 2.34, ≥ 2.46 GHz |
+| dco: band_overlap | 1.65 | 1.35 | no figure | ≥ 0.3334 |
+| dco: fine step of band 16, coarse step (mean) | 74.3 kHz, 14.2 MHz | 73.5 kHz, 15.6 MHz | no figure | |
+| dco: drift_fine_steps | 0.005 | 0.008 | no figure | ≤ 0.25 |
+| startup: margin | 10.26 | 5.60 | 18.13 | ≥ 3 |
+| startup: g_pair / g_tank, C_tap | 17.03 / 1.66 mS, 0.906 pF | 12.58 / 2.25 mS, 0.992 pF | 22.95 / 1.27 mS, 0.821 pF | |
+| arbiter: q_clockwise_max_v, q_counter_min_v | 0.0008, 1.80 V | 0.0008, 1.71 V | 0.0008, 1.89 V | ≤ 0.18, ≥ 1.53 V |
 
-These figures come from the CI run named in the CI time table, on the schematic.
+These figures come from `signoff sim` runs of each bench at its corner on the schematic with the low-Vt pairs,
+not from a CI run. The dco figures at tt and ss come from a run in which the steering drive n were low-Vt
+(3.36 um) as well, which moved the phases bench's frequencies by under 5 MHz. The dco bench at ff gave no
+figure: four of its 64 windows (coarse 27, 24, 23 and 22) moved by 102 to 212 kHz within the window, over its
+100 kHz limit. Read from the same waves without that check, the ring spans 2.180 to 2.627 GHz there. At ff
+the sharper edges of the low-Vt pairs leave a repeating error of about 13 fs rms in the tap's period at
+ngspice's 8 ps step, against 4 fs at tt. A scratch deck of the core, line and buffers at ff showed 8.6 fs at
+an 8 ps step and 0.2 fs, with no pattern, at 2 ps. The band rows at ff therefore have no figure from this
+change yet.
+
+At ss and 1.71 V the start-up margin is 3.45 at −40 °C, 4.65 at 0 °C, 5.13 at 27 °C, 5.46 at 60 °C and 5.60
+at 100 °C (pairs 6.87 to 12.58 mS against a tank loss of 1.99 to 2.25 mS, tap bias 0.713 to 0.794 V). The
+phases bench at ss −40 °C meets every row: spacing 0.18 ps, duty 50.47 to 50.84 %, every start in its
+direction and the 45-degree mode, and the ring at 2.146 / 2.679 GHz at coarse 0 / 31. The tuning curves
+below come from the CI run before the pairs were changed.
 
 ![DCO tuning curves](doc/tuning_curves.png)
 
