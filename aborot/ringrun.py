@@ -117,12 +117,15 @@ def code_sources(prefix, changes, bits, vdd):
     return [f"V{prefix}{bit} {prefix}{bit} 0 {pwl(bit_levels(changes, bit, vdd))}" for bit in range(bits)]
 
 
-def control_block(stop, max_step, vectors, waves, method="trap"):
-    """Transient of `stop` s at steps of at most `max_step`, KLU, one thread; writes the vectors to `waves`."""
+def control_block(stop, max_step, vectors, waves, method="trap", trtol=None):
+    """Transient of `stop` s at steps of at most `max_step`, KLU, one thread; writes the vectors to `waves`.
+    `trtol` tightens ngspice's truncation-error control (default 7)."""
     if method not in ("trap", "gear"):
         raise RunError(f"unknown integration method {method}")
+    if trtol is not None and not 0 < trtol <= 7:
+        raise RunError(f"trtol {trtol} outside 0 to 7")
     return [
-        f".option method={method}",
+        f".option method={method}" + (f" trtol={trtol:g}" if trtol is not None else ""),
         ".options klu",
         ".control",
         "set num_threads=1",

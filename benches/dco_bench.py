@@ -30,6 +30,13 @@ MAX_STEP = 8e-12
 # 102 ps, and breakpoints a whole number of 4 ps apart, keep every breakpoint 2 ps off the grid.
 SOURCE_EDGE = 102e-12
 
+# At ff the low-Vt pairs give the taps edges of about 80 V/ns, and with the default truncation control
+# ngspice's step wanders between 6.7 and 8 ps on them. The tap's period then moves by about 12 fs rms with
+# the grid, which moved groups of four periods by up to 118 kHz and failed the settling check in windows
+# that had settled. With trtol = 1 the same ring at coarse 16 ran with 0.0 fs and 3.2 MHz faster, for
+# 2.6 times the CPU; at tt it changed nothing but the CPU.
+TRUNCATION = {"ff": 1}
+
 # START AND DRIFT
 # At tt the ring is within 50 kHz of its final frequency 15 ns after switch-on at coarse 15.
 FIRST_ON = 1e-9
@@ -186,7 +193,7 @@ def code_sources(prefix, changes, bits, vdd):
             for bit in range(bits)]
 
 
-def run_include(vdd, vectors, waves, points, max_step=MAX_STEP):
+def run_include(vdd, vectors, waves, points, max_step=MAX_STEP, trtol=None):
     """Sources of the switch-on, the release and the codes, and the control block."""
     changes = code_changes(points)
     enable = ringrun.pwl([(0.0, 0.0), (FIRST_ON, vdd)], SOURCE_EDGE)
@@ -196,8 +203,13 @@ def run_include(vdd, vectors, waves, points, max_step=MAX_STEP):
              f"Vrelease release_source 0 {release}"]
     lines += code_sources("c_source", [(t, coarse) for t, coarse, _ in changes], COARSE_BITS, vdd)
     lines += code_sources("f_source", [(t, fine) for t, _, fine in changes], FINE_BITS, vdd)
-    lines += ringrun.control_block(run_stop(points), max_step, vectors, waves)
+    lines += ringrun.control_block(run_stop(points), max_step, vectors, waves, trtol=trtol)
     return "\n".join(lines)
+
+
+def truncation(process):
+    """ngspice's trtol for the corner's process, None for the default."""
+    return TRUNCATION.get(process)
 
 
 # EDGES
@@ -517,7 +529,8 @@ def main(argv=None):
     carries = carry_schedule()
     points = schedule()
     stop = run_stop(points)
-    waves = run.run("dco", run_include(run.vdd, VECTORS, "dco_waves.txt", carries + points), stop)
+    waves = run.run("dco", run_include(run.vdd, VECTORS, "dco_waves.txt", carries + points,
+                                      trtol=truncation(os.environ.get("SIGNOFF_PROCESS"))), stop)
     data = measure.read_wrdata(waves, VECTORS)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"the waves end at {data['time'][-1] * 1e9:.2f} ns, before the sweep does")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import dco_bench
-from aborot import measure
+from aborot import measure, ringrun
 from aborot.measure import MeasureError
 from dco_bench import BenchError
 
@@ -593,3 +593,15 @@ def test_missing_or_garbled_waves_fail(tmp_path):
     short.write_text("time v(p000)\n0 0\n1e-12 0.1\n")
     with pytest.raises(MeasureError):
         measure.read_wrdata(short, dco_bench.VECTORS)
+
+
+def test_truncation_control_tightened_at_ff_only():
+    points = dco_bench.schedule()
+    assert dco_bench.truncation("ff") == 1
+    assert dco_bench.truncation("tt") is None and dco_bench.truncation("ss") is None
+    fast = dco_bench.run_include(VDD, dco_bench.VECTORS, "waves.txt", points, trtol=dco_bench.truncation("ff"))
+    typical = dco_bench.run_include(VDD, dco_bench.VECTORS, "waves.txt", points, trtol=None)
+    assert ".option method=trap trtol=1" in fast.splitlines()
+    assert ".option method=trap" in typical.splitlines()
+    with pytest.raises(ringrun.RunError):
+        ringrun.control_block(1e-9, 8e-12, ["v(p000)"], "waves.txt", trtol=0)
