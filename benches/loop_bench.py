@@ -79,9 +79,9 @@ STEP_SETTLING = 0.03     # or, after the fine step, by under this part of the st
 # planned coarse step that moves the next try. The code nearest 2.4 GHz is taken, which keeps the
 # pre-run's fine correction under half a coarse step, so that the loop's divider counts from the DCO
 # edge that the pre-run predicts; a code whose fine preset lies within FINE_MARGIN of a rail is passed
-# over. At tt coarse 19 ran 2.4062 GHz at fine 256 (ring alone, 20 to 30 ns after switch-on), so its
-# preset lies below 256.
-FIRST_TRY = {"tt": (19, FINE_LOW)}
+# over. At tt coarse 18 ran 2.3979 GHz at fine 224 in the pre-run with the low-Vt pairs, so its preset
+# lies below 256.
+FIRST_TRY = {"tt": (18, FINE_LOW)}
 COARSE_STEP = 15e6
 COARSE_TRIES = 3
 FINE_MARGIN = 64

@@ -135,18 +135,18 @@ def test_corner_pre_run_moves_to_the_preset_side(monkeypatch):
 
     def pre_run(run, coarse, norm, side, dir_wait):
         sides.append((coarse, side[0], dir_wait))
-        # coarse 19 runs 2.4062 GHz at fine 256 and 2.4040 GHz at 224, 68 kHz a code
-        f_settled = 2.4062e9 - (256 - side[0]) * K_FINE + (coarse - 19) * 15e6
+        # coarse 18 runs 2.3979 GHz at fine 224, 68 kHz a code
+        f_settled = 2.3979e9 - (224 - side[0]) * K_FINE + (coarse - 18) * 15e6
         return {"switch_on": 25.3e-9, "arbiter_settle": 6.2e-9, "dir_wait": dir_wait, "fine_first": side[0],
                 "f_settled": f_settled, "k_fine": K_FINE}
 
     monkeypatch.setattr(loopbench, "pre_run", pre_run)
     pre, coarse = loopbench.corner_pre_run(None, "tt")
-    assert coarse == 19 and pre["fine_first"] == 224 and sides == [(19, 224, 5)]
+    assert coarse == 18 and pre["fine_first"] == 224 and sides == [(18, 224, 5)]
     sides.clear()
-    loopbench.corner_pre_run(None, "tt", 20)
-    # coarse 20 is a step high: the next try moves down to 19
-    assert [entry[0] for entry in sides] == [20, 19]
+    loopbench.corner_pre_run(None, "tt", 19)
+    # coarse 19 is a step high: the next try moves down to 18
+    assert [entry[0] for entry in sides] == [19, 18]
     with pytest.raises(BenchError, match="corner"):
         loopbench.corner_pre_run(None, "nocorner")
 
