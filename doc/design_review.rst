@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 it by reading and arithmetic and ran no circuit simulation. A second review of the plan added C1 to C5. R12 to R14 come from reading the
 first transistor loop (its netlists, the waveforms of its CI run and a ring-alone run), and R15 to R21 from a
 review of the plan revised after it. R22 to R34 come from a review of the calibration and corner work that CI
-refused for its run time, with timed decks and scratch runs of the ring and the TDC at tt, ss and ff. The table
+refused for its run time, with timed decks and scratch runs of the ring and the TDC at tt, ss and ff. R35 to R38
+come from a review of the landed ring and logic at the crossings of the specification's ranges, a second draw of
+mismatch seeds, a ring run with the fine code toggled across its carries, and the logic around the cycle model
+with each corner's measured plant. The table
 keeps each finding with its fix and the test or run that covers it. Where that test or run does not exist yet,
 the entry says so and the item stands in ``signoff/pending``.
 
@@ -222,7 +225,7 @@ the entry says so and the item stands in ``signoff/pending``.
        startup bench gave a margin of 1.48 at ss with the coarse bank fully on, so the pairs are now standard
        Vt at 0.15 um (n 46 um, p 110 um), which gives 3.15 at ss, and the line carries 0.64 pF a tap so that
        the band holds at the larger swing. Steering inverters set the direction, since the stronger pairs grew
-       the wave before the switch-on order could act.
+       the wave before the switch-on order could act. R35 replaced these pairs for the cold crossing.
      - Logic bench direction_settles_late. Startup bench at tt, ss and ff (own row ring_startup_margin, 5.30,
        3.15, 10.68). Phases bench at tt, ss and ff: the slowest start is coarse 0 at ss, 12.0 ns to a settled
        wave and 8.6 ns to the arbiter's reading, a tenth of the default wait. The drawn core's own row waits for
@@ -300,3 +303,41 @@ the entry says so and the item stands in ``signoff/pending``.
      - Front ends insensitive to the input edge rates, and a tdc bench that drives START through ref_buffer and
        STOP through the divider's own output stage. Not built yet.
      - tdc bench rows (pending).
+   * - R35
+     - At ss, -40 C and 1.71 V the start-up margin was 0.94 (pairs 2.60 mS against a tank loss of 2.78 mS, tap
+       bias 0.71 V), and the ring did not start at coarse 0 or 16. Standard-Vt pairs lose their overdrive in the
+       cold, and the steering delay stages' threshold sat above the tap bias, so every steering drive n was
+       hard on and loaded the taps.
+     - high
+     - Pairs of a low-Vt n of 80 um and a standard p of 150 um at 0.15 um, foot 64 um and head 256 um, and a
+       low-Vt n of 2 um in the steering delay stages. The line carries 0.40 pF a tap to hold the band. The
+       margin at ss and 1.71 V is 3.45 at -40 C and 5.60 at 100 C.
+     - Startup bench rows startup_margin_cold and ring_startup_margin, phases bench rows at ss -40 C
+       (direction_cold, direction_sense_cold, modes_fundamental_cold, phase_spacing_cold, duty_low_cold,
+       duty_high_cold) and every ring row at tt, ss, ff and in ten seeds, in the CI run named in the README.
+       The drawn core's startup_margin_cold waits for the layout (pending).
+   * - R36
+     - The fine bank stepped -33 to -42 kHz across 255/256 and 127/128 where a code is worth +67 kHz, and the
+       ring ran up to 1.1 MHz fast for 2 ns after 256 to 255.
+     - medium
+     - Every bit from 3 up has an eighth of its units on each of the eight lines, one driver unit for each 8
+       varactor units, and every fine pin carries bit 8's gate load through loaded dummy drivers, so every bit
+       switches alike.
+     - dco bench, own rows dco_carry_ratio_min, dco_carry_ratio_max and dco_carry_kick at tt, ss and ff (band
+       16, the 127/128, 255/256 and 383/384 carries both ways).
+   * - R37
+     - With the fast corner's plant and a 7 ps TDC step, band search chose a neighbour band in 8 of 16 starting
+       phases with a band on target, and two locked after 10.1 us, because every restart of a band on target
+       landed on the same phase beyond the TDC range.
+     - high
+     - A comparison trial whose reading saturates pulls the phase back with the fine code at the rail that
+       moves it towards zero, drops the readings still taken at the rail and reads the drift over up to four
+       cycles.
+     - Logic bench cases corner_tt_band_0 to corner_ff_band_0.5 (each corner's measured fine and coarse step,
+       TDC steps of 9, 15 and 7 ps until the tdc bench measures them, 16 phases at band positions 0 and 1/2).
+   * - R38
+     - signoff starts its runs in row order, and the closed-loop rows came after the dco, phases and model rows,
+       so the loop run started about 10 minutes into the spec stage.
+     - medium
+     - The locked limits open with the closed-loop rows, and the loop bench comes first in the configuration.
+     - README's CI time table.

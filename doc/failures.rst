@@ -87,8 +87,96 @@ Direction lost with the stronger pairs
    for the commanded direction. Every start of the phases bench then ran in its commanded direction at tt, ss
    and ff.
 
+Start-up margin in the cold
+   At ss, -40 C and 1.71 V the startup bench gave 0.94 times the tank loss (pairs 2.60 mS, tank 2.78 mS, tap
+   bias 0.71 V), and the phases bench saw no edge at coarse 0 or 16. The operating point showed two causes. The
+   standard n of the pairs sat under its threshold (0.79 V against 0.71 V), and the shortest standard p only
+   0.08 V over its own. The steering delay stages, with the same standard n, had their threshold above the tap
+   bias, so their outputs sat at vdd and every steering drive n was hard on. Each tap's drive sank 240 uA of the
+   p pair's 300 uA, which left 62 uA for the n pair, and the eight drive n in triode tied the taps together
+   through cw_foot, about 0.6 mS of the 1.2 mS core loss with the pairs off. The delay stages now take a low-Vt n of
+   2 um, which holds their threshold under the tap bias at every corner. The pairs are a low-Vt n of 80 um and a
+   standard p of 150 um at 0.15 um, with a foot of 64 um and a head of 256 um. The margin at ss -40 C is 3.45
+   (pairs 6.87 mS, tank 1.99 mS), and every start of the phases bench there runs in its direction and mode.
+
+Low-Vt n pairs alone
+   The first attempt kept the p pair and changed only the n pair to a low-Vt n of 46 um. The margin at ss
+   -40 C rose only to 1.42. The stronger n pulled the tap bias down to 0.69 V, further under the steering
+   threshold, so the core loss grew to 1.43 mS, and at ff the margin fell from 10.7 to 4.6 for the same reason.
+   Widening the n further gave little, because the standard p, which runs about 0.1 V over its threshold in the
+   cold, sets the current of the pair.
+
+Band lowered by the low-Vt pairs
+   The new pairs and their full swing lowered the ring at coarse 16, fine 256 at tt from 2.363 to 2.212 GHz in
+   a scratch ring run, although the small-signal tap capacitance rose by only 5 %. The fixed plates are about
+   10 fF a tap and could not give it back, so the line now carries 0.40 pF a tap instead of 0.64 pF. The same
+   run then gives 2.371 GHz. The lower line capacitance also lowers the line's loss at start-up.
+
+Pair current at tt
+   The cold margin needs about 0.3 mA in each pair device at ss -40 C, and the same devices draw more at tt.
+   The dco_core supply current at tt with the ring running at coarse 16, fine 256 rose from 13.46 to 15.92 mA
+   in a scratch ring run. With n 92 um and p 160 um on the earlier line, a foot of 46 um and a head of 184 um in place of 92 and
+   368 um lowered the cold margin from 3.51 to 3.17 and that current from 18.4 to 16.1 mA, so the foot and head
+   sit between the two.
+
+Fine carries stepping backwards
+   The upper carries of the fine bank stepped the wrong way. In a carry run of band 16 at tt (the ring deck
+   outside signoff, the dco bench's carry schedule) 127/128, 255/256 and 383/384 stepped -30.6, -30.3 and
+   -31.0 kHz against a mean step of about 70 kHz, about 1.4 codes of DNL. Bits 8 to 6 had their units on
+   every line, but bit 5 sat on pairs 2 and 3, bit 4 on pair 0 and bits 3 to 0 on pair 1, so the low bits
+   did not load the taps as the bits above them did. Every bit from 3 up now has an eighth of its units on
+   each of the eight lines, bit 2 sits on pairs 1 and 3 and bit 1 on pair 2. With the old drivers the same
+   run then stepped +84 to +87 kHz at every carry, and the dco bench now gives 1.10 to 1.36 times the mean
+   step at tt, ss and ff.
+
+MSB late through its pin load
+   With the new placement and stronger drivers (a driver unit for each 4 varactor units) the ring ran
+   2.7 MHz slow over the 2 ns after 255->256 and 1.6 MHz fast after 256->255 (tt, carry run). The ring deck
+   drives every fine pin through a buf_2, as the logic's output cells do, and bit 8's pin carried 32 times
+   the gate load of bit 3's and 64 times bit 2's, so bit 8 switched late in both directions. The stronger
+   the drivers, the larger the kick. Every pin now carries the gate load of bit 8's driver, made up with
+   dummy driver units, and the drivers went back to a unit for each 8 varactor units. The kicks at 255/256
+   fell to -243 and -86 kHz at tt.
+
+Open dummies
+   With their outputs open the dummy units drew their Miller charge earlier than a loaded driver, so the low
+   bits' pins still switched apart from bit 8's. The two directions across 255/256 differed by 150 to
+   220 kHz at tt, ss and ff (0.9 um p), while those across 383/384 and 127/128 did not. Each dummy unit now
+   drives a 1.5 um MIM, about a driver unit's load of 8 varactor units. In a bench of the drivers alone,
+   with a buf_2 on every pin, the drive nodes of bits 7 and 3 then crossed mid-rail within 2 to 6 ps of
+   bit 8's in the same direction, and the kicks at 255/256 fell to +30 and +19 kHz at tt.
+
+Kick across corners
+   With a 0.9 um p in the drivers the kicks after a carry were -7 to +30 kHz at tt, but -46 to -148 kHz at
+   ss, up to 2.2 fine steps, and -15 to -96 kHz at ff. The balance of a rising drive node against a falling
+   one moves with the corner. At 0.86 um the worst were +105 kHz at tt, -48 kHz at ss and -55 kHz at ff, so
+   the p was set at 0.87 um, between the two. The dco bench then gave 1.07, 1.05 and 0.54 fine steps at
+   tt, ss and ff.
+
+Kick measured across a frequency change
+   The first measurement of the mean frequency placed each end of its window by interpolating between the
+   edges around it. When the frequency changes inside that period, the end moves by up to the change's share
+   of a period, and a test wave with a 0.9 MHz kick read 11.8 fine steps instead of 12.9. The start of a
+   window is now placed from the period before it and its stop from the period after it, which are steady.
 Ring benches
 ------------
+
+Tap period error at ff
+   With the low-Vt pairs the dco bench at ff gave no figure. Four of its 64 windows (coarse 27, 24, 23 and 22)
+   moved by 102 to 212 kHz from their first group of four periods to their last, over the bench's 100 kHz
+   settling check, and the others scattered by up to 74 kHz with both signs. The taps' edges at ff reach about
+   80 V/ns, and with ngspice's default truncation control the step wanders between 6.7 and 8 ps on them, so
+   the tap's period moved by 12 fs rms with the grid (4 fs at tt). Steps capped at 6 ps removed it at coarse
+   16 but 6.5 ps made it worse (19.5 fs), because the error follows the beat of the period with the grid.
+   trtol = 1 took it to 0.0 fs at ff for 2.6 times the CPU and changed nothing at tt but the CPU, and xmu = 0.4
+   or Gear integration moved the frequency or the error. The dco bench now runs with trtol = 1 at ff only
+   (scratch ring runs of 60 ns, coarse 16, fine 256).
+
+Sweep windows not settled at ss
+   To pay for the carries the dco bench's sweep first settled for 1 to 4 ns by bit with 2.5 ns windows. At ss
+   the window at coarse 15, after the step down from 16, still moved by -104 kHz at fine 0 and -130 kHz at
+   fine 511 after 4 ns, and the run failed its settling check. Bit 4 keeps its 6.5 ns, bits 2 and 3 got 2.5
+   and 3 ns, and the next run at ss moved by 26 kHz at most in any window.
 
 Ring runs stalled at a breakpoint
    With a largest step of exactly 8 ps, ring runs stopped with "timestep too small" one step short of a
@@ -263,6 +351,35 @@ A wait of four judges the switch-on edge
    The logic around the cycle model with a wait of 4 and a reading that is wrong on the switch-on cycle only
    restarted the ring three times and ended in a direction fault. The loop bench uses a wait of 5 or 6, chosen
    from the arbiter settling that its pre-run measures.
+
+Band on target lost to its restart phase
+   With the ff plant of the logic bench (7 ps TDC step, range ±154 ps) and a band on target, band search chose
+   a neighbour band in 8 of 16 starting phases, and two of those locked after 10.1 µs. The tt plant (9 ps)
+   did the same in 4 of 16, one of them locking after 10.1 µs. A band on target drifts by nothing, so every
+   divider restart lands on the same phase. Restarts span −117 to +300 ps, and where that phase lay beyond the
+   range the comparison got no reading and every retry repeated it. A sweep outside the bench also found the ff
+   plant choosing the band 0.9 step off in 2 of 16 phases with the target 0.1 step above a band. A comparison
+   trial now pulls a saturated phase back with the fine code at the rail that moves it towards zero, until a
+   reading lies within half the range. It drops the two readings still taken at the rail and reads the drift
+   after them. The corner cases pass at every phase, and the worst lock is 6.81 µs.
+
+Half-period retry undone by the drift
+   A first fix held the divider three cycles longer on a retry with the fine code at 0, which moves the restart
+   by about half a DCO period. In a sweep outside the bench, the ff plant with the target 0.4 step above band 16
+   chose band 17 in 1 of 16 phases. Band 16's own drift over the eight cycles between its restarts
+   (−0.40 DCO period) and the shift (−0.56) added up to almost a whole period, so all four retries landed on the
+   same phase beyond the range. A fixed shift is cancelled by some drift. We dropped it for the steering above,
+   which watches the readings.
+
+Drift too coarse near the middle of two bands
+   In a sweep outside the bench with the ss plant (15 ps TDC step) and the target 0.45 step above band 16,
+   11 of 32 phases chose band 17, 0.55 step off, and the search before the steering failed there too. It read
+   the drift over two cycles in whole TDC steps, because the dither is off. That is one step against 126 ps of drift
+   between the two bands over two cycles, so the two bands could not be told apart within about 0.06 step of
+   their middle. The drift now spans up to four cycles when a fifth reading is in range, which resolves a
+   quarter of a step a cycle. The same sweep at positions 0 to 1 in steps of 0.05, with 32 phases at tt, ss and
+   ff, then passed everywhere. At 0.47 all three plants still chose the band 0.53 step off in some phases, so
+   the search resolves the nearer band to within about 0.03 step of the middle.
 
 Loop integration
 ----------------
