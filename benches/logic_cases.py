@@ -14,11 +14,12 @@ BAND_WINDOW_MHZ = 7.0         # band search residual with a slow divider restart
 PHASES = 8
 
 # Each corner's plant: fine step, coarse step and TDC step. The fine and coarse steps are the dco bench's
-# measurements. The TDC steps stand until a tdc bench measures them.
+# measurements with the low-Vt pairs (fine step of band 16, mean coarse step). The TDC steps stand until a
+# tdc bench measures them.
 CORNER_PLANTS = {
-    "tt": (70.6e3, 13.8e6, 9e-12),
-    "ss": (67.5e3, 15.1e6, 15e-12),
-    "ff": (73.2e3, 12.6e6, 7e-12),
+    "tt": (73.9e3, 14.1e6, 9e-12),
+    "ss": (73.4e3, 15.5e6, 15e-12),
+    "ff": (71.9e3, 12.9e6, 7e-12),
 }
 CORNER_SEEDS = 16
 
