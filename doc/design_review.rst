@@ -311,7 +311,7 @@ the entry says so and the item stands in ``signoff/pending``.
      - high
      - Pairs of a low-Vt n of 80 um and a standard p of 150 um at 0.15 um, foot 64 um and head 256 um, and a
        low-Vt n of 2 um in the steering delay stages. The line carries 0.40 pF a tap to hold the band. The
-       margin at ss and 1.71 V is 3.45 at -40 C and 5.60 at 100 C.
+       margin at ss and 1.71 V is 3.46 at -40 C and 5.60 at 100 C.
      - Startup bench rows startup_margin_cold and ring_startup_margin, phases bench rows at ss -40 C
        (direction_cold, direction_sense_cold, modes_fundamental_cold, phase_spacing_cold, duty_low_cold,
        duty_high_cold) and every ring row at tt, ss, ff and in ten seeds, in the CI run named in the README.

@@ -27,33 +27,40 @@ schematic runs (no block is drawn yet). Pending rows are listed with their reaso
 
 | row | figure | limit | value | run | status |
 |---|---|---|---|---|---|
-| range_low | dco.f_low_ghz | ≤ 2.34 GHz | 2.151 tt, 2.085 ss, 2.192 ff | dco bench, schematic, CI run | met |
-| range_high | dco.f_high_ghz | ≥ 2.46 GHz | 2.627 tt, 2.602 ss, 2.631 ff | dco bench, schematic, CI run | met |
-| band_overlap | dco.band_overlap | ≥ 1/3 step | 1.54 tt, 1.23 ss, 1.88 ff | dco bench, schematic, CI run | met |
-| phase_spacing | phases.spacing_error_ps | ≤ 4 ps | 0.16 tt, 0.20 ss, 0.15 ff | phases bench, schematic, CI run | met |
-| phase_spacing_mismatch | phases.spacing_error_ps, 10 seeds | ≤ 4 ps | 0.65 to 2.12 | phases bench, seeds 1 to 10 at tt, CI run | met |
+| range_low | dco.f_low_ghz | ≤ 2.34 GHz | 2.153 tt, 2.107 ss, 2.183 ff | dco bench, schematic, CI run | met |
+| range_high | dco.f_high_ghz | ≥ 2.46 GHz | 2.640 tt, 2.640 ss, 2.631 ff | dco bench, schematic, CI run | met |
+| band_overlap | dco.band_overlap | ≥ 1/3 step | 1.65 tt, 1.34 ss, 1.77 ff | dco bench, schematic, CI run | met |
+| phase_spacing | phases.spacing_error_ps | ≤ 4 ps | 0.21 tt, 0.26 ss, 0.16 ff | phases bench, schematic, CI run | met |
+| phase_spacing_mismatch | phases.spacing_error_ps, 10 seeds | ≤ 4 ps | 0.58 to 2.03 | phases bench, seeds 1 to 10 at tt, CI run | met |
+| phase_spacing_cold | phases.spacing_error_ps | ≤ 4 ps | 0.20 at ss −40 °C | phases bench, schematic, CI run | met |
 | direction | phases.clockwise | 1 | 1 at tt, ss and ff | phases bench, CI run | met |
 | direction_mismatch | phases.clockwise, 10 seeds | 1 | 1 in every seed | phases bench, CI run | met |
+| direction_cold | phases.clockwise | 1 | 1 at ss −40 °C | phases bench, CI run | met |
 | direction_sense | phases.sense_ok | 1 | 1 at tt, ss and ff | phases bench, CI run | met |
 | direction_sense_mismatch | phases.sense_ok, 10 seeds | 1 | 1 in every seed | phases bench, CI run | met |
-| duty_low / duty_high | phases.duty_min_pct / duty_max_pct | 48 to 52 % | 49.97 to 50.18 tt, 49.94 to 50.21 ss, 49.74 to 49.92 ff | phases bench, CI run | met |
-| duty_low_mismatch / duty_high_mismatch | the same, 10 seeds | 48 to 52 % | 49.65 to 50.52 | phases bench, seeds 1 to 10 at tt, CI run | met |
+| direction_sense_cold | phases.sense_ok | 1 | 1 at ss −40 °C | phases bench, CI run | met |
+| modes_fundamental_cold | phases.fundamental | 1 | 1 at ss −40 °C | phases bench, CI run | met |
+| duty_low / duty_high | phases.duty_min_pct / duty_max_pct | 48 to 52 % | 50.08 to 50.33 tt, 49.98 to 50.31 ss, 49.89 to 50.13 ff | phases bench, CI run | met |
+| duty_low_mismatch / duty_high_mismatch | the same, 10 seeds | 48 to 52 % | 49.78 to 50.68 | phases bench, seeds 1 to 10 at tt, CI run | met |
+| duty_low_cold / duty_high_cold | the same | 48 to 52 % | 50.46 to 50.83 at ss −40 °C | phases bench, CI run | met |
+| startup_margin_cold | startup.margin | ≥ 3 | 3.46 at ss −40 °C | startup bench, schematic, CI run | met |
 | tdc_step | tdc.step_ps | < 15 ps | — | — | pending: tdc bench not built |
 | tdc_range | tdc.range_ps | ≥ 250 ps | — | — | pending: tdc bench not built |
+| tdc_step_cold / tdc_range_cold | tdc.step_ps / range_ps at ss −40 °C | < 15 ps / ≥ 250 ps | — | — | pending: tdc bench not built |
 | static_phase_error | tdc.static_phase_error_ps | ≤ 20 ps | — | — | pending: tdc bench not built |
 | jitter | model.jitter_rms_ps | ≤ 2.5 ps rms | — | — | pending: model bench not built |
 | bandwidth | model.bandwidth_mhz | 1.4 to 2.6 MHz | — | — | pending: model bench not built |
 | peaking | model.peaking_db | ≤ 1 dB | — | — | pending: model bench not built |
-| lock_time | model.lock_time_us | ≤ 10 us | — | — | pending: model bench not built (the logic bench's cold starts around the nominal cycle model lock within 6.0 to 6.8 us) |
-| lock_typical | loop.locked | 1 | 1 (flag held, mean \|t(div) − t(ref)\| 6.13 ps over the last 10 cycles) | loop bench, schematic, tt, CI run | met |
+| lock_time | model.lock_time_us | ≤ 10 us | — | — | pending: model bench not built (the logic bench's cold starts around the cycle model lock within 6.85 us with the nominal and each corner's plant) |
+| lock_typical | loop.locked | 1 | 1 (flag held, mean \|t(div) − t(ref)\| 5.83 ps over the last 10 cycles) | loop bench, schematic, tt, CI run | met |
 | model_agreement_typical | loop.step_error_pct | ≤ 20 % | — | — | pending: the loop bench does not run the model yet |
-| analog_power | loop.power_mw | ≤ 50 mW | 37.11 mW | loop bench, schematic, tt, CI run | met |
+| analog_power | loop.power_mw | ≤ 50 mW | 41.51 mW | loop bench, schematic, tt, CI run | met |
 | lock_settling | settle.locked | 1 | — | — | pending: settle bench not built |
 | lock_count | cycles.count | 24 | — | — | pending: cycles bench not built |
 | lock_correction | cycles.correction_ok | 1 | — | — | pending: cycles bench not built |
-| model_agreement | cycles.step_error_pct | ≤ 20 % | — | — | pending |
+| model_agreement | cycles.step_error_pct | ≤ 20 % | — | — | pending: cycles bench not built |
 | logic_failures | logic.failures | 0 | 0 | logic bench, Icarus around the cycle model, CI run | met |
-| logic_cases | logic.cases | ≥ 5 | 16 | logic bench, CI run | met |
+| logic_cases | logic.cases | ≥ 5 | 22 | logic bench, CI run | met |
 | calibration_failure | logic.cal_fail_flagged | 1 | 1 | logic bench, CI run | met |
 | reset_unknowns | logic.unknown_outputs | 0 | 0 | logic bench's reset test, Icarus, CI run | met |
 | setup_slack / hold_slack | flow slack, 5 % derate | ≥ 0 ns | — | — | pending: flow bench not built |
@@ -63,17 +70,19 @@ schematic runs (no block is drawn yet). Pending rows are listed with their reaso
 | jitter_stretch | model.jitter_rms_ps | ≤ 1.8 ps rms (stretch) | — | — | not measured |
 | reference_spur | model.ref_spur_rejection_db | ≥ 45 dB (stretch) | — | — | not measured |
 
-Rows of the project's own configuration, from the review of the plan:
+Rows of the project's own configuration:
 
 | row | figure | limit | value | run | status |
 |---|---|---|---|---|---|
-| pfd_sign_early | pfd_sign.sign_early_v | −0.18 to 0.18 V | ≈ 0 V | pfd_sign bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
-| pfd_sign_late | pfd_sign.sign_late_v | ≥ 1.53 V | 1.8 V | pfd_sign bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
-| pfd_restart_clears | pfd_sign.sign_cleared_v | −0.18 to 0.18 V | ≈ 0 V | pfd_sign bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
+| pfd_sign_early | pfd_sign.sign_early_v | −0.18 to 0.18 V | under 0.1 mV | pfd_sign bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
+| pfd_sign_late | pfd_sign.sign_late_v | ≥ 1.53 V | 1.80, 1.71, 1.89 V | pfd_sign bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
+| pfd_restart_clears | pfd_sign.sign_cleared_v | −0.18 to 0.18 V | under 0.1 mV | pfd_sign bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
 | arbiter_clockwise_steady | arbiter.q_clockwise_max_v | −0.18 to 0.18 V | under 1 mV | arbiter bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
 | arbiter_counter_steady | arbiter.q_counter_min_v | ≥ 1.53 V | 1.80, 1.71, 1.89 V | arbiter bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
-| ring_startup_margin | startup.margin | ≥ 3 | 5.30 tt, 3.15 ss, 10.68 ff | startup bench, schematic, CI run | met at tt, ss and ff |
-| dco_drift | dco.drift_fine_steps | ≤ 0.25 fine steps | 0.003 tt, 0.002 ss, 0.029 ff | dco bench, schematic, CI run | met at tt, ss and ff |
+| ring_startup_margin | startup.margin | ≥ 3 | 10.27 tt, 5.60 ss, 18.15 ff | startup bench, schematic, CI run | met at tt, ss and ff |
+| dco_drift | dco.drift_fine_steps | ≤ 0.25 fine steps | 0.005 tt, 0.019 ss, 0.000004 ff | dco bench, schematic, CI run | met at tt, ss and ff |
+| dco_carry_ratio_min / dco_carry_ratio_max | dco.carry_ratio_min / carry_ratio_max | 0.5 to 1.5 | 1.11 to 1.27 tt, 1.00 to 1.22 ss, 0.99 to 1.13 ff | dco bench, schematic, CI run | met at tt, ss and ff |
+| dco_carry_kick | dco.carry_kick_fine_steps | ≤ 2 fine steps | 1.61 tt, 0.88 ss, 0.60 ff | dco bench, schematic, CI run | met at tt, ss and ff |
 | modes_fundamental | phases.fundamental | 1 | 1 at tt, ss and ff | phases bench, CI run | met |
 | modes_fundamental_mismatch | phases.fundamental, 10 seeds | 1 | 1 in every seed | phases bench, seeds 1 to 10 at tt, CI run | met |
 
@@ -82,7 +91,7 @@ Three planted faults run in CI, each a patch that signoff applies to a copy of t
 (`tests/faults/pfd_sign_pins_swapped.patch`) swaps the clock and data pins of the PFD's held-sign flop, and the
 second (`tests/faults/arbiter_grants_crossed.patch`) crosses the grant gates at the foot of the direction
 arbiter's update stacks, so that the arbiter latches the wrong direction (row arbiter_clockwise_steady). In the CI
-run all three turned their rows red in 34 s: logic_failures read 1 with the logic fault, pfd_sign_early 1.71 to
+run all three turned their rows red in 69 s: logic_failures read 1 with the logic fault, pfd_sign_early 1.71 to
 1.89 V at the three corners with the PFD fault, and arbiter_clockwise_steady 1.71 to 1.89 V with the arbiter fault.
 
 ## Ring
@@ -98,7 +107,11 @@ tap through two small inverters. Their delay of about 45 degrees, added to the 4
 that drive in phase with the tap for the commanded direction and in quadrature for the other. The first of
 the two has a low-Vt n, so that its threshold stays under the tap bias in the cold. `dir` selects the upstream
 side by switching the two steering sets. The coarse bank removes switched MIM units (a set bit raises the
-frequency), and the fine bank is a p-varactor bank of 511 units.
+frequency), and the fine bank is a p-varactor bank of 511 units. Every fine bit from 3 up has an eighth of its
+units on each of the eight lines, so no carry can step backwards, and each bit has one driver unit for every 8
+varactor units. Every fine pin carries the gate load of bit 8's 32 driver units, made up with dummy driver
+units that each drive a small MIM, so that the logic's output cells switch every bit with the same edge and
+the ring does not run off for a moment when the code crosses a carry.
 
 Each phase buffer senses its tap pair with two inverters tied by a weak latch, so that its edge follows the
 crossing of the two taps, then drives the phase load through a middle and an output inverter. Every stage is
@@ -136,43 +149,46 @@ The start-up margin is the pairs' negative conductance, the real part of the tap
 pairs off less that with them on, over the tank loss, which is the core's own loss plus the line's loss
 ω·C_tap/Q at the corner's line Q. The worst of the four pairs is printed.
 
-| figure (schematic) | tt | ss | ff | limit |
-|---|---|---|---|---|
-| phases: spacing_error_ps | 0.171 | 0.248 | 0.139 | ≤ 4 ps |
-| phases: clockwise, sense_ok, fundamental | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 |
-| phases: duty_min_pct to duty_max_pct | 50.09 to 50.34 | 49.99 to 50.31 | 49.89 to 50.13 | 48 to 52 % |
-| phases: startup_ns (worst start), arbiter_settle_ns | 7.3, 3.6 | 10.1, 5.2 | 5.2, 2.7 | |
-| phases: ring at coarse 0 / 31, fine 256 | 2.167 / 2.614 GHz | 2.121 / 2.614 GHz | 2.195 / 2.602 GHz | |
-| dco: f_low_ghz to f_high_ghz | 2.155 to 2.644 | 2.108 to 2.641 | no figure, see below | ≤ 2.34, ≥ 2.46 GHz |
-| dco: band_overlap | 1.65 | 1.35 | no figure | ≥ 0.3334 |
-| dco: fine step of band 16, coarse step (mean) | 74.3 kHz, 14.2 MHz | 73.5 kHz, 15.6 MHz | no figure | |
-| dco: drift_fine_steps | 0.005 | 0.008 | no figure | ≤ 0.25 |
-| startup: margin | 10.26 | 5.60 | 18.13 | ≥ 3 |
-| startup: g_pair / g_tank, C_tap | 17.03 / 1.66 mS, 0.906 pF | 12.58 / 2.25 mS, 0.992 pF | 22.95 / 1.27 mS, 0.821 pF | |
-| arbiter: q_clockwise_max_v, q_counter_min_v | 0.0008, 1.80 V | 0.0008, 1.71 V | 0.0008, 1.89 V | ≤ 0.18, ≥ 1.53 V |
+| figure (schematic) | tt | ss | ff | ss −40 °C | limit |
+|---|---|---|---|---|---|
+| phases: spacing_error_ps | 0.208 | 0.258 | 0.165 | 0.198 | ≤ 4 ps |
+| phases: clockwise, sense_ok, fundamental | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 |
+| phases: duty_min_pct to duty_max_pct | 50.08 to 50.33 | 49.98 to 50.31 | 49.89 to 50.13 | 50.46 to 50.83 | 48 to 52 % |
+| phases: startup_ns (worst start), arbiter_settle_ns | 7.3, 3.6 | 10.1, 5.2 | 5.1, 2.5 | 9.6, 8.2 | |
+| phases: ring at coarse 0 / 31, fine 256 | 2.167 / 2.615 GHz | 2.121 / 2.614 GHz | 2.195 / 2.603 GHz | 2.146 / 2.680 GHz | |
+| dco: f_low_ghz to f_high_ghz | 2.153 to 2.640 | 2.107 to 2.640 | 2.183 to 2.631 | not run | ≤ 2.34, ≥ 2.46 GHz |
+| dco: band_overlap | 1.65 | 1.34 | 1.77 | not run | ≥ 0.3334 |
+| dco: fine step of band 16, coarse step (mean) | 73.9 kHz, 14.1 MHz | 73.4 kHz, 15.5 MHz | 71.9 kHz, 12.9 MHz | not run | |
+| dco: drift_fine_steps | 0.005 | 0.019 | 0.000004 | not run | ≤ 0.25 |
+| dco: steps across 127/128, 255/256, 383/384 in band 16 | 89.2, 93.5, 82.2 kHz | 89.9, 85.2, 73.4 kHz | 81.3, 79.6, 71.2 kHz | not run | |
+| dco: carry_ratio_min to carry_ratio_max | 1.11 to 1.27 | 1.00 to 1.22 | 0.99 to 1.13 | not run | 0.5 to 1.5 |
+| dco: carry_kick_fine_steps | 1.61 | 0.88 | 0.60 | not run | ≤ 2 |
+| startup: margin | 10.27 | 5.60 | 18.15 | 3.46 | ≥ 3 |
+| startup: g_pair / g_tank, C_tap | 17.03 / 1.66 mS, 0.905 pF | 12.58 / 2.24 mS, 0.991 pF | 22.95 / 1.27 mS, 0.820 pF | 6.87 / 1.99 mS, 0.985 pF | |
+| arbiter: q_clockwise_max_v, q_counter_min_v | 0.0008, 1.80 V | 0.0008, 1.71 V | 0.0008, 1.89 V | not run | ≤ 0.18, ≥ 1.53 V |
 
-These figures come from `signoff sim` runs of each bench at its corner on the schematic with the low-Vt pairs,
-not from a CI run. The dco figures at tt and ss come from a run in which the steering drive n were low-Vt
-(3.36 um) as well, which moved the phases bench's frequencies by under 5 MHz. The dco bench at ff gave no
-figure: four of its 64 windows (coarse 27, 24, 23 and 22) moved by 102 to 212 kHz within the window, over its
-100 kHz limit. Read from the same waves without that check, the ring spans 2.180 to 2.627 GHz there. At ff
-the sharper edges of the low-Vt pairs leave a repeating error of about 13 fs rms in the tap's period at
-ngspice's 8 ps step, against 4 fs at tt. A scratch deck of the core, line and buffers at ff showed 8.6 fs at
-an 8 ps step and 0.2 fs, with no pattern, at 2 ps. The band rows at ff therefore have no figure from this
-change yet.
+These figures come from the CI run named in the CI time table, on the schematic.
 
-At ss and 1.71 V the start-up margin is 3.45 at −40 °C, 4.65 at 0 °C, 5.13 at 27 °C, 5.46 at 60 °C and 5.60
-at 100 °C (pairs 6.87 to 12.58 mS against a tank loss of 1.99 to 2.25 mS, tap bias 0.713 to 0.794 V). The
-phases bench at ss −40 °C meets every row: spacing 0.18 ps, duty 50.47 to 50.84 %, every start in its
-direction and the 45-degree mode, and the ring at 2.146 / 2.679 GHz at coarse 0 / 31. The tuning curves
-below come from the CI run before the pairs were changed.
+At ff the low-Vt pairs give the taps edges of about 80 V/ns, and with ngspice's default truncation control
+the step wanders between 6.7 and 8 ps on them. The tap's period then moved by about 12 fs rms with the grid,
+which failed the dco bench's settling check in windows that had settled. The dco bench therefore runs with
+`trtol=1` at ff (about 2.6 times the CPU), which removes that error. At tt it changed nothing but the CPU.
+
+The startup bench swept over temperature at ss and 1.71 V (`signoff sim signoff/aborot.toml startup --corner ss
+--at temp=-40,0,27,60,100`, schematic) shows the cold end as the worst:
+
+| temperature | −40 °C | 0 °C | 27 °C | 60 °C | 100 °C |
+|---|---|---|---|---|---|
+| margin | 3.45 | 4.65 | 5.13 | 5.46 | 5.60 |
+| g_pair / g_tank (mS) | 6.87 / 1.99 | 9.57 / 2.06 | 10.82 / 2.11 | 11.84 / 2.17 | 12.58 / 2.25 |
+| tap bias v_cm (V) | 0.714 | 0.735 | 0.750 | 0.769 | 0.794 |
 
 ![DCO tuning curves](doc/tuning_curves.png)
 
 ## Closed loop on transistors
 
 The loop bench runs the whole analog deck as transistors at tt (`benches/loop_bench.py`, decks `loop_pre.sp`
-and `loop.sp`, 1,360 MOSFETs) with the logic in Icarus through d_cosim. Both decks run with KLU and one step
+and `loop.sp`, 1,394 MOSFETs) with the logic in Icarus through d_cosim. Both decks run with KLU and one step
 limit of 7.9937 ps, at which the trapezoidal rule runs the ring about 1.3 MHz slower than at 5 ps, so the pre-run
 and the loop share it. A limit of exactly 8 ps stalled ring runs one step short of a breakpoint.
 
@@ -202,21 +218,21 @@ those cycles is under 20 ps.
 
 | figure (loop bench, schematic, tt) | CI run |
 |---|---|
-| coarse code, pre-run fine code, ring there | 19, 224, 2.40503 GHz |
-| fine gain (pre-run) | 74.38 kHz a code |
-| fine preset | 156 |
-| preset error, pre-run / measured in the loop | −0.030 / −0.042 MHz |
-| arbiter settling after switch-on, wait | 0 ns (the latch powered up on the clockwise reading), 5 cycles |
-| release margin (nearest DCO edge to the release) | 186 ps |
-| start error | 5.90 steps of 9 ps, release on the pre-run's cycle |
+| coarse code, pre-run fine code, ring there | 18, 224, 2.39791 GHz |
+| fine gain (pre-run) | 76.09 kHz a code |
+| fine preset | 251 |
+| preset error, pre-run / measured in the loop | −0.037 / −0.028 MHz |
+| arbiter settling after switch-on, wait | 3.18 ns, 5 cycles |
+| release margin (nearest DCO edge to the release) | 99.5 ps |
+| start error | 6.03 steps of 9 ps, release on the pre-run's cycle |
 | flag | rose 22 cycles after the first comparison, held over the last 10 |
-| mean \|t(div) − t(ref)\|, last 10 cycles | 6.13 ps |
-| power | 37.11 mW |
-| simulated time, CPU time | 575 ns (145 of pre-run, 430 of loop), 2,527 s |
+| mean \|t(div) − t(ref)\|, last 10 cycles | 5.83 ps |
+| power | 41.51 mW |
+| simulated time, CPU time | 575 ns (145 of pre-run, 430 of loop), 3,481 s |
 
 ![Loop run at tt](doc/lock_transient.png)
 
-The error crosses zero at about 300 ns and is still moving at the end (−7.7 ps on the last compared cycle), as the
+The error crosses zero at about 300 ns and is still moving at the end (−7.5 ps on the last compared cycle), as the
 integrator takes up the proportional path with its time constant of about α/ρ ≈ 190 cycles. The run is judged on
 the flag and the mean over the last 10 cycles, not on a settled value.
 
@@ -264,8 +280,8 @@ the divider starts. After the check the logic loads the fine and integrator pres
 next edge and tracks. Loss of lock is 4 of the last 8 errors at or beyond the loss threshold, or the integrator at
 a rail, and an automatic start then returns to band search. A band search that finds no band restarts the ring
 once at coarse 0, and a second failure, or a settled integrator at a rail, sets `cal_fail`. The default
-`dir_wait` of 16 cycles judges samples from 120 ns after switch-on, more than twice the slowest start-up seen at ss
-(21.5 ns at coarse 0).
+`dir_wait` of 16 cycles judges samples from 120 ns after switch-on, far beyond the slowest start-up of the
+phases bench (10.1 ns at ss, and 9.6 ns with the arbiter's reading 8.2 ns after switch-on at ss −40 °C).
 
 ## Registers
 
@@ -333,14 +349,14 @@ of the netlist that signoff hands the bench, and the rest of the model takes its
 | no_usable_band | every band far below, then above, the target: one ring restart at coarse 0, then cal_fail |
 | lock_point | manual start with the dither on, 2000 cycles: mean error in the middle of code K, and `tdc_dither` follows the LFSR |
 
-The corner plants take the fine and coarse steps that the dco bench measures. Their TDC steps stand until a tdc
-bench measures them.
+The corner plants take the fine step of band 16 and the mean coarse step that the dco bench measured in the CI
+run named below. Their TDC steps stand until a tdc bench measures them.
 
 | plant | fine step | coarse step | TDC step (range) |
 |---|---|---|---|
-| tt | 70.6 kHz | 13.8 MHz | 9 ps (±198 ps) |
-| ss | 67.5 kHz | 15.1 MHz | 15 ps (±330 ps) |
-| ff | 73.2 kHz | 12.6 MHz | 7 ps (±154 ps) |
+| tt | 73.9 kHz | 14.1 MHz | 9 ps (±198 ps) |
+| ss | 73.4 kHz | 15.5 MHz | 15 ps (±330 ps) |
+| ff | 71.9 kHz | 12.9 MHz | 7 ps (±154 ps) |
 
 A divider restart lands anywhere in one DCO period, from −117 to +300 ps with the nominal restart latency, and a
 band on target drifts by nothing, so at ff and tt every restart of that band can fall beyond the TDC range. The
@@ -349,17 +365,19 @@ plants, 32 phases and the target from 0 to 1 step in steps of 0.05, every start 
 some chose the band 0.53 step off, so the drift resolves the nearer band to within about 0.03 step of the middle.
 
 The bench prints `failures`, `cases` and `cal_fail_flagged`, and runs the reset testbench for `unknown_outputs`.
-A run of `signoff sim signoff/aborot.toml logic` outside CI (cycle model) simulated 235,972 reference cycles in
-16.5 CPU seconds and passed every case. Its corner cases gave:
+The CI run used the plants that the dco bench gave before the low-Vt pairs (70.6, 67.5 and 73.2 kHz, 13.8,
+15.1 and 12.6 MHz), simulated 235,972 reference cycles in 21.0 CPU seconds and passed all 22 cases. With the
+plants above, a run of `signoff sim signoff/aborot.toml logic` after it (cycle model, 20.1 CPU s) passed all 22
+cases too, and its corner cases gave:
 
 | case | worst band error | worst lock |
 |---|---|---|
-| corner_tt_band_0 | 0 | 6.73 µs |
-| corner_tt_band_0.5 | +6.90 MHz (½ step) | 6.55 µs |
-| corner_ss_band_0 | 0 | 6.81 µs |
-| corner_ss_band_0.5 | +7.55 MHz (½ step) | 6.41 µs |
-| corner_ff_band_0 | 0 | 6.70 µs |
-| corner_ff_band_0.5 | +6.30 MHz (½ step) | 6.57 µs |
+| corner_tt_band_0 | 0 | 6.85 µs |
+| corner_tt_band_0.5 | −7.05 MHz (½ step) | 6.50 µs |
+| corner_ss_band_0 | 0 | 6.35 µs |
+| corner_ss_band_0.5 | +7.75 MHz (½ step) | 6.52 µs |
+| corner_ff_band_0 | 0 | 6.75 µs |
+| corner_ff_band_0.5 | +6.45 MHz (½ step) | 6.65 µs |
 
 With the planted logic fault the lock_point case fails on its mean error (+2.27 ps against −4.50 ± 1.12 ps in a
 run outside CI).
@@ -369,7 +387,7 @@ run outside CI).
 | block | file | MOSFETs |
 |---|---|---|
 | rtwo_segment | circuits/rtwo_segment.spice | 0 (ideal RLGC, outside the drawn cells) |
-| dco_core | circuits/dco_core.spice | 283 (72 of them in the direction steering) |
+| dco_core | circuits/dco_core.spice | 317 (72 of them in the direction steering, 16 of them dummy fine-bank drivers) |
 | phase_buffer (×8) | circuits/phase_buffer.spice | 12 |
 | dir_sampler, dir_load (×6) | circuits/dir_sampler.spice, circuits/dir_load.spice | 30, 4 |
 | divider, divider_load (×7) | circuits/divider.spice, circuits/divider_load.spice | 59, 2 |
@@ -379,7 +397,7 @@ run outside CI).
 | ring and analog levels | circuits/aborot_ring.spice, circuits/aborot_analog.spice | |
 | logic | rtl/aborot_logic.sv and its parts | |
 
-The loop deck holds 1,360 MOSFETs (`tests/test_deck_size.py`, limit 1,400). The retiming flops run inside
+The loop deck holds 1,394 MOSFETs (`tests/test_deck_size.py`, limit 1,400). The retiming flops run inside
 the logic there, and each data-path load is a capacitor equal to the measured clkbuf_4 input (1.71 fF) plus
 20 fF of wire.
 
@@ -404,27 +422,29 @@ The Python environment is a virtual environment with numpy, scipy, control, pyte
 ## CI time
 
 signoff runs the benches side by side on 8 cores, in the order of the specification's rows, and the faults after
-every bench. The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (commit
-9bae2a7, started 22:49), the same run that the figures above come from.
+every bench. The closed-loop rows come first, so the loop bench starts at once. The figures below come from one
+run of `.ci/run` on a clean clone with an empty HOME (commit 5b13597, started 04:08), the same run that the
+figures above come from.
 
 | bench | corner | simulated ns | CPU s |
 |---|---|---|---|
-| loop | tt | 575 | 2,527 |
-| dco | tt, ss, ff | 544.5 each | 719, 726, 848 |
-| phases | tt, ss, ff | 206 each | 273, 278, 330 |
-| phases | seeds 1 to 10 at tt | 206 each | 260 to 298 |
-| startup | tt, ss, ff | an operating point and one AC point | 2.1, 1.5, 5.0 |
-| logic | no corner | 915,880 (91,588 reference cycles in the cycle model) | 7.5 |
-| pfd_sign | tt, ss, ff | 70 each | 19.1, 20.0, 19.7 |
-| arbiter | tt, ss, ff | 15 each | 6.1, 5.5, 6.1 |
+| loop | tt | 575 | 3,481 |
+| dco | tt, ss, ff | 486 each | 601, 640, 2,036 |
+| phases | tt, ss, ff, ss −40 °C | 206 each | 246, 209, 349, 289 |
+| phases | seeds 1 to 10 at tt | 206 each | 238 to 318 |
+| startup | tt, ss, ff, ss −40 °C | an operating point and one AC point | 3.3, 3.2, 7.9, 3.1 |
+| logic | no corner | 2,359,720 (235,972 reference cycles in the cycle model) | 21.0 |
+| pfd_sign | tt, ss, ff | 70 each | 25.3, 19.1, 24.2 |
+| arbiter | tt, ss, ff | 15 each | 7.2, 8.0, 9.0 |
 
-The whole of `.ci/run` took 3,254 s (54 minutes) on 8 cores: the build and 193 tests, then signoff's spec stage in
-3,189 s and the three faults in 34 s. The loop bench comes after the dco and phases runs in row order, so it
-started about 10 minutes into the spec stage and its run of 46 minutes sets the wall time. The benches'
-CPU adds up to about 8,650 s. The CPU times were taken with up to eight runs at once, which costs 20 to 50 %
-over a run alone (the dco bench took 458, 509 and 648 CPU s alone at tt, ss and ff). The dco bench at ff and
-the phases bench at every corner are over the run-time plan's 10 and 4 CPU minutes a run on this loaded host;
-the loop bench is under its 45.
+The whole of `.ci/run` took 3,643 s (61 minutes) on 8 cores: the build and 212 tests, then signoff's spec stage in
+3,527 s and the three faults in 69 s. The loop bench sets the wall time: its run of 59 minutes started with the
+spec stage, and every other bench had finished after about 35 minutes. The benches' CPU adds up to about
+11,000 s. The CPU times were taken with up to eight runs at once. Three figures are over the run-time plan,
+and `signoff/pending` lists them. The loop bench took 3,481 CPU s against its 45 minutes (2,527 s in the CI run
+before the low-Vt pairs and the new fine bank, with the same 575 simulated ns; the cause has not been
+examined). The dco bench took 2,036 CPU s at ff against its 10 minutes, because it runs with `trtol=1` there.
+The phases bench took more than its 4 minutes at most corners and seeds.
 
 ## Documents
 
