@@ -445,6 +445,10 @@ and `signoff/pending` lists them. The loop bench took 3,481 CPU s against its 45
 before the low-Vt pairs and the new fine bank, with the same 575 simulated ns; the cause has not been
 examined). The dco bench took 2,036 CPU s at ff against its 10 minutes, because it runs with `trtol=1` there.
 The phases bench took more than its 4 minutes at most corners and seeds.
+A second clean-clone run of `.ci/run` on commit eeeb6e0 (the same circuits, the loop's time-out raised to 90
+minutes and the logic bench's plants from the dco figures above) also ended SIGNOFF OPEN with the same 38 of 56
+spec items. It took 4,202 s (70 minutes), with the loop bench at 4,014 CPU s and the dco bench at 2,253 CPU s
+at ff.
 
 ## Documents
 
