@@ -68,8 +68,9 @@ SETTLE_MOVE = 5e-9
 # coarse 16 to 31) and the turn to fine 511 (coarse 0 to 31) get times of their own: at tt the turn leaves
 # the ring 80 kHz high 5 ns after it and about 10 kHz 7.5 ns after it. Each time is a whole number of
 # 0.5 ns, so every breakpoint stays a whole number of 4 ps from the others. The windows are 2.5 ns, five
-# or six periods, and bits 0 to 3 settle for 1 to 3 ns, which pays for the carries within 10 CPU minutes
-# at ff. Bit 4 keeps 6.5 ns: after 4 ns the window at coarse 15 still moved by 130 kHz at ss.
+# or six periods, and bits 0 to 3 settle for 1 to 3 ns, which pays for the carries at the default trtol
+# (about 600 CPU s at tt and ss). Bit 4 keeps 6.5 ns: after 4 ns the window at coarse 15 still moved by
+# 130 kHz at ss.
 SETTLE_BY_BIT = (1e-9, 1.5e-9, 2.5e-9, 3e-9, 6.5e-9)
 SETTLE_FIRST = 5e-9
 SETTLE_TURN = 7.5e-9
@@ -270,16 +271,22 @@ def inside(edges, window):
 
 # MEASUREMENTS
 
-def group_frequency(edges, group=GROUP):
-    """Frequency from the first edge to the last of the largest whole number of groups of periods."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < group + 1:
-        raise MeasureError(f"{edges.size} edges, at least {group + 1} needed")
+def steady_periods(edges):
+    """Periods between the edges; refused when the edges do not increase or one is missing."""
     periods = np.diff(edges)
     if np.any(periods <= 0):
         raise MeasureError("edge times do not increase")
     if periods.max() > 1.5 * np.median(periods):
         raise MeasureError("an edge is missing")
+    return periods
+
+
+def group_frequency(edges, group=GROUP):
+    """Frequency from the first edge to the last of the largest whole number of groups of periods."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < group + 1:
+        raise MeasureError(f"{edges.size} edges, at least {group + 1} needed")
+    periods = steady_periods(edges)
     count = (periods.size // group) * group
     return float(count / (edges[count] - edges[0]))
 
@@ -341,11 +348,7 @@ def mean_frequency(edges, window):
         raise MeasureError(f"window from {start} to {stop} s is empty")
     if edges.size < 4 or edges[1] > start or edges[-2] < stop:
         raise MeasureError(f"the edges do not span the window from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-    periods = np.diff(edges)
-    if np.any(periods <= 0):
-        raise MeasureError("edge times do not increase")
-    if periods.max() > 1.5 * np.median(periods):
-        raise MeasureError("an edge is missing")
+    periods = steady_periods(edges)
     before = int(np.searchsorted(edges, start, side="right")) - 1
     after = int(np.searchsorted(edges, stop, side="left"))
     first = before + (start - edges[before]) / periods[before - 1]
