@@ -195,7 +195,7 @@ def test_run_takes_the_worst_duty_in_either_start():
 
 def test_short_or_garbled_run_fails(tmp_path):
     data = run_waves(step=10e-12)
-    cut = {name: values[data["time"] < 200e-9] for name, values in data.items()}
+    cut = {name: values[data["time"] < phases.run_stop() - 6e-9] for name, values in data.items()}
     with pytest.raises(MeasureError):
         results_of(cut)
     names = ["time"] + phases.VECTORS

@@ -122,7 +122,7 @@ minimum width, so that it updates with the buffers' real edges at ss.
 
 | bench | what it runs | figures |
 |---|---|---|
-| phases (`benches/phases_bench.py`, deck `ring.sp`) | the ring with all its loads, started from rest six times in one run: coarse 0, 16 and 31, each clockwise then counter-clockwise, fine 256, on for 25 ns and off for 11 ns between starts | spacing_error_ps, clockwise, duty_min_pct, duty_max_pct, sense_ok, fundamental, arbiter_settle_ns, startup_ns, and each start's frequency, mode, spacing, settling and start-up time |
+| phases (`benches/phases_bench.py`, deck `ring.sp`) | the ring with all its loads, started from rest six times in one run: coarse 0, 16 and 31, each clockwise then counter-clockwise, fine 256, on for 20 ns and off for 11 ns between starts | spacing_error_ps, clockwise, duty_min_pct, duty_max_pct, sense_ok, fundamental, arbiter_settle_ns, startup_ns, and each start's frequency, mode, spacing, settling and start-up time |
 | startup (`benches/startup_bench.py`, deck `startup.sp`) | dco_core and the buffers with their loads at the pairs' own DC bias, coarse 0 (bank fully on), small-signal admittance of each tap pair at 2.4 GHz with the pairs on and off | margin, g_pair_ms, g_tank_ms, c_tap_pf, v_cm |
 | dco (`benches/dco_bench.py`, deck `ring.sp`) | the ring with all its loads, switched on once at coarse 15 and fine 256; the coarse step to 16 and two 20 ns windows 50 and 130 ns after it; then band 16 across the fine carries 255/256, 383/384 and 127/128, both ways; then every band from 31 down to 0 at fine 0 and again at fine 511, each code held for a settle time set by the highest bit it changes and a 2.5 ns window | f_low_ghz, f_high_ghz, band_overlap, fine_step_khz (band 16, with its smallest and largest over the bands), coarse_step_mhz (mean, smallest, largest), drift_fine_steps, carry_ratio_min, carry_ratio_max, carry_kick_fine_steps, and each carry's step and ratio and each change's kick |
 | arbiter (`benches/arbiter.sp`) | four arbiters driven through phase buffers from sine tap pairs at both ends of the corner's band, both directions, each latch starting on the wrong reading | q_clockwise_max_v, q_counter_min_v |
