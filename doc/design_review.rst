@@ -281,10 +281,10 @@ the entry says so and the item stands in ``signoff/pending``.
      - The phases bench at ss needs six starts from rest, and the modes check in ten seeds broke the rule that
        seeds run only on short benches.
      - medium
-     - One phases bench with six starts in one run (25 ns on, 11 ns off), at every corner and seed; the modes
+     - One phases bench with six starts in one run (20 ns on, 11 ns off), at every corner and seed; the modes
        rows take its ``fundamental``.
-     - Phases bench: 206 simulated ns; 214, 220 and 263 CPU s at tt, ss and ff in ``signoff sim`` runs, and 273,
-       278 and 330 in the CI run with eight runs at once, over the plan's 4 minutes (CI table).
+     - Phases bench: 176 simulated ns; 117 to 162 CPU s at tt, ss, ff and ss −40 °C in a ``signoff sim`` run
+       with four at once. With 25 ns starts (206 ns) a CI run with eight at once took up to 405 CPU s.
    * - R32
      - The TDC's zero rests on matching alone, with nothing to measure it under mismatch.
      - medium

@@ -474,3 +474,10 @@ Preset across the fine MSB
    preset: at 224 with a step to 255 that only raises bits, or at 256 with a step to 352, and its settled window
    opens 14 ns after a load under 256.
 
+Phases bench over its time-out in CI
+   A CI run with eight runs at once stopped the phases bench at ff after its 8-minute time-out. The same run
+   took 193 CPU s alone and 405 in a local CI run beside seven others, since eight runs at once about double
+   a run's CPU, and ff has the most time points. Each start now runs 20 ns rather than 25 (the window of 14 to
+   20 ns opens 3.9 ns after the latest start-up of 10.1 ns, at ss), so the run is 176 ns, and the time-out is
+   12 minutes. A ``signoff sim`` run at tt, ss, ff and ss −40 °C, four at once, met every phases row in
+   117 to 162 CPU s.
