@@ -430,8 +430,8 @@ figures above come from.
 |---|---|---|---|
 | loop | tt | 575 | 3,481 |
 | dco | tt, ss, ff | 486 each | 601, 640, 2,036 |
-| phases | tt, ss, ff, ss −40 °C | 176 each | 127, 117, 162, 117 (a `signoff sim` run, four at once, 20 ns starts) |
-| phases | seeds 1 to 10 at tt | 206 each | 238 to 318 (25 ns starts) |
+| phases | tt, ss, ff, ss −40 °C | 176 each | 133, 131, 170, 135 (CI run of 1be1732, 20 ns starts) |
+| phases | seeds 1 to 10 at tt | 176 each | 125 to 153 (CI run of 1be1732, 20 ns starts) |
 | startup | tt, ss, ff, ss −40 °C | an operating point and one AC point | 3.3, 3.2, 7.9, 3.1 |
 | logic | no corner | 2,359,720 (235,972 reference cycles in the cycle model) | 21.0 |
 | pfd_sign | tt, ss, ff | 70 each | 25.3, 19.1, 24.2 |
