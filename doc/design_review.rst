@@ -284,7 +284,7 @@ the entry says so and the item stands in ``signoff/pending``.
      - One phases bench with six starts in one run (20 ns on, 11 ns off), at every corner and seed; the modes
        rows take its ``fundamental``.
      - Phases bench: 176 simulated ns; 117 to 162 CPU s at tt, ss, ff and ss −40 °C in a ``signoff sim`` run
-       with four at once. With 25 ns starts (206 ns) a CI run with eight at once took up to 405 CPU s.
+       of the schematic with four at once. With 25 ns starts (206 ns) a CI run with eight at once took up to 405 CPU s.
    * - R32
      - The TDC's zero rests on matching alone, with nothing to measure it under mismatch.
      - medium

@@ -479,5 +479,5 @@ Phases bench over its time-out in CI
    took 193 CPU s alone and 405 in a local CI run beside seven others, since eight runs at once about double
    a run's CPU, and ff has the most time points. Each start now runs 20 ns rather than 25 (the window of 14 to
    20 ns opens 3.9 ns after the latest start-up of 10.1 ns, at ss), so the run is 176 ns, and the time-out is
-   12 minutes. A ``signoff sim`` run at tt, ss, ff and ss −40 °C, four at once, met every phases row in
-   117 to 162 CPU s.
+   12 minutes. A ``signoff sim`` run of the schematic at tt, ss, ff and ss −40 °C, four at once, met every
+   phases row in 117 to 162 CPU s.
