@@ -10,7 +10,7 @@ Vzero zero 0 0
 
 * TRANSISTOR BLOCKS
 Xref_buffer ref_in ref_clk vdd 0 ref_buffer
-Xtdc ref_clk div tdc_clear done q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17
+Xtdc ref_clk div tdc_clear dith1 dith0 done q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17
 + q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40
 + q41 q42 q43 vdd 0 tdc
 Xpfd ref_clk div div_rst_n up dn sign vdd 0 pfd
@@ -80,8 +80,8 @@ aharness [ d_ref_clk d_done d_p000 d_div d_q43 d_q42 d_q41 d_q40 d_q39 d_q38 d_q
 + d_f4 d_f3 d_f2 d_f1 d_f0 d_en d_dir d_divrst d_clear d_locked d_lol d_divout d_k5 d_k4 d_k3
 + d_k2 d_k1 d_k0 d_dith1 d_dith0 ] harness
 adrive [ d_c4 d_c3 d_c2 d_c1 d_c0 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_en d_divrst
-+ d_clear d_locked d_lol d_divout d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 ] [ c4 c3 c2 c1 c0 f8 f7 f6 f5
-+ f4 f3 f2 f1 f0 en div_rst_n tdc_clear locked lol div k5 k4 k3 k2 k1 k0 ] drive
++ d_clear d_locked d_lol d_divout d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 d_dith1 d_dith0 ] [ c4 c3 c2 c1 c0
++ f8 f7 f6 f5 f4 f3 f2 f1 f0 en div_rst_n tdc_clear locked lol div k5 k4 k3 k2 k1 k0 dith1 dith0 ] drive
 
 * OSCILLATOR MODEL
 Bcode coarse_code 0 V = (16*v(c4)+8*v(c3)+4*v(c2)+2*v(c1)+v(c0))/vdd

@@ -1,5 +1,5 @@
 .subckt aborot_analog ref_in en dir coarse4 coarse3 coarse2 coarse1 coarse0 fine8 fine7 fine6
-+ fine5 fine4 fine3 fine2 fine1 fine0 div_rst_n tdc_clear ref_clk div done q0 q1 q2 q3 q4 q5 q6
++ fine5 fine4 fine3 fine2 fine1 fine0 div_rst_n tdc_clear tdc_dither1 tdc_dither0 ref_clk div done q0 q1 q2 q3 q4 q5 q6
 + q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30
 + q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 up dn sign dir_sense p000 p045 p090 p135
 + p180 p225 p270 p315 vdd vss
@@ -8,7 +8,7 @@ Xring en dir coarse4 coarse3 coarse2 coarse1 coarse0 fine8 fine7 fine6 fine5 fin
 + fine1 fine0 div_rst_n p000 p045 p090 p135 p180 p225 p270 p315 div dir_sense vdd vss
 + aborot_ring
 Xref_buffer ref_in ref_clk vdd vss ref_buffer
-Xtdc ref_clk div tdc_clear done q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17
+Xtdc ref_clk div tdc_clear tdc_dither1 tdc_dither0 done q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17
 + q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40
 + q41 q42 q43 vdd vss tdc
 Xpfd ref_clk div div_rst_n up dn sign vdd vss pfd

@@ -72,10 +72,7 @@ XJ3CN1 q3 c2 j3z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XJ3CN2 j3z j3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak on purpose
 
 * OUTPUT BUFFER
-XOB1N outb q1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ low threshold rejects the hold-high dip of q1
-XOB1P outb q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak pull-up, low threshold
-XOB2N out outb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ TDC stop and PFD div, about 10 fF
-XOB2P out outb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal edges
+Xoutput q1 out vdd vss divider_output
 
 * WIRE ESTIMATE
 Cwclkb clkb vss 1f
@@ -83,5 +80,12 @@ Cwc1 c1 vss 1f
 Cwc2 c2 vss 2f
 Cwq1 q1 vss 0.5f
 Cwrst rst vss 1f
+.ends
+
+.subckt divider_output q1 out vdd vss
+XOB1N outb q1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ low threshold rejects the hold-high dip of q1
+XOB1P outb q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak pull-up, low threshold
+XOB2N out outb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ TDC stop and PFD div, about 10 fF
+XOB2P out outb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal edges
 Cwout out vss 2f
 .ends
