@@ -41,8 +41,9 @@ ARBITER_MARGIN = 2.5e-9
 # threshold of 2 steps, lock_count, three edges from an error to the flag, the hold, and the edge after
 # the last one read. With the two-cycle latency and the dither off, the flag of this bench's loop at tt
 # rose 22 cycles after the first comparison (a run of 36 tracking cycles outside CI), so the pull-in is
-# 11 cycles; its waves cut after 32 tracking cycles leave the flag short of the hold.
-PULL_IN_CYCLES = 11
+# 11 cycles; its waves cut after 32 tracking cycles leave the flag short of the hold. With the TDC
+# dither on, the pull-in keeps three cycles of margin over that run.
+PULL_IN_CYCLES = 14
 FLAG_LATENCY = 3
 TRACK_CYCLES = PULL_IN_CYCLES + LOCK_COUNT + FLAG_LATENCY + HOLD_CYCLES + 1
 
@@ -194,10 +195,11 @@ def presets_vh(writes, retime_delay_ps=3000.0, fine_step_ps=1e9, fine_step=0):
     return "\n".join(lines)
 
 
-CONTROL_MANUAL = 0b00011   # enable, manual, clockwise; the dither stays off as after reset
+CONTROL_MANUAL = 0b00011   # enable, manual, clockwise
+CONTROL_DITHER = 0b10000   # the TDC dither, off after reset
 
 
-def register_writes(coarse, fine, norm, dir_wait):
+def register_writes(coarse, fine, norm, dir_wait, dither=True):
     """Bench register writes in order, one a cycle from edge 2.
 
     The enable is set at reset, so the ring switches on at 25 ns at coarse 16 and the direction wait is
@@ -207,7 +209,7 @@ def register_writes(coarse, fine, norm, dir_wait):
     W + 3 of the shortest wait."""
     return [
         (2, coarse),
-        (0, CONTROL_MANUAL),
+        (0, CONTROL_MANUAL | (CONTROL_DITHER if dither else 0)),
         (11, dir_wait),
         (8, LOCK_COUNT),      # lock_count = 8 for the transistor run
         (3, fine),
@@ -341,7 +343,7 @@ def pre_run(run, coarse, norm, side, dir_wait):
     presets.
     """
     first, probe, _ = side
-    writes = register_writes(coarse, first, norm, dir_wait)
+    writes = register_writes(coarse, first, norm, dir_wait, dither=False)
     step_time = rising_edge_after(dir_wait + STEP_AFTER_WAIT) + 1.5e-9
     run.compile_harness(presets_vh(writes, fine_step_ps=step_time * 1e12, fine_step=probe), ("PRE_RUN",))
     text = f"Vref ref_source 0 PWL({reference_pwl(run.vdd, int(PRE_STOP / REF_PERIOD) + 1)})\n"

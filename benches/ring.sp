@@ -33,9 +33,10 @@ Xring en dir c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 div_rst_n
 + p000 p045 p090 p135 p180 p225 p270 p315 div dir_sense vdd 0 aborot_ring
 
 * DIVIDER OUTPUT LOAD
-* The wire and the clock pins that the TDC stop front end and the PFD put on div in the loop deck
+* The wire, the TDC stop input inverter and the PFD clock pin on div in the loop deck
 Xwire_div div 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-Xstop_load div 0 vdd 0 0 vdd vdd stop_load_q sky130_fd_sc_hd__dfstp_1
+Xstop_load_n 0 div 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xstop_load_p vdd div vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xdn_load div vdd vdd 0 0 vdd vdd dn_load_q sky130_fd_sc_hd__dfrtp_1
 
 * DIRECTION SENSE LOAD

@@ -80,7 +80,9 @@ def test_first_compared_error_after_release():
 def test_presets_and_writes():
     writes = loopbench.register_writes(coarse=17, fine=257, norm=250, dir_wait=5)
     # the coarse preset is written before the control write, so the ring runs in its band through the wait
-    assert writes[0] == (2, 17) and writes[1] == (0, 0b00011)
+    assert writes[0] == (2, 17) and writes[1] == (0, 0b10011)
+    # the pre-run holds its presets, so its TDC dither stays off
+    assert loopbench.register_writes(coarse=17, fine=257, norm=250, dir_wait=5, dither=False)[1] == (0, 0b00011)
     assert writes[2] == (11, 5)
     assert (8, 8) in writes and (3, 257) in writes and (4, 257) in writes and (7, 250) in writes
     # one write a cycle from edge 2: the last lands on edge 8, before the load of the shortest wait
