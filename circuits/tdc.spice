@@ -3,9 +3,9 @@
 + q39 q40 q41 q42 q43 vdd vss
 
 * CLEAR
-XMNCLR clear_n clear vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 22 arbiter resets and both front ends
+XMNCLR clear_n clear vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 22 long arbiter resets and both front ends
 XMPCLR clear_n clear vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNCLB clear_buf clear_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 22 arbiter resets and the 19 line resets
+XMNCLB clear_buf clear_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 22 long arbiter resets and the 19 line resets
 XMPCLB clear_buf clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 CWCLR clear_n vss 10f
 CWCLB clear_buf vss 15f
@@ -17,7 +17,7 @@ Xstop_front stop clear clear_n vss vss stop_level_n vdd vss tdc_front
 
 * OFFSET SECTION
 * START takes the fast cells and STOP the slow cells here, so STOP trails by k steps.
-Xoffset1 start_level_n stop_level_n start_offset1 stop_offset1 start_offset2 stop_offset2 vdd vss tdc_offset_pair_first
+Xoffset1 start_level_n stop_level_n start_offset1 stop_offset1 start_offset2 stop_offset2 vdd vss tdc_offset_pair
 Xoffset3 start_offset2 stop_offset2 start_offset3 stop_offset3 start_offset4 stop_offset4 vdd vss tdc_offset_pair
 Xoffset5 start_offset4 stop_offset4 start_offset5 stop_offset5 start_offset6 stop_offset6 vdd vss tdc_offset_pair
 Xoffset7 start_offset6 stop_offset6 start_offset7 stop_offset7 start_offset8 stop_offset8 vdd vss tdc_offset_pair
@@ -133,14 +133,6 @@ XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.175 ad=0.406 as=0.406 pd=3.
 Cw out vss 0.5f
 .ends
 
-* The arbiters read START about half a step early at every corner, and one START cell of the offset
-* section with a length between the two takes that half step back.
-.subckt tdc_trim in out vdd vss
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.165 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.53 l=0.165 ad=0.4437 as=0.4437 pd=3.64 ps=3.64
-Cw out vss 0.5f
-.ends
-
 * OFFSET PAIR
 * Each tap carries a copy of the arbiter input that the stage at the same place carries.
 .subckt tdc_offset_pair start_in stop_in start_mid stop_mid start_out stop_out vdd vss
@@ -151,17 +143,6 @@ XMDT1 vss stop_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 Xfast2 start_mid start_out vdd vss tdc_fast
 Xslow2 stop_mid stop_out vdd vss tdc_slow
 XMDS2 vdd start_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR arbiter input
-XMDT2 vdd stop_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends
-
-.subckt tdc_offset_pair_first start_in stop_in start_mid stop_mid start_out stop_out vdd vss
-Xtrim start_in start_mid vdd vss tdc_trim
-Xslow1 stop_in stop_mid vdd vss tdc_slow
-XMDS1 vss start_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDT1 vss stop_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfast2 start_mid start_out vdd vss tdc_fast
-Xslow2 stop_mid stop_out vdd vss tdc_slow
-XMDS2 vdd start_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMDT2 vdd stop_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 

@@ -250,7 +250,8 @@ Late first edge after restart
    now lands between 120 ps early and 292 ps late against 24 periods.
 
 Weak output stage
-   The divider output rose in 85 ps into 12 fF. The output inverter was widened to n 1.5 um, p 3 um (62 ps).
+   The divider output rose in 85 ps into 12 fF. The output inverter was widened to n 1.5 um, p 3 um (62 ps),
+   and later to the ref_buffer's n 3 um, p 6 um for equal edges at the TDC (below).
 
 TDC
 ---
@@ -272,6 +273,37 @@ Undecided last bit
 Arbiter inputs over budget
    Arbiters reset through their own inputs needed two copy devices on every offset tap, about 744 MOSFETs. The
    latches are reset by weak long-channel devices gated by clear instead, so each tap drives one gate.
+
+Codes blurred by the solver
+   At ngspice's default truncation tolerance a comparison near zero read code 20 where runs at ``trtol=1`` and
+   at a tighter ``reltol`` both read 23, and the input difference measured at the pins moved by 2 ps. Sweeps
+   in 2 ps steps were not monotonic. Every TDC deck now runs at ``trtol=1``.
+
+Unequal edges at the pins
+   ``div`` rose in 57 ps (20 to 80 %) and ``ref_clk`` in 38 ps into the same loads, and the front ends' input
+   inverters turned the difference into 7 ps by which STOP reached the lines late. The divider's output stage
+   now matches the ref_buffer's (n 3 um, p 6 um), and the dither loads moved from the first inverter's output
+   to the second's, so the first inverter drives one gate.
+
+Arbiter sides unbalanced
+   The 0.59 um MIM on qn stood for the 1.09 fF retiming flop on q but gives about 0.7 fF. With the flop loads
+   in the deck the falling-edge stages leaned toward START and the rising-edge stages toward STOP, so the codes
+   carried alternating bubbles over six codes at ss and the zero moved by a step with the load alone. qn now
+   carries the same 0.74 um MIM that stands for the flop.
+
+Arbiters not reset at ss
+   Once the lines reset in parallel, ``done`` falls about 1 ns after clear rises and clear lasts about as long.
+   The long-channel arbiter resets then left some latches half set at ss, and with STOP 3 ns late one stage in
+   eight still read STOP first. The resets are minimum length now. They fight the inputs only until the taps
+   have returned, which takes a few cell delays.
+
+Trim toward the wrong zero
+   With the loads matched, the code stepped from k - 1 to k 0.4 to 0.7 step before zero time at tt, ss and ff.
+   A first START cell of 0.165 um length in the offset section moved that transition to zero. The loop, however,
+   settles where the code with the dither added back crosses k, which is the middle of code k, so the short
+   loop then held the divided edge 4 to 10 ps late and the tdc bench read that zero 0.6 to 0.8 step late. The
+   trim cell was taken out. The step from k - 1 to k now sits about half a step before zero time, and the
+   loop's zero near it.
 
 Logic
 -----
