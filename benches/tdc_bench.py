@@ -1,0 +1,304 @@
+import argparse
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from aborot import measure, ringrun, tdcmeasure  # noqa: E402
+from aborot.measure import MeasureError  # noqa: E402
+from aborot.ringrun import RunError  # noqa: E402
+from aborot.tdcmeasure import K, N, REF_PERIOD, SETTINGS  # noqa: E402
+
+DECK = "tdc.sp"
+INCLUDE = "tdc_run.inc"
+MAX_COMPARISONS = 36
+
+# STIMULUS
+REF_EDGE = 300e-12              # LVCMOS reference through 50 ohm, as in the loop deck
+# In runs of the divider alone from a 2.4 GHz clock, q1 of its last Johnson stage rose in 76 to 104 ps and
+# fell in 68 to 148 ps (10 to 90 %) over ff, tt and ss. A 110 ps ramp gives 88 ps.
+Q1_EDGE = 110e-12
+CONTROL_EDGE = 100e-12          # dither pins from the logic's output cells
+RESET_END = 0.5e-9
+FIRST_EDGE = 5e-9               # room for a STOP 4 ns early after the reset
+EDGE_LIMIT = 4.5e-9             # a STOP stays within half a period of its START
+MAX_STEP = 2e-9                 # free step between edges
+
+# CLEAR DELAY
+# tdc_clear rises after done rises through a rising-edge toggle flop, an xor2_1 and the buf_4 on the
+# TDC's clear pin, and falls after done falls through a falling-edge flop and the same two cells. Each
+# delay is the sum of the slower output edge of each cell in the kit's Liberty tables (80 ps input slew,
+# 4 fF, 12 fF on the buffer) at the Liberty corner nearest the run: tt_025C_1v80, ss_100C_1v60,
+# ss_n40C_1v60 and ff_n40C_1v95. The slow tables are at 1.60 V against the corner's 1.71 V, which makes
+# the recovery at ss a little pessimistic.
+CLEAR_DELAYS = {
+    "tt": (0.70e-9, 0.74e-9),
+    "ss": (1.32e-9, 1.35e-9),
+    "ss_cold": (1.45e-9, 1.53e-9),
+    "ff": (0.47e-9, 0.50e-9),
+}
+
+# SURVEY
+# Inputs in ps. Eight lie across +-400 ps, which holds the planned range at every corner (about +-200 ps
+# at tt and +-300 ps at ss -40 C) and both saturations. Four lie far outside it in each sign.
+NEAR = [-400, -240, -120, -40, 40, 120, 240, 400]
+FAR = [-4000, -1500, 1500, 4000]
+
+# Shares of the range at which the second pass adds inputs inside it, off the survey's grid.
+INTERIOR = [0.14, 0.38, 0.62, 0.86]
+END_OFFSET = 0.75               # second-pass inputs this many steps either side of each predicted end
+
+VECTORS = ["v(ref_clk)", "v(div)", "v(done)", "v(clear)"] + [f"v(q{bit})" for bit in range(N)]
+
+
+def clear_delays(process, temp):
+    key = "ss_cold" if process == "ss" and temp < 27 else process
+    if key not in CLEAR_DELAYS:
+        raise RunError(f"no clear delay for process {process!r} at {temp:g} C")
+    return CLEAR_DELAYS[key]
+
+
+# PLANS
+# A plan is a list of (e, dither setting) in the order the comparisons run; e is the planned
+# t(stop) - t(start) at the TDC inputs. Inputs rise through each run, so every STOP edge comes at least
+# a period after the one before.
+
+def survey_plan(far=True):
+    inputs = sorted(NEAR + (FAR if far else []))
+    return [(value * 1e-12, 0) for value in inputs]
+
+
+def survey_line(points):
+    """Slope and intercept of code against e through the survey's unsaturated comparisons."""
+    e, codes = tdcmeasure.transfer(points)
+    inside = (codes > 0) & (codes < N)
+    if np.count_nonzero(inside) < 2 or np.ptp(e[inside]) == 0:
+        raise MeasureError("fewer than two unsaturated comparisons in the survey")
+    if np.ptp(codes[inside]) == 0:
+        raise MeasureError("the survey's code does not change with e")
+    slope, intercept = np.polyfit(e[inside], codes[inside], 1)
+    if slope <= 0:
+        raise MeasureError("the survey's code falls as e rises")
+    return float(slope), float(intercept)
+
+
+def refine_plan(slope, intercept):
+    """Inputs either side of each predicted end and across the predicted range."""
+    step = 1 / slope
+    low = (0.5 - intercept) / slope
+    high = (N - 0.5 - intercept) / slope
+    inputs = [low - END_OFFSET * step, low + END_OFFSET * step, high - END_OFFSET * step,
+              high + END_OFFSET * step] + [low + share * (high - low) for share in INTERIOR]
+    return [(value, 0) for value in sorted(inputs)]
+
+
+def dither_plan(zero, step):
+    """Four inputs a quarter step apart around the expected crossing of k, each at every setting."""
+    return [(zero + (index - (SETTINGS - 1) / 2) * step / SETTINGS, setting)
+            for index in range(SETTINGS) for setting in range(SETTINGS)]
+
+
+def skew(plan, points):
+    """Median of measured less planned e: the lag of STOP's source path over START's."""
+    if len(plan) != len(points):
+        raise MeasureError(f"{len(points)} comparisons for a plan of {len(plan)}")
+    return float(np.median([p.e - planned for (planned, _), p in zip(plan, points)]))
+
+
+# STIMULUS TEXT
+
+def edge_times(plan, lag):
+    """Start of each reference ramp and of each q1 rising ramp, placed for the plan's e less `lag`."""
+    if not plan:
+        raise RunError("an empty plan")
+    refs = FIRST_EDGE + REF_PERIOD * np.arange(len(plan))
+    targets = np.array([e for e, _ in plan]) - lag
+    if np.any(np.abs(targets) > EDGE_LIMIT):
+        raise RunError(f"a planned input lies beyond {EDGE_LIMIT * 1e9:g} ns")
+    rises = refs + REF_EDGE / 2 + targets - Q1_EDGE / 2
+    if rises[0] < RESET_END + Q1_EDGE or np.any(np.diff(rises) < 4 * Q1_EDGE):
+        raise RunError("q1 edges too close to the reset or to each other")
+    return refs, rises
+
+
+def ramps(low, high, starts, ends, edge):
+    """PWL text of a signal that rises at each of `starts` and falls at each of `ends`."""
+    points = [(0.0, low)]
+    for start, end in zip(starts, ends):
+        points += [(start, low), (start + edge, high), (end, high), (end + edge, low)]
+    return "PWL(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def run_include(plan, lag, vdd, delays, waves):
+    refs, rises = edge_times(plan, lag)
+    gaps = np.append(np.diff(rises), 2 * REF_PERIOD)
+    falls = rises + np.minimum(REF_PERIOD / 2, gaps / 2)
+    settings = [setting for _, setting in plan]
+    if any(setting not in range(SETTINGS) for setting in settings):
+        raise RunError(f"dither settings outside 0 to {SETTINGS - 1}: {settings}")
+    # each setting is made at the reference's falling edge before its START, as the logic makes it
+    changes = [(0.0, settings[0])] + [(ref + REF_PERIOD / 2, setting) for ref, setting in zip(refs, settings[1:])]
+    stop = FIRST_EDGE + REF_PERIOD * len(plan)
+    lines = [
+        f"Vref ref_source 0 {ramps(0.0, vdd, refs, refs + REF_PERIOD / 2, REF_EDGE)}",
+        f"Vq1 div_q1 0 {ramps(0.0, vdd, rises, falls, Q1_EDGE)}",
+        f"Vreset reset_source 0 PWL(0 {vdd:g} {RESET_END:.6e} {vdd:g} {RESET_END + CONTROL_EDGE:.6e} 0)",
+        f"Vdither1 dither1 0 {ringrun.pwl(ringrun.bit_levels(changes, 1, vdd), CONTROL_EDGE)}",
+        f"Vdither0 dither0 0 {ringrun.pwl(ringrun.bit_levels(changes, 0, vdd), CONTROL_EDGE)}",
+        f".model clear_delay d_buffer(rise_delay={delays[0]:.4e} fall_delay={delays[1]:.4e} input_load=1e-15)",
+        ".option method=trap",
+        ".options klu",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(VECTORS),
+        f"tran 20p {stop:.6e} 0 {MAX_STEP:.3e}",
+        f"wrdata {waves} " + " ".join(VECTORS),
+        ".endc",
+        "",
+    ]
+    return "\n".join(lines), stop
+
+
+# RUN FOLDER
+
+class Run:
+    """The bench's folder, its header and cells, and the CPU time and simulated time of its runs."""
+
+    def __init__(self, folder, header, netlist, vdd, delays):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd = vdd
+        self.delays = delays
+        self.cpu = 0.0
+        self.simulated = 0.0
+        self.count = 0
+        if not header or not netlist:
+            header, netlist = ringrun.standalone_files(self.folder, vdd)
+        for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+            if not Path(source).is_file():
+                raise RunError(f"{source} is missing")
+            target = self.folder / name
+            if not target.exists() or not target.samefile(source):
+                shutil.copy(source, target)
+        shutil.copy(ROOT / "benches" / DECK, self.folder / DECK)
+
+    def comparisons(self, name, plan, lag):
+        """Run the plan's comparisons in one transient and measure them."""
+        if self.count + len(plan) > MAX_COMPARISONS:
+            raise RunError(f"{self.count + len(plan)} comparisons, over {MAX_COMPARISONS} a corner")
+        waves = f"{name}_waves.txt"
+        text, stop = run_include(plan, lag, self.vdd, self.delays, waves)
+        (self.folder / INCLUDE).write_text(text)
+        (self.folder / f"{name}.inc").write_text(text)
+        if (self.folder / waves).exists():
+            (self.folder / waves).unlink()
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(self.folder / f"{name}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", DECK], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        bad = ringrun.ngspice_errors((self.folder / f"{name}.log").read_text(errors="replace"))
+        if result.returncode != 0 or bad or not (self.folder / waves).exists():
+            raise RunError(f"ngspice run {name} failed (exit {result.returncode}): " + "; ".join(bad[:5]))
+        self.simulated += stop
+        self.count += len(plan)
+        data = measure.read_wrdata(self.folder / waves, VECTORS)
+        return tdcmeasure.comparisons(data, self.vdd, [setting for _, setting in plan])
+
+
+def open_run(folder=None):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    folder = os.environ.get("SIGNOFF_DIR") or folder
+    if not folder:
+        raise RunError("no run folder: SIGNOFF_DIR is not set and no folder was given")
+    delays = clear_delays(os.environ.get("SIGNOFF_PROCESS", "tt"), float(os.environ.get("SIGNOFF_TEMP", "27")))
+    return Run(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), vdd, delays)
+
+
+# MEASUREMENT
+
+def transfer_figures(points):
+    """Ends, step and the crossing of k of the transfer at setting 0."""
+    e, codes = tdcmeasure.transfer(points)
+    ends = tdcmeasure.range_ends(e, codes)
+    step = tdcmeasure.mean_step(e, codes, ends)
+    inside = (codes > 0) & (codes < N) & (e >= ends[0]) & (e <= ends[1])
+    return ends, step, tdcmeasure.crossing(e[inside], codes[inside], K, step)
+
+
+def measure_tdc(run, short=False):
+    """All comparisons of the corner and the dithered ones among them.
+
+    A survey finds the range, a second pass places inputs at its ends and across it, and the third takes
+    four inputs around the crossing of k at every dither setting. A mismatch sample runs the survey
+    without its far inputs and the third pass alone, since its row reads only the zero.
+    """
+    plan = survey_plan(far=not short)
+    points = run.comparisons("survey", plan, 0.0)
+    lag = skew(plan, points)
+    if not short:
+        points += run.comparisons("ends", refine_plan(*survey_line(points)), lag)
+    _, step, zero = transfer_figures(points)
+    dithered = run.comparisons("dither", dither_plan(zero, step), lag)
+    return points + dithered, dithered
+
+
+def bench_figures(points, dithered):
+    ends, step, _ = transfer_figures(points)
+    zero, dither_step = tdcmeasure.dither_figures(dithered, step)
+    return {
+        "step_ps": step * 1e12,
+        "range_ps": (ends[1] - ends[0]) * 1e12,
+        "monotonic": tdcmeasure.monotonic(points),
+        "dither_ratio": dither_step / (step / SETTINGS),
+        "recovery_ns": tdcmeasure.recovery(points) * 1e9,
+        "zero_ps": zero * 1e12,
+        "zero_steps": zero / step,
+        "comparisons": len(points),
+    }
+
+
+def write_comparisons(path, points):
+    rows = [(p.e, p.code, p.setting, p.start, p.done_rise, p.done_fall) for p in points]
+    np.savetxt(path, np.array(rows), header="e code setting start done_rise done_fall",
+               fmt=["%.6e", "%d", "%d", "%.6e", "%.6e", "%.6e"])
+
+
+# MAIN
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description="tdc bench: transfer, step, range, dither, zero, recovery")
+    parser.add_argument("--folder", default=None, help="run folder when signoff does not give one")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse(argv if argv is not None else sys.argv[1:])
+    run = open_run(args.folder)
+    points, dithered = measure_tdc(run, short=bool(os.environ.get("SIGNOFF_SEED")))
+    write_comparisons(run.folder / "comparisons.txt", points)
+    figures = bench_figures(points, dithered)
+
+    # Runs that share this folder add to run.simulated and run.cpu before the last two figures.
+    figures["sim_ns"] = run.simulated * 1e9
+    figures["cpu_s"] = run.cpu + ringrun.cpu_self()
+    for name, value in figures.items():
+        print(measure.figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RunError, MeasureError) as error:
+        print(f"tdc bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,194 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import tdc_bench as bench
+from aborot import netlist
+from aborot.measure import MeasureError
+from aborot.ringrun import RunError
+from aborot.tdcmeasure import K, N, Comparison
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+
+
+# A TDC MODEL BEHIND THE BENCH'S PASSES
+
+class ModelRun:
+    """Stands in for the bench's Run: each comparison comes from an ideal TDC, and the STOP path lags the
+    planned placement by `lag`. The plan's edges are checked as the Run checks them."""
+
+    def __init__(self, step=9e-12, zero=-4e-12, dither=None, lag=-37e-12, recovery=6.8e-9):
+        self.step, self.zero, self.lag, self.recovery = step, zero, lag, recovery
+        self.dither = step / 4 if dither is None else dither
+        self.count = 0
+        self.placed = []
+
+    def code(self, e, setting):
+        return int(min(max(K + math.floor((e - setting * self.dither - self.zero) / self.step), 0), N))
+
+    def comparisons(self, name, plan, lag):
+        if self.count + len(plan) > bench.MAX_COMPARISONS:
+            raise RunError("over the comparisons of a corner")
+        bench.edge_times(plan, lag)
+        self.count += len(plan)
+        result = []
+        for index, (planned, setting) in enumerate(plan):
+            e = planned - lag + self.lag
+            self.placed.append((name, planned, e))
+            start = 5e-9 + 10e-9 * index
+            result.append(Comparison(e=e, code=self.code(e, setting), setting=setting, start=start,
+                                     done_rise=start + 3e-9, done_fall=start + self.recovery))
+        return result
+
+
+def test_bench_figures_from_a_model():
+    for step in (6.5e-12, 9e-12, 14e-12):
+        run = ModelRun(step=step)
+        points, dithered = bench.measure_tdc(run)
+        figures = bench.bench_figures(points, dithered)
+        assert run.count == bench.MAX_COMPARISONS == figures["comparisons"]
+        assert figures["step_ps"] == pytest.approx(step * 1e12, rel=0.02)
+        assert figures["range_ps"] == pytest.approx((N - 1) * step * 1e12, abs=0.8 * step * 1e12)
+        assert figures["monotonic"] == 1
+        assert figures["dither_ratio"] == pytest.approx(1.0, abs=0.25)
+        assert figures["zero_ps"] == pytest.approx((run.zero + step / 2) * 1e12, abs=0.2 * step * 1e12)
+        assert figures["zero_steps"] == pytest.approx(figures["zero_ps"] / figures["step_ps"], rel=1e-9)
+        assert figures["recovery_ns"] == pytest.approx(6.8, abs=1e-9)
+
+
+def test_later_passes_land_where_planned():
+    run = ModelRun()
+    bench.measure_tdc(run)
+    later = [(planned, e) for name, planned, e in run.placed if name != "survey"]
+    assert later
+    for planned, e in later:
+        assert e == pytest.approx(planned, abs=1e-15)
+
+
+def test_dither_twice_or_reversed_shows_in_the_ratio():
+    for dither, ratio in ((9e-12 / 2, 2.0), (-9e-12 / 4, -1.0), (0.0, 0.0)):
+        points, dithered = bench.measure_tdc(ModelRun(dither=dither))
+        assert bench.bench_figures(points, dithered)["dither_ratio"] == pytest.approx(ratio, abs=0.3)
+
+
+def test_zero_follows_the_tdc_in_both_signs():
+    early = bench.bench_figures(*bench.measure_tdc(ModelRun(zero=-30e-12)))
+    late = bench.bench_figures(*bench.measure_tdc(ModelRun(zero=25e-12)))
+    assert early["zero_ps"] == pytest.approx(-30 + 4.5, abs=2.0)
+    assert late["zero_ps"] == pytest.approx(25 + 4.5, abs=2.0)
+
+
+def test_mismatch_sample_runs_short():
+    run = ModelRun()
+    points, dithered = bench.measure_tdc(run, short=True)
+    assert run.count == len(bench.NEAR) + 16 == len(points)
+    assert bench.bench_figures(points, dithered)["zero_ps"] == pytest.approx((run.zero + 4.5e-12) * 1e12, abs=2.0)
+
+
+def test_survey_must_see_the_range():
+    wide = ModelRun(step=1e-9)
+    with pytest.raises(RunError):
+        bench.measure_tdc(wide)
+    stuck = ModelRun()
+    stuck.code = lambda e, setting: K
+    with pytest.raises(MeasureError):
+        bench.measure_tdc(stuck)
+    falling = ModelRun()
+    falling.code = lambda e, setting: int(min(max(K - math.floor(e / 9e-12), 0), N))
+    with pytest.raises(MeasureError):
+        bench.measure_tdc(falling)
+
+
+# PLANS
+
+def test_plans():
+    survey = bench.survey_plan()
+    assert len(survey) == 12 and all(setting == 0 for _, setting in survey)
+    inputs = [e for e, _ in survey]
+    assert inputs == sorted(inputs) and inputs[0] == pytest.approx(-4e-9) and inputs[-1] == pytest.approx(4e-9)
+    assert len(bench.survey_plan(far=False)) == 8
+    slope = 1 / 10e-12
+    ends = bench.refine_plan(slope, K - slope * 5e-12)
+    low, high = (0.5 - K) * 10e-12 + 5e-12, (N - 0.5 - K) * 10e-12 + 5e-12
+    inputs = [e for e, _ in ends]
+    assert inputs == sorted(inputs)
+    assert inputs[0] < low < inputs[1] and inputs[-2] < high < inputs[-1]
+    dither = bench.dither_plan(3e-12, 8e-12)
+    assert len(dither) == 16
+    assert sorted({e for e, _ in dither}) == pytest.approx([0.0, 2e-12, 4e-12, 6e-12])
+    assert all(sum(1 for _, s in dither if s == setting) == 4 for setting in range(4))
+
+
+def test_skew_is_measured_less_planned():
+    plan = [(-100e-12, 0), (0.0, 0), (100e-12, 0)]
+    points = [Comparison(e=e + 30e-12, code=22, setting=0, start=0.0, done_rise=1.0, done_fall=2.0) for e, _ in plan]
+    assert bench.skew(plan, points) == pytest.approx(30e-12)
+    with pytest.raises(MeasureError):
+        bench.skew(plan, points[:2])
+
+
+def test_clear_delays_by_corner():
+    assert bench.clear_delays("ss", -40) == bench.CLEAR_DELAYS["ss_cold"]
+    assert bench.clear_delays("ss", 100) == bench.CLEAR_DELAYS["ss"]
+    assert bench.clear_delays("ff", -40)[1] < bench.clear_delays("tt", 27)[1] < bench.clear_delays("ss", 100)[1]
+    with pytest.raises(RunError):
+        bench.clear_delays("nokit", 27)
+
+
+# STIMULUS
+
+def pwl_points(text):
+    values = [float(word) for word in re.search(r"PWL\(([^)]*)\)", text).group(1).split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def crossing_times(text, level):
+    times, values = pwl_points(text)
+    above = values > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return times[index] + (level - values[index]) * (times[index + 1] - times[index]) / (values[index + 1] - values[index])
+
+
+def source_line(include, name):
+    return next(line for line in include.splitlines() if line.startswith(name + " "))
+
+
+def test_include_places_edges_and_settings():
+    plan = [(-2e-9, 0), (-50e-12, 2), (30e-12, 1), (3e-9, 3)]
+    include, stop = bench.run_include(plan, -40e-12, VDD, (0.7e-9, 0.74e-9), "waves.txt")
+    refs = crossing_times(source_line(include, "Vref"), VDD / 2)
+    q1 = crossing_times(source_line(include, "Vq1"), VDD / 2)
+    assert refs.size == q1.size == len(plan)
+    assert q1 - refs == pytest.approx(np.array([e for e, _ in plan]) + 40e-12, abs=1e-15)
+    assert stop == pytest.approx(refs[-1] + 10e-9 - bench.REF_EDGE / 2)
+    for bit, source in ((1, "Vdither1"), (0, "Vdither0")):
+        times, values = pwl_points(source_line(include, source))
+        for ref, (_, setting) in zip(refs, plan):
+            assert np.interp(ref, times, values) == pytest.approx(VDD * ((setting >> bit) & 1))
+    assert "set num_threads=1" in include
+    assert re.search(r"^tran 20p \S+ 0 2\.000e-09$", include, re.MULTILINE)
+    assert "rise_delay=7.0000e-10 fall_delay=7.4000e-10" in include
+
+
+def test_include_refuses_bad_plans():
+    with pytest.raises(RunError):
+        bench.run_include([(4.8e-9, 0)], 0.0, VDD, (1e-9, 1e-9), "w.txt")
+    with pytest.raises(RunError):
+        bench.run_include([(0.0, 4)], 0.0, VDD, (1e-9, 1e-9), "w.txt")
+    with pytest.raises(RunError):
+        bench.run_include([], 0.0, VDD, (1e-9, 1e-9), "w.txt")
+
+
+def test_deck_matches_the_tdc_ports():
+    cells = (ROOT / "circuits" / "tdc.spice").read_text()
+    ports = netlist.logical_lines(cells)[0].split()[2:]
+    line = next(line for line in netlist.logical_lines((ROOT / "benches" / "tdc.sp").read_text())
+                if line.lower().startswith("xtdc "))
+    nodes = line.split()[1:-1]
+    assert len(nodes) == len(ports)
+    assert dict(zip(ports, nodes))["start"] == "ref_clk" and dict(zip(ports, nodes))["stop"] == "div"
+    assert [dict(zip(ports, nodes))[f"q{bit}"] for bit in range(N)] == [f"q{bit}" for bit in range(N)]
