@@ -252,10 +252,12 @@ def measure_tdc(run, short=False):
     return points + dithered, dithered
 
 
-def bench_figures(points, dithered):
+def bench_figures(points, dithered, short=False):
+    """The bench's figures. A short run's ends lie between survey inputs over 100 ps apart, so it gives
+    no range."""
     ends, step, _ = transfer_figures(points)
     zero, dither_step = tdcmeasure.dither_figures(dithered, step)
-    return {
+    figures = {
         "step_ps": step * 1e12,
         "range_ps": (ends[1] - ends[0]) * 1e12,
         "monotonic": tdcmeasure.monotonic(points),
@@ -265,6 +267,9 @@ def bench_figures(points, dithered):
         "zero_steps": zero / step,
         "comparisons": len(points),
     }
+    if short:
+        del figures["range_ps"]
+    return figures
 
 
 def write_comparisons(path, points):
@@ -284,9 +289,10 @@ def parse(argv):
 def main(argv=None):
     args = parse(argv if argv is not None else sys.argv[1:])
     run = open_run(args.folder)
-    points, dithered = measure_tdc(run, short=bool(os.environ.get("SIGNOFF_SEED")))
+    short = bool(os.environ.get("SIGNOFF_SEED"))
+    points, dithered = measure_tdc(run, short)
     write_comparisons(run.folder / "comparisons.txt", points)
-    figures = bench_figures(points, dithered)
+    figures = bench_figures(points, dithered, short)
 
     # Runs that share this folder add to run.simulated and run.cpu before the last two figures.
     figures["sim_ns"] = run.simulated * 1e9

@@ -86,7 +86,9 @@ def test_mismatch_sample_runs_short():
     run = ModelRun()
     points, dithered = bench.measure_tdc(run, short=True)
     assert run.count == len(bench.NEAR) + 16 == len(points)
-    assert bench.bench_figures(points, dithered)["zero_ps"] == pytest.approx((run.zero + 4.5e-12) * 1e12, abs=2.0)
+    figures = bench.bench_figures(points, dithered, short=True)
+    assert figures["zero_ps"] == pytest.approx((run.zero + 4.5e-12) * 1e12, abs=2.0)
+    assert "range_ps" not in figures
 
 
 def test_survey_must_see_the_range():
