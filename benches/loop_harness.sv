@@ -1,4 +1,4 @@
-// Loop bench wrapper: register writes from the bench, optional behavioural divider and TDC.
+// Loop bench wrapper: register writes from the bench, optional behavioural divider, DCO and TDC.
 `timescale 1ps/1fs
 
 module loop_harness (
@@ -48,11 +48,12 @@ module loop_harness (
     logic        locked_logic;
     logic        lol_logic;
     logic [1:0]  dither_logic;
+    logic        tdc_clear_logic;
 
     aborot_logic dut (
         .clk_ref, .clk_retime, .rst_n, .tdc_q, .pfd_up, .pfd_dn, .pfd_sign, .dir_sense,
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .coarse(coarse_logic), .fine(fine_logic),
-        .dco_en(dco_en_logic), .dco_dir(dco_dir_logic), .div_rst_n(div_rst_n_logic), .tdc_clear,
+        .dco_en(dco_en_logic), .dco_dir(dco_dir_logic), .div_rst_n(div_rst_n_logic), .tdc_clear(tdc_clear_logic),
         .tdc_dither(dither_logic),
         .locked(locked_logic), .lol(lol_logic), .cal_fail
     );
@@ -71,6 +72,15 @@ module loop_harness (
     assign #(OUTPUT_DELAY_PS) locked    = locked_logic;
     assign #(OUTPUT_DELAY_PS) lol       = lol_logic;
     assign #(OUTPUT_DELAY_PS) dither    = dither_logic;
+
+    // TDC CLEAR
+`ifdef DIVIDED_EDGES
+    // The logic uses no comparison from before the divider release, so the TDC is held in clear until
+    // then, which spares the short loop seven conversions.
+    assign tdc_clear = tdc_clear_logic | !div_rst_n;
+`else
+    assign tdc_clear = tdc_clear_logic;
+`endif
 
     // RESET AND REGISTER WRITES
     // Reset is released before the first reference edge. The logic's synchroniser holds it over edges 0
@@ -108,6 +118,15 @@ module loop_harness (
         end
     end
     assign stop = div_out;
+`elsif DIVIDED_EDGES
+    // q1 of the divider's last stage from a DCO model, edges only, into the deck's output stage
+    dco_edges #(
+        .F_PRESET_HZ(DCO_F_PRESET_HZ), .FINE_PRESET(DCO_FINE_PRESET), .K_FINE_HZ(DCO_K_FINE_HZ),
+        .PERIOD_PS(DCO_PERIOD_PS), .START_ERROR_PS(DCO_START_ERROR_PS), .PATH_GUESS_PS(DCO_PATH_GUESS_PS)
+    ) dco (
+        .release_n(div_rst_n), .fine, .ref_pin(clk_ref), .div_pin(div_in), .q1(div_out)
+    );
+    assign stop = div_in;
 `else
     // held, so that no output change follows the divided edge
     assign div_out = 1'b0;
