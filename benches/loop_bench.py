@@ -39,11 +39,11 @@ ARBITER_MARGIN = 2.5e-9
 # The tracking part ends a counted number of cycles after the first comparison, once the flag can have
 # held over the 10 cycles that `locked` reads: the pull-in from a 6-step start to within the lock
 # threshold of 2 steps, lock_count, three edges from an error to the flag, the hold, and the edge after
-# the last one read. With the two-cycle latency and the dither off, the flag of this bench's loop at tt
-# rose 22 cycles after the first comparison (a run of 36 tracking cycles outside CI), so the pull-in is
-# 11 cycles; its waves cut after 32 tracking cycles leave the flag short of the hold. With the TDC
-# dither on, the pull-in keeps three cycles of margin over that run.
-PULL_IN_CYCLES = 14
+# the last one read. With the two-cycle latency the flag of this bench's loop at tt rose 22 cycles after
+# the first comparison with the dither off (a run of 36 tracking cycles outside CI) and 21 with the TDC
+# dither on (a run of 36, with a TDC whose zero sat 8 ps later), so the pull-in is 11 cycles and one
+# more is kept as margin.
+PULL_IN_CYCLES = 12
 FLAG_LATENCY = 3
 TRACK_CYCLES = PULL_IN_CYCLES + LOCK_COUNT + FLAG_LATENCY + HOLD_CYCLES + 1
 

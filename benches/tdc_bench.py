@@ -15,6 +15,7 @@ from aborot import measure, ringrun, tdcmeasure  # noqa: E402
 from aborot.measure import MeasureError  # noqa: E402
 from aborot.ringrun import RunError  # noqa: E402
 from aborot.tdcmeasure import K, N, REF_PERIOD, SETTINGS  # noqa: E402
+import tdc_loop  # noqa: E402
 
 DECK = "tdc.sp"
 INCLUDE = "tdc_run.inc"
@@ -154,6 +155,8 @@ def run_include(plan, lag, vdd, delays, waves):
         f"Vdither0 dither0 0 {ringrun.pwl(ringrun.bit_levels(changes, 0, vdd), CONTROL_EDGE)}",
         f".model clear_delay d_buffer(rise_delay={delays[0]:.4e} fall_delay={delays[1]:.4e} input_load=1e-15)",
         ".option method=trap",
+        # at the default trtol a comparison near zero read three codes off and the pins' difference 2 ps
+        ".options trtol=1",
         ".options klu",
         ".control",
         "set num_threads=1",
@@ -294,9 +297,22 @@ def main(argv=None):
     write_comparisons(run.folder / "comparisons.txt", points)
     figures = bench_figures(points, dithered, short)
 
-    # Runs that share this folder add to run.simulated and run.cpu before the last two figures.
-    figures["sim_ns"] = run.simulated * 1e9
-    figures["cpu_s"] = run.cpu + ringrun.cpu_self()
+    # SHORT LOOP
+    # Mismatch samples judge the zero alone. The loop starts at the measured zero, since it removes only
+    # about a tenth of an offset a cycle.
+    cpu = run.cpu
+    simulated = run.simulated
+    if not short:
+        loop = tdc_loop.short_loop(run.folder / "loop", run.folder / "header.spice", run.folder / "cells.spice",
+                                   run.vdd, figures["step_ps"] * 1e-12, figures["zero_ps"] * 1e-12)
+        figures["static_phase_error_ps"] = loop.static_phase_error_ps
+        figures["loop_mean_error_ps"] = loop.mean_error_ps
+        figures["loop_drift_ps"] = loop.drift_ps
+        cpu += loop.cpu_s
+        simulated += loop.sim_ns * 1e-9
+
+    figures["sim_ns"] = simulated * 1e9
+    figures["cpu_s"] = cpu + ringrun.cpu_self()
     for name, value in figures.items():
         print(measure.figure(name, value))
     return 0
@@ -305,6 +321,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RunError, MeasureError) as error:
+    except (RunError, MeasureError, tdc_loop.LoopError) as error:
         print(f"tdc bench: {error}", file=sys.stderr)
         sys.exit(1)
