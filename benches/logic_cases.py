@@ -14,12 +14,12 @@ BAND_WINDOW_MHZ = 7.0         # band search residual with a slow divider restart
 PHASES = 8
 
 # Each corner's plant: fine step, coarse step and TDC step. The fine and coarse steps are the dco bench's
-# measurements with the low-Vt pairs (fine step of band 16, mean coarse step). The TDC steps stand until a
-# tdc bench measures them.
+# measurements with the low-Vt pairs (fine step of band 16, mean coarse step), the TDC steps the tdc
+# bench's.
 CORNER_PLANTS = {
-    "tt": (73.9e3, 14.1e6, 9e-12),
-    "ss": (73.4e3, 15.5e6, 15e-12),
-    "ff": (71.9e3, 12.9e6, 7e-12),
+    "tt": (73.9e3, 14.1e6, 9.23e-12),
+    "ss": (73.4e3, 15.5e6, 11.85e-12),
+    "ff": (71.9e3, 12.9e6, 6.31e-12),
 }
 CORNER_SEEDS = 16
 

@@ -132,10 +132,12 @@ the entry says so and the item stands in ``signoff/pending``.
        band.
      - high
      - A 2-bit subtractive dither on START and a first-order sigma-delta on the fine code. The logic's LFSR,
-       its add-back in quarter steps and the sigma-delta are built; the dither is off at reset and stays off
-       until the TDC has its dither stage.
-     - Logic bench lock_point case (dither on around the cycle model) and the planted logic fault. The TDC's dither
-       stage, its step and the model bench's jitter are not built yet (pending).
+       its add-back in quarter steps and the sigma-delta are built. The TDC's dither stage is two PMOS
+       varactors on the clock node of the START front end, and the loop bench runs with the dither on.
+     - Logic bench lock_point case and the planted logic fault. tdc bench at tt, ss, ff and ss −40 °C
+       (own row tdc_dither_ratio, the dither step over a quarter step: 1.00, 1.00, 1.40 and 1.20). Loop bench
+       with the dither on at tt: locked, flag 21 cycles after the first comparison. The model bench's jitter
+       with both quantisers is not built yet (pending).
    * - R17
      - The acquisition gear of alpha x 4 and rho x 16 runs on the raw gain and goes unstable at 1.5 times
        nominal with two cycles of latency.
@@ -154,8 +156,9 @@ the entry says so and the item stands in ``signoff/pending``.
      - The dither stage's insertion delay on START has nothing to match it on STOP, so the loop would lock that
        much late.
      - high
-     - A copy of the dither stage held at setting 0 on STOP. Not built yet.
-     - tdc bench code k at zero time and static_phase_error (pending).
+     - A copy of the whole START front end, dither varactors included and held at setting 0, on STOP.
+     - tdc bench rows tdc_zero and static_phase_error at tt, ss, ff and ss −40 °C (zero −0.05 to +0.10 step,
+       static phase error 0.8 to 2.8 ps in the short loop).
    * - R20
      - The model starts on frequency while the transistor loop starts up to 0.2 MHz off, which gives 20 to 33 %
        of step error.
@@ -234,9 +237,10 @@ the entry says so and the item stands in ``signoff/pending``.
      - The first loop's TDC read about a step high near zero, which at ss is about the whole static phase error
        limit.
      - medium
-     - The tdc bench prints the zero crossing of code k at every corner and the cells are matched to hold it
-       within half a step. Not built yet.
-     - tdc bench (pending).
+     - The tdc bench prints where the code, with the dither running and added back as the logic does, crosses
+       k. Matched pin edges, balanced arbiter loads and the offset section hold it near zero without trim.
+     - tdc bench own rows tdc_zero and tdc_zero_cold: +0.10, +0.01, −0.05 and −0.04 step at tt, ss, ff and
+       ss −40 °C.
    * - R25
      - With the ring's own buffered phases the direction arbiter does not update at ss above about 2.1 GHz.
      - high
@@ -288,21 +292,26 @@ the entry says so and the item stands in ``signoff/pending``.
    * - R32
      - The TDC's zero rests on matching alone, with nothing to measure it under mismatch.
      - medium
-     - An own row of the zero crossing of code k in ten seeds at tt. Not built yet.
-     - tdc bench's seeds (pending).
+     - An own row of the zero in ten seeds at tt, from the survey and the dithered comparisons near zero.
+     - tdc bench own row tdc_zero_mismatch, seeds 1 to 10 at tt: SEEDS_RESULT.
    * - R33
      - The lines take their reset as a wave through all 66 cells, so ``done`` falls 8.9 to 9.4 ns after START at
        ss against a 10 ns period.
      - high
-     - Reset the cells in parallel while clear is high. Not built yet.
-     - tdc bench recovery time at every corner (pending).
+     - One resting-low node in every eight cells is pulled low while clear is high, at the same places in the
+       offset section and the first k stages, and the arbiter resets are minimum length.
+     - tdc bench own rows tdc_recovery and tdc_recovery_cold, START to the fall of done with clear from the
+       logic's cell delays: 4.21, 5.92, 3.17 and 5.95 ns at tt, ss, ff and ss −40 °C.
    * - R34
      - The TDC transfer was not monotonic with other input edges, and its zero moved by about 100 ps with the
        STOP edge's source.
      - high
-     - Front ends insensitive to the input edge rates, and a tdc bench that drives START through ref_buffer and
-       STOP through the divider's own output stage. Not built yet.
-     - tdc bench rows (pending).
+     - Each front end squares its pin's edge in two inverters, the first with a one-gate load, before an
+       edge-to-level stage of its own. The divider's output stage now matches the ref_buffer's, so both
+       pins see the same edge. The tdc bench drives START through ref_buffer and STOP through
+       ``divider_output``.
+     - tdc bench rows tdc_step, tdc_range, tdc_monotonic and their cold rows: step 9.23, 11.85, 6.31 and
+       11.44 ps, range 402, 510, 261 and 499 ps, monotonic at tt, ss, ff and ss −40 °C.
    * - R35
      - At ss, -40 C and 1.71 V the start-up margin was 0.94 (pairs 2.60 mS against a tank loss of 2.78 mS, tap
        bias 0.71 V), and the ring did not start at coarse 0 or 16. Standard-Vt pairs lose their overdrive in the

@@ -44,17 +44,17 @@ schematic runs (no block is drawn yet). Pending rows are listed with their reaso
 | duty_low_mismatch / duty_high_mismatch | the same, 10 seeds | 48 to 52 % | 49.78 to 50.68 | phases bench, seeds 1 to 10 at tt, CI run | met |
 | duty_low_cold / duty_high_cold | the same | 48 to 52 % | 50.46 to 50.83 at ss −40 °C | phases bench, CI run | met |
 | startup_margin_cold | startup.margin | ≥ 3 | 3.46 at ss −40 °C | startup bench, schematic, CI run | met |
-| tdc_step | tdc.step_ps | < 15 ps | — | — | pending: tdc bench not built |
-| tdc_range | tdc.range_ps | ≥ 250 ps | — | — | pending: tdc bench not built |
-| tdc_step_cold / tdc_range_cold | tdc.step_ps / range_ps at ss −40 °C | < 15 ps / ≥ 250 ps | — | — | pending: tdc bench not built |
-| static_phase_error | tdc.static_phase_error_ps | ≤ 20 ps | — | — | pending: tdc bench not built |
+| tdc_step | tdc.step_ps | < 15 ps | 9.23 tt, 11.85 ss, 6.31 ff | tdc bench, schematic, signoff sim of 479c9e1 | met |
+| tdc_range | tdc.range_ps | ≥ 250 ps | 402 tt, 510 ss, 261 ff | tdc bench, schematic, signoff sim of 479c9e1 | met |
+| tdc_step_cold / tdc_range_cold | tdc.step_ps / range_ps at ss −40 °C | < 15 ps / ≥ 250 ps | 11.44 ps / 499 ps | tdc bench, schematic, signoff sim of 479c9e1 | met |
+| static_phase_error | tdc.static_phase_error_ps | ≤ 20 ps | 1.10 tt, 0.80 ss, 2.79 ff | tdc bench's short loop, schematic, signoff sim of 479c9e1 | met |
 | jitter | model.jitter_rms_ps | ≤ 2.5 ps rms | — | — | pending: model bench not built |
 | bandwidth | model.bandwidth_mhz | 1.4 to 2.6 MHz | — | — | pending: model bench not built |
 | peaking | model.peaking_db | ≤ 1 dB | — | — | pending: model bench not built |
 | lock_time | model.lock_time_us | ≤ 10 us | — | — | pending: model bench not built (the logic bench's cold starts around the cycle model lock within 6.85 us with the nominal and each corner's plant) |
-| lock_typical | loop.locked | 1 | 1 (flag held, mean \|t(div) − t(ref)\| 5.83 ps over the last 10 cycles) | loop bench, schematic, tt, CI run | met |
+| lock_typical | loop.locked | 1 | 1 (flag held, mean \|t(div) − t(ref)\| 2.27 ps over the last 10 cycles, TDC dither on) | loop bench, schematic, tt, signoff sim of 2e4f26c | met |
 | model_agreement_typical | loop.step_error_pct | ≤ 20 % | — | — | pending: the loop bench does not run the model yet |
-| analog_power | loop.power_mw | ≤ 50 mW | 41.51 mW | loop bench, schematic, tt, CI run | met |
+| analog_power | loop.power_mw | ≤ 50 mW | 41.50 mW | loop bench, schematic, tt, signoff sim of 2e4f26c | met |
 | lock_settling | settle.locked | 1 | — | — | pending: settle bench not built |
 | lock_count | cycles.count | 24 | — | — | pending: cycles bench not built |
 | lock_correction | cycles.correction_ok | 1 | — | — | pending: cycles bench not built |
@@ -85,6 +85,11 @@ Rows of the project's own configuration:
 | dco_carry_kick | dco.carry_kick_fine_steps | ≤ 2 fine steps | 1.61 tt, 0.88 ss, 0.60 ff | dco bench, schematic, CI run | met at tt, ss and ff |
 | modes_fundamental | phases.fundamental | 1 | 1 at tt, ss and ff | phases bench, CI run | met |
 | modes_fundamental_mismatch | phases.fundamental, 10 seeds | 1 | 1 in every seed | phases bench, seeds 1 to 10 at tt, CI run | met |
+| tdc_zero / tdc_zero_cold | tdc.zero_steps | −0.5 to 0.5 steps | +0.10 tt, +0.01 ss, −0.05 ff, −0.04 ss −40 °C | tdc bench, schematic, signoff sim of 479c9e1 | met |
+| tdc_zero_mismatch | tdc.zero_ps, 10 seeds | −20 to 20 ps | SEEDS_ZERO | tdc bench, seeds 1 to 10 at tt, signoff sim of 479c9e1 | SEEDS_STATUS |
+| tdc_recovery / tdc_recovery_cold | tdc.recovery_ns | ≤ 7 ns | 4.21 tt, 5.92 ss, 3.17 ff, 5.95 ss −40 °C | tdc bench, schematic, signoff sim of 479c9e1 | met |
+| tdc_dither_ratio | tdc.dither_ratio | 0.5 to 1.5 | 1.00 tt, 1.00 ss, 1.40 ff, 1.20 ss −40 °C | tdc bench, schematic, signoff sim of 479c9e1 | met |
+| tdc_monotonic | tdc.monotonic | 1 | 1 at tt, ss, ff and ss −40 °C | tdc bench, schematic, signoff sim of 479c9e1 | met |
 
 Three planted faults run in CI, each a patch that signoff applies to a copy of the tree. The logic fault
 (`tests/faults/logic_dither_sign.patch`) subtracts the dither instead of adding it back, the first circuit fault
@@ -188,12 +193,12 @@ The startup bench swept over temperature at ss and 1.71 V (`signoff sim signoff/
 ## Closed loop on transistors
 
 The loop bench runs the whole analog deck as transistors at tt (`benches/loop_bench.py`, decks `loop_pre.sp`
-and `loop.sp`, 1,394 MOSFETs) with the logic in Icarus through d_cosim. Both decks run with KLU and one step
+and `loop.sp`, 1,383 MOSFETs) with the logic in Icarus through d_cosim. Both decks run with KLU and one step
 limit of 7.9937 ps, at which the trapezoidal rule runs the ring about 1.3 MHz slower than at 5 ps, so the pre-run
 and the loop share it. A limit of exactly 8 ps stalled ring runs one step short of a breakpoint.
 
 Reset is released before the first reference edge, the ring switches on at 25 ns, and the bench writes the
-coarse preset, the control word (enable, manual, clockwise, the dither off), `dir_wait`, `lock_count` (8), the
+coarse preset, the control word (enable, manual, clockwise, the TDC dither on; off in the pre-run), `dir_wait`, `lock_count` (8), the
 fine and integrator presets and `norm`, one a cycle. The manual start runs the ring in its preset band from the
 control write on. The sequencer judges the last four `dir_sense` samples of its wait; behind the two-flop
 synchroniser the first of them comes W − 4 cycles after switch-on, and the divider is released W + 2 cycles
@@ -209,38 +214,77 @@ late for a wait of 6, or when a DCO edge lies too close to the release. The loop
 the divider on another cycle or starts outside 5 to 8 TDC steps.
 
 The loop then runs from reset on the same timeline, with a reference step that puts the first compared edge
-6 TDC steps late, and ends 33 cycles after the first comparison: 11 cycles of pull-in to within 2 steps, the
-lock count of 8, three edges from an error to the flag, the 10 cycles of the hold and the edge after it. Runs of
-this bench at tt outside CI with 36 and 37 tracking cycles raised the flag 22 cycles after the first comparison,
-and their waves cut after 32 tracking cycles no longer hold it over the last 10. `locked` is 1 when the flag
-holds over the last 10 cycles, the wave runs clockwise and the mean |t(div) − t(ref)| at the TDC inputs over
-those cycles is under 20 ps.
+6 TDC steps late, and ends 34 cycles after the first comparison: 12 cycles of pull-in to within 2 steps (11 and
+one of margin), the lock count of 8, three edges from an error to the flag, the 10 cycles of the hold and the
+edge after it. Runs of this bench at tt outside CI raised the flag 22 cycles after the first comparison with the
+dither off and 21 with the TDC dither on. `locked` is 1 when the flag holds over the last 10 cycles, the wave
+runs clockwise and the mean |t(div) − t(ref)| at the TDC inputs over those cycles is under 20 ps.
 
-| figure (loop bench, schematic, tt) | CI run |
+The table gives a `signoff sim` run of 2e4f26c with the dither on. That commit's TDC still carried a trim cell
+that held its zero 8 ps late (see `doc/failures.rst`), and the run had 36 tracking cycles.
+
+| figure (loop bench, schematic, tt) | signoff sim of 2e4f26c |
 |---|---|
 | coarse code, pre-run fine code, ring there | 18, 224, 2.39791 GHz |
-| fine gain (pre-run) | 76.09 kHz a code |
+| fine gain (pre-run) | 76.07 kHz a code |
 | fine preset | 251 |
-| preset error, pre-run / measured in the loop | −0.037 / −0.028 MHz |
+| preset error, pre-run / measured in the loop | −0.037 / −0.027 MHz |
 | arbiter settling after switch-on, wait | 3.18 ns, 5 cycles |
-| release margin (nearest DCO edge to the release) | 99.5 ps |
+| release margin (nearest DCO edge to the release) | 95.2 ps |
 | start error | 6.03 steps of 9 ps, release on the pre-run's cycle |
-| flag | rose 22 cycles after the first comparison, held over the last 10 |
-| mean \|t(div) − t(ref)\|, last 10 cycles | 5.83 ps |
-| power | 41.51 mW |
-| simulated time, CPU time | 575 ns (145 of pre-run, 430 of loop), 3,481 s |
+| flag | rose 21 cycles after the first comparison, held over the last 10 |
+| mean \|t(div) − t(ref)\|, last 10 cycles | 2.27 ps |
+| power | 41.50 mW |
+| simulated time, CPU time | 605 ns (145 of pre-run, 460 of loop), 2,858 s alone on the host |
 
 ![Loop run at tt](doc/lock_transient.png)
 
-The error crosses zero at about 300 ns and is still moving at the end (−7.5 ps on the last compared cycle), as the
-integrator takes up the proportional path with its time constant of about α/ρ ≈ 190 cycles. The run is judged on
-the flag and the mean over the last 10 cycles, not on a settled value.
+The error falls from the 6-step start and is still moving at the end (about −1 ps on the last compared cycle), as
+the integrator takes up the proportional path with its time constant of about α/ρ ≈ 190 cycles. The run is
+judged on the flag and the mean over the last 10 cycles, not on a settled value.
 
-`scripts/plot_lock.py` draws the plot from a run folder of the loop bench, here the CI run above, and
+`scripts/plot_lock.py` draws the plot from a run folder of the loop bench, here the run above, and
 `make lock` runs the bench and draws it again. `make loop-beh` closes the same loop on the behavioural
 oscillator, divider and TDC in a few seconds (locked, mean error 5.1 ps), and `benches/loop_bench.py --behavioural
---swap-tdc` puts the transistor reference buffer, TDC and PFD in it. The TDC's zero sits about a step off
-(R24 in `doc/design_review.rst`), which the tdc bench will measure.
+--swap-tdc` puts the transistor reference buffer, TDC and PFD in it.
+
+## TDC
+
+The TDC (`circuits/tdc.spice`) measures e = t(div) − t(ref_clk) as a 44-bit thermometer code, with code 22 at
+zero time. Each input passes two inverters, the first of which drives one gate, so that the edge rate at the pin
+moves its delay little, and then an edge-to-level stage that sets a level on the squared rising edge and holds
+it until `tdc_clear`. A level is armed only while its input is low, so an input still high when clear falls
+cannot set it again. START runs through 22 fast cells and STOP through 22 slow cells of the offset section,
+then each through 44 stages of slow (START) and fast (STOP) cells with an arbiter at every tap: NAND latches on
+the rising taps and NOR latches on the falling ones, each with a copy of the retiming flop's D input on its
+unused side. The slow cell is 0.175 um long, which sets the step. `done` rises six slow cells after the last
+stage.
+
+The dither stage is a pair of PMOS varactors on the START front end's squared edge, of one and two units, which
+delay START by about a quarter and a half of a step when their bits are high. The STOP front end carries the
+same varactors held at setting 0. While clear is high, one resting-low node in every eight cells is pulled low,
+at the same places in the offset section and in the first 22 stages, and the arbiters reset through minimum
+devices, so `done` falls about 1 ns after clear rises at every corner.
+
+The loop settles where the code, with the dither added back, crosses 22, which is the middle of code 22. The
+tdc bench (`benches/tdc_bench.py`, deck `benches/tdc.sp`) drives START through the transistor ref_buffer from a
+300 ps source through 50 Ω and STOP through the divider's own output stage (`divider_output`), with the loop
+deck's loads on both pins and on every q bit, and clear following `done` through the logic's cell delays from
+the kit's Liberty tables. It runs 36 comparisons a corner with a free step between edges at `trtol=1`: a survey
+over ±4 ns, inputs at the range's ends, and four inputs near zero at each dither setting. A mismatch sample runs
+24. Then a short loop (`benches/tdc_loop.py`) closes the transistor ref_buffer, divider output stage, TDC and
+PFD around the logic and a DCO model fitted from a 24 ns ring run, which gives the divided edges alone, and
+takes the mean error over its last 10 of 24 cycles as the static phase error.
+
+| figure (tdc bench, schematic, signoff sim of 479c9e1) | tt | ss | ff | ss −40 °C |
+|---|---|---|---|---|
+| step | 9.23 ps | 11.85 ps | 6.31 ps | 11.44 ps |
+| range | 402 ps | 510 ps | 261 ps | 499 ps |
+| zero with the dither running | +0.90 ps | +0.06 ps | −0.29 ps | −0.44 ps |
+| dither step over a quarter step | 1.00 | 1.00 | 1.40 | 1.20 |
+| START to the fall of done | 4.21 ns | 5.92 ns | 3.17 ns | 5.95 ns |
+| static phase error (signed mean, short loop) | +1.10 ps | +0.80 ps | −2.79 ps | −1.52 ps |
+| simulated time, CPU time | 635 ns, 328 s | 635 ns, 282 s | 635 ns, 327 s | 635 ns, 338 s |
 
 ## Logic
 
@@ -258,7 +302,7 @@ cycles. With α and ρ the gains in fine codes per TDC step and I the integrator
 α and ρ are the register values scaled by norm/256, and by 3 and 9 during the acquisition gear. The two
 comparisons after a divider release are dropped, and so is a comparison still in the pipeline when the divider
 restarts. The dither is a 16-bit Fibonacci LFSR (x¹⁶ + x¹⁴ + x¹³ + x¹¹ + 1) loaded with 16'hACE1 in reset. It is
-off at reset, because the TDC has no dither stage yet: control bit 4 turns it on, the LFSR then shifts on every
+off at reset: control bit 4 turns it on, the LFSR then shifts on every
 `clk_ref` edge, and its two low bits leave on the falling edge as `tdc_dither`, so each setting delays the START
 edge that follows.
 
@@ -350,13 +394,13 @@ of the netlist that signoff hands the bench, and the rest of the model takes its
 | lock_point | manual start with the dither on, 2000 cycles: mean error in the middle of code K, and `tdc_dither` follows the LFSR |
 
 The corner plants take the fine step of band 16 and the mean coarse step that the dco bench measured in the CI
-run named below. Their TDC steps stand until a tdc bench measures them.
+run named below, and the TDC step that the tdc bench measured (table above).
 
 | plant | fine step | coarse step | TDC step (range) |
 |---|---|---|---|
-| tt | 73.9 kHz | 14.1 MHz | 9 ps (±198 ps) |
-| ss | 73.4 kHz | 15.5 MHz | 15 ps (±330 ps) |
-| ff | 71.9 kHz | 12.9 MHz | 7 ps (±154 ps) |
+| tt | 73.9 kHz | 14.1 MHz | 9.23 ps (±203 ps) |
+| ss | 73.4 kHz | 15.5 MHz | 11.85 ps (±261 ps) |
+| ff | 71.9 kHz | 12.9 MHz | 6.31 ps (±139 ps) |
 
 A divider restart lands anywhere in one DCO period, from −117 to +300 ps with the nominal restart latency, and a
 band on target drifts by nothing, so at ff and tt every restart of that band can fall beyond the TDC range. The
@@ -392,12 +436,12 @@ run outside CI).
 | dir_sampler, dir_load (×6) | circuits/dir_sampler.spice, circuits/dir_load.spice | 30, 4 |
 | divider, divider_load (×7) | circuits/divider.spice, circuits/divider_load.spice | 59, 2 |
 | ref_buffer | circuits/ref_buffer.spice | 4 |
-| tdc | circuits/tdc.spice | 744 (two kit flip-flops in the front end) |
+| tdc | circuits/tdc.spice | 733 |
 | pfd | circuits/pfd.spice | 106 (kit flip-flops and gates) |
 | ring and analog levels | circuits/aborot_ring.spice, circuits/aborot_analog.spice | |
 | logic | rtl/aborot_logic.sv and its parts | |
 
-The loop deck holds 1,394 MOSFETs (`tests/test_deck_size.py`, limit 1,400). The retiming flops run inside
+The loop deck holds 1,383 MOSFETs (`tests/test_deck_size.py`, limit 1,400). The retiming flops run inside
 the logic there, and each data-path load is a capacitor equal to the measured clkbuf_4 input (1.71 fF) plus
 20 fF of wire.
 
