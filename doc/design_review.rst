@@ -293,7 +293,7 @@ the entry says so and the item stands in ``signoff/pending``.
      - The TDC's zero rests on matching alone, with nothing to measure it under mismatch.
      - medium
      - An own row of the zero in ten seeds at tt, from the survey and the dithered comparisons near zero.
-     - tdc bench own row tdc_zero_mismatch, seeds 1 to 10 at tt: SEEDS_RESULT.
+     - tdc bench own row tdc_zero_mismatch, seeds 1 to 10 at tt (signoff sim of 479c9e1): −10.9 to +22.8 ps, σ 11.5 ps, with seeds 2 and 4 outside ±20 ps. Missed and pending.
    * - R33
      - The lines take their reset as a wave through all 66 cells, so ``done`` falls 8.9 to 9.4 ns after START at
        ss against a 10 ns period.

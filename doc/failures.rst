@@ -305,6 +305,12 @@ Trim toward the wrong zero
    trim cell was taken out. The step from k - 1 to k now sits about half a step before zero time, and the
    loop's zero near it.
 
+Zero spread under mismatch
+   In ten mismatch seeds at tt the zero with the dither running spread from −10.9 to +22.8 ps (σ 11.5 ps), and two
+   seeds lay beyond 20 ps. Each input's path to the stage that decides code k runs through 44 cells and a front
+   end of near-minimum devices, and the dither varactors' step ranged from none to twice its size. This is open;
+   larger cells in the offset section and the first stages, or a zero trim, are the candidates.
+
 Logic
 -----
 

@@ -86,7 +86,7 @@ Rows of the project's own configuration:
 | modes_fundamental | phases.fundamental | 1 | 1 at tt, ss and ff | phases bench, CI run | met |
 | modes_fundamental_mismatch | phases.fundamental, 10 seeds | 1 | 1 in every seed | phases bench, seeds 1 to 10 at tt, CI run | met |
 | tdc_zero / tdc_zero_cold | tdc.zero_steps | −0.5 to 0.5 steps | +0.10 tt, +0.01 ss, −0.05 ff, −0.04 ss −40 °C | tdc bench, schematic, signoff sim of 479c9e1 | met |
-| tdc_zero_mismatch | tdc.zero_ps, 10 seeds | −20 to 20 ps | SEEDS_ZERO | tdc bench, seeds 1 to 10 at tt, signoff sim of 479c9e1 | SEEDS_STATUS |
+| tdc_zero_mismatch | tdc.zero_ps, 10 seeds | −20 to 20 ps | −10.9 to +22.8 ps (σ 11.5 ps), seeds 2 and 4 outside | tdc bench, seeds 1 to 10 at tt, signoff sim of 479c9e1 | missed, pending |
 | tdc_recovery / tdc_recovery_cold | tdc.recovery_ns | ≤ 7 ns | 4.21 tt, 5.92 ss, 3.17 ff, 5.95 ss −40 °C | tdc bench, schematic, signoff sim of 479c9e1 | met |
 | tdc_dither_ratio | tdc.dither_ratio | 0.5 to 1.5 | 1.00 tt, 1.00 ss, 1.40 ff, 1.20 ss −40 °C | tdc bench, schematic, signoff sim of 479c9e1 | met |
 | tdc_monotonic | tdc.monotonic | 1 | 1 at tt, ss, ff and ss −40 °C | tdc bench, schematic, signoff sim of 479c9e1 | met |
