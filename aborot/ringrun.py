@@ -41,23 +41,29 @@ def ngspice_errors(log):
             or "timestep too small" in line.lower() or "could not find a valid modelname" in line.lower()]
 
 
+def bench_folder(folder, header, netlist, vdd):
+    """`folder` with the kit header and the project's cells in it as header.spice and cells.spice."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not header or not netlist:
+        header, netlist = standalone_files(folder, vdd)
+    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        if not Path(source).is_file():
+            raise RunError(f"{source} is missing")
+        target = folder / name
+        if not target.exists() or not target.samefile(source):
+            shutil.copy(source, target)
+    return folder
+
+
 class RingRun:
     """One bench's folder: header, cells, the ring level and the deck; counts ngspice's CPU time."""
 
     def __init__(self, folder, header, netlist, vdd):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
+        self.folder = bench_folder(folder, header, netlist, vdd)
         self.vdd = vdd
         self.cpu = 0.0
         self.simulated = 0.0
-        if not header or not netlist:
-            header, netlist = standalone_files(self.folder, vdd)
-        for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
-            if not Path(source).is_file():
-                raise RunError(f"{source} is missing")
-            target = self.folder / name
-            if not target.exists() or not target.samefile(source):
-                shutil.copy(source, target)
         (self.folder / "levels.spice").write_text((ROOT / "circuits" / "aborot_ring.spice").read_text())
         shutil.copy(ROOT / "benches" / DECK, self.folder / DECK)
 
@@ -117,7 +123,7 @@ def code_sources(prefix, changes, bits, vdd):
     return [f"V{prefix}{bit} {prefix}{bit} 0 {pwl(bit_levels(changes, bit, vdd))}" for bit in range(bits)]
 
 
-def control_block(stop, max_step, vectors, waves, method="trap", trtol=None):
+def control_block(stop, max_step, vectors, waves, method="trap", trtol=None, first_step=1e-12):
     """Transient of `stop` s at steps of at most `max_step`, KLU, one thread; writes the vectors to `waves`.
     `trtol` tightens ngspice's truncation-error control (default 7)."""
     if method not in ("trap", "gear"):
@@ -132,7 +138,7 @@ def control_block(stop, max_step, vectors, waves, method="trap", trtol=None):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(vectors),
-        f"tran 1p {stop:.6e} 0 {max_step:.3e}",
+        f"tran {first_step * 1e12:g}p {stop:.6e} 0 {max_step:.3e}",
         f"wrdata {waves} " + " ".join(vectors),
         ".endc",
         "",

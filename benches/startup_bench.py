@@ -155,17 +155,8 @@ def corner_q():
 
 def run_deck(folder):
     """Run the deck in `folder` with the kit header and cells from signoff, or at tt outside it."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        header, netlist = ringrun.standalone_files(folder, float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
-        if not Path(source).is_file():
-            raise RunError(f"{source} is missing")
-        target = folder / name
-        if not target.exists() or not target.samefile(source):
-            shutil.copy(source, target)
+    folder = ringrun.bench_folder(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"),
+                                  float(os.environ.get("SIGNOFF_VDD", "1.8")))
     shutil.copy(ROOT / "benches" / DECK, folder / DECK)
     results = folder / RESULTS
     if results.exists():

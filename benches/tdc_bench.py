@@ -154,20 +154,9 @@ def run_include(plan, lag, vdd, delays, waves):
         f"Vdither1 dither1 0 {ringrun.pwl(ringrun.bit_levels(changes, 1, vdd), CONTROL_EDGE)}",
         f"Vdither0 dither0 0 {ringrun.pwl(ringrun.bit_levels(changes, 0, vdd), CONTROL_EDGE)}",
         f".model clear_delay d_buffer(rise_delay={delays[0]:.4e} fall_delay={delays[1]:.4e} input_load=1e-15)",
-        ".option method=trap",
-        # at the default trtol a comparison near zero read three codes off and the pins' difference 2 ps
-        ".options trtol=1",
-        ".options klu",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(VECTORS),
-        f"tran 20p {stop:.6e} 0 {MAX_STEP:.3e}",
-        f"wrdata {waves} " + " ".join(VECTORS),
-        ".endc",
-        "",
     ]
+    # at the default trtol a comparison near zero read three codes off and the pins' difference 2 ps
+    lines += ringrun.control_block(stop, MAX_STEP, VECTORS, waves, trtol=1, first_step=20e-12)
     return "\n".join(lines), stop
 
 
@@ -177,21 +166,12 @@ class Run:
     """The bench's folder, its header and cells, and the CPU time and simulated time of its runs."""
 
     def __init__(self, folder, header, netlist, vdd, delays):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
+        self.folder = ringrun.bench_folder(folder, header, netlist, vdd)
         self.vdd = vdd
         self.delays = delays
         self.cpu = 0.0
         self.simulated = 0.0
         self.count = 0
-        if not header or not netlist:
-            header, netlist = ringrun.standalone_files(self.folder, vdd)
-        for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
-            if not Path(source).is_file():
-                raise RunError(f"{source} is missing")
-            target = self.folder / name
-            if not target.exists() or not target.samefile(source):
-                shutil.copy(source, target)
         shutil.copy(ROOT / "benches" / DECK, self.folder / DECK)
 
     def comparisons(self, name, plan, lag):

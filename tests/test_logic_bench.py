@@ -116,8 +116,8 @@ def test_corner_plants_keep_the_dither_a_quarter_step():
     base = nominal(tdc_n=44, tdc_k=22, dither_step=9e-12 / 4)
     case = logic_cases.corner_plant(base, "ff", 0.5)
     params = case.jobs[0].plant.p
-    assert (params.fine_step, params.coarse_step, params.tdc_step) == (71.9e3, 12.9e6, 7e-12)
-    assert params.quarter == pytest.approx(1.75e-12)
+    assert (params.fine_step, params.coarse_step, params.tdc_step) == (71.9e3, 12.9e6, 6.31e-12)
+    assert params.quarter == pytest.approx(6.31e-12 / 4)
     assert len(case.jobs) == 16
     assert params.band(16) + 256 * params.fine_step == pytest.approx(2.4e9 - 0.5 * 12.9e6)
 

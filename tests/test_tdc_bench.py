@@ -173,6 +173,7 @@ def test_include_places_edges_and_settings():
             assert np.interp(ref, times, values) == pytest.approx(VDD * ((setting >> bit) & 1))
     assert "set num_threads=1" in include
     assert re.search(r"^tran 20p \S+ 0 2\.000e-09$", include, re.MULTILINE)
+    assert re.search(r"^\.option method=trap trtol=1$", include, re.MULTILINE)
     assert "rise_delay=7.0000e-10 fall_delay=7.4000e-10" in include
 
 
