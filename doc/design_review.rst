@@ -134,9 +134,9 @@ the entry says so and the item stands in ``signoff/pending``.
      - A 2-bit subtractive dither on START and a first-order sigma-delta on the fine code. The logic's LFSR,
        its add-back in quarter steps and the sigma-delta are built. The TDC's dither stage is two PMOS
        varactors on the clock node of the START front end, and the loop bench runs with the dither on.
-     - Logic bench lock_point case and the planted logic fault. tdc bench at tt, ss, ff and ss −40 °C
+     - Logic bench lock_point case and the planted logic fault. tdc bench at tt, ss, ff and ss −40 °C in the CI run of 45eb6bb
        (own row tdc_dither_ratio, the dither step over a quarter step: 1.00, 1.00, 1.40 and 1.20). Loop bench
-       with the dither on at tt: locked, flag 21 cycles after the first comparison. The model bench's jitter
+       with the dither on at tt in the same run: locked, flag 21 cycles after the first comparison. The model bench's jitter
        with both quantisers is not built yet (pending).
    * - R17
      - The acquisition gear of alpha x 4 and rho x 16 runs on the raw gain and goes unstable at 1.5 times
@@ -158,7 +158,7 @@ the entry says so and the item stands in ``signoff/pending``.
      - high
      - A copy of the whole START front end, dither varactors included and held at setting 0, on STOP.
      - tdc bench rows tdc_zero and static_phase_error at tt, ss, ff and ss −40 °C (zero −0.05 to +0.10 step,
-       static phase error 0.8 to 2.8 ps in the short loop).
+       static phase error 0.8 to 2.8 ps in the short loop, CI run of 45eb6bb).
    * - R20
      - The model starts on frequency while the transistor loop starts up to 0.2 MHz off, which gives 20 to 33 %
        of step error.
@@ -240,7 +240,7 @@ the entry says so and the item stands in ``signoff/pending``.
      - The tdc bench prints where the code, with the dither running and added back as the logic does, crosses
        k. Matched pin edges, balanced arbiter loads and the offset section hold it near zero without trim.
      - tdc bench own rows tdc_zero and tdc_zero_cold: +0.10, +0.01, −0.05 and −0.04 step at tt, ss, ff and
-       ss −40 °C.
+       ss −40 °C (CI run of 45eb6bb).
    * - R25
      - With the ring's own buffered phases the direction arbiter does not update at ss above about 2.1 GHz.
      - high
@@ -293,7 +293,7 @@ the entry says so and the item stands in ``signoff/pending``.
      - The TDC's zero rests on matching alone, with nothing to measure it under mismatch.
      - medium
      - An own row of the zero in ten seeds at tt, from the survey and the dithered comparisons near zero.
-     - tdc bench own row tdc_zero_mismatch, seeds 1 to 10 at tt (signoff sim of 479c9e1): −10.9 to +22.8 ps, σ 11.5 ps, with seeds 2 and 4 outside ±20 ps. Missed and pending.
+     - tdc bench own row tdc_zero_mismatch, seeds 1 to 10 at tt (CI run of 45eb6bb): −10.9 to +22.8 ps, σ 11.5 ps, with seeds 2 and 4 outside ±20 ps. Missed and pending.
    * - R33
      - The lines take their reset as a wave through all 66 cells, so ``done`` falls 8.9 to 9.4 ns after START at
        ss against a 10 ns period.
@@ -301,7 +301,7 @@ the entry says so and the item stands in ``signoff/pending``.
      - One resting-low node in every eight cells is pulled low while clear is high, at the same places in the
        offset section and the first k stages, and the arbiter resets are minimum length.
      - tdc bench own rows tdc_recovery and tdc_recovery_cold, START to the fall of done with clear from the
-       logic's cell delays: 4.21, 5.92, 3.17 and 5.95 ns at tt, ss, ff and ss −40 °C.
+       logic's cell delays: 4.21, 5.92, 3.17 and 5.95 ns at tt, ss, ff and ss −40 °C (CI run of 45eb6bb).
    * - R34
      - The TDC transfer was not monotonic with other input edges, and its zero moved by about 100 ps with the
        STOP edge's source.
@@ -311,7 +311,7 @@ the entry says so and the item stands in ``signoff/pending``.
        pins see the same edge. The tdc bench drives START through ref_buffer and STOP through
        ``divider_output``.
      - tdc bench rows tdc_step, tdc_range, tdc_monotonic and their cold rows: step 9.23, 11.85, 6.31 and
-       11.44 ps, range 402, 510, 261 and 499 ps, monotonic at tt, ss, ff and ss −40 °C.
+       11.44 ps, range 402, 510, 261 and 499 ps, monotonic at tt, ss, ff and ss −40 °C (CI run of 45eb6bb).
    * - R35
      - At ss, -40 C and 1.71 V the start-up margin was 0.94 (pairs 2.60 mS against a tank loss of 2.78 mS, tap
        bias 0.71 V), and the ring did not start at coarse 0 or 16. Standard-Vt pairs lose their overdrive in the

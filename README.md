@@ -30,9 +30,9 @@ schematic runs (no block is drawn yet). Pending rows are listed with their reaso
 | range_low | dco.f_low_ghz | ≤ 2.34 GHz | 2.153 tt, 2.107 ss, 2.183 ff | dco bench, schematic, CI run | met |
 | range_high | dco.f_high_ghz | ≥ 2.46 GHz | 2.640 tt, 2.640 ss, 2.631 ff | dco bench, schematic, CI run | met |
 | band_overlap | dco.band_overlap | ≥ 1/3 step | 1.65 tt, 1.34 ss, 1.77 ff | dco bench, schematic, CI run | met |
-| phase_spacing | phases.spacing_error_ps | ≤ 4 ps | 0.21 tt, 0.26 ss, 0.16 ff | phases bench, schematic, CI run | met |
+| phase_spacing | phases.spacing_error_ps | ≤ 4 ps | 0.20 tt, 0.28 ss, 0.16 ff | phases bench, schematic, CI run | met |
 | phase_spacing_mismatch | phases.spacing_error_ps, 10 seeds | ≤ 4 ps | 0.58 to 2.03 | phases bench, seeds 1 to 10 at tt, CI run | met |
-| phase_spacing_cold | phases.spacing_error_ps | ≤ 4 ps | 0.20 at ss −40 °C | phases bench, schematic, CI run | met |
+| phase_spacing_cold | phases.spacing_error_ps | ≤ 4 ps | 0.19 at ss −40 °C | phases bench, schematic, CI run | met |
 | direction | phases.clockwise | 1 | 1 at tt, ss and ff | phases bench, CI run | met |
 | direction_mismatch | phases.clockwise, 10 seeds | 1 | 1 in every seed | phases bench, CI run | met |
 | direction_cold | phases.clockwise | 1 | 1 at ss −40 °C | phases bench, CI run | met |
@@ -40,21 +40,21 @@ schematic runs (no block is drawn yet). Pending rows are listed with their reaso
 | direction_sense_mismatch | phases.sense_ok, 10 seeds | 1 | 1 in every seed | phases bench, CI run | met |
 | direction_sense_cold | phases.sense_ok | 1 | 1 at ss −40 °C | phases bench, CI run | met |
 | modes_fundamental_cold | phases.fundamental | 1 | 1 at ss −40 °C | phases bench, CI run | met |
-| duty_low / duty_high | phases.duty_min_pct / duty_max_pct | 48 to 52 % | 50.08 to 50.33 tt, 49.98 to 50.31 ss, 49.89 to 50.13 ff | phases bench, CI run | met |
+| duty_low / duty_high | phases.duty_min_pct / duty_max_pct | 48 to 52 % | 50.08 to 50.33 tt, 49.98 to 50.30 ss, 49.89 to 50.12 ff | phases bench, CI run | met |
 | duty_low_mismatch / duty_high_mismatch | the same, 10 seeds | 48 to 52 % | 49.78 to 50.68 | phases bench, seeds 1 to 10 at tt, CI run | met |
 | duty_low_cold / duty_high_cold | the same | 48 to 52 % | 50.46 to 50.83 at ss −40 °C | phases bench, CI run | met |
 | startup_margin_cold | startup.margin | ≥ 3 | 3.46 at ss −40 °C | startup bench, schematic, CI run | met |
-| tdc_step | tdc.step_ps | < 15 ps | 9.23 tt, 11.85 ss, 6.31 ff | tdc bench, schematic, signoff sim of 479c9e1 | met |
-| tdc_range | tdc.range_ps | ≥ 250 ps | 402 tt, 510 ss, 261 ff | tdc bench, schematic, signoff sim of 479c9e1 | met |
-| tdc_step_cold / tdc_range_cold | tdc.step_ps / range_ps at ss −40 °C | < 15 ps / ≥ 250 ps | 11.44 ps / 499 ps | tdc bench, schematic, signoff sim of 479c9e1 | met |
-| static_phase_error | tdc.static_phase_error_ps | ≤ 20 ps | 1.10 tt, 0.80 ss, 2.79 ff | tdc bench's short loop, schematic, signoff sim of 479c9e1 | met |
+| tdc_step | tdc.step_ps | < 15 ps | 9.23 tt, 11.85 ss, 6.31 ff | tdc bench, schematic, CI run of 45eb6bb | met |
+| tdc_range | tdc.range_ps | ≥ 250 ps | 402 tt, 510 ss, 261 ff | tdc bench, schematic, CI run of 45eb6bb | met |
+| tdc_step_cold / tdc_range_cold | tdc.step_ps / range_ps at ss −40 °C | < 15 ps / ≥ 250 ps | 11.44 ps / 499 ps | tdc bench, schematic, CI run of 45eb6bb | met |
+| static_phase_error | tdc.static_phase_error_ps | ≤ 20 ps | 1.10 tt, 0.80 ss, 2.79 ff | tdc bench's short loop, schematic, CI run of 45eb6bb | met |
 | jitter | model.jitter_rms_ps | ≤ 2.5 ps rms | — | — | pending: model bench not built |
 | bandwidth | model.bandwidth_mhz | 1.4 to 2.6 MHz | — | — | pending: model bench not built |
 | peaking | model.peaking_db | ≤ 1 dB | — | — | pending: model bench not built |
 | lock_time | model.lock_time_us | ≤ 10 us | — | — | pending: model bench not built (the logic bench's cold starts around the cycle model lock within 6.85 us with the nominal and each corner's plant) |
-| lock_typical | loop.locked | 1 | 1 (flag held, mean \|t(div) − t(ref)\| 2.27 ps over the last 10 cycles, TDC dither on) | loop bench, schematic, tt, signoff sim of 2e4f26c | met |
+| lock_typical | loop.locked | 1 | 1 (flag held, mean \|t(div) − t(ref)\| 3.90 ps over the last 10 cycles, TDC dither on) | loop bench, schematic, tt, CI run of 45eb6bb | met |
 | model_agreement_typical | loop.step_error_pct | ≤ 20 % | — | — | pending: the loop bench does not run the model yet |
-| analog_power | loop.power_mw | ≤ 50 mW | 41.50 mW | loop bench, schematic, tt, signoff sim of 2e4f26c | met |
+| analog_power | loop.power_mw | ≤ 50 mW | 41.49 mW | loop bench, schematic, tt, CI run of 45eb6bb | met |
 | lock_settling | settle.locked | 1 | — | — | pending: settle bench not built |
 | lock_count | cycles.count | 24 | — | — | pending: cycles bench not built |
 | lock_correction | cycles.correction_ok | 1 | — | — | pending: cycles bench not built |
@@ -80,16 +80,16 @@ Rows of the project's own configuration:
 | arbiter_clockwise_steady | arbiter.q_clockwise_max_v | −0.18 to 0.18 V | under 1 mV | arbiter bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
 | arbiter_counter_steady | arbiter.q_counter_min_v | ≥ 1.53 V | 1.80, 1.71, 1.89 V | arbiter bench, schematic, tt ss ff, CI run | met at tt, ss and ff |
 | ring_startup_margin | startup.margin | ≥ 3 | 10.27 tt, 5.60 ss, 18.15 ff | startup bench, schematic, CI run | met at tt, ss and ff |
-| dco_drift | dco.drift_fine_steps | ≤ 0.25 fine steps | 0.005 tt, 0.019 ss, 0.000004 ff | dco bench, schematic, CI run | met at tt, ss and ff |
-| dco_carry_ratio_min / dco_carry_ratio_max | dco.carry_ratio_min / carry_ratio_max | 0.5 to 1.5 | 1.11 to 1.27 tt, 1.00 to 1.22 ss, 0.99 to 1.13 ff | dco bench, schematic, CI run | met at tt, ss and ff |
-| dco_carry_kick | dco.carry_kick_fine_steps | ≤ 2 fine steps | 1.61 tt, 0.88 ss, 0.60 ff | dco bench, schematic, CI run | met at tt, ss and ff |
+| dco_drift | dco.drift_fine_steps | ≤ 0.25 fine steps | 0.005 tt, 0.019 ss, 0.000001 ff | dco bench, schematic, CI run | met at tt, ss and ff |
+| dco_carry_ratio_min / dco_carry_ratio_max | dco.carry_ratio_min / carry_ratio_max | 0.5 to 1.5 | 1.11 to 1.27 tt, 1.00 to 1.22 ss, 0.99 to 1.14 ff | dco bench, schematic, CI run | met at tt, ss and ff |
+| dco_carry_kick | dco.carry_kick_fine_steps | ≤ 2 fine steps | 1.61 tt, 0.88 ss, 0.57 ff | dco bench, schematic, CI run | met at tt, ss and ff |
 | modes_fundamental | phases.fundamental | 1 | 1 at tt, ss and ff | phases bench, CI run | met |
 | modes_fundamental_mismatch | phases.fundamental, 10 seeds | 1 | 1 in every seed | phases bench, seeds 1 to 10 at tt, CI run | met |
-| tdc_zero / tdc_zero_cold | tdc.zero_steps | −0.5 to 0.5 steps | +0.10 tt, +0.01 ss, −0.05 ff, −0.04 ss −40 °C | tdc bench, schematic, signoff sim of 479c9e1 | met |
-| tdc_zero_mismatch | tdc.zero_ps, 10 seeds | −20 to 20 ps | −10.9 to +22.8 ps (σ 11.5 ps), seeds 2 and 4 outside | tdc bench, seeds 1 to 10 at tt, signoff sim of 479c9e1 | missed, pending |
-| tdc_recovery / tdc_recovery_cold | tdc.recovery_ns | ≤ 7 ns | 4.21 tt, 5.92 ss, 3.17 ff, 5.95 ss −40 °C | tdc bench, schematic, signoff sim of 479c9e1 | met |
-| tdc_dither_ratio | tdc.dither_ratio | 0.5 to 1.5 | 1.00 tt, 1.00 ss, 1.40 ff, 1.20 ss −40 °C | tdc bench, schematic, signoff sim of 479c9e1 | met |
-| tdc_monotonic | tdc.monotonic | 1 | 1 at tt, ss, ff and ss −40 °C | tdc bench, schematic, signoff sim of 479c9e1 | met |
+| tdc_zero / tdc_zero_cold | tdc.zero_steps | −0.5 to 0.5 steps | +0.10 tt, +0.01 ss, −0.05 ff, −0.04 ss −40 °C | tdc bench, schematic, CI run of 45eb6bb | met |
+| tdc_zero_mismatch | tdc.zero_ps, 10 seeds | −20 to 20 ps | −10.9 to +22.8 ps (σ 11.5 ps), seeds 2 and 4 outside | tdc bench, seeds 1 to 10 at tt, CI run of 45eb6bb | missed, pending |
+| tdc_recovery / tdc_recovery_cold | tdc.recovery_ns | ≤ 7 ns | 4.21 tt, 5.92 ss, 3.17 ff, 5.95 ss −40 °C | tdc bench, schematic, CI run of 45eb6bb | met |
+| tdc_dither_ratio | tdc.dither_ratio | 0.5 to 1.5 | 1.00 tt, 1.00 ss, 1.40 ff, 1.20 ss −40 °C | tdc bench, schematic, CI run of 45eb6bb | met |
+| tdc_monotonic | tdc.monotonic | 1 | 1 at tt, ss, ff and ss −40 °C | tdc bench, schematic, CI run of 45eb6bb | met |
 
 Three planted faults run in CI, each a patch that signoff applies to a copy of the tree. The logic fault
 (`tests/faults/logic_dither_sign.patch`) subtracts the dither instead of adding it back, the first circuit fault
@@ -220,10 +220,7 @@ edge after it. Runs of this bench at tt outside CI raised the flag 22 cycles aft
 dither off and 21 with the TDC dither on. `locked` is 1 when the flag holds over the last 10 cycles, the wave
 runs clockwise and the mean |t(div) − t(ref)| at the TDC inputs over those cycles is under 20 ps.
 
-The table gives a `signoff sim` run of 2e4f26c with the dither on. That commit's TDC still carried a trim cell
-that held its zero 8 ps late (see `doc/failures.rst`), and the run had 36 tracking cycles.
-
-| figure (loop bench, schematic, tt) | signoff sim of 2e4f26c |
+| figure (loop bench, schematic, tt) | CI run of 45eb6bb |
 |---|---|
 | coarse code, pre-run fine code, ring there | 18, 224, 2.39791 GHz |
 | fine gain (pre-run) | 76.07 kHz a code |
@@ -231,16 +228,15 @@ that held its zero 8 ps late (see `doc/failures.rst`), and the run had 36 tracki
 | preset error, pre-run / measured in the loop | −0.037 / −0.027 MHz |
 | arbiter settling after switch-on, wait | 3.18 ns, 5 cycles |
 | release margin (nearest DCO edge to the release) | 95.2 ps |
-| start error | 6.03 steps of 9 ps, release on the pre-run's cycle |
+| start error | 6.02 steps of 9 ps, release on the pre-run's cycle |
 | flag | rose 21 cycles after the first comparison, held over the last 10 |
-| mean \|t(div) − t(ref)\|, last 10 cycles | 2.27 ps |
-| power | 41.50 mW |
-| simulated time, CPU time | 605 ns (145 of pre-run, 460 of loop), 2,858 s alone on the host |
+| mean \|t(div) − t(ref)\|, last 10 cycles | 3.90 ps |
+| power | 41.49 mW |
+| simulated time, CPU time | 585 ns (145 of pre-run, 440 of loop), 2,527 s |
 
 ![Loop run at tt](doc/lock_transient.png)
 
-The error falls from the 6-step start and is still moving at the end (about −1 ps on the last compared cycle), as
-the integrator takes up the proportional path with its time constant of about α/ρ ≈ 190 cycles. The run is
+The error falls from the 6-step start and is still moving at the end, as the integrator takes up the proportional path with its time constant of about α/ρ ≈ 190 cycles. The run is
 judged on the flag and the mean over the last 10 cycles, not on a settled value.
 
 `scripts/plot_lock.py` draws the plot from a run folder of the loop bench, here the run above, and
@@ -276,7 +272,7 @@ over ±4 ns, inputs at the range's ends, and four inputs near zero at each dithe
 PFD around the logic and a DCO model fitted from a 24 ns ring run, which gives the divided edges alone, and
 takes the mean error over its last 10 of 24 cycles as the static phase error.
 
-| figure (tdc bench, schematic, signoff sim of 479c9e1) | tt | ss | ff | ss −40 °C |
+| figure (tdc bench, schematic, CI run of 45eb6bb) | tt | ss | ff | ss −40 °C |
 |---|---|---|---|---|
 | step | 9.23 ps | 11.85 ps | 6.31 ps | 11.44 ps |
 | range | 402 ps | 510 ps | 261 ps | 499 ps |
@@ -284,7 +280,7 @@ takes the mean error over its last 10 of 24 cycles as the static phase error.
 | dither step over a quarter step | 1.00 | 1.00 | 1.40 | 1.20 |
 | START to the fall of done | 4.21 ns | 5.92 ns | 3.17 ns | 5.95 ns |
 | static phase error (signed mean, short loop) | +1.10 ps | +0.80 ps | −2.79 ps | −1.52 ps |
-| simulated time, CPU time | 635 ns, 328 s | 635 ns, 282 s | 635 ns, 327 s | 635 ns, 338 s |
+| simulated time, CPU time | 635 ns, 332 s | 635 ns, 325 s | 635 ns, 339 s | 635 ns, 346 s |
 
 ## Logic
 
@@ -467,32 +463,28 @@ The Python environment is a virtual environment with numpy, scipy, control, pyte
 
 signoff runs the benches side by side on 8 cores, in the order of the specification's rows, and the faults after
 every bench. The closed-loop rows come first, so the loop bench starts at once. The figures below come from one
-run of `.ci/run` on a clean clone with an empty HOME (commit 5b13597, started 04:08), the same run that the
-figures above come from.
+run of `.ci/run` on a clean clone with an empty HOME (commit 45eb6bb, started 17:32). The figures in the tables
+above that say "CI run" come from the same run.
 
 | bench | corner | simulated ns | CPU s |
 |---|---|---|---|
-| loop | tt | 575 | 3,481 |
-| dco | tt, ss, ff | 486 each | 601, 640, 2,036 |
-| phases | tt, ss, ff, ss −40 °C | 176 each | 133, 131, 170, 135 (CI run of 1be1732, 20 ns starts) |
-| phases | seeds 1 to 10 at tt | 176 each | 125 to 153 (CI run of 1be1732, 20 ns starts) |
-| startup | tt, ss, ff, ss −40 °C | an operating point and one AC point | 3.3, 3.2, 7.9, 3.1 |
-| logic | no corner | 2,359,720 (235,972 reference cycles in the cycle model) | 21.0 |
-| pfd_sign | tt, ss, ff | 70 each | 25.3, 19.1, 24.2 |
-| arbiter | tt, ss, ff | 15 each | 7.2, 8.0, 9.0 |
+| loop | tt | 585 | 2,527 |
+| dco | tt, ss, ff | 486 each | 474, 487, 1,559 |
+| phases | tt, ss, ff, ss −40 °C | 176 each | 182, 188, 260, 164 |
+| phases | seeds 1 to 10 at tt | 176 each | 152 to 190 |
+| tdc | tt, ss, ff, ss −40 °C | 635 each | 332, 325, 339, 346 |
+| tdc | seeds 1 to 10 at tt | 250 each | 105 to 152 |
+| startup | tt, ss, ff, ss −40 °C | an operating point and one AC point | 2.0, 1.9, 5.5, 2.0 |
+| logic | no corner | 2,359,720 (235,972 reference cycles in the cycle model) | 20.8 |
+| pfd_sign | tt, ss, ff | 70 each | 18.8, 19.3, 22.5 |
+| arbiter | tt, ss, ff | 15 each | 5.1, 4.6, 5.8 |
 
-The whole of `.ci/run` took 3,643 s (61 minutes) on 8 cores: the build and 212 tests, then signoff's spec stage in
-3,527 s and the three faults in 69 s. The loop bench sets the wall time: its run of 59 minutes started with the
-spec stage, and every other bench had finished after about 35 minutes. The benches' CPU adds up to about
-11,000 s. The CPU times were taken with up to eight runs at once. Three figures are over the run-time plan,
-and `signoff/pending` lists them. The loop bench took 3,481 CPU s against its 45 minutes (2,527 s in the CI run
-before the low-Vt pairs and the new fine bank, with the same 575 simulated ns; the cause has not been
-examined). The dco bench took 2,036 CPU s at ff against its 10 minutes, because it runs with `trtol=1` there.
-The phases bench took more than its 4 minutes at most corners and seeds.
-A second clean-clone run of `.ci/run` on commit eeeb6e0 (the same circuits, the loop's time-out raised to 90
-minutes and the logic bench's plants from the dco figures above) also ended SIGNOFF OPEN with the same 38 of 56
-spec items. It took 4,202 s (70 minutes), with the loop bench at 4,014 CPU s and the dco bench at 2,253 CPU s
-at ff.
+The whole of `.ci/run` took 2,627 s (44 minutes) on 8 cores: the build and 284 tests, then signoff's spec stage in
+2,534 s and the three faults in 40 s. The loop bench sets the wall time. The CPU times were taken with up to
+eight runs at once. Two figures are over the run-time plan, and `signoff/pending` lists them: the dco bench at ff
+(1,559 CPU s against 10 minutes, because it runs with `trtol=1` there) and the phases bench at ff (260 CPU s
+against 4 minutes). The loop bench's 2,527 CPU s are inside its 45 minutes here, but earlier CI runs took
+3,481 and 4,014 CPU s, so its time-out stays at 90 minutes.
 
 ## Documents
 
