@@ -95,6 +95,19 @@ class BenchError(RuntimeError):
     pass
 
 
+def compile_harness(folder, presets, defines=(), models=()):
+    """loop_harness.vvp in `folder` from the harness, the behavioural `models` and the RTL, with `presets`
+    as loop_presets.vh."""
+    (Path(folder) / "loop_presets.vh").write_text(presets)
+    sources = [str(ROOT / "benches" / "loop_harness.sv")] + [str(ROOT / "benches" / name) for name in models]
+    sources += sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    command = ["iverilog", "-g2012", "-o", "loop_harness.vvp", "-I", "."]
+    command += [f"-D{name}" for name in defines] + sources
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
+
+
 # RUN FOLDER
 
 class Run:
@@ -113,13 +126,7 @@ class Run:
         (self.folder / "levels.spice").write_text("".join(p.read_text() for p in levels))
 
     def compile_harness(self, presets, defines=()):
-        (self.folder / "loop_presets.vh").write_text(presets)
-        sources = [str(ROOT / "benches" / "loop_harness.sv")] + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-        command = ["iverilog", "-g2012", "-o", "loop_harness.vvp", "-I", "."]
-        command += [f"-D{name}" for name in defines] + sources
-        result = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
+        compile_harness(self.folder, presets, defines)
 
     def ngspice(self, deck, include_name, include_text, log_name):
         shutil.copy(ROOT / "benches" / deck, self.folder / deck)

@@ -333,18 +333,7 @@ def loop_include(vdd, rise, fall, start_error, cycles=CYCLES):
         f"Vref ref_source 0 PWL({loop_bench.reference_pwl(vdd, cycles)})",
         f"Vgrid grid 0 PWL({grid_pwl([grid_window(start_error)])})",
         "Rgrid grid 0 1e6",
-        ".option method=trap",
-        ".options klu",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(LOOP_VECTORS),
-        f"tran {TSTEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-        "wrdata loop_waves.txt " + " ".join(LOOP_VECTORS),
-        ".endc",
-        "",
-    ])
+    ] + ringrun.control_block(stop, MAX_STEP, LOOP_VECTORS, "loop_waves.txt", first_step=TSTEP))
 
 
 def children_cpu():
@@ -355,13 +344,11 @@ def children_cpu():
 def run_loop(folder, vdd, norm, k_fine, start_error, rise, fall, path_guess, cycles=CYCLES):
     """Compile the harness with the DCO model and run the loop deck; returns its waves."""
     folder = Path(folder)
-    (folder / "loop_presets.vh").write_text(presets(norm, k_fine, start_error, path_guess))
-    sources = [ROOT / "benches" / "loop_harness.sv", ROOT / "benches" / "dco_edges.sv"]
-    sources += sorted((ROOT / "rtl").glob("*.sv"))
-    command = ["iverilog", "-g2012", "-DDIVIDED_EDGES", "-I", ".", "-o", "loop_harness.vvp"]
-    result = subprocess.run(command + [str(p) for p in sources], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise LoopError("iverilog failed:\n" + result.stdout + result.stderr)
+    try:
+        loop_bench.compile_harness(folder, presets(norm, k_fine, start_error, path_guess), ("DIVIDED_EDGES",),
+                                   ("dco_edges.sv",))
+    except loop_bench.BenchError as error:
+        raise LoopError(str(error)) from error
 
     shutil.copy(ROOT / "benches" / "tdc_loop.sp", folder / "tdc_loop.sp")
     (folder / "tdc_loop_run.inc").write_text(loop_include(vdd, rise, fall, start_error, cycles))
