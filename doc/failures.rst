@@ -301,13 +301,14 @@ Trim toward the wrong zero
    With the loads matched, the code stepped from k - 1 to k 0.4 to 0.7 step before zero time at tt, ss and ff.
    A first START cell of 0.165 um length in the offset section moved that transition to zero. The loop, however,
    settles where the code with the dither added back crosses k, which is the middle of code k, so the short
-   loop then held the divided edge 4 to 10 ps late and the tdc bench read that zero 0.6 to 0.8 step late. The
+   loop then held the divided edge 4 to 10 ps late and the tdc bench read that zero 0.6 to 0.8 step late
+   (``signoff sim`` runs of both on 2e4f26c at tt, ss and ff, schematic). The
    trim cell was taken out. The step from k - 1 to k now sits about half a step before zero time, and the
    loop's zero near it.
 
 Zero spread under mismatch
-   In ten mismatch seeds at tt the zero with the dither running spread from −10.9 to +22.8 ps (σ 11.5 ps), and two
-   seeds lay beyond 20 ps. Each input's path to the stage that decides code k runs through 44 cells and a front
+   In ten mismatch seeds at tt (tdc bench, CI run of 45eb6bb, schematic) the zero with the dither running spread
+   from −10.9 to +22.8 ps (σ 11.5 ps), and two seeds lay beyond 20 ps. Each input's path to the stage that decides code k runs through 44 cells and a front
    end of near-minimum devices, and the dither varactors' step ranged from none to twice its size. This is open;
    larger cells in the offset section and the first stages, or a zero trim, are the candidates.
 

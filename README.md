@@ -216,8 +216,8 @@ the divider on another cycle or starts outside 5 to 8 TDC steps.
 The loop then runs from reset on the same timeline, with a reference step that puts the first compared edge
 6 TDC steps late, and ends 34 cycles after the first comparison: 12 cycles of pull-in to within 2 steps (11 and
 one of margin), the lock count of 8, three edges from an error to the flag, the 10 cycles of the hold and the
-edge after it. Runs of this bench at tt outside CI raised the flag 22 cycles after the first comparison with the
-dither off and 21 with the TDC dither on. `locked` is 1 when the flag holds over the last 10 cycles, the wave
+edge after it. Runs of this bench at tt outside CI (schematic) raised the flag 22 cycles after the first
+comparison with the dither off and 21 with the TDC dither on (`signoff sim` of 2e4f26c). `locked` is 1 when the flag holds over the last 10 cycles, the wave
 runs clockwise and the mean |t(div) − t(ref)| at the TDC inputs over those cycles is under 20 ps.
 
 | figure (loop bench, schematic, tt) | CI run of 45eb6bb |
