@@ -45,13 +45,16 @@ class Job:
     """One closed-loop run from the release of reset.
 
     `writes` holds (edge, address, data): the logic registers each write on that clk_ref edge,
-    counted from 0 at the first edge after rst_n rises.
+    counted from 0 at the first edge after rst_n rises. `reads` holds (edge, address): the bus
+    addresses that register over that edge in place of status, and the trace's rdata holds it after
+    the edge.
     """
 
     plant: Plant
     cycles: int
     writes: list = field(default_factory=list)
     reset_cycles: int = 4
+    reads: list = field(default_factory=list)
 
 
 @dataclass
@@ -77,6 +80,7 @@ class Trace:
     dir_fault: np.ndarray
     restarts: np.ndarray
     t_ref: float
+    rdata: np.ndarray | None = None   # bus read data after each edge, whichever register it addressed
 
     def first(self, flag):
         """First cycle on which an array of this trace is nonzero, or None."""
@@ -137,6 +141,10 @@ def run(jobs, folder, rtl=None):
         edges = [edge for edge, _, _ in job.writes]
         if len(set(edges)) != len(edges) or any(not 0 <= edge < job.cycles for edge in edges):
             raise CosimError(f"writes on edges {edges} in a run of {job.cycles} cycles")
+        reads = [edge for edge, _ in job.reads]
+        if len(set(reads)) != len(reads) or set(reads) & set(edges) or \
+                any(not 0 <= edge < job.cycles for edge in reads):
+            raise CosimError(f"reads on edges {reads} beside writes on {edges} in a run of {job.cycles} cycles")
 
     runner = build(folder, jobs[0].plant.p, rtl)
     for stale in folder.glob("trace_*.npz"):
@@ -227,7 +235,7 @@ def cold_start_lock_times(params, folder, phases=8, positions=(0.0, 0.25, 0.5, 0
 # SIMULATOR SIDE
 
 COLUMNS = ("code", "coarse", "fine", "dco_en", "dco_dir", "div_rst_n", "dither", "pfd_sign", "dir_sense",
-           "locked", "lol", "cal_fail", "status", "state", "dir_fault", "restarts")
+           "locked", "lol", "cal_fail", "status", "state", "dir_fault", "restarts", "rdata")
 
 
 def unpack(value):
@@ -256,12 +264,13 @@ async def run_job(dut, job, period_ps):
     plant = job.plant
     n = plant.p.tdc_n
     writes = {edge: (address, data) for edge, address, data in job.writes}
+    reads = dict(job.reads)
 
     # reset, with the bus parked on status
     dut.drive.value = pack(n, 0, 0, 0, 0, 0, 0)
     for _ in range(job.reset_cycles):
         await Timer(period_ps, "ps")
-    we, address, data = (1, *writes[0]) if 0 in writes else (0, STATUS, 0)
+    we, address, data = (1, *writes[0]) if 0 in writes else (0, reads.get(0, STATUS), 0)
     dut.drive.value = pack(n, 0, 0, 0, 0, 0, 1, we, address, data)
 
     rows = []
@@ -297,7 +306,7 @@ async def run_job(dut, job, period_ps):
         if k + 1 in writes:
             we, address, data = 1, *writes[k + 1]
         else:
-            we, address, data = 0, STATUS, 0
+            we, address, data = 0, reads.get(k + 1, STATUS), 0
         drive.value = pack(n, result.code, result.pfd_up, result.pfd_dn, result.pfd_sign,
                            result.dir_sense, 1, we, address, data)
         status_valid = address == STATUS
@@ -305,7 +314,7 @@ async def run_job(dut, job, period_ps):
         errors.append(result.error)
         frequencies.append(result.frequency)
         rows.append((result.code, coarse, fine, dco_en, dco_dir, div_rst_n, dither, result.pfd_sign,
-                     result.dir_sense, locked, lol, cal_fail, status, state, dir_fault, restarts))
+                     result.dir_sense, locked, lol, cal_fail, status, state, dir_fault, restarts, rdata))
 
     table = np.array(rows, dtype=np.int64).reshape(job.cycles, len(COLUMNS))
     columns = {name: table[:, index].copy() for index, name in enumerate(COLUMNS)}
