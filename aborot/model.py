@@ -776,8 +776,10 @@ def loop_figures(params, filter_params=FilterParams(dither=True), cycles=2 ** 16
 
 # LOCK TIME
 
-LOCK_PHASES = 8
-LOCK_CYCLES = 1200
+# Sixteen phases at five positions of 1,500 cycles is 120,000 cycles, about 15 CPU s in Icarus. A start
+# that locks at the 10 us limit then still has 5 us to show that the flag holds.
+LOCK_PHASES = 16
+LOCK_CYCLES = 1500
 CONTROL_ENABLE = 0b00001
 CONTROL_DITHER = 0b10000
 
@@ -786,7 +788,8 @@ def lock_time_us(params, folder, phases=LOCK_PHASES, cycles=LOCK_CYCLES, dither=
     """Worst lock time in us of the logic (Icarus) against the model from the release of reset.
 
     The starts take `phases` starting phases across the period at each band position of 0, 1/4, 1/2, 3/4
-    and 1 coarse step; a start that has not locked by the end of its `cycles` makes the result inf.
+    and 1 coarse step; a start that has not locked by the end of its `cycles` makes the result inf. The
+    first write switches the dither on, as in operation.
     """
     from aborot import cosim
 
@@ -795,7 +798,33 @@ def lock_time_us(params, folder, phases=LOCK_PHASES, cycles=LOCK_CYCLES, dither=
     check(params)
     control_word = CONTROL_ENABLE | (CONTROL_DITHER if dither else 0)
     writes = cosim.sequential_writes([(cosim.CONTROL, control_word)]) if dither else ()
-    times = cosim.cold_start_lock_times(params, folder, phases=phases, cycles=cycles, writes=writes)
-    if times.size == 0 or np.isnan(times).any():
+    return worst_lock_us(cosim.cold_start_lock_times(params, folder, phases=phases, cycles=cycles, writes=writes))
+
+
+def worst_lock_us(times):
+    """The longest of a set of lock times in seconds, in us; inf when any start did not lock (nan)."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise ValueError("no lock times")
+    if np.isnan(times).any():
         return math.inf
     return float(np.max(times) * 1e6)
+
+
+# PHASE-NOISE RECORD
+
+def phase_noise_record(figures, run):
+    """loop_figures' spectra and jitter as the JSON that scripts/plot_phase_noise.py draws; nan is null."""
+    spectra = figures["spectra"]
+
+    def values(array):
+        return [None if not math.isfinite(value) else float(value) for value in np.asarray(array, dtype=float)]
+
+    return {
+        "run": run,
+        "carrier_hz": float(spectra["carrier_hz"]),
+        "frequency_hz": values(spectra["frequency_hz"]),
+        "dbc_hz": {label: values(curve) for label, curve in spectra["dbc_hz"].items()},
+        "jitter_ps": {"total": float(figures["jitter_rms_ps"]),
+                      **{label: float(value) for label, value in figures["jitter_by_source"].items()}},
+    }
