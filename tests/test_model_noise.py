@@ -98,18 +98,18 @@ def test_white_sequence_integrates_to_its_rms():
     rng = np.random.default_rng(5)
     sequence = rng.normal(0.0, 1e-12, 2 ** 16)
     f, psd = model.phase_psd(sequence, 100e6)
-    assert model.integrated_jitter(f, psd) == pytest.approx(1e-12 * math.sqrt(1 - 10e3 / 50e6), rel=0.03)
+    assert model.integrated_jitter(f, psd) * 1e12 == pytest.approx(math.sqrt(1 - 10e3 / 50e6), rel=0.03)
     # a tone of 2 ps peak at 1 MHz is 1.41 ps rms
     tone = 2e-12 * np.sin(2 * math.pi * 1e6 * np.arange(2 ** 16) / 100e6)
     f, psd = model.phase_psd(tone, 100e6)
-    assert model.integrated_jitter(f, psd) == pytest.approx(2e-12 / math.sqrt(2), rel=0.03)
+    assert model.integrated_jitter(f, psd) * 1e12 == pytest.approx(2 / math.sqrt(2), rel=0.03)
 
 
 def test_dco_jitter_gives_its_phase_noise():
     # an open random walk of the per-cycle size reads -100 dBc/Hz at 1 MHz; twice the size reads -94
     params = nominal()
     size = model.dco_jitter_for(-100, 1e6, params)
-    assert size == pytest.approx(0.4167e-12, rel=1e-3)
+    assert size * 1e12 == pytest.approx(0.4167, rel=1e-3)
     walk = np.cumsum(np.random.default_rng(2).normal(0.0, size, 2 ** 16))
     f, psd = model.phase_psd(walk, params.f_ref)
     near = (f > 0.8e6) & (f < 1.25e6)
@@ -129,8 +129,8 @@ def test_a_white_source_through_the_loop_gives_the_linear_jitter(source, name, s
         return model.integrated_jitter(*model.phase_psd(output[2048:], plant.f_ref))
 
     quantisation = run(params)
-    alone = math.sqrt(run(params.with_changes(**{name: size})) ** 2 - quantisation ** 2)
-    expected = model.linear_jitter(params, filter_params, filter_params.norm, source, size)
+    alone = math.sqrt(run(params.with_changes(**{name: size})) ** 2 - quantisation ** 2) * 1e12
+    expected = model.linear_jitter(params, filter_params, filter_params.norm, source, size) * 1e12
     assert alone == pytest.approx(expected, rel=0.1)
     assert not alone == pytest.approx(2 * expected, rel=0.1)
     assert not alone == pytest.approx(expected / 2, rel=0.1)
@@ -148,7 +148,7 @@ def test_loop_figures_shares_follow_the_linear_transfer(figures):
     filter_params = FilterParams(norm=result["norm"])
     for source, name in model.SOURCES.items():
         expected = model.linear_jitter(params, filter_params, result["norm"], source, getattr(params, name))
-        assert result["jitter_by_source"][source] * 1e-12 == pytest.approx(expected, rel=0.1), source
+        assert result["jitter_by_source"][source] == pytest.approx(expected * 1e12, rel=0.1), source
     shares = sum(value ** 2 for value in result["jitter_by_source"].values())
     assert result["jitter_rms_ps"] ** 2 == pytest.approx(shares, rel=0.2)
     assert result["jitter_by_source"]["quantisation"] < result["jitter_rms_ps"]
@@ -179,11 +179,11 @@ def test_spur_of_a_step_in_mid_cycle():
     # whose first harmonic is delta T / (pi^2 f)
     delta, period, target = 1e6, 10e-9, 2.4e9
     ramp = 2.4e9 + delta * np.arange(200)
-    expected = delta * period / (math.pi ** 2 * target)
-    assert model.reference_spur(ramp, period, period / 2, target) == pytest.approx(expected, rel=1e-3)
-    assert model.reference_spur(ramp[::-1], period, period / 2, target) == pytest.approx(expected, rel=1e-3)
-    assert model.reference_spur(ramp, period, 0.0, target) < expected * 1e-6
-    assert model.reference_spur(np.full(200, 2.4e9), period, period / 2, target) < expected * 1e-6
+    expected = delta * period / (math.pi ** 2 * target) * 1e12
+    assert model.reference_spur(ramp, period, period / 2, target) * 1e12 == pytest.approx(expected, rel=1e-3)
+    assert model.reference_spur(ramp[::-1], period, period / 2, target) * 1e12 == pytest.approx(expected, rel=1e-3)
+    assert model.reference_spur(ramp, period, 0.0, target) * 1e12 < expected * 1e-6
+    assert model.reference_spur(np.full(200, 2.4e9), period, period / 2, target) * 1e12 < expected * 1e-6
 
 
 def test_spur_rejection_in_dbc():
