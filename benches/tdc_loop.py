@@ -47,7 +47,8 @@ FIT_SETTLED_SHARE = 0.02
 
 # LOOP RUN
 # Reset is released before the first reference edge. The logic leaves reset after edge 1, and the bench
-# writes the control word (enable, manual, clockwise, dither on), dir_wait = 4 and norm on edges 2 to 4;
+# writes the control word (enable, manual, clockwise, dither on), dir_wait = 4 and norm on edges 2 to 4,
+# and a settling run lock_count on edge 5;
 # the fine and integrator presets keep their reset value of 256, where the DCO model runs at exactly
 # 2.4 GHz. The sequencer judges its wait on edge 7 and releases the divider on edge 8. The model's first
 # divided edge (edge 9) measures the path from q1 to the div pin, and edge 10 is the first comparison
@@ -57,7 +58,7 @@ CYCLES = 24
 CONTROL = 0b10011
 DIR_WAIT = 4
 RUN_TAIL = 1e-9
-WRITE_ADDRESSES = {"control": 0, "dir_wait": 11, "norm": 7}
+WRITE_ADDRESSES = {"control": 0, "dir_wait": 11, "norm": 7, "lock_count": 8}
 
 # The error of the first compared edge moves the fine code after the third, through the retiming
 # register, the error register and the filter, so the first three compared edges show only the start
@@ -290,9 +291,11 @@ def model_path(rise, path):
     return COSIM_DELAY + rise / 2 + path
 
 
-def presets(norm, k_fine, start_error, path_guess):
+def presets(norm, k_fine, start_error, path_guess, lock_count=None):
     writes = [(WRITE_ADDRESSES["control"], CONTROL), (WRITE_ADDRESSES["dir_wait"], DIR_WAIT),
               (WRITE_ADDRESSES["norm"], norm)]
+    if lock_count is not None:
+        writes.append((WRITE_ADDRESSES["lock_count"], lock_count))
     text = loop_bench.presets_vh(writes)
     text += "\n".join([f"localparam real DCO_F_PRESET_HZ = {F_TARGET:.6e};",
                        "localparam int DCO_FINE_PRESET = 256;",
@@ -326,14 +329,14 @@ def grid_pwl(windows, step=GRID_STEP, level=1e-3):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def loop_include(vdd, rise, fall, start_error, cycles=CYCLES):
+def loop_include(vdd, rise, fall, start_error, cycles=CYCLES, vectors=LOOP_VECTORS):
     stop = run_stop(cycles)
     return "\n".join([
         f".param q1_rise={rise:.4e} q1_fall={fall:.4e}",
         f"Vref ref_source 0 PWL({loop_bench.reference_pwl(vdd, cycles)})",
         f"Vgrid grid 0 PWL({grid_pwl([grid_window(start_error)])})",
         "Rgrid grid 0 1e6",
-    ] + ringrun.control_block(stop, MAX_STEP, LOOP_VECTORS, "loop_waves.txt", first_step=TSTEP))
+    ] + ringrun.control_block(stop, MAX_STEP, vectors, "loop_waves.txt", first_step=TSTEP))
 
 
 def children_cpu():
@@ -341,17 +344,18 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_loop(folder, vdd, norm, k_fine, start_error, rise, fall, path_guess, cycles=CYCLES):
+def run_loop(folder, vdd, norm, k_fine, start_error, rise, fall, path_guess, cycles=CYCLES, lock_count=None,
+             vectors=LOOP_VECTORS):
     """Compile the harness with the DCO model and run the loop deck; returns its waves."""
     folder = Path(folder)
     try:
-        loop_bench.compile_harness(folder, presets(norm, k_fine, start_error, path_guess), ("DIVIDED_EDGES",),
-                                   ("dco_edges.sv",))
+        loop_bench.compile_harness(folder, presets(norm, k_fine, start_error, path_guess, lock_count),
+                                   ("DIVIDED_EDGES",), ("dco_edges.sv",))
     except loop_bench.BenchError as error:
         raise LoopError(str(error)) from error
 
     shutil.copy(ROOT / "benches" / "tdc_loop.sp", folder / "tdc_loop.sp")
-    (folder / "tdc_loop_run.inc").write_text(loop_include(vdd, rise, fall, start_error, cycles))
+    (folder / "tdc_loop_run.inc").write_text(loop_include(vdd, rise, fall, start_error, cycles, vectors))
     waves = folder / "loop_waves.txt"
     if waves.exists():
         waves.unlink()
@@ -364,10 +368,11 @@ def run_loop(folder, vdd, norm, k_fine, start_error, rise, fall, path_guess, cyc
     return waves, reversals(log)
 
 
-def loop_figures(waves, vdd, start_error, spans=()):
-    """Errors, codes and the static phase error from the loop's waves; refused when an input of the logic
-    changes inside a time reversal span."""
-    data = measure.read_wrdata(waves, LOOP_VECTORS)
+def loop_waves(waves, vdd, start_error, spans=(), vectors=LOOP_VECTORS):
+    """The loop's waves, its compared reference edges, their errors and the codes that came out; refused
+    when an input of the logic changes inside a time reversal span, when the calibration cycle's crossings
+    fall outside the grid, or when the first compared edge misses its start."""
+    data = measure.read_wrdata(waves, vectors)
     t = data["time"]
     events = np.concatenate([measure.crossings(t, data[name], vdd / 2, edge)
                              for name in COSIM_INPUTS for edge in ("rise", "fall")])
@@ -396,6 +401,13 @@ def loop_figures(waves, vdd, start_error, spans=()):
     samples = samples[samples < t[-1]]
     bits = [data[f"v(k{bit})"] for bit in range(5, -1, -1)]
     codes = codes_at(t, bits, samples, vdd)
+    return data, compared, errors, codes
+
+
+def loop_figures(waves, vdd, start_error, spans=()):
+    """Errors, codes and the static phase error from the loop's waves; refused when an input of the logic
+    changes inside a time reversal span."""
+    _, _, errors, codes = loop_waves(waves, vdd, start_error, spans)
     magnitude, mean, drift = static_error(errors)
     return magnitude, mean, drift, errors, codes
 

@@ -90,4 +90,7 @@ adrive [ d_divrst d_clear d_dith1 d_dith0 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 ] [ div_
 + k5 k4 k3 k2 k1 k0 ] drive
 adivider [ d_divout ] [ div_q1 ] q1_drive
 
+* lock flag, read by the settling runs
+aflag [ d_locked ] [ locked ] drive
+
 .end
