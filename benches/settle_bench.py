@@ -41,13 +41,13 @@ COMPARED = MAX_COMPARISONS - len(STEP_PLAN) - 1
 CYCLES = FIRST_COMPARED + COMPARED
 
 # STARTS
-# Errors of the first compared edge in TDC steps at the corner. The start inside the range sits in the
-# middle of 5 to 8 steps. The two beyond it lie half the half-width outside, 33 steps either way: the
-# first five or so comparisons then read a saturated code, so the loop moves on the PFD's held sign
-# alone, and the start stays outside the range for any step error of the four-input fit. That is 305 ps
-# at tt, 390 ps at ss and 210 ps at ff, within the span of about one DCO period over which a divider
-# restart lands.
-STARTS = {"inside": 6.5, "early": -1.5 * K, "late": 1.5 * K}
+# Errors of the first compared edge in TDC steps at the corner. The start inside the range is the loop
+# bench's 6 steps, which stays inside 5 to 8 for a step error of the four-input fit up to a sixth. The
+# two beyond it lie half the half-width outside, 33 steps either way: the first nine comparisons then
+# read a saturated code, so the loop moves on the PFD's held sign alone, and the start stays outside the
+# range for any step error of the fit. That is about 300 ps at tt, 390 ps at ss and 210 ps at ff, within
+# the span of about one DCO period over which a divider restart lands.
+STARTS = {"inside": loop_bench.START_STEPS, "early": -1.5 * K, "late": 1.5 * K}
 BENCH_NAMES = {"inside": "settle", "early": "settle_early", "late": "settle_late"}
 START_RANGE = loop_bench.START_RANGE
 
