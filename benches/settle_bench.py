@@ -13,7 +13,7 @@ for folder in (ROOT, ROOT / "benches"):
 import loop_bench  # noqa: E402
 import tdc_bench  # noqa: E402
 import tdc_loop  # noqa: E402
-from aborot import measure, ringrun  # noqa: E402
+from aborot import measure, ringrun, tdcmeasure  # noqa: E402
 from aborot.measure import MeasureError  # noqa: E402
 from aborot.ringrun import RunError  # noqa: E402
 from aborot.tdcmeasure import K, N  # noqa: E402
@@ -64,6 +64,25 @@ def survey_step(points):
     """TDC step in seconds from the unsaturated comparisons of the step plan."""
     slope, _ = tdc_bench.survey_line(points)
     return 1.0 / slope
+
+
+def decoded_codes(data, compared, vdd, n=N):
+    """The logic's code of each compared cycle: the q word where done rises after its edge, through the
+    thermometer decode's bubble correction. The last cycle, whose done comes after the end of the run,
+    gives none."""
+    t = data["time"]
+    rises = measure.crossings(t, data["v(done)"], vdd / 2, "rise")
+    codes = []
+    for index, edge in enumerate(compared):
+        end = compared[index + 1] if index + 1 < len(compared) else t[-1]
+        rise = rises[(rises > edge) & (rises < end)]
+        if rise.size == 0 and index + 1 == len(compared):
+            break
+        if rise.size != 1:
+            raise SettleError(f"done rose {rise.size} times after the compared edge at {edge * 1e9:.3f} ns")
+        levels = [np.interp(rise[0], t, data[f"v(q{bit})"]) for bit in range(n)]
+        codes.append(tdcmeasure.decode(tdcmeasure.word_bits(levels, vdd), n))
+    return np.array(codes, dtype=int)
 
 
 def leading_saturated(codes, n=N):
@@ -161,7 +180,10 @@ def settle(folder, header, netlist, vdd, delays, start):
     waves, spans = tdc_loop.run_loop(ring.folder, vdd, norm, k_fine, start_error, rise, fall,
                                      tdc_loop.model_path(rise, path), CYCLES, LOCK_COUNT, VECTORS)
     loop_cpu = tdc_loop.children_cpu() - before
-    data, compared, errors, codes = tdc_loop.loop_waves(waves, vdd, start_error, spans, VECTORS)
+    # The code lines carry the monitor's count of ones, which an isolated bubble moves, so the start is
+    # judged on the code that the logic decodes.
+    data, compared, errors, _ = tdc_loop.loop_waves(waves, vdd, start_error, spans, VECTORS)
+    codes = decoded_codes(data, compared, vdd)
     np.savetxt(ring.folder / "phase_errors.txt",
                np.column_stack([compared[:codes.size], errors[:codes.size], codes]), header="t_ref error code")
 
