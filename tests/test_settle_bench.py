@@ -227,3 +227,63 @@ def test_loop_waves_refuse_waves_without_the_flag(tmp_path):
     np.savetxt(tmp_path / "w.txt", data, header=" ".join(names), comments="")
     with pytest.raises(MeasureError, match="v\\(locked\\) missing"):
         tdc_loop.loop_waves(tmp_path / "w.txt", VDD, 0.0, (), bench.VECTORS)
+
+
+# DECODED CODES
+
+def word_waves(words, done_after=4e-9, last_done=True):
+    """Waves of done and the q lines: one conversion after each compared edge, its word held from 1 ns
+    before done rises until done falls."""
+    time = np.arange(0, COMPARED[len(words) - 1] + (8e-9 if last_done else 1e-9), 20e-12)
+    data = {"time": time, "v(done)": np.zeros_like(time)}
+    lines = np.zeros((N, time.size))
+    for index, word in enumerate(words):
+        if index + 1 == len(words) and not last_done:
+            break
+        rise = COMPARED[index] + done_after
+        data["v(done)"][(time >= rise) & (time < rise + 2e-9)] = VDD
+        held = (time >= rise - 1e-9) & (time < rise + 2e-9)
+        for bit in range(N):
+            lines[bit, held] = VDD * word[bit]
+    for bit in range(N):
+        data[f"v(q{bit})"] = lines[bit]
+    return data
+
+
+def thermometer(code, bubbles=()):
+    word = [int(bit < code) for bit in range(N)]
+    for bit in bubbles:
+        word[bit] = 1 - word[bit]
+    return word
+
+
+def test_decoded_codes_remove_isolated_bubbles():
+    # at ss a far early STOP left q6 and q14 high, which the monitor counted as code 2
+    words = [thermometer(0, (6, 14)), thermometer(0, (6, 14)), thermometer(30, (36,)), thermometer(22, (10,)),
+             thermometer(44)]
+    compared = COMPARED[:5]
+    codes = bench.decoded_codes(word_waves(words), compared, VDD)
+    assert list(codes) == [0, 0, 30, 22, 44]
+    assert bench.leading_saturated(codes) == 2
+
+
+def test_decoded_codes_leave_out_only_a_last_cycle_without_done():
+    words = [thermometer(28), thermometer(26), thermometer(25)]
+    compared = COMPARED[:3]
+    assert list(bench.decoded_codes(word_waves(words, last_done=False), compared, VDD)) == [28, 26]
+    data = word_waves(words)
+    data["v(done)"][(data["time"] > COMPARED[1]) & (data["time"] < COMPARED[2])] = 0.0
+    with pytest.raises(SettleError, match="done rose 0 times"):
+        bench.decoded_codes(data, compared, VDD)
+
+
+def test_decoded_codes_refuse_a_missing_or_garbled_line():
+    words = [thermometer(28), thermometer(26)]
+    data = word_waves(words)
+    del data["v(q17)"]
+    with pytest.raises(KeyError):
+        bench.decoded_codes(data, COMPARED[:2], VDD)
+    data = word_waves(words)
+    data["v(q3)"][:] = np.nan
+    with pytest.raises(MeasureError):
+        bench.decoded_codes(data, COMPARED[:2], VDD)
