@@ -194,6 +194,9 @@ def settle(folder, header, netlist, vdd, delays, start):
         "fine_gain_khz": k_fine / 1e3,
         "norm": norm,
         "comparisons": tdc.count + 1 + compared.size,
+        "step_cpu_s": tdc.cpu,
+        "fit_cpu_s": ring.cpu,
+        "loop_cpu_s": loop_cpu,
     })
     if figures["comparisons"] > MAX_COMPARISONS:
         raise SettleError(f"{figures['comparisons']} comparisons, over {MAX_COMPARISONS} a start")
