@@ -446,3 +446,24 @@ def track(params, cycles, coarse=16, fine=256, integrator=None, filter_params=Fi
         loop.edge(comparison.code, comparison.pfd_sign, div_rst_n, gear, gear and k == gear_cycles - 1)
         div_rst_n = 1
     return Track(np.array(errors), np.array(codes), np.array(fines), np.array(integrators))
+
+
+# AGREEMENT
+
+def agreement_pct(model_errors, transistor_errors):
+    """RMS of the model's phase errors less the transistors', over the RMS of the transistors', in %.
+
+    Both sequences hold the same compared edges in the same order; a missing or non-finite entry, or a
+    transistor sequence of zero RMS, is refused.
+    """
+    model_errors = np.asarray(model_errors, dtype=float)
+    transistor_errors = np.asarray(transistor_errors, dtype=float)
+    if model_errors.ndim != 1 or model_errors.shape != transistor_errors.shape or model_errors.size == 0:
+        raise ValueError(f"sequences of {model_errors.shape} and {transistor_errors.shape} entries do not pair up")
+    if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(transistor_errors))):
+        raise ValueError("a phase error is not a number")
+    reference = math.sqrt(float(np.mean(transistor_errors ** 2)))
+    if reference == 0.0:
+        raise ValueError("the transistor sequence has no RMS to compare with")
+    difference = math.sqrt(float(np.mean((model_errors - transistor_errors) ** 2)))
+    return 100.0 * difference / reference

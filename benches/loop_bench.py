@@ -4,6 +4,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from aborot import measure, ringrun  # noqa: E402
+from aborot import measure, model, ringrun  # noqa: E402
 
 REF_PERIOD = 10e-9
 REF_EDGE = 300e-12
@@ -549,7 +550,15 @@ def transistor(run, coarse_choice, pre_only=False, corner="tt"):
     text += control_block(cycles * REF_PERIOD, MAX_STEP, vectors, "waves.txt", klu=True)
     run.ngspice("loop.sp", "loop_run.inc", text, "loop.log")
     run.simulated += cycles * REF_PERIOD
-    return loop_figures(run, vectors, pre["cycle"])
+    locked = loop_figures(run, vectors, pre["cycle"])
+
+    # MODEL ON THE SAME START
+    data = measure.read_wrdata(run.folder / "waves.txt", vectors)
+    start = measured_start(data, run.vdd, pre["cycle"] - 1, k_fine, fine, norm)
+    print(measure.figure("model_tdc_step_ps", start.tdc_step * 1e12))
+    print(measure.figure("model_tdc_offset_ps", start.tdc_offset * 1e12))
+    print(measure.figure("step_error_pct", model.agreement_pct(model_errors(start), start.errors)))
+    return locked
 
 
 LOOP_VECTORS = ["v(ref_clk)", "v(div)", "v(locked)", "v(p000)", "v(p090)", "i(vsupply)",
@@ -598,6 +607,156 @@ def loop_figures(run, vectors, cycle):
     print(measure.figure("locked", locked))
     return locked
 
+
+
+# MODEL ON THE SAME START
+# The cycle model runs from the start that the transistor run measured: the preset frequency from its own
+# window, the fine gain of its ring or pre-run, the TDC's step and zero fitted to its own codes and errors,
+# its first compared error, and the dither sequence that the logic's LFSR gives from its own release. The
+# model's edge 1 is the logic's release edge, so the first compared edge is the model's edge 2.
+
+CONTROL_EDGE = 3          # the control write, which turns the dither on, is registered on this edge
+CODE_SAMPLE = 8e-9        # after a reference edge, once done has risen and the code is out
+MIN_FIT_PAIRS = 6
+MIN_FIT_CODES = 3
+
+
+@dataclass
+class Start:
+    errors: np.ndarray                   # t(div) - t(ref_clk) of each compared edge after the release
+    codes: np.ndarray                    # TDC code of each compared edge, -1 where none came out in the run
+    f_preset: float                      # DCO at the preset codes
+    k_fine: float
+    fine: int
+    norm: int
+    release_edge: int                    # logic edge that releases the divider
+    tdc_step: float
+    tdc_offset: float
+    ref_steps: tuple = ()                # (compared edge index, seconds late) from that edge on
+
+
+def lfsr_at_release(release_edge, control_edge=CONTROL_EDGE):
+    """LFSR state that model.track takes for a release on `release_edge`: the LFSR shifts on every edge
+    after the one that registers the control write."""
+    if release_edge <= control_edge:
+        raise BenchError(f"a release on edge {release_edge} comes before the dither is on")
+    state = model.LFSR_SEED
+    for _ in range(release_edge - control_edge - 1):
+        state = model.lfsr_step(state)
+    return state
+
+
+def dither_sequence(lfsr, cycles):
+    """START dither in quarter steps of each of the model's edges from a release with the LFSR at `lfsr`."""
+    logic = model.Filter(model.FilterParams(dither=True), 44, 22, 256, 256, lfsr)
+    settings = []
+    for k in range(cycles):
+        settings.append(logic.tdc_dither)
+        logic.edge(22, 0, int(k > 0))
+    return np.array(settings)
+
+
+def fit_tdc(errors, codes, dithers, k=22, n=44):
+    """TDC step and zero offset: the line through the middle of each code's interval, with the dither's
+    quarter steps taken off, over the pairs whose code lies inside the range."""
+    errors, codes, dithers = (np.asarray(a, dtype=float) for a in (errors, codes, dithers))
+    if not errors.shape == codes.shape == dithers.shape:
+        raise BenchError("errors, codes and dither settings do not pair up")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
+        raise BenchError("an error or code of the TDC fit is not a number")
+    inside = (codes > 0) & (codes < n)
+    if inside.sum() < MIN_FIT_PAIRS or np.unique(codes[inside]).size < MIN_FIT_CODES:
+        raise BenchError(f"{int(inside.sum())} compared edges inside the TDC range over "
+                         f"{np.unique(codes[inside]).size} codes: too few to fit the TDC")
+    x = codes[inside] - k - 0.5 + dithers[inside] / 4
+    step, offset = np.polyfit(x, errors[inside], 1)
+    if not 0.5 * TDC_STEP < step < 2 * TDC_STEP:
+        raise BenchError(f"fitted TDC step {step * 1e12:.2f} ps is not within a factor of 2 of the plan")
+    return float(step), float(offset)
+
+
+def compared_codes(time, bits, ref_times, vdd):
+    """The code that the logic registered for each compared reference edge, -1 past the end of the run."""
+    samples = np.asarray(ref_times, dtype=float) + CODE_SAMPLE
+    codes = np.full(samples.size, -1)
+    inside = samples < time[-1]
+    lines = [np.asarray(line, dtype=float) for line in bits]
+    codes[inside] = code_values(time, lines, samples[inside], vdd)
+    return codes
+
+
+def code_values(time, lines, sample_times, vdd):
+    """Binary value of `lines` (MSB first) at each sample; a line between 20 and 80 % of vdd is refused."""
+    codes = np.zeros(np.asarray(sample_times).size, dtype=int)
+    for line in lines:
+        level = np.interp(sample_times, time, line) / vdd
+        if np.any((level > 0.2) & (level < 0.8)):
+            raise BenchError("a code line is between levels at a sample")
+        codes = 2 * codes + (level >= 0.5)
+    return codes
+
+
+def preset_frequency(time, p000, load, release, vdd):
+    """DCO frequency while the presets hold: from FINE_SETTLE after the load to a nanosecond before the
+    first update, three cycles after the release."""
+    edges = measure.crossings(time, p000, vdd / 2)
+    window = (edges > load + FINE_SETTLE) & (edges < release + 3 * REF_PERIOD - 1e-9)
+    return measure.fitted_frequency(edges[window])
+
+
+def measured_start(data, vdd, release_edge, k_fine, fine, norm, ref_steps=(), load_before=REF_PERIOD):
+    """The model's start from a transistor run's waves, released on logic edge `release_edge`, with the
+    presets loaded `load_before` the release."""
+    t = data["time"]
+    ref = measure.crossings(t, data["v(ref_clk)"], vdd / 2)
+    div = measure.crossings(t, data["v(div)"], vdd / 2)
+    release = measure.crossings(t, data["v(div_rst_n)"], vdd / 2)
+    if release.size != 1:
+        raise BenchError(f"the divider was released {release.size} times")
+    before = ref[ref < release[0]]
+    if before.size == 0 or release[0] - before[-1] > 1e-9:
+        raise BenchError("the divider release does not follow a reference edge")
+    ref = ref[ref > release[0]]
+    ref = ref[ref < t[-1] - REF_PERIOD / 2]
+    times, errors = measure.phase_errors(ref, div, REF_PERIOD)
+    if times.size != ref.size:
+        raise BenchError(f"{ref.size - times.size} reference edges after the release have no divided edge")
+    codes = compared_codes(t, [data[f"v(k{bit})"] for bit in range(5, -1, -1)], times, vdd)
+    dithers = dither_sequence(lfsr_at_release(release_edge), times.size + 2)[2:]
+    # the first compared edge holds the divider's first edge and its code is taken with the TDC's first START
+    have = codes >= 0
+    have[0] = False
+    step, offset = fit_tdc(errors[have], codes[have], dithers[have])
+    return Start(errors=errors, codes=codes, f_preset=preset_frequency(t, data["v(p000)"], release[0] - load_before, release[0], vdd),
+                 k_fine=k_fine, fine=fine, norm=norm, release_edge=release_edge, tdc_step=step,
+                 tdc_offset=offset, ref_steps=tuple(ref_steps))
+
+
+def model_plant(start, start_shift=0.0):
+    steps = tuple((index + 2, seconds) for index, seconds in start.ref_steps)
+    return model.PlantParams(f_centre=start.f_preset - (start.fine - 256) * start.k_fine, fine_step=start.k_fine,
+                             tdc_step=start.tdc_step, tdc_offset=start.tdc_offset, switch_on_phase=0.0,
+                             start_shift=start_shift, ref_steps=steps)
+
+
+def model_errors(start):
+    """The model's compared errors over the same edges as the transistor run's, from the same first error."""
+    count = start.errors.size
+    filter_params = model.FilterParams(norm=start.norm, dither=True)
+    lfsr = lfsr_at_release(start.release_edge)
+
+    def errors(shift):
+        track = model.track(model_plant(start, shift), count + 2, coarse=16, fine=start.fine,
+                            integrator=start.fine, filter_params=filter_params, lfsr=lfsr)
+        return track.error[2:]
+
+    first = errors(0.0)[0]
+    if not np.isfinite(first):
+        raise BenchError("the model gave no first divided edge")
+    result = errors(first - start.errors[0])
+    if not np.all(np.isfinite(result)):
+        raise BenchError("the model lost a divided edge")
+    return result
 
 if __name__ == "__main__":
     try:

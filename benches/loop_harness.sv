@@ -31,6 +31,7 @@ module loop_harness (
     localparam int K = 22;
 
     logic        rst_n;
+    logic        clk_logic;
     logic        clk_retime;
     logic [43:0] tdc_q;
     logic        stop;
@@ -51,7 +52,7 @@ module loop_harness (
     logic        tdc_clear_logic;
 
     aborot_logic dut (
-        .clk_ref, .clk_retime, .rst_n, .tdc_q, .pfd_up, .pfd_dn, .pfd_sign, .dir_sense,
+        .clk_ref(clk_logic), .clk_retime, .rst_n, .tdc_q, .pfd_up, .pfd_dn, .pfd_sign, .dir_sense,
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .coarse(coarse_logic), .fine(fine_logic),
         .dco_en(dco_en_logic), .dco_dir(dco_dir_logic), .div_rst_n(div_rst_n_logic), .tdc_clear(tdc_clear_logic),
         .tdc_dither(dither_logic),
@@ -82,6 +83,21 @@ module loop_harness (
     assign tdc_clear = tdc_clear_logic;
 `endif
 
+    // LOGIC CLOCK
+`ifdef QUICK_START
+    // The first PREAMBLE_EDGES edges of the logic's clock come from the harness, before the deck's first
+    // reference edge, so that reset, the register writes and the direction check take nanoseconds and the
+    // ring runs from the first of them.
+    logic preamble = 1'b0;
+    initial for (int i = 0; i < PREAMBLE_EDGES; i++) begin
+        #(preamble_edge_ps(i) - $realtime) preamble = 1'b1;
+        #(PREAMBLE_HIGH_PS) preamble = 1'b0;
+    end
+    assign clk_logic = clk_ref | preamble;
+`else
+    assign clk_logic = clk_ref;
+`endif
+
     // RESET AND REGISTER WRITES
     // Reset is released before the first reference edge. The logic's synchroniser holds it over edges 0
     // and 1, so the first write is set up on edge 1 and registered on edge 2.
@@ -94,7 +110,7 @@ module loop_harness (
         #(RESET_RELEASE_PS) rst_n = 1'b1;
     end
 
-    always @(posedge clk_ref) begin
+    always @(posedge clk_logic) begin
         cycle <= cycle + 1;
         reg_we <= 1'b0;
         if (cycle >= 1 && cycle - 1 < NUM_WRITES) begin

@@ -300,3 +300,38 @@ def test_filter_matches_the_logic_edge_for_edge(tmp_path):
         length = 120
         assert np.array_equal(logic.fine[release:release + length], track.fine[1:1 + length]), dither
         assert np.allclose(logic.error[release + 2:release + length], track.error[3:1 + length], atol=1e-18)
+
+
+# AGREEMENT
+
+def test_agreement_known_answers():
+    transistor = np.array([3e-12, -4e-12, 3e-12, -4e-12])
+    # RMS of the transistor sequence is 3.5355 ps; a difference of 0.5 ps everywhere is 14.14 %
+    assert model.agreement_pct(transistor + 0.5e-12, transistor) == pytest.approx(100 * 0.5 / math.sqrt(12.5), rel=1e-9)
+    assert model.agreement_pct(transistor, transistor) == 0.0
+    assert model.agreement_pct(-transistor, transistor) == pytest.approx(200.0)
+
+
+def test_agreement_divides_by_the_transistor_sequence():
+    small = np.array([1e-12, -1e-12, 1e-12])
+    large = np.array([2e-12, -2e-12, 2e-12])
+    assert model.agreement_pct(small, large) == pytest.approx(50.0)
+    assert model.agreement_pct(large, small) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model_errors, transistor_errors", [
+    ([1e-12, math.nan], [1e-12, 2e-12]),
+    ([1e-12, 2e-12], [1e-12, math.inf]),
+    ([1e-12, 2e-12, 3e-12], [1e-12, 2e-12]),
+    ([], []),
+    ([1e-12, 2e-12], [0.0, 0.0]),
+    ([[1e-12], [2e-12]], [[1e-12], [2e-12]]),
+])
+def test_agreement_refuses_garbled_sequences(model_errors, transistor_errors):
+    with pytest.raises(ValueError):
+        model.agreement_pct(model_errors, transistor_errors)
+
+
+def test_agreement_refuses_text():
+    with pytest.raises(ValueError):
+        model.agreement_pct(["1e-12", "x"], [1e-12, 2e-12])
