@@ -704,9 +704,10 @@ def preset_frequency(time, p000, load, release, vdd):
     return measure.fitted_frequency(edges[window])
 
 
-def measured_start(data, vdd, release_edge, k_fine, fine, norm, ref_steps=(), load_before=REF_PERIOD):
+def measured_start(data, vdd, release_edge, k_fine, fine, norm, ref_steps=(), load_before=REF_PERIOD,
+                   tail=REF_PERIOD / 2):
     """The model's start from a transistor run's waves, released on logic edge `release_edge`, with the
-    presets loaded `load_before` the release."""
+    presets loaded `load_before` the release; a reference edge less than `tail` before the end is left out."""
     t = data["time"]
     ref = measure.crossings(t, data["v(ref_clk)"], vdd / 2)
     div = measure.crossings(t, data["v(div)"], vdd / 2)
@@ -717,7 +718,7 @@ def measured_start(data, vdd, release_edge, k_fine, fine, norm, ref_steps=(), lo
     if before.size == 0 or release[0] - before[-1] > 1e-9:
         raise BenchError("the divider release does not follow a reference edge")
     ref = ref[ref > release[0]]
-    ref = ref[ref < t[-1] - REF_PERIOD / 2]
+    ref = ref[ref < t[-1] - tail]
     times, errors = measure.phase_errors(ref, div, REF_PERIOD)
     if times.size != ref.size:
         raise BenchError(f"{ref.size - times.size} reference edges after the release have no divided edge")

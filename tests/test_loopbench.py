@@ -283,3 +283,131 @@ def test_start_after_correction_sign():
     moved = loopbench.start_after_correction(40e-12, 1e6, 2.4e9, 135e-9, 115e-9)
     assert moved == pytest.approx(40e-12 - 8.333e-12, abs=0.01e-12)
     assert loopbench.start_after_correction(40e-12, -1e6, 2.4e9, 135e-9, 115e-9) > 40e-12
+
+
+# MODEL ON THE SAME START
+
+from pathlib import Path  # noqa: E402
+
+from aborot import model  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def synthetic_start(k_fine=76e3, tdc_step=9e-12, tdc_offset=-3e-12, first=54e-12, ref_steps=(), cycles=30):
+    """A start and its errors from the model itself, as a transistor run that the model describes exactly,
+    with its first compared error at `first`."""
+    start = loopbench.Start(errors=np.zeros(cycles), codes=np.zeros(cycles, dtype=int), f_preset=2.4e9 - 40e3,
+                            k_fine=k_fine, fine=251, norm=254, release_edge=9, tdc_step=tdc_step,
+                            tdc_offset=tdc_offset, ref_steps=ref_steps)
+
+    def track(shift):
+        return model.track(loopbench.model_plant(start, shift), cycles + 2, coarse=16, fine=251, integrator=251,
+                           filter_params=model.FilterParams(norm=254, dither=True),
+                           lfsr=loopbench.lfsr_at_release(9))
+
+    result = track(track(0.0).error[2] - first)
+    start.errors = result.error[2:]
+    start.codes = result.code[2:]
+    return start
+
+
+def test_lfsr_at_release_shifts_from_the_edge_after_the_control_write():
+    # the control write lands on edge 3, so a release on edge 9 follows five shifts
+    state = model.LFSR_SEED
+    for _ in range(5):
+        state = model.lfsr_step(state)
+    assert loopbench.lfsr_at_release(9) == state
+    assert loopbench.lfsr_at_release(4) == model.LFSR_SEED
+    with pytest.raises(BenchError):
+        loopbench.lfsr_at_release(3)
+
+
+def test_dither_sequence_is_the_one_the_model_applies():
+    settings = loopbench.dither_sequence(model.LFSR_SEED, 6)
+    # nothing on the first edge, then the seed's setting, one edge late
+    assert settings[0] == 0 and settings[1] == model.LFSR_SEED & 3
+    state = model.lfsr_step(model.LFSR_SEED)
+    assert settings[2] == state & 3
+    assert set(np.unique(loopbench.dither_sequence(model.LFSR_SEED, 200))) == {0, 1, 2, 3}
+
+
+@pytest.mark.parametrize("step, offset", [(9e-12, -3e-12), (7e-12, 5e-12)])
+def test_fit_tdc_known_answers(step, offset):
+    errors = np.linspace(-60e-12, 60e-12, 41)
+    dithers = np.arange(41) % 4
+    codes = np.ceil(22 + (errors - dithers * step / 4 - offset) / step)
+    fitted_step, fitted_offset = loopbench.fit_tdc(errors, codes, dithers)
+    assert fitted_step == pytest.approx(step, rel=0.03)
+    assert fitted_offset == pytest.approx(offset, abs=1e-12)
+    # the dither left out moves the zero by its mean of 3/8 of a step
+    _, wrong = loopbench.fit_tdc(errors, codes, np.zeros(41))
+    assert wrong - offset == pytest.approx(1.5 * step / 4, abs=1e-12)
+
+
+def test_fit_tdc_refuses_garbled_or_short_inputs():
+    errors = np.linspace(-30e-12, 30e-12, 12)
+    codes = np.ceil(22 + errors / 9e-12)
+    dithers = np.zeros(12)
+    with pytest.raises(BenchError):
+        loopbench.fit_tdc(errors[:5], codes[:5], dithers[:5])
+    with pytest.raises(BenchError):
+        loopbench.fit_tdc(np.where(np.arange(12) == 3, np.nan, errors), codes, dithers)
+    with pytest.raises(BenchError):
+        loopbench.fit_tdc(errors, codes[:-1], dithers)
+    # a code that falls as the error rises, or saturated codes alone
+    with pytest.raises(BenchError):
+        loopbench.fit_tdc(errors, 44 - codes, dithers)
+    with pytest.raises(BenchError):
+        loopbench.fit_tdc(errors, np.full(12, 44.0), dithers)
+
+
+def test_model_errors_reproduce_a_run_that_the_model_describes():
+    start = synthetic_start()
+    assert start.errors[0] == pytest.approx(54e-12, abs=1e-15)
+    # the error shrinks as in a run from a 6-step start
+    assert 0 < start.errors[10] < 0.7 * start.errors[0]
+    errors = loopbench.model_errors(start)
+    assert errors == pytest.approx(start.errors, abs=1e-16)
+    assert model.agreement_pct(errors, start.errors) < 1e-3
+
+
+def test_model_errors_follow_a_reference_step_and_the_measured_gain():
+    stepped = synthetic_start(first=2e-12, ref_steps=((1, 90e-12),))
+    assert loopbench.model_errors(stepped) == pytest.approx(stepped.errors, abs=1e-16)
+    # the step moves the second compared edge 90 ps early against the first
+    assert stepped.errors[1] - stepped.errors[0] == pytest.approx(-90e-12, abs=1e-12)
+    # a fine gain off by a factor of 2 either way is far outside the limit of 20 %
+    for factor in (0.5, 2.0):
+        wrong = loopbench.Start(**{**stepped.__dict__, "k_fine": stepped.k_fine * factor})
+        assert model.agreement_pct(loopbench.model_errors(wrong), stepped.errors) > 20
+
+
+def stored_start():
+    lines = (CASES / "loop_start_b4dd8b7.txt").read_text().splitlines()
+    words = lines[2].lstrip("# ").split()
+    scalars = dict(zip(words[0::2], (float(word) for word in words[1::2])))
+    table = np.loadtxt(CASES / "loop_start_b4dd8b7.txt")
+    errors, codes = table[:, 0], table[:, 1].astype(int)
+    dithers = loopbench.dither_sequence(loopbench.lfsr_at_release(int(scalars["release_edge"])), errors.size + 2)[2:]
+    step, offset = loopbench.fit_tdc(errors[1:], codes[1:], dithers[1:])
+    return loopbench.Start(errors=errors, codes=codes, f_preset=scalars["f_preset_hz"], k_fine=scalars["k_fine_hz"],
+                           fine=int(scalars["fine"]), norm=int(scalars["norm"]),
+                           release_edge=int(scalars["release_edge"]), tdc_step=step, tdc_offset=offset)
+
+
+def test_stored_loop_run_agreement():
+    # The whole loop of commit b4dd8b7 at tt crosses the fine carry at 255/256 after its first correction,
+    # and its ring runs about 0.35 MHz slower above it than the pre-run's line below it gives, so the model
+    # leads the run: 51.6 % against the limit of 20 %.
+    start = stored_start()
+    assert start.tdc_step == pytest.approx(11.14e-12, abs=0.05e-12)
+    assert model.agreement_pct(loopbench.model_errors(start), start.errors) == pytest.approx(51.6, abs=0.2)
+
+
+def test_code_values_read_each_line_and_refuse_a_line_between_levels():
+    time = np.array([0.0, 1e-9, 2e-9])
+    lines = [np.array([1.8, 1.8, 0.0]), np.array([0.0, 1.8, 1.8]), np.array([1.8, 0.0, 0.0])]
+    assert list(loopbench.code_values(time, lines, [0.0, 1e-9, 2e-9], 1.8)) == [0b101, 0b110, 0b010]
+    with pytest.raises(BenchError):
+        loopbench.code_values(time, lines, [0.5e-9], 1.8)

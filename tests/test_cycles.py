@@ -1,0 +1,200 @@
+import numpy as np
+import pytest
+
+import cycles_bench as cycles
+import loop_bench
+from loop_bench import BenchError
+from aborot.measure import MeasureError
+
+T = 10e-9
+
+
+def rises(text):
+    values = [float(word) for word in text.split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    # a rise starts where a low point is followed by a high one
+    return times[:-1][(levels[:-1] == 0) & (levels[1:] > 0)]
+
+
+# TIMELINE
+
+def test_reference_starts_at_the_release_edge_and_keeps_each_shift():
+    plain = rises(cycles.reference_pwl(1.8, 13))
+    assert plain == pytest.approx(19e-9 + T * np.arange(5))
+    shifted = rises(cycles.reference_pwl(1.8, 13, {10: -0.4e-9, 11: -0.4e-9 + 90e-12}))
+    assert shifted - plain == pytest.approx([0.0, 0.4e-9, 0.4e-9 - 90e-12, 0.4e-9 - 90e-12, 0.4e-9 - 90e-12],
+                                            abs=1e-18)
+    with pytest.raises(BenchError):
+        cycles.reference_pwl(1.8, 12, {10: 6e-9})
+
+
+def test_preamble_holds_the_writes_and_the_direction_check():
+    writes = loop_bench.register_writes(18, 252, 255, cycles.DIR_WAIT)
+    text = cycles.presets(writes)
+    assert "localparam int PREAMBLE_EDGES = 9;" in text
+    assert "3: preamble_edge_ps = 11000.0;" in text
+    assert "localparam int NUM_WRITES = 7;" in text
+    times = np.array(cycles.PREAMBLE_PS) * 1e-12
+    assert np.all(np.diff(times) > 0) and times[0] > loop_bench.RESET_RELEASE
+    # the writes land on edges 2 to 8, the last on the load edge; the sequencer releases on edge W + 4
+    assert 2 + len(writes) - 1 == cycles.LOAD_EDGE == cycles.DIR_WAIT + 3
+    assert cycles.RELEASE_EDGE == cycles.DIR_WAIT + 4 == len(cycles.PREAMBLE_PS)
+    # the judged samples come well after switch-on, and the deck's first edge after the preamble
+    switch_on = times[2] + cycles.OUTPUT_PATH
+    assert times[cycles.JUDGED_EDGE] - switch_on > 3.2e-9 + cycles.ARBITER_MARGIN
+    assert cycles.edge_time(cycles.RELEASE_EDGE) > times[-1] + 5e-9
+    # about 130 ns in all
+    assert cycles.edge_time(cycles.LAST_EDGE) + cycles.RUN_TAIL == pytest.approx(130e-9)
+
+
+def test_step_moves_the_fine_code_away_from_the_carry():
+    assert cycles.step_sign(252) == -1
+    assert cycles.step_sign(256) == 1
+    assert cycles.step_sign(261) == 1
+
+
+# RING RUN
+
+def ring_waves(f_first, f_second, change=cycles.RING_CHANGE, stop=cycles.RING_STOP, lag=0.25):
+    time = np.arange(0.0, stop, 2e-12)
+    phase = np.where(time < change, f_first * time, f_first * change + f_second * (time - change))
+    return {"time": time, "v(xring.a0)": np.sin(2 * np.pi * phase), "v(xring.b0)": -np.sin(2 * np.pi * phase),
+            "v(p000)": 0.9 + 0.9 * np.sin(2 * np.pi * phase),
+            "v(p090)": 0.9 + 0.9 * np.sin(2 * np.pi * (phase - lag))}
+
+
+def test_ring_figures_known_answers():
+    side = loop_bench.FINE_LOW
+    figures = cycles.ring_figures(ring_waves(2.3979e9, 2.3979e9 + 31 * 76e3), 1.8, side)
+    assert figures["f_settled"] == pytest.approx(2.3979e9, abs=5e3)
+    assert figures["k_fine"] == pytest.approx(76e3, rel=0.01)
+    assert figures["fine_first"] == 224
+    # a fine bank that slows the ring is refused, and so is a counter-clockwise wave
+    with pytest.raises(BenchError):
+        cycles.ring_figures(ring_waves(2.3979e9, 2.3979e9 - 31 * 76e3), 1.8, side)
+    with pytest.raises(BenchError):
+        cycles.ring_figures(ring_waves(2.3979e9, 2.3979e9 + 31 * 76e3, lag=0.75), 1.8, side)
+
+
+def test_corner_ring_moves_to_the_preset_side_and_gives_up(monkeypatch):
+    tried = []
+
+    def ring_run(ring, coarse, side):
+        tried.append((coarse, side[0]))
+        # coarse 17 runs 2.3975 GHz at fine 224, 79 kHz a code, 15 MHz a coarse step
+        frequency = 2.3975e9 + (coarse - 17) * 15e6 + (side[0] - 224) * 79e3
+        return {"fine_first": side[0], "f_settled": frequency, "k_fine": 79e3}
+
+    monkeypatch.setattr(cycles, "ring_run", ring_run)
+    figures, coarse = cycles.corner_ring(None, "ss")
+    assert coarse == 17 and tried == [(17, 256)]
+    tried.clear()
+    # from the low side the preset lies above 256: the second run takes the high side
+    figures, coarse = cycles.corner_ring(None, "tt", 17)
+    assert coarse == 17 and tried == [(17, 224), (17, 256)] and figures["fine_first"] == 256
+    tried.clear()
+    with pytest.raises(BenchError, match="ring runs"):
+        cycles.corner_ring(None, "tt", 21)
+    assert [entry[0] for entry in tried] == [21, 17]
+    with pytest.raises(BenchError, match="corner"):
+        cycles.corner_ring(None, "nocorner")
+
+
+# PRE-RUN
+
+def pre_waves(start_error=0.4226e-9, release=19.627e-9, sense_fall=None, ref_first=19.279e-9, f=2.4e9):
+    time = np.arange(0.0, 31e-9, 2e-12)
+    on = 2.845e-9
+    phase = np.where(time > 5e-9, f * (time - 5e-9), 0.0)
+
+    def level(at):
+        return np.where(time >= at, 1.8, 0.0)
+
+    ref = np.zeros_like(time)
+    for rise in (ref_first, ref_first + T):
+        ref[(time >= rise) & (time < rise + 5e-9)] = 1.8
+    div = np.where(time < release, 1.8, 0.0)
+    first = ref_first + T + start_error
+    div[(time >= release + 5e-9) & (time < first)] = 0.0
+    div[time >= first] = 1.8
+    sense = np.zeros_like(time) if sense_fall is None else 1.8 - level(sense_fall)
+    return {"time": time, "v(ref_clk)": ref, "v(div)": div, "v(div_rst_n)": level(release),
+            "v(p000)": np.where(time > 5e-9, 0.9 + 0.9 * np.sin(2 * np.pi * phase), 0.0),
+            "v(p090)": np.where(time > 5e-9, 0.9 + 0.9 * np.sin(2 * np.pi * (phase - 0.25)), 0.0),
+            "v(dir_sense)": sense, "v(en)": level(on)}
+
+
+@pytest.mark.parametrize("start_error", [0.4226e-9, -0.15e-9])
+def test_pre_figures_known_answers(start_error):
+    figures = cycles.pre_figures(pre_waves(start_error), 1.8)
+    assert figures["start_error"] == pytest.approx(start_error, abs=3e-12)
+    assert figures["switch_on"] == pytest.approx(2.845e-9, abs=2e-12)
+    assert figures["release"] == pytest.approx(19.627e-9, abs=2e-12)
+    assert figures["clockwise"] == 1 and figures["arbiter_settle"] == 0.0
+    assert 0 <= figures["release_margin"] <= 0.5 / 2.4e9
+    assert figures["frequency"] == pytest.approx(2.4e9, abs=20e3)
+    late = cycles.pre_figures(pre_waves(sense_fall=6.0e-9), 1.8)
+    assert late["arbiter_settle"] == pytest.approx(6.0e-9 - 2.845e-9, abs=3e-12)
+    cycles.pre_refusals(late)
+    with pytest.raises(BenchError, match="too late"):
+        cycles.pre_refusals(cycles.pre_figures(pre_waves(sense_fall=9.0e-9), 1.8))
+
+
+def test_pre_figures_refuse_a_start_not_as_planned():
+    waves = pre_waves()
+    waves["v(div_rst_n)"] = np.zeros_like(waves["time"])
+    with pytest.raises(BenchError, match="released 0 times"):
+        cycles.pre_figures(waves, 1.8)
+    # a release that does not follow the first reference edge
+    with pytest.raises(BenchError, match="follow"):
+        cycles.pre_figures(pre_waves(release=21e-9), 1.8)
+    stuck = pre_waves(sense_fall=40e-9)
+    with pytest.raises(BenchError, match="clockwise"):
+        cycles.pre_refusals(cycles.pre_figures(stuck, 1.8))
+    waves = pre_waves()
+    waves["v(p000)"][(waves["time"] > 25e-9) & (waves["time"] < 26e-9)] = 0.0
+    with pytest.raises(MeasureError):
+        cycles.pre_figures(waves, 1.8)
+
+
+# LOOP FIGURES
+
+def test_divided_counts_and_worst():
+    p000 = np.arange(200) / 2.4e9
+    div = p000[[3, 27, 51, 74, 98]] + 50e-12
+    assert list(cycles.divided_counts(p000, div)) == [24, 24, 23, 24]
+    assert cycles.worst_count([24, 23, 24, 26]) == 26
+    assert cycles.worst_count([24, 26, 24, 23]) == 26
+    assert cycles.worst_count([24, 25, 23]) == 25
+    assert cycles.worst_count([24, 23, 25]) == 23
+    with pytest.raises(BenchError):
+        cycles.divided_counts(p000, div[:1])
+    with pytest.raises(BenchError):
+        cycles.worst_count([])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_ok_follows_the_sign_of_the_step(sign):
+    errors = sign * np.array([1, 90, 91, 86, 78, 70, 63, 57, 52]) * 1e-12
+    fines = 252 + sign * np.array([0, 0, 0, 22, 24, 22, 20, 18, 17])
+    assert cycles.correction_ok(errors, fines, 252, 1) == 1
+    # the fine code moving with the step, or an error that does not shrink by a step
+    assert cycles.correction_ok(errors, 252 - (fines - 252), 252, 1) == 0
+    stuck = errors.copy()
+    stuck[-1] = sign * 84e-12
+    assert cycles.correction_ok(stuck, fines, 252, 1) == 0
+    # an error that changes sign and grows is no correction either
+    over = errors.copy()
+    over[-1] = -sign * 95e-12
+    assert cycles.correction_ok(over, fines, 252, 1) == 0
+
+
+def test_correction_ok_refuses_garbled_inputs():
+    errors = np.array([1, 90, 86, 78, 70]) * 1e-12
+    fines = np.array([252, 252, 270, 268, 266])
+    with pytest.raises(BenchError):
+        cycles.correction_ok(errors[:3], fines[:3], 252, 1)
+    with pytest.raises(BenchError):
+        cycles.correction_ok(np.where(errors > 80e-12, np.nan, errors), fines, 252, 1)
+    with pytest.raises(BenchError):
+        cycles.correction_ok(errors, fines[:-1], 252, 1)
