@@ -22,17 +22,18 @@ TDC_STEP = loop_bench.TDC_STEP
 MAX_STEP = loop_bench.MAX_STEP
 
 # RING RUN
-# The ring alone with its loads, at the loop's step and at trtol = 1, which ngspice sets for the loop deck
-# because of its XSPICE devices and which moves the ring by up to 3 MHz at ff. The ring switches on at the
-# corner's coarse code and a first fine code on the preset's side of 256, and the fine code steps once;
-# each window opens once the ring has settled, 12 ns after switch-on and 4 ns after the step.
+# The ring alone with its loads, at the loop's step and with the dco bench's truncation control: trtol = 1
+# at ff, the value that ngspice sets for the loop deck because of its XSPICE devices, since the default
+# ran the ring 3.2 MHz slower there. The loop measures its own preset and refuses one that runs off. The
+# ring switches on at the corner's coarse code and a first fine code on the preset's side of 256, and the
+# fine code steps once; each window opens once the ring has settled, 12 ns after switch-on and 4 ns after
+# the step.
 RING_ON = 1e-9
 RING_RELEASE = 3e-9
 RING_CHANGE = 20e-9
 RING_WINDOWS = ((13e-9, 20e-9), (24e-9, 30e-9))
 RING_STOP = 30e-9
 RING_VECTORS = ["v(xring.a0)", "v(xring.b0)", "v(p000)", "v(p090)"]
-RING_TRTOL = 1
 RING_SETTLED_SHARE = 0.02
 
 # The first coarse code and fine side at each corner, from this bench's ring runs; a code whose preset lies
@@ -50,7 +51,8 @@ def ring_include(vdd, coarse, side, waves="ring_waves.txt"):
     lines += dco_bench.code_sources("c_source", [(0.0, coarse)], dco_bench.COARSE_BITS, vdd)
     lines += dco_bench.code_sources("f_source", [(0.0, first), (RING_CHANGE, first + step)], dco_bench.FINE_BITS,
                                     vdd)
-    lines += ringrun.control_block(RING_STOP, MAX_STEP, RING_VECTORS, waves, trtol=RING_TRTOL)
+    lines += ringrun.control_block(RING_STOP, MAX_STEP, RING_VECTORS, waves,
+                                   trtol=dco_bench.truncation(os.environ.get("SIGNOFF_PROCESS")))
     return "\n".join(lines)
 
 
@@ -103,8 +105,8 @@ def corner_ring(ring, corner, coarse=None):
 # the loop bench. With a direction wait of 5 the sequencer judges the dir_sense samples of edges 3 to 6,
 # which come 8 ns after switch-on (the arbiter settled 3.2 ns after it in the loop bench's pre-run at tt),
 # loads the presets on edge 8 and releases the divider on edge 9, the deck's first reference edge. Edge 10
-# compares the divider's first edge, in lock; the reference steps on edge 11 and the run ends a nanosecond
-# after edge 20, the tenth compared edge after the step.
+# compares the divider's first edge, in lock; the reference steps on edge 11 and the run ends just after
+# edge 20, the tenth compared edge after the step.
 PREAMBLE_PS = (1500.0, 2000.0, 2500.0, 11000.0, 11500.0, 12000.0, 12500.0, 13000.0, 13500.0)
 PREAMBLE_HIGH_PS = 200.0
 DIR_WAIT = 5
@@ -114,14 +116,14 @@ RELEASE_EDGE = 9
 START_EDGE = 10
 STEP_EDGE = 11
 LAST_EDGE = 20
-FIRST_REFERENCE = 19e-9          # start of the rise of the deck's first reference edge, edge 9
+FIRST_REFERENCE = 16e-9          # start of the rise of the deck's first reference edge, edge 9
 OUTPUT_PATH = 345e-12            # logic edge to a control pin: output delay, cosim delay, half the bridge edge
 ARBITER_MARGIN = loop_bench.ARBITER_MARGIN
 RELEASE_MARGIN = loop_bench.RELEASE_MARGIN
 PRE_STOP_AFTER = 1.5e-9          # the pre-run ends this long after the rise of edge 10
 PRE_SETTLE = 7e-9                # from the load to the pre-run's frequency window
-RUN_TAIL = 1e-9                  # the loop ends this long after the rise of its last edge
-COMPARED_TAIL = 0.5e-9           # and compares each reference edge at least this long before its end
+RUN_TAIL = 0.4e-9                # the loop ends this long after the rise of its last edge
+COMPARED_TAIL = 0.2e-9           # and compares each reference edge at least this long before its end
 
 # The phase step moves the fine code away from 256, so that the loop tracks on the side of the carry where
 # the ring run measured its gain: a preset under 256 gets a reference 10 steps late, which slows the DCO.
@@ -307,6 +309,8 @@ def loop_figures(data, vdd, fine, k_fine, norm):
     release, ref = release_and_reference(t, data, vdd, "loop")
     div = measure.crossings(t, data["v(div)"], vdd / 2)
     p000 = measure.crossings(t, data["v(p000)"], vdd / 2)
+    p090 = measure.crossings(t, data["v(p090)"], vdd / 2)
+    clockwise = int(measure.wave_direction(p000[p000 > release], p090[p090 > release]) == 1)
     counts = divided_counts(p000, div[div > release])
     steps = {1: float(ref[2] - ref[1] - REF_PERIOD)} if ref.size > 2 else {}
     start = loop_bench.measured_start(data, vdd, RELEASE_EDGE, k_fine, fine, norm, tuple(steps.items()),
@@ -315,6 +319,7 @@ def loop_figures(data, vdd, fine, k_fine, norm):
     fines = loop_bench.code_values(t, [data[f"v(f{bit})"] for bit in range(8, -1, -1)], times + 2e-9, vdd)
     sign = step_sign(fine)
     return {
+        "clockwise": clockwise,
         "counts": counts,
         "start": start,
         "reference_step": steps.get(1, np.nan),
@@ -400,6 +405,8 @@ def cycles(ring, corner, args):
                header="error code fine")
 
     # A run that did not start as planned is refused rather than judged.
+    if not result["clockwise"]:
+        raise BenchError("the loop's ring did not run clockwise")
     if abs(start.errors[0]) > START_TOLERANCE:
         raise BenchError(f"the loop started {start.errors[0] * 1e12:.1f} ps off, not in lock")
     if abs(start.f_preset - F_TARGET) > PRESET_LIMIT:

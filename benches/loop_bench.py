@@ -724,7 +724,7 @@ def measured_start(data, vdd, release_edge, k_fine, fine, norm, ref_steps=(), lo
         raise BenchError(f"{ref.size - times.size} reference edges after the release have no divided edge")
     codes = compared_codes(t, [data[f"v(k{bit})"] for bit in range(5, -1, -1)], times, vdd)
     dithers = dither_sequence(lfsr_at_release(release_edge), times.size + 2)[2:]
-    # the first compared edge holds the divider's first edge and its code is taken with the TDC's first START
+    # the logic drops the first compared edge, so its code stays out of the fit
     have = codes >= 0
     have[0] = False
     step, offset = fit_tdc(errors[have], codes[have], dithers[have])

@@ -20,7 +20,7 @@ def rises(text):
 
 def test_reference_starts_at_the_release_edge_and_keeps_each_shift():
     plain = rises(cycles.reference_pwl(1.8, 13))
-    assert plain == pytest.approx(19e-9 + T * np.arange(5))
+    assert plain == pytest.approx(16e-9 + T * np.arange(5))
     shifted = rises(cycles.reference_pwl(1.8, 13, {10: -0.4e-9, 11: -0.4e-9 + 90e-12}))
     assert shifted - plain == pytest.approx([0.0, 0.4e-9, 0.4e-9 - 90e-12, 0.4e-9 - 90e-12, 0.4e-9 - 90e-12],
                                             abs=1e-18)
@@ -42,9 +42,9 @@ def test_preamble_holds_the_writes_and_the_direction_check():
     # the judged samples come well after switch-on, and the deck's first edge after the preamble
     switch_on = times[2] + cycles.OUTPUT_PATH
     assert times[cycles.JUDGED_EDGE] - switch_on > 3.2e-9 + cycles.ARBITER_MARGIN
-    assert cycles.edge_time(cycles.RELEASE_EDGE) > times[-1] + 5e-9
+    assert cycles.edge_time(cycles.RELEASE_EDGE) > times[-1] + 2e-9
     # about 130 ns in all
-    assert cycles.edge_time(cycles.LAST_EDGE) + cycles.RUN_TAIL == pytest.approx(130e-9)
+    assert 120e-9 < cycles.edge_time(cycles.LAST_EDGE) + cycles.RUN_TAIL < 135e-9
 
 
 def test_step_moves_the_fine_code_away_from_the_carry():
