@@ -22,24 +22,24 @@ TDC_STEP = loop_bench.TDC_STEP
 MAX_STEP = loop_bench.MAX_STEP
 
 # RING RUN
-# The ring alone with its loads, at the loop's step and with the dco bench's truncation control: trtol = 1
-# at ff, the value that ngspice sets for the loop deck because of its XSPICE devices, since the default
-# ran the ring 3.2 MHz slower there. The loop measures its own preset and refuses one that runs off. The
-# ring switches on at the corner's coarse code and a first fine code on the preset's side of 256, and the
-# fine code steps once; each window opens once the ring has settled, 12 ns after switch-on and 4 ns after
-# the step.
+# The ring alone with its loads, at the loop's step and at trtol = 1, which ngspice sets for the loop deck
+# because of its XSPICE devices: at the default, coarse 18 and fine 224 ran 2.39575 GHz at tt against
+# 2.39791 GHz in the loop bench's pre-run and in this run at trtol = 1. The ring switches on at the
+# corner's coarse code and a first fine code on the preset's side of 256, and the fine code steps once;
+# each window opens once the ring has settled, 12 ns after switch-on and 4 ns after the step.
 RING_ON = 1e-9
 RING_RELEASE = 3e-9
 RING_CHANGE = 20e-9
 RING_WINDOWS = ((13e-9, 20e-9), (24e-9, 30e-9))
 RING_STOP = 30e-9
 RING_VECTORS = ["v(xring.a0)", "v(xring.b0)", "v(p000)", "v(p090)"]
+RING_TRTOL = 1
 RING_SETTLED_SHARE = 0.02
 
 # The first coarse code and fine side at each corner, from this bench's ring runs; a code whose preset lies
 # off its side or within FINE_MARGIN of a rail moves once by the planned coarse step.
-FIRST_TRY = {"tt": (18, loop_bench.FINE_LOW), "ss": (17, loop_bench.FINE_HIGH), "ff": (20, loop_bench.FINE_LOW)}
-COARSE_TRIES = 2
+FIRST_TRY = {"tt": (18, loop_bench.FINE_LOW), "ss": (20, loop_bench.FINE_LOW), "ff": (20, loop_bench.FINE_LOW)}
+COARSE_TRIES = 3
 
 
 def ring_include(vdd, coarse, side, waves="ring_waves.txt"):
@@ -51,8 +51,7 @@ def ring_include(vdd, coarse, side, waves="ring_waves.txt"):
     lines += dco_bench.code_sources("c_source", [(0.0, coarse)], dco_bench.COARSE_BITS, vdd)
     lines += dco_bench.code_sources("f_source", [(0.0, first), (RING_CHANGE, first + step)], dco_bench.FINE_BITS,
                                     vdd)
-    lines += ringrun.control_block(RING_STOP, MAX_STEP, RING_VECTORS, waves,
-                                   trtol=dco_bench.truncation(os.environ.get("SIGNOFF_PROCESS")))
+    lines += ringrun.control_block(RING_STOP, MAX_STEP, RING_VECTORS, waves, trtol=RING_TRTOL)
     return "\n".join(lines)
 
 

@@ -86,16 +86,18 @@ def test_corner_ring_moves_to_the_preset_side_and_gives_up(monkeypatch):
         return {"fine_first": side[0], "f_settled": frequency, "k_fine": 79e3}
 
     monkeypatch.setattr(cycles, "ring_run", ring_run)
-    figures, coarse = cycles.corner_ring(None, "ss")
-    assert coarse == 17 and tried == [(17, 256)]
-    tried.clear()
     # from the low side the preset lies above 256: the second run takes the high side
     figures, coarse = cycles.corner_ring(None, "tt", 17)
     assert coarse == 17 and tried == [(17, 224), (17, 256)] and figures["fine_first"] == 256
     tried.clear()
+    # four coarse steps high: the code moves down to 17, whose preset then lies on the other side
+    figures, coarse = cycles.corner_ring(None, "tt", 21)
+    assert coarse == 17 and tried == [(21, 224), (17, 224), (17, 256)]
+    tried.clear()
+    monkeypatch.setattr(cycles, "COARSE_TRIES", 2)
     with pytest.raises(BenchError, match="ring runs"):
         cycles.corner_ring(None, "tt", 21)
-    assert [entry[0] for entry in tried] == [21, 17]
+    assert tried == [(21, 224), (17, 224)]
     with pytest.raises(BenchError, match="corner"):
         cycles.corner_ring(None, "nocorner")
 

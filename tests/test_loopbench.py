@@ -411,3 +411,59 @@ def test_code_values_read_each_line_and_refuse_a_line_between_levels():
     assert list(loopbench.code_values(time, lines, [0.0, 1e-9, 2e-9], 1.8)) == [0b101, 0b110, 0b010]
     with pytest.raises(BenchError):
         loopbench.code_values(time, lines, [0.5e-9], 1.8)
+
+
+def start_waves(start, release_edge=9, step=2e-12):
+    """Waves of a run whose compared errors, codes and preset are those of `start`, released on
+    `release_edge` with reference edges at k * T + T / 2."""
+    count = start.errors.size
+    ref_rises = 5e-9 + 10e-9 * np.arange(release_edge + count + 1)
+    time = np.arange(0.0, ref_rises[-1] + 4e-9, step)
+    div_rises = ref_rises[release_edge + 1:release_edge + 1 + count] + start.errors
+    release = ref_rises[release_edge] + 0.35e-9
+
+    def square(rises, ramp=50e-12):
+        # linear edges, so that each crossing interpolates to its time exactly
+        value = np.zeros_like(time)
+        for rise in rises:
+            value += np.clip((time - rise) / ramp + 0.5, 0, 1) - np.clip((time - rise - 5e-9) / ramp + 0.5, 0, 1)
+        return 1.8 * value
+
+    waves = {"time": time, "v(ref_clk)": square(ref_rises), "v(div)": square(div_rises),
+             "v(div_rst_n)": np.where(time >= release, 1.8, 0.0),
+             "v(p000)": 0.9 + 0.9 * np.sin(2 * np.pi * start.f_preset * time)}
+    code = np.zeros_like(time, dtype=int)
+    for rise, value in zip(ref_rises[release_edge + 1:], start.codes):
+        code[time >= rise + 3e-9] = value
+    for bit in range(6):
+        waves[f"v(k{bit})"] = 1.8 * ((code >> bit) & 1)
+    return waves
+
+
+def test_measured_start_reads_a_run_back():
+    start = synthetic_start(first=54e-12)
+    read = loopbench.measured_start(start_waves(start), 1.8, 9, start.k_fine, start.fine, start.norm)
+    # the last reference edge lies within half a period of the end and is left out
+    assert read.errors.size == start.errors.size - 1
+    assert read.errors == pytest.approx(start.errors[:-1], abs=0.01e-12)
+    assert list(read.codes) == list(start.codes[:-1])
+    # the code of an edge too near the end is not read
+    short = loopbench.measured_start(start_waves(start), 1.8, 9, start.k_fine, start.fine, start.norm, tail=3e-9)
+    assert short.codes[-1] == -1 and list(short.codes[:-1]) == list(start.codes[:-1])
+    assert read.f_preset == pytest.approx(start.f_preset, abs=2e3)
+    assert read.tdc_step == pytest.approx(start.tdc_step, rel=0.1)
+    assert read.tdc_offset == pytest.approx(start.tdc_offset, abs=0.3 * start.tdc_step)
+    assert model.agreement_pct(loopbench.model_errors(read), read.errors) < 5
+
+
+def test_measured_start_refuses_a_second_release_or_a_lost_edge():
+    start = synthetic_start()
+    waves = start_waves(start)
+    twice = dict(waves)
+    twice["v(div_rst_n)"] = np.where((waves["time"] > 150e-9) & (waves["time"] < 151e-9), 0.0, waves["v(div_rst_n)"])
+    with pytest.raises(BenchError, match="released 2 times"):
+        loopbench.measured_start(twice, 1.8, 9, start.k_fine, start.fine, start.norm)
+    lost = dict(waves)
+    lost["v(div)"] = np.where((waves["time"] > 150e-9) & (waves["time"] < 161e-9), 0.0, waves["v(div)"])
+    with pytest.raises(BenchError, match="no divided edge"):
+        loopbench.measured_start(lost, 1.8, 9, start.k_fine, start.fine, start.norm)
