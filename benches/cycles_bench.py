@@ -38,7 +38,7 @@ RING_SETTLED_SHARE = 0.02
 
 # The first coarse code and fine side at each corner, from this bench's ring runs; a code whose preset lies
 # off its side or within FINE_MARGIN of a rail moves once by the planned coarse step.
-FIRST_TRY = {"tt": (18, loop_bench.FINE_LOW), "ss": (20, loop_bench.FINE_LOW), "ff": (20, loop_bench.FINE_LOW)}
+FIRST_TRY = {"tt": (18, loop_bench.FINE_LOW), "ss": (19, loop_bench.FINE_HIGH), "ff": (17, loop_bench.FINE_HIGH)}
 COARSE_TRIES = 3
 
 
