@@ -200,3 +200,56 @@ def test_correction_ok_refuses_garbled_inputs():
         cycles.correction_ok(np.where(errors > 80e-12, np.nan, errors), fines, 252, 1)
     with pytest.raises(BenchError):
         cycles.correction_ok(errors, fines[:-1], 252, 1)
+
+
+def loop_waves(errors, fines, step=2e-12, tdc_step=9e-12):
+    """Loop waves with a 2.4 GHz ring whose every 24th rise is a divided edge, reference edges placed
+    `errors` before them from edge 10 on, the TDC's codes of a 9 ps step and the fine code."""
+    f = 2.4e9
+    first_div = cycles.edge_time(cycles.START_EDGE) + 0.3e-9
+    div_rises = first_div + 24 / f * np.arange(len(errors) + 1)
+    ref_rises = np.concatenate([[first_div - 10e-9], div_rises[:len(errors)] - np.asarray(errors)])
+    time = np.arange(0.0, ref_rises[-1] + 0.4e-9, step)
+    phase = f * (time - first_div) + 0.1
+
+    def square(rises, ramp=50e-12):
+        value = np.zeros_like(time)
+        for rise in rises:
+            value += np.clip((time - rise) / ramp + 0.5, 0, 1) - np.clip((time - rise - 5e-9) / ramp + 0.5, 0, 1)
+        return 1.8 * value
+
+    release = ref_rises[0] + 0.35e-9
+    waves = {"time": time, "v(ref_clk)": square(ref_rises), "v(div)": square(div_rises),
+             "v(div_rst_n)": np.where(time >= release, 1.8, 0.0),
+             "v(p000)": 0.9 + 0.9 * np.sin(2 * np.pi * phase),
+             "v(p090)": 0.9 + 0.9 * np.sin(2 * np.pi * (phase - 0.25))}
+    dithers = loop_bench.dither_sequence(loop_bench.lfsr_at_release(cycles.RELEASE_EDGE), len(errors) + 2)[2:]
+    codes = np.ceil(22 + (np.asarray(errors) - dithers * tdc_step / 4) / tdc_step).astype(int)
+    code = np.zeros_like(time, dtype=int)
+    fine = np.full_like(time, fines[0], dtype=int)
+    for rise, value, fine_value in zip(ref_rises[1:], codes, fines):
+        code[time >= rise + 3e-9] = value
+        fine[time >= rise + 0.35e-9] = fine_value
+    for bit in range(6):
+        waves[f"v(k{bit})"] = 1.8 * ((code >> bit) & 1)
+    for bit in range(9):
+        waves[f"v(f{bit})"] = 1.8 * ((fine >> bit) & 1)
+    return waves
+
+
+def test_loop_figures_known_answers():
+    errors = np.array([0.5, -90, -90.2, -90.4, -84, -76, -68.5, -61, -55, -50, -46]) * 1e-12
+    fines = np.array([252, 252, 252, 227, 227, 228, 228, 232, 236, 234, 236])
+    result = cycles.loop_figures(loop_waves(errors, fines), 1.8, 252, 76e3, 255)
+    start = result["start"]
+    assert list(result["counts"]) == [24] * 10
+    assert result["clockwise"] == 1
+    assert start.errors == pytest.approx(errors, abs=0.01e-12)
+    # the reference moved 90.5 ps late from edge 11 against edge 10
+    assert result["reference_step"] == pytest.approx(90.5e-12, abs=0.01e-12)
+    assert result["expected_step"] == pytest.approx(90e-12)
+    assert list(result["fines"]) == list(fines)
+    assert result["correction_ok"] == 1
+    assert start.f_preset == pytest.approx(2.4e9, abs=5e3)
+    assert start.tdc_step == pytest.approx(9e-12, rel=0.15)
+    assert start.ref_steps == ((1, pytest.approx(90.5e-12, abs=0.01e-12)),)
