@@ -87,7 +87,7 @@ module loop_harness (
 `ifdef QUICK_START
     // The first PREAMBLE_EDGES edges of the logic's clock come from the harness, before the deck's first
     // reference edge, so that reset, the register writes and the direction check take nanoseconds and the
-    // ring runs from the first of them.
+    // ring switches on at once.
     logic preamble = 1'b0;
     initial for (int i = 0; i < PREAMBLE_EDGES; i++) begin
         #(preamble_edge_ps(i) - $realtime) preamble = 1'b1;

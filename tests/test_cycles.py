@@ -253,3 +253,55 @@ def test_loop_figures_known_answers():
     assert start.f_preset == pytest.approx(2.4e9, abs=5e3)
     assert start.tdc_step == pytest.approx(9e-12, rel=0.15)
     assert start.ref_steps == ((1, pytest.approx(90.5e-12, abs=0.01e-12)),)
+
+
+# HARNESS
+
+QUICK_TOP = """`timescale 1ps/1fs
+module quick_top;
+    logic clk_ref = 1'b0;
+    logic [4:0] coarse;
+    logic [8:0] fine;
+    logic dco_en, dco_dir, div_rst_n, tdc_clear, locked, lol, div_out;
+    logic [5:0] code;
+    logic [1:0] dither;
+    loop_harness harness (
+        .clk_ref, .done(1'b0), .p000(1'b0), .div_in(1'b0), .tdc_q_high(12'd0), .tdc_q_low(32'd0), .pfd_up(1'b0),
+        .pfd_dn(1'b0), .pfd_sign(1'b0), .dir_sense(1'b0), .coarse, .fine, .dco_en, .dco_dir, .div_rst_n,
+        .tdc_clear, .locked, .lol, .div_out, .code, .dither
+    );
+    initial begin
+        #(FIRST_PS) forever begin clk_ref = 1'b1; #5000 clk_ref = 1'b0; #5000; end
+    end
+    always @(posedge dco_en) $display("dco_en %0.1f", $realtime);
+    always @(posedge div_rst_n) $display("div_rst_n %0.1f coarse %0d fine %0d", $realtime, coarse, fine);
+    always @(coarse) $display("coarse %0.1f %0d", $realtime, coarse);
+    initial #40000 $finish;
+endmodule
+"""
+
+
+def test_quick_start_switches_on_at_once_and_releases_on_the_first_reference_edge(tmp_path):
+    import subprocess
+
+    writes = loop_bench.register_writes(18, 252, 255, cycles.DIR_WAIT)
+    top = tmp_path / "quick_top.sv"
+    top.write_text(QUICK_TOP.replace("FIRST_PS", f"{cycles.edge_time(cycles.RELEASE_EDGE) * 1e12:.1f}"))
+    loop_bench.compile_harness(tmp_path, cycles.presets(writes), ("QUICK_START",))
+    sources = [str(cycles.ROOT / "benches" / "loop_harness.sv"), str(top)]
+    sources += sorted(str(p) for p in (cycles.ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", "quick.vvp", "-I", ".", "-DQUICK_START", "-s", "quick_top"] + sources,
+                   cwd=tmp_path, check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", "quick.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
+    events = [line.split() for line in out.splitlines() if line.split() and line.split()[0] in
+              ("dco_en", "div_rst_n", "coarse")]
+    on = [float(e[1]) for e in events if e[0] == "dco_en"]
+    released = [e for e in events if e[0] == "div_rst_n"]
+    # the ring switches on 300 ps after preamble edge 2, and the divider 300 ps after the deck's first edge
+    assert on == [cycles.PREAMBLE_PS[2] + 300.0]
+    assert len(released) == 1
+    assert float(released[0][1]) == pytest.approx(cycles.edge_time(cycles.RELEASE_EDGE) * 1e12 + 300.0)
+    assert released[0][3:] == ["18", "fine", "252"]
+    # the preset band from edge 4 on
+    bands = [(float(e[1]), int(e[2])) for e in events if e[0] == "coarse"]
+    assert (cycles.PREAMBLE_PS[4] + 300.0, 18) in bands
