@@ -36,10 +36,12 @@ RING_VECTORS = ["v(xring.a0)", "v(xring.b0)", "v(p000)", "v(p090)"]
 RING_TRTOL = 1
 RING_SETTLED_SHARE = 0.02
 
-# The first coarse code and fine side at each corner, from this bench's ring runs; a code whose preset lies
-# off its side or within FINE_MARGIN of a rail moves once by the planned coarse step.
+# The first coarse code and fine side at each corner, from this bench's ring runs; a run whose preset lies
+# on the other side of 256 is followed by one on that side, and a code whose preset lies within FINE_MARGIN
+# of a rail moves by the planned coarse step.
 FIRST_TRY = {"tt": (18, loop_bench.FINE_LOW), "ss": (19, loop_bench.FINE_HIGH), "ff": (17, loop_bench.FINE_HIGH)}
 COARSE_TRIES = 3
+FINE_MARGIN = loop_bench.FINE_MARGIN
 
 
 def ring_include(vdd, coarse, side, waves="ring_waves.txt"):
@@ -74,7 +76,8 @@ def ring_run(ring, coarse, side):
 
 
 def corner_ring(ring, corner, coarse=None):
-    """Ring run at the coarse code nearest 2.4 GHz, on the side of 256 where the fine preset lies."""
+    """Ring run at a coarse code whose fine preset for 2.4 GHz lies on the run's side of 256 and FINE_MARGIN
+    inside the rails. The pre-run replays the loop at the presets, so any such code serves."""
     if corner not in FIRST_TRY:
         raise BenchError(f"no first coarse code for corner {corner}")
     first_coarse, side = FIRST_TRY[corner]
@@ -85,15 +88,15 @@ def corner_ring(ring, corner, coarse=None):
         print(measure.figure(f"ring_c{coarse}_f{side[0]}_ghz", figures["f_settled"] / 1e9))
         print(measure.figure(f"ring_c{coarse}_f{side[0]}_fine_step_khz", figures["k_fine"] / 1e3))
         tried[coarse] = figures["f_settled"]
-        following = loop_bench.next_coarse(coarse, figures["f_settled"], figures["k_fine"],
-                                           fine_first=figures["fine_first"])
-        wanted = loop_bench.FINE_HIGH if loop_bench.fine_for(figures) >= 256 else loop_bench.FINE_LOW
-        if following is None and wanted == side:
-            return figures, coarse
-        if following is None:
+        fine = loop_bench.fine_for(figures)
+        wanted = loop_bench.FINE_HIGH if fine >= 256 else loop_bench.FINE_LOW
+        if FINE_MARGIN <= fine <= 511 - FINE_MARGIN:
+            if wanted == side:
+                return figures, coarse
             side = wanted
         else:
-            coarse = following
+            coarse = loop_bench.next_coarse(coarse, figures["f_settled"], figures["k_fine"],
+                                            fine_first=figures["fine_first"])
     found = ", ".join(f"coarse {code}: {f / 1e9:.5f} GHz" for code, f in tried.items())
     raise BenchError(f"no coarse code holds 2.4 GHz on its fine side within {COARSE_TRIES} ring runs ({found})")
 

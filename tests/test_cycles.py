@@ -86,6 +86,11 @@ def test_corner_ring_moves_to_the_preset_side_and_gives_up(monkeypatch):
         return {"fine_first": side[0], "f_settled": frequency, "k_fine": 79e3}
 
     monkeypatch.setattr(cycles, "ring_run", ring_run)
+    # a preset 190 codes above 256 is taken where it lies, inside the margin, though band 17 is nearer
+    figures, coarse = cycles.corner_ring(None, "tt", 16)
+    assert coarse == 16 and tried == [(16, 224), (16, 256)]
+    assert loop_bench.fine_for(figures) == 446
+    tried.clear()
     # from the low side the preset lies above 256: the second run takes the high side
     figures, coarse = cycles.corner_ring(None, "tt", 17)
     assert coarse == 17 and tried == [(17, 224), (17, 256)] and figures["fine_first"] == 256
