@@ -105,10 +105,10 @@ def corner_ring(ring, corner, coarse=None):
 # The harness gives the logic its first nine edges itself (QUICK_START): reset leaves the synchroniser on
 # edges 0 and 1, the ring switches on at edge 2, and the bench's seven writes land on edges 2 to 8 as in
 # the loop bench. With a direction wait of 5 the sequencer judges the dir_sense samples of edges 3 to 6,
-# which come 8 ns after switch-on (the arbiter settled 3.2 ns after it in the loop bench's pre-run at tt),
-# loads the presets on edge 8 and releases the divider on edge 9, the deck's first reference edge. Edge 10
-# compares the divider's first edge, in lock; the reference steps on edge 11 and the run ends just after
-# edge 20, the tenth compared edge after the step.
+# which come 8 ns after switch-on (the arbiter settled 3.2 ns after it at tt and 4.7 ns at ss in this
+# bench's pre-runs), loads the presets on edge 8 and releases the divider on edge 9, the deck's first
+# reference edge. Edge 10 compares the divider's first edge, in lock; the reference steps on edge 11 and
+# the run ends just after edge 20, the tenth compared edge after the step.
 PREAMBLE_PS = (1500.0, 2000.0, 2500.0, 11000.0, 11500.0, 12000.0, 12500.0, 13000.0, 13500.0)
 PREAMBLE_HIGH_PS = 200.0
 DIR_WAIT = 5
