@@ -283,3 +283,187 @@ def test_start_after_correction_sign():
     moved = loopbench.start_after_correction(40e-12, 1e6, 2.4e9, 135e-9, 115e-9)
     assert moved == pytest.approx(40e-12 - 8.333e-12, abs=0.01e-12)
     assert loopbench.start_after_correction(40e-12, -1e6, 2.4e9, 135e-9, 115e-9) > 40e-12
+
+
+# MODEL ON THE SAME START
+
+from pathlib import Path  # noqa: E402
+
+from aborot import model  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def synthetic_start(k_fine=76e3, tdc_step=9e-12, tdc_offset=-3e-12, first=54e-12, ref_steps=(), cycles=30):
+    """A start and its errors from the model itself, as a transistor run that the model describes exactly,
+    with its first compared error at `first`."""
+    start = loopbench.Start(errors=np.zeros(cycles), codes=np.zeros(cycles, dtype=int), f_preset=2.4e9 - 40e3,
+                            k_fine=k_fine, fine=251, norm=254, release_edge=9, tdc_step=tdc_step,
+                            tdc_offset=tdc_offset, ref_steps=ref_steps)
+
+    def track(shift):
+        return model.track(loopbench.model_plant(start, shift), cycles + 2, coarse=16, fine=251, integrator=251,
+                           filter_params=model.FilterParams(norm=254, dither=True),
+                           lfsr=loopbench.lfsr_at_release(9))
+
+    result = track(track(0.0).error[2] - first)
+    start.errors = result.error[2:]
+    start.codes = result.code[2:]
+    return start
+
+
+def test_lfsr_at_release_shifts_from_the_edge_after_the_control_write():
+    # the control write lands on edge 3, so a release on edge 9 follows five shifts
+    state = model.LFSR_SEED
+    for _ in range(5):
+        state = model.lfsr_step(state)
+    assert loopbench.lfsr_at_release(9) == state
+    assert loopbench.lfsr_at_release(4) == model.LFSR_SEED
+    with pytest.raises(BenchError):
+        loopbench.lfsr_at_release(3)
+
+
+def test_dither_sequence_is_the_one_the_model_applies():
+    settings = loopbench.dither_sequence(model.LFSR_SEED, 6)
+    # nothing on the first edge, then the seed's setting, one edge late
+    assert settings[0] == 0 and settings[1] == model.LFSR_SEED & 3
+    state = model.lfsr_step(model.LFSR_SEED)
+    assert settings[2] == state & 3
+    assert set(np.unique(loopbench.dither_sequence(model.LFSR_SEED, 200))) == {0, 1, 2, 3}
+
+
+@pytest.mark.parametrize("step, offset", [(9e-12, -3e-12), (7e-12, 5e-12)])
+def test_fit_tdc_known_answers(step, offset):
+    errors = np.linspace(-60e-12, 60e-12, 41)
+    dithers = np.arange(41) % 4
+    codes = np.ceil(22 + (errors - dithers * step / 4 - offset) / step)
+    fitted_step, fitted_offset = loopbench.fit_tdc(errors, codes, dithers)
+    assert fitted_step == pytest.approx(step, rel=0.03)
+    assert fitted_offset == pytest.approx(offset, abs=1e-12)
+    # the dither left out moves the zero by its mean of 3/8 of a step
+    _, wrong = loopbench.fit_tdc(errors, codes, np.zeros(41))
+    assert wrong - offset == pytest.approx(1.5 * step / 4, abs=1e-12)
+
+
+def test_fit_tdc_refuses_garbled_or_short_inputs():
+    errors = np.linspace(-30e-12, 30e-12, 12)
+    codes = np.ceil(22 + errors / 9e-12)
+    dithers = np.zeros(12)
+    with pytest.raises(BenchError):
+        loopbench.fit_tdc(errors[:5], codes[:5], dithers[:5])
+    with pytest.raises(BenchError):
+        loopbench.fit_tdc(np.where(np.arange(12) == 3, np.nan, errors), codes, dithers)
+    with pytest.raises(BenchError):
+        loopbench.fit_tdc(errors, codes[:-1], dithers)
+    # a code that falls as the error rises, or saturated codes alone
+    with pytest.raises(BenchError):
+        loopbench.fit_tdc(errors, 44 - codes, dithers)
+    with pytest.raises(BenchError):
+        loopbench.fit_tdc(errors, np.full(12, 44.0), dithers)
+
+
+def test_model_errors_reproduce_a_run_that_the_model_describes():
+    start = synthetic_start()
+    assert start.errors[0] == pytest.approx(54e-12, abs=1e-15)
+    # the error shrinks as in a run from a 6-step start
+    assert 0 < start.errors[10] < 0.7 * start.errors[0]
+    errors = loopbench.model_errors(start)
+    assert errors == pytest.approx(start.errors, abs=1e-16)
+    assert model.agreement_pct(errors, start.errors) < 1e-3
+
+
+def test_model_errors_follow_a_reference_step_and_the_measured_gain():
+    stepped = synthetic_start(first=2e-12, ref_steps=((1, 90e-12),))
+    assert loopbench.model_errors(stepped) == pytest.approx(stepped.errors, abs=1e-16)
+    # the step moves the second compared edge 90 ps early against the first
+    assert stepped.errors[1] - stepped.errors[0] == pytest.approx(-90e-12, abs=1e-12)
+    # a fine gain off by a factor of 2 either way is far outside the limit of 20 %
+    for factor in (0.5, 2.0):
+        wrong = loopbench.Start(**{**stepped.__dict__, "k_fine": stepped.k_fine * factor})
+        assert model.agreement_pct(loopbench.model_errors(wrong), stepped.errors) > 20
+
+
+def stored_start():
+    lines = (CASES / "loop_start_b4dd8b7.txt").read_text().splitlines()
+    words = lines[2].lstrip("# ").split()
+    scalars = dict(zip(words[0::2], (float(word) for word in words[1::2])))
+    table = np.loadtxt(CASES / "loop_start_b4dd8b7.txt")
+    errors, codes = table[:, 0], table[:, 1].astype(int)
+    dithers = loopbench.dither_sequence(loopbench.lfsr_at_release(int(scalars["release_edge"])), errors.size + 2)[2:]
+    step, offset = loopbench.fit_tdc(errors[1:], codes[1:], dithers[1:])
+    return loopbench.Start(errors=errors, codes=codes, f_preset=scalars["f_preset_hz"], k_fine=scalars["k_fine_hz"],
+                           fine=int(scalars["fine"]), norm=int(scalars["norm"]),
+                           release_edge=int(scalars["release_edge"]), tdc_step=step, tdc_offset=offset)
+
+
+def test_stored_loop_run_agreement():
+    # The whole loop of commit b4dd8b7 at tt crosses the fine carry at 255/256 after its first correction,
+    # and its ring runs about 0.35 MHz slower above it than the pre-run's line below it gives, so the model
+    # leads the run: 51.6 % against the limit of 20 %.
+    start = stored_start()
+    assert start.tdc_step == pytest.approx(11.14e-12, abs=0.05e-12)
+    assert model.agreement_pct(loopbench.model_errors(start), start.errors) == pytest.approx(51.6, abs=0.2)
+
+
+def test_code_values_read_each_line_and_refuse_a_line_between_levels():
+    time = np.array([0.0, 1e-9, 2e-9])
+    lines = [np.array([1.8, 1.8, 0.0]), np.array([0.0, 1.8, 1.8]), np.array([1.8, 0.0, 0.0])]
+    assert list(loopbench.code_values(time, lines, [0.0, 1e-9, 2e-9], 1.8)) == [0b101, 0b110, 0b010]
+    with pytest.raises(BenchError):
+        loopbench.code_values(time, lines, [0.5e-9], 1.8)
+
+
+def start_waves(start, release_edge=9, step=2e-12):
+    """Waves of a run whose compared errors, codes and preset are those of `start`, released on
+    `release_edge` with reference edges at k * T + T / 2."""
+    count = start.errors.size
+    ref_rises = 5e-9 + 10e-9 * np.arange(release_edge + count + 1)
+    time = np.arange(0.0, ref_rises[-1] + 4e-9, step)
+    div_rises = ref_rises[release_edge + 1:release_edge + 1 + count] + start.errors
+    release = ref_rises[release_edge] + 0.35e-9
+
+    def square(rises, ramp=50e-12):
+        # linear edges, so that each crossing interpolates to its time exactly
+        value = np.zeros_like(time)
+        for rise in rises:
+            value += np.clip((time - rise) / ramp + 0.5, 0, 1) - np.clip((time - rise - 5e-9) / ramp + 0.5, 0, 1)
+        return 1.8 * value
+
+    waves = {"time": time, "v(ref_clk)": square(ref_rises), "v(div)": square(div_rises),
+             "v(div_rst_n)": np.where(time >= release, 1.8, 0.0),
+             "v(p000)": 0.9 + 0.9 * np.sin(2 * np.pi * start.f_preset * time)}
+    code = np.zeros_like(time, dtype=int)
+    for rise, value in zip(ref_rises[release_edge + 1:], start.codes):
+        code[time >= rise + 3e-9] = value
+    for bit in range(6):
+        waves[f"v(k{bit})"] = 1.8 * ((code >> bit) & 1)
+    return waves
+
+
+def test_measured_start_reads_a_run_back():
+    start = synthetic_start(first=54e-12)
+    read = loopbench.measured_start(start_waves(start), 1.8, 9, start.k_fine, start.fine, start.norm)
+    # the last reference edge lies within half a period of the end and is left out
+    assert read.errors.size == start.errors.size - 1
+    assert read.errors == pytest.approx(start.errors[:-1], abs=0.01e-12)
+    assert list(read.codes) == list(start.codes[:-1])
+    # the code of an edge too near the end is not read
+    short = loopbench.measured_start(start_waves(start), 1.8, 9, start.k_fine, start.fine, start.norm, tail=3e-9)
+    assert short.codes[-1] == -1 and list(short.codes[:-1]) == list(start.codes[:-1])
+    assert read.f_preset == pytest.approx(start.f_preset, abs=2e3)
+    assert read.tdc_step == pytest.approx(start.tdc_step, rel=0.1)
+    assert read.tdc_offset == pytest.approx(start.tdc_offset, abs=0.3 * start.tdc_step)
+    assert model.agreement_pct(loopbench.model_errors(read), read.errors) < 5
+
+
+def test_measured_start_refuses_a_second_release_or_a_lost_edge():
+    start = synthetic_start()
+    waves = start_waves(start)
+    twice = dict(waves)
+    twice["v(div_rst_n)"] = np.where((waves["time"] > 150e-9) & (waves["time"] < 151e-9), 0.0, waves["v(div_rst_n)"])
+    with pytest.raises(BenchError, match="released 2 times"):
+        loopbench.measured_start(twice, 1.8, 9, start.k_fine, start.fine, start.norm)
+    lost = dict(waves)
+    lost["v(div)"] = np.where((waves["time"] > 150e-9) & (waves["time"] < 161e-9), 0.0, waves["v(div)"])
+    with pytest.raises(BenchError, match="no divided edge"):
+        loopbench.measured_start(lost, 1.8, 9, start.k_fine, start.fine, start.norm)
