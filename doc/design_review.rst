@@ -177,8 +177,12 @@ the entry says so and the item stands in ``signoff/pending``.
      - high
      - A third kit flop, clocked by dn and sampling up, holds which input led until the next comparison. The
        logic's retiming register captures it on ``clk_retime``.
-     - Own rows pfd_sign_early and pfd_sign_late (2 ns either way after a restart) at every corner. A loop run
-       beyond the TDC range is not built yet (pending).
+     - Own rows pfd_sign_early and pfd_sign_late (2 ns either way after a restart) at every corner. The
+       settle_early and settle_late benches start the short loop 33 steps either side of zero: the held sign
+       was right on every saturated comparison and the loop entered the range after 8 to 9 of them at tt, ss
+       and ff, but the flag rose 33 to 34 cycles after the first comparison, too late to hold 10 cycles within
+       the plan's 40 comparisons, so settle_early_locked and settle_late_locked are missed and pending
+       (``signoff sim`` runs of d327878, schematic).
    * - C2
      - The PFD was not reset with the divider, so a trial band up to 37 MHz fast could read as slow.
      - high
@@ -274,13 +278,18 @@ the entry says so and the item stands in ``signoff/pending``.
      - Loop capped at 45 CPU minutes with the tracking cut to the counted cycles; the cycles run starts the ring at
        once in manual mode, about 130 ns.
      - Loop bench ``cpu_s`` in the CI table (2,527 s with eight runs at once, under the 45 minutes). The cycles
-       run is not built yet (pending).
+       bench starts the ring at once through a quick-start harness and runs 184 ns (a 30 ns ring run, a 27.5 ns
+       pre-run and 127 ns of the whole deck): 731, 687 and 1,049 CPU s at tt, ss and ff in ``signoff sim``
+       runs of 9b86c00 beside other runs, so ff is over its 15 minutes (pending).
    * - R30
      - The settle, tdc and model caps assumed cheap comparisons without a measured cost.
      - high
      - Free step between edges, at most 40 comparisons a settle start, at most 60 in the tdc bench, and a model
-       bench that takes the TDC step from a few comparisons. Not built yet.
-     - settle, tdc and model benches' ``cpu_s`` (pending).
+       bench that takes the TDC step from a few comparisons. The settle benches run 40 comparisons a start
+       (4 for the TDC step, a 24 ns ring run, then the calibration edge and 35 compared cycles).
+     - settle, tdc and model benches' ``cpu_s``: settle 310, 230 and 324 CPU s at tt, ss and ff and the
+       starts beyond the range 173 to 299 CPU s (``signoff sim`` runs of d327878 beside other runs, so tt
+       and ff are over the 5 minutes, pending).
    * - R31
      - The phases bench at ss needs six starts from rest, and the modes check in ten seeds broke the rule that
        seeds run only on short benches.

@@ -520,3 +520,26 @@ Phases bench over its time-out in CI
    20 ns opens 3.9 ns after the latest start-up of 10.1 ns, at ss), so the run is 176 ns, and the time-out is
    12 minutes. A ``signoff sim`` run of the schematic at tt, ss, ff and ss −40 °C, four at once, met every
    phases row in 117 to 162 CPU s.
+
+Starts beyond the TDC range too slow for 40 comparisons
+   The settle benches start the short loop 33 TDC steps early and late at tt, ss and ff. The PFD's held sign
+   was right on every saturated comparison, the loop entered the range after 8 to 9 of them and the phase
+   settled to 4 to 9 ps, but the flag rose 33 to 34 cycles after the first comparison, so it held only one or
+   two of the 10 cycles that ``locked`` reads before the 40th comparison (``signoff sim`` runs of d327878,
+   schematic). The saturated pull-in, the pull-in inside the range, the lock count of 8, the three edges to
+   the flag and the hold need about 44 compared cycles. A 50-comparison run at tt outside CI locked with a
+   mean error of 14.2 ps and the integrator still overshooting, and the cycle model at the measured ss plant
+   overshoots to about 26 ps mean error near cycle 60, so more comparisons alone may not close it at ss. Not
+   fixed: both rows stay pending.
+
+Cycles bench ring run at the default truncation tolerance
+   The cycles bench takes its fine preset from a 30 ns ring-alone run. At ngspice's default ``trtol`` the
+   ring ran 2.2 MHz slower at tt than in the whole loop deck, which runs at ``trtol=1``, so the preset came out
+   off by more than the 0.2 MHz that the bench accepts. The ring run now uses ``trtol=1`` as the loop deck
+   does.
+
+Cycles bench start error from the ring run alone
+   A ring-alone run gives the preset frequency but not the phase of the first divided edge: the divider's
+   start error after the quick start was 380 to 506 ps over the corners. The cycles bench therefore runs 27.5
+   ns of the loop bench's pre-run deck with the same quick start, measures the first error and moves the
+   reference onto it, so that the run starts in lock within the 9 ps it accepts.
