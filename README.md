@@ -244,6 +244,49 @@ judged on the flag and the mean over the last 10 cycles, not on a settled value.
 oscillator, divider and TDC in a few seconds (locked, mean error 5.1 ps), and `benches/loop_bench.py --behavioural
 --swap-tdc` puts the transistor reference buffer, TDC and PFD in it.
 
+## Settling and ten transistor cycles
+
+Two benches hold the loop at tt, ss and ff, where the whole transistor loop would take too long.
+
+The settle bench (`benches/settle_bench.py`) closes the short loop of the tdc bench: the transistor reference
+buffer, divider output stage, TDC and PFD around the logic, with a behavioural DCO and divider that give the
+divided edges alone, so that the solver takes a free step between edges. The DCO's gain and the path from the
+divider's last stage to the `div` pin come from the bench's own 24 ns ring run at the corner, and the TDC step
+that sets `norm` and the start from four comparisons. Each start runs 40 comparisons in all: the four, the
+calibration edge and 35 compared cycles in manual mode with the dither on and a lock count of 8. `locked` reads
+as in the loop bench. The same script with `--start early` and `--start late` is the benches settle_early and
+settle_late, which start 33 TDC steps either side of zero, 1.5 times the range's half-width, so that the loop
+starts on the PFD's held sign.
+
+| settle bench, schematic, `signoff sim` of d327878 | tt | ss | ff |
+|---|---|---|---|
+| in range: start, flag, mean \|e\| over the last 10, locked | 6.04 steps, 20, 4.68 ps, 1 | 6.05 steps, 18, 6.13 ps, 1 | 6.08 steps, 24, 4.59 ps, 1 |
+| 33 steps early: flag, mean \|e\|, locked | 33, 5.38 ps, 0 | 34, 8.57 ps, 0 | 34, 3.65 ps, 0 |
+| 33 steps late: flag, mean \|e\|, locked | 34, 6.99 ps, 0 | 34, 8.75 ps, 0 | 34, 4.92 ps, 0 |
+
+The flag cycles count from the first comparison. The starts beyond the range settle through the held sign,
+right on every saturated comparison, but the flag rises too late to hold 10 cycles within 40 comparisons, so
+their own rows are missed and listed in `signoff/pending`.
+
+The cycles bench (`benches/cycles_bench.py`) runs the whole loop deck on transistors for ten reference cycles
+at each corner. A 30 ns ring-alone run at `trtol=1` gives the preset frequency and fine gain, and 27.5 ns of the
+pre-run deck the first divided edge's error. The loop deck then starts the ring at once through the harness's
+quick start (`QUICK_START`, which gives the logic its first edges itself), releases the divider on its first
+reference edge in lock, steps the reference by 10 planned TDC steps (90 ps) on the next edge and runs ten
+compared cycles, 127 ns, with KLU and the 7.9937 ps step. `count` is the number of DCO cycles in each divided
+period, `correction_ok` is 1 when the fine code moves against the step and the error shrinks, and
+`step_error_pct` compares the model on the same start.
+
+| cycles bench, schematic, `signoff sim` of 9b86c00 | tt | ss | ff |
+|---|---|---|---|
+| coarse, fine preset | 18, 252 | 19, 357 | 17, 314 |
+| error after the step, at the end | −90.4, −49.9 ps | +90.1, +58.9 ps | +90.3, +30.5 ps |
+| count, correction_ok | 24, 1 | 24, 1 | 24, 1 |
+| step_error_pct | 9.03 % | 6.34 % | 0.50 % |
+| simulated ns, CPU s | 184.5, 731 | 184.3, 687 | 184.2, 1,049 |
+
+These CPU times come from runs beside other runs on the host; ff is over the plan's 15 minutes.
+
 ## TDC
 
 The TDC (`circuits/tdc.spice`) measures e = t(div) − t(ref_clk) as a 44-bit thermometer code, with code 22 at
