@@ -410,7 +410,26 @@ restart latency 0.3 ns) and can be set.
 after its comparison in both signs, a fine step moves the divided edge by 0.3125 ps a cycle a code, the gear
 triples the proportional step, the sigma-delta settles on a band 20.5 fine steps off at a mean code of 276.5, the
 codes clamp at the rails, and the filter's fine code and phase error match the logic in Icarus edge for edge over
-120 cycles, with and without the dither. Noise, the linear transfer and the block measurements are not built yet.
+120 cycles, with and without the dither.
+
+The same file carries the loop's linear transfer and noise. `closed_loop` builds the tracking loop with
+python-control at the reference rate: the TDC's 1/Δ, the filter's register gains with the `norm` that the
+logic's own normalisation reaches at that plant (`logic_norm`, which a cosim test compares with the logic's
+register), the two cycles of latency, the DCO as an integrator of the fine step and the divider. Bandwidth is
+the −3 dB frequency of the reference-to-output transfer and peaking its maximum; the plan's gains give 1.958 MHz
+and 0.420 dB. `loop_figures` runs the cycle model in tracking from a start in lock for 2^16 reference cycles
+after 4,096 of settling, with each source as a seeded white sequence of its measured size (reference buffer and
+divider edges, TDC input, and the DCO's white-FM jitter accumulating each cycle), so that the dither, the TDC's
+quantiser and the fine code's sigma-delta are in the result. The output phase is the divided edge's time error,
+sampled once a reference cycle; its Welch spectrum integrated from 10 kHz to 50 MHz is the jitter. The run is
+repeated with each source alone and with none, which gives the share of each source and of quantisation. These
+are estimates from simulated sensitivities and device noise, not a measurement. The reference spur is the
+component at 100 MHz of the DCO's phase within each cycle, from the code changes 0.3 ns after each edge and a
+periodic disturbance that a transistor run gives (`ref_disturbance`); the model's own part is negligible and no
+transistor estimate is built yet. `lock_time_us` runs the logic in Icarus against the model from the release of
+reset, over 16 starting phases across the period and band positions 0, ¼, ½, ¾ and 1 coarse step, and gives the
+worst, or infinity when any start does not lock. `agreement_pct` is the RMS difference of two phase-error
+sequences over the RMS of the transistor sequence. `tests/test_model_noise.py` checks these against known answers.
 
 ## Logic bench
 
