@@ -1,0 +1,812 @@
+import argparse
+import json
+import math
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+for folder in (ROOT, ROOT / "benches"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+import dco_bench  # noqa: E402
+import tdc_bench  # noqa: E402
+from aborot import measure, model, ringrun, tdcmeasure  # noqa: E402
+from aborot.measure import MeasureError  # noqa: E402
+from aborot.ringrun import RunError  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+TAPS = 8
+PAIRS = 4
+NOISE_FILE = "model_noise.json"
+
+
+class ModelBenchError(RuntimeError):
+    """A block run does not give the figure that the model needs."""
+
+
+# DCO RUN
+# The ring switches on at band 16 and fine 256; fine then steps to 384 (bit 7 alone, no carry) and the
+# band to 17 (bit 0 alone). Each window opens once the ring has settled after its change, and its first
+# and last groups of four periods may differ by SETTLED_SHARE of the step it measures. Times are whole
+# numbers of 0.5 ns, as in the dco bench.
+DCO_BAND = 16
+DCO_FINE = 256
+DCO_FINE_UP = 384
+DCO_BAND_UP = 17
+DCO_ON = 1e-9
+DCO_FINE_CHANGE = 16e-9
+DCO_BAND_CHANGE = 23e-9
+DCO_WINDOWS = ((13e-9, 16e-9), (19.5e-9, 22.5e-9), (26.5e-9, 29.5e-9))
+DCO_STOP = 30e-9
+DCO_VECTORS = ["v(xring.a0)", "v(xring.b0)", "v(p000)", "v(p090)"]
+SETTLED_SHARE = 0.02
+
+
+def dco_include(vdd, waves, trtol=None):
+    edge = dco_bench.SOURCE_EDGE
+    lines = [f"Ven en_source 0 {ringrun.pwl([(0.0, 0.0), (DCO_ON, vdd)], edge)}",
+             "Vdir dir_source 0 0",
+             "Vrelease release_source 0 0"]
+    lines += dco_bench.code_sources("c_source", [(0.0, DCO_BAND), (DCO_BAND_CHANGE, DCO_BAND_UP)],
+                                    dco_bench.COARSE_BITS, vdd)
+    lines += dco_bench.code_sources("f_source", [(0.0, DCO_FINE), (DCO_FINE_CHANGE, DCO_FINE_UP)],
+                                    dco_bench.FINE_BITS, vdd)
+    lines += ringrun.control_block(DCO_STOP, dco_bench.MAX_STEP, DCO_VECTORS, waves, trtol=trtol)
+    return "\n".join(lines)
+
+
+def dco_figures(edges, windows=DCO_WINDOWS, fine_codes=DCO_FINE_UP - DCO_FINE, share=SETTLED_SHARE):
+    """Mid-code frequency, fine step and coarse step (Hz) from the three windows of the DCO run.
+
+    A window whose first and last groups of periods differ by more than `share` of the step it serves
+    is refused, as is a step that is not positive.
+    """
+    readings = [dco_bench.settled_frequency(edges, window, np.inf) for window in windows]
+    (centre, change_centre), (fine_up, change_fine), (band_up, change_band) = readings
+    fine_step = (fine_up - centre) / fine_codes
+    coarse_step = band_up - fine_up
+    if not (np.isfinite(fine_step) and fine_step > 0):
+        raise ModelBenchError(f"fine step {fine_step:.4g} Hz from fine {DCO_FINE} to {DCO_FINE_UP}: wrong sign or none")
+    if not (np.isfinite(coarse_step) and coarse_step > 0):
+        raise ModelBenchError(f"coarse step {coarse_step:.4g} Hz from band {DCO_BAND} to {DCO_BAND_UP}: "
+                              "wrong sign or none")
+    limits = (share * fine_step * fine_codes, share * fine_step * fine_codes, share * coarse_step)
+    for window, change, limit in zip(windows, (change_centre, change_fine, change_band), limits):
+        if abs(change) > limit:
+            raise ModelBenchError(f"the ring moves {change / 1e3:+.1f} kHz within the window from "
+                                  f"{window[0] * 1e9:.1f} to {window[1] * 1e9:.1f} ns: not settled")
+    return float(centre), float(fine_step), float(coarse_step)
+
+
+# ISF RUN
+# The ring runs at band 16 and fine 256 while a charge kick of 10 ps enters a0 every KICK_SPACING, each
+# a little later in the period than the one before, so the first KICKS cover the period evenly. The
+# last REPEATS kicks come at twice the charge at every third of those phases, for the linearity check.
+# At tt a kick of 10 fC moved the tap's edges by 0.1 ps with the new phase in place from the first edge
+# after it; the edges within KICK_SETTLE after a kick are left out of the fit.
+KICKS = 24
+REPEATS = 8
+KICK_CHARGE = 40e-15
+KICK_WIDTH = 10e-12
+KICK_START = 14e-9
+KICK_SPACING = 2.5e-9
+KICK_SETTLE = 1e-9
+REFERENCE_FROM = 11e-9
+ISF_VECTORS = ["v(xring.a0)", "v(xring.b0)", "v(xring.a2)", "v(xring.b2)", "v(p000)", "v(p090)"]
+HARMONICS = 5
+# The divider's first stages load p000, and through its buffer the tap, differently on each of four cycles
+# (dco bench), so the edge fit carries a pattern of four periods.
+PATTERN = 4
+
+
+@dataclass(frozen=True)
+class Kick:
+    time: float           # start of the 10 ps triangle
+    charge: float
+
+
+def kick_plan(period, kicks=KICKS, repeats=REPEATS, charge=KICK_CHARGE, start=KICK_START,
+              spacing=KICK_SPACING):
+    """Kicks a whole number of periods apart plus 1/kicks of a period, then the repeats at twice the charge
+    at every (kicks // repeats)-th phase of the first kicks."""
+    if not (period > 0 and kicks > 0 and 0 <= repeats <= kicks):
+        raise ModelBenchError(f"no kick plan for period {period} s, {kicks} kicks and {repeats} repeats")
+    whole = round(spacing / period) * period
+    plan = [Kick(start + index * whole + index * period / kicks, charge) for index in range(kicks)]
+    stride = kicks // repeats if repeats else 1
+    base = start + kicks * whole + kicks * period / kicks
+    for index in range(repeats):
+        offset = index * stride
+        plan.append(Kick(base + index * whole + offset * period / kicks, 2 * charge))
+    return plan
+
+
+def kick_pwl(plan, width=KICK_WIDTH):
+    points = [(0.0, 0.0)]
+    for kick in plan:
+        if kick.time <= points[-1][0]:
+            raise ModelBenchError("kicks overlap or run backwards")
+        points += [(kick.time, 0.0), (kick.time + width / 2, 2 * kick.charge / width), (kick.time + width, 0.0)]
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
+
+
+def isf_stop(plan, spacing=KICK_SPACING):
+    return plan[-1].time + spacing
+
+
+def isf_include(vdd, plan, waves, trtol=None):
+    edge = dco_bench.SOURCE_EDGE
+    lines = [f"Ven en_source 0 {ringrun.pwl([(0.0, 0.0), (DCO_ON, vdd)], edge)}",
+             "Vdir dir_source 0 0",
+             "Vrelease release_source 0 0",
+             f"Ikick 0 xring.a0 {kick_pwl(plan)}"]
+    lines += dco_bench.code_sources("c_source", [(0.0, DCO_BAND)], dco_bench.COARSE_BITS, vdd)
+    lines += dco_bench.code_sources("f_source", [(0.0, DCO_FINE)], dco_bench.FINE_BITS, vdd)
+    lines += ringrun.control_block(isf_stop(plan), dco_bench.MAX_STEP, ISF_VECTORS, waves, trtol=trtol)
+    return "\n".join(lines)
+
+
+def kick_shifts(edges, times, settle=KICK_SETTLE, start=REFERENCE_FROM, pattern=PATTERN):
+    """Period, first edge and the shift (s) of the edges after each kick, from one least-squares fit.
+
+    The edges from `start` are t_n = t_0 + n T + sum of the shifts of the kicks before edge n, plus a
+    pattern of `pattern` periods; edges within `settle` after a kick are left out. A later edge is a
+    positive shift, which is a phase delay.
+    """
+    edges = np.asarray(edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    edges = edges[edges >= start]
+    if times.size == 0 or np.any(np.diff(times) <= 0):
+        raise ModelBenchError("kick times must be given in order")
+    if edges.size < 3 or np.any(np.diff(edges) <= 0):
+        raise ModelBenchError("too few edges, or edges that do not increase")
+    periods = np.diff(edges)
+    if periods.max() > 1.5 * np.median(periods):
+        raise ModelBenchError("an edge is missing")
+    if times[0] <= edges[0] or times[-1] >= edges[-1]:
+        raise ModelBenchError("a kick lies outside the edges")
+    index = np.arange(edges.size)
+    keep = np.ones(edges.size, dtype=bool)
+    for time in times:
+        keep &= ~((edges > time) & (edges < time + settle))
+    columns = [np.ones(edges.size), index.astype(float)]
+    columns += [(edges > time).astype(float) for time in times]
+    columns += [(index % pattern == phase).astype(float) - 1 / pattern for phase in range(1, pattern)]
+    matrix = np.column_stack(columns)[keep]
+    for number, time in enumerate(times):
+        after = np.count_nonzero(keep & (edges > time) & (edges < (times[number + 1] if number + 1 < times.size
+                                                                     else np.inf)))
+        if after < 2:
+            raise ModelBenchError(f"the kick at {time * 1e9:.3f} ns has {after} settled edges after it")
+    solution, _, rank, _ = np.linalg.lstsq(matrix, edges[keep], rcond=None)
+    if rank < matrix.shape[1]:
+        raise ModelBenchError("the edges do not fix every kick's shift")
+    first, period = solution[0], solution[1]
+    return float(period), float(first), solution[2:2 + times.size]
+
+
+def kick_phases(times, first, period, width=KICK_WIDTH):
+    """Phase (rad, 0 to 2 pi) of each kick's centre after the reference edge of its period."""
+    centre = np.asarray(times, dtype=float) + width / 2
+    return 2 * math.pi * np.mod((centre - first) / period, 1.0)
+
+
+def sensitivities(shifts, charges, period):
+    """Phase advance (rad) a coulomb of each kick: -2 pi shift / T / q."""
+    shifts = np.asarray(shifts, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if shifts.shape != charges.shape or np.any(charges == 0) or not period > 0:
+        raise ModelBenchError("each shift needs its own non-zero charge and a positive period")
+    return -2 * math.pi * shifts / period / charges
+
+
+def fourier_fit(phases, values, harmonics=HARMONICS):
+    """Coefficients [a0, a1, b1, a2, b2, ...] of the least-squares Fourier series through the points."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.size != values.size or phases.size < 2 * harmonics + 2:
+        raise ModelBenchError(f"{phases.size} points for a series of {harmonics} harmonics")
+    matrix = fourier_matrix(phases, harmonics)
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
+    if rank < matrix.shape[1]:
+        raise ModelBenchError("the kick phases do not fix the series")
+    return coefficients
+
+
+def fourier_matrix(phases, harmonics):
+    columns = [np.ones_like(phases)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(n * phases), np.sin(n * phases)]
+    return np.column_stack(columns)
+
+
+def fourier_value(coefficients, phases):
+    phases = np.asarray(phases, dtype=float)
+    return fourier_matrix(phases, (len(coefficients) - 1) // 2) @ np.asarray(coefficients)
+
+
+def series_rms(coefficients):
+    """RMS over a period and the mean of a Fourier series."""
+    coefficients = np.asarray(coefficients, dtype=float)
+    return float(math.sqrt(coefficients[0] ** 2 + np.sum(coefficients[1:] ** 2) / 2)), float(coefficients[0])
+
+
+def linearity_ratio(coefficients, phases, values):
+    """Least-squares ratio of the doubled kicks' sensitivity to the series of the single kicks at the same
+    phases; 1 for a linear response."""
+    predicted = fourier_value(coefficients, phases)
+    values = np.asarray(values, dtype=float)
+    scale = float(np.dot(predicted, predicted))
+    if values.size == 0 or scale == 0:
+        raise ModelBenchError("no doubled kick to compare")
+    return float(np.dot(predicted, values) / scale)
+
+
+def node_capacitance(time, value, plan, period, width=KICK_WIDTH):
+    """Capacitance of the kicked node: charge over the node's jump against the same point a period before,
+    the median over the kicks."""
+    readings = []
+    for kick in plan:
+        after = kick.time + width
+        jump = np.interp(after, time, value) - np.interp(after - period, time, value)
+        readings.append(kick.charge / jump if jump != 0 else np.inf)
+    capacitance = float(np.median(readings))
+    if not (np.isfinite(capacitance) and capacitance > 0):
+        raise ModelBenchError(f"the kicked node reads {capacitance:g} F")
+    return capacitance
+
+
+def tap_voltages(data, start, period, phases, taps=("a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3")):
+    """Voltage of each tap at each phase of the period that begins at `start`, as rows of taps."""
+    time = data["time"]
+    if start < time[0] or start + period > time[-1]:
+        raise ModelBenchError("the sampled period lies outside the waves")
+    moments = start + np.asarray(phases, dtype=float) / (2 * math.pi) * period
+    return [[float(np.interp(t, time, data[f"v(xring.{tap})"])) for tap in taps] for t in moments]
+
+
+# RING NOISE
+# At each of NOISE_PHASES points of the period the taps are held at their voltages from the ISF run and
+# .noise gives the short-circuit noise current into a0, into b0 and into both, at the ring's frequency.
+NOISE_PHASES = 16
+RING_NOISE_DECK = "ring_noise.sp"
+RING_NOISE_RESULTS = "ring_noise_results.txt"
+TAP_NAMES = ("a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3")
+
+
+def ring_noise_include(voltages, frequency, results=RING_NOISE_RESULTS):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set appendwrite"]
+    for row in voltages:
+        if len(row) != len(TAP_NAMES):
+            raise ModelBenchError(f"{len(row)} tap voltages, {len(TAP_NAMES)} expected")
+        lines += [f"alter vhold_{tap} dc = {volts:.6f}" for tap, volts in zip(TAP_NAMES, row)]
+        for output in ("sense_a", "sense_b", "sense_sum"):
+            lines += [f"noise v({output}) vnoise_input lin 1 {frequency:.6e} {frequency:.6e}",
+                      f"wrdata {results} onoise_spectrum"]
+    lines += [".endc", ""]
+    return "\n".join(lines)
+
+
+def read_noise_rows(path, count):
+    """The onoise_spectrum values of `count` single-point noise runs, in order (V/sqrt(Hz))."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ModelBenchError(f"cannot read {path}: {error}") from error
+    values = []
+    for number, words in enumerate(lines, 1):
+        if words == ["frequency", "onoise_spectrum"]:
+            continue
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError as error:
+            raise ModelBenchError(f"{path}:{number}: unparsed line {' '.join(words)!r}") from error
+        if len(numbers) != 2 or not all(math.isfinite(x) for x in numbers) or numbers[1] < 0:
+            raise ModelBenchError(f"{path}:{number}: not a frequency and a noise density")
+        values.append(numbers[1])
+    if len(values) != count:
+        raise ModelBenchError(f"{path}: {len(values)} noise runs, {count} expected")
+    return np.array(values)
+
+
+def pair_noise(densities):
+    """(S_a, S_b, Re S_ab) in A^2/Hz at each phase from the three sense outputs' densities in A/sqrt(Hz)."""
+    densities = np.asarray(densities, dtype=float).reshape(-1, 3) ** 2
+    s_a, s_b, s_sum = densities[:, 0], densities[:, 1], densities[:, 2]
+    return s_a, s_b, (s_sum - s_a - s_b) / 2
+
+
+def white_fm_constant(coefficients, phases, s_a, s_b, s_ab, frequency, pairs=PAIRS):
+    """Jitter variance a second (s^2/s) of the ring from its taps' ISF and noise currents.
+
+    The phase of the ring moves by Gamma(x)/q_max for each coulomb into a tap at phase x (Hajimiri and
+    Lee), so white current noise of single-sided density S(x) gives a phase variance that grows at
+    mean(Gamma^2 S)/(2 q_max^2) a second. b0 is the tap half a period from a0, so its sensitivity is the
+    series at x + pi, and the noise of a pair into a0 and b0 is correlated. Each of the `pairs` pairs of
+    taps adds the same, and the time variance is the phase variance over omega^2.
+    """
+    phases = np.asarray(phases, dtype=float)
+    g_a = fourier_value(coefficients, phases)
+    g_b = fourier_value(coefficients, phases + math.pi)
+    weighted = g_a ** 2 * s_a + g_b ** 2 * s_b + 2 * g_a * g_b * s_ab
+    if np.any(weighted < 0) or not frequency > 0:
+        raise ModelBenchError("the weighted noise of a phase reads negative")
+    omega = 2 * math.pi * frequency
+    return float(pairs * np.mean(weighted) / 2 / omega ** 2)
+
+
+def dco_jitter(constant, t_ref):
+    """rms time error added each reference cycle by white FM of variance `constant` a second."""
+    if not (constant >= 0 and t_ref > 0):
+        raise ModelBenchError(f"white-FM constant {constant} and period {t_ref} must not be negative")
+    return math.sqrt(constant * t_ref)
+
+
+def phase_noise_dbc(constant, carrier, offset):
+    """Single-sideband phase noise (dBc/Hz) at an offset of white FM whose jitter variance grows by
+    `constant` a second: L = (f0 / offset)^2 constant."""
+    if not (constant > 0 and carrier > 0 and offset > 0):
+        raise ModelBenchError("phase noise needs a positive constant, carrier and offset")
+    return 10 * math.log10((carrier / offset) ** 2 * constant)
+
+
+# EDGE NOISE
+# The reference buffer, the divider's output stage and the TDC front end are each held at their own
+# threshold, found by a DC sweep, and .noise gives the output noise of each. The per-edge jitter is that
+# noise integrated from NOISE_LOW to NOISE_HIGH over the slope of the edge in the deck's own transient.
+EDGE_NOISE_DECK = "edge_noise.sp"
+NOISE_LOW = 10e3
+NOISE_HIGH = 100e9
+NOISE_POINTS = 20                      # a decade
+EDGE_STOP = 3e-9
+EDGE_AT = 1e-9
+EDGE_VECTORS = ["v(edge_ref_clk)", "v(edge_div)", "v(xedge_start_front.clock)", "v(xedge_stop_front.clock)"]
+EDGE_OUTPUTS = {"ref": "v(ref_clk)", "div": "v(div)", "front": "v(xfront.clock)"}
+THRESHOLD_NAMES = ("ref_threshold", "div_threshold", "front_threshold")
+
+
+def edge_noise_include(vdd):
+    half = vdd / 2
+    ref = tdc_bench.ramps(0.0, vdd, [EDGE_AT], [EDGE_STOP], tdc_bench.REF_EDGE)
+    q1 = tdc_bench.ramps(0.0, vdd, [EDGE_AT], [EDGE_STOP], tdc_bench.Q1_EDGE)
+    lines = ["Vref ref_source 0 dc 0", "Vq1 div_q1 0 dc 0", "Vfront front_in 0 dc 0",
+             f"Vedge_ref edge_ref_source 0 {ref}", f"Vedge_q1 edge_div_q1 0 {q1}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for source, sweep, output, name in (("vref", "v(ref_source)", "v(ref_clk)", "ref_threshold"),
+                                         ("vq1", "v(div_q1)", "v(div)", "div_threshold"),
+                                         ("vfront", "v(front_in)", "v(xfront.clock)", "front_threshold")):
+        lines += [f"dc {source} 0 {vdd:g} 0.5m",
+                  f"meas dc {name} find {sweep} when {output}={half:g}",
+                  f"let {name}_kept = {name}"]
+    lines += ["alter vref dc = $&ref_threshold_kept", "alter vq1 dc = $&div_threshold_kept",
+              "alter vfront dc = $&front_threshold_kept",
+              "op",
+              "wrdata edge_thresholds.txt " + " ".join(f"{name}_kept" for name in THRESHOLD_NAMES)
+              + " v(ref_clk) v(div) v(xfront.clock)"]
+    for block, output in EDGE_OUTPUTS.items():
+        lines += [f"noise {output} vnoise_input dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}",
+                  f"wrdata edge_noise_{block}.txt onoise_spectrum"]
+    lines += [f"tran 1p {EDGE_STOP:.3e} 0 1p", "wrdata edge_waves.txt " + " ".join(EDGE_VECTORS), ".endc", ""]
+    return "\n".join(lines)
+
+
+def read_spectrum(path):
+    """Frequencies and output noise densities (V/sqrt(Hz)) of one noise run."""
+    try:
+        data = measure.read_wrdata(path, ["onoise_spectrum"])
+    except MeasureError as error:
+        raise ModelBenchError(str(error)) from error
+    return data["time"], data["onoise_spectrum"]
+
+
+def integrated_noise(frequency, density, low=NOISE_LOW, high=NOISE_HIGH):
+    """rms (V) of a density (V/sqrt(Hz)) from low to high; the sweep must cover the band."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.size != density.size or np.any(np.diff(frequency) <= 0):
+        raise ModelBenchError("a noise spectrum needs two or more rising frequencies")
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise ModelBenchError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover the band")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ModelBenchError("a noise density is negative or not a number")
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    return float(math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside])))
+
+
+def edge_slope(time, value, level, edge="rise"):
+    """Slope (V/s) of the first crossing of `level` in the given direction, from the samples either side."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = value > level
+    index = np.nonzero((~above[:-1] & above[1:]) if edge == "rise" else (above[:-1] & ~above[1:]))[0]
+    if index.size == 0:
+        raise ModelBenchError(f"no {edge} through {level:g} V")
+    i = index[0]
+    slope = (value[i + 1] - value[i]) / (time[i + 1] - time[i])
+    if slope == 0 or (slope < 0) != (edge == "fall"):
+        raise ModelBenchError("the crossing has no slope")
+    return abs(float(slope))
+
+
+def edge_jitter(noise_rms, slope):
+    """rms time error of an edge whose node carries `noise_rms` volts when it crosses at `slope` V/s."""
+    if not (noise_rms >= 0 and slope > 0):
+        raise ModelBenchError(f"noise {noise_rms} V and slope {slope} V/s cannot give a jitter")
+    return noise_rms / slope
+
+
+# TDC COMPARISONS
+# Ten comparisons in one run, from -50 to +50 ps at the TDC inputs, which stays inside the range at every
+# corner (about +-140 ps at ff), with the dither settings in turn. The step comes from the line through the
+# codes against e and the setting, the zero from the dithered codes as the logic adds them back, and the
+# dither step from the delay of the START front end's level at each setting, read in the same waves.
+TDC_INPUTS = np.linspace(-50e-12, 50e-12, 10)
+TDC_FRONT = "v(xtdc.start_level_n)"
+
+
+def tdc_plan(inputs=TDC_INPUTS):
+    return [(float(e), index % tdcmeasure.SETTINGS) for index, e in enumerate(inputs)]
+
+
+def tdc_include(plan, vdd, delays, waves):
+    """The tdc bench's stimulus for the plan, saving the START front end's level as well."""
+    text, stop = tdc_bench.run_include(plan, 0.0, vdd, delays, waves)
+    vectors = " ".join(tdc_bench.VECTORS)
+    save, write = f"save {vectors}", f"wrdata {waves} {vectors}"
+    if text.count(save) != 1 or text.count(write) != 1:
+        raise ModelBenchError("the tdc bench's control block has changed its save or wrdata line")
+    text = text.replace(save, f"{save} {TDC_FRONT}").replace(write, f"{write} {TDC_FRONT}")
+    return text, stop
+
+
+def code_line(points):
+    """Step (s) from the least-squares plane through code against e and the dither setting."""
+    e = np.array([p.e for p in points])
+    codes = np.array([p.code for p in points], dtype=float)
+    settings = np.array([p.setting for p in points], dtype=float)
+    if any(p.code in (0, tdcmeasure.N) for p in points):
+        raise ModelBenchError("a comparison near zero is saturated")
+    if e.size < 4 or np.ptp(e) == 0:
+        raise ModelBenchError("too few comparisons for the step")
+    matrix = np.column_stack([np.ones_like(e), e, settings])
+    (_, slope, _), _, rank, _ = np.linalg.lstsq(matrix, codes, rcond=None)
+    if rank < 3 or not slope > 0:
+        raise ModelBenchError("the code does not rise with e")
+    return float(1 / slope)
+
+
+def front_delays(data, vdd, points):
+    """Delay from each START edge at ref_clk to the fall of the front end's level."""
+    falls = measure.crossings(data["time"], data[TDC_FRONT], vdd / 2, "fall")
+    delays = []
+    for p in points:
+        later = falls[(falls > p.start) & (falls < p.start + 1e-9)]
+        if later.size == 0:
+            raise ModelBenchError(f"the front end's level does not fall within 1 ns of START at {p.start * 1e9:.2f} ns")
+        delays.append(later[0] - p.start)
+    return np.array(delays)
+
+
+def dither_step(delays, settings):
+    """Least-squares slope of the front end's delay over the dither setting (s a setting)."""
+    delays = np.asarray(delays, dtype=float)
+    settings = np.asarray(settings, dtype=float)
+    if delays.size != settings.size or np.unique(settings).size < 2:
+        raise ModelBenchError("the dither step needs two or more settings")
+    return float(np.polyfit(settings, delays, 1)[0])
+
+
+def model_offset(zero, step):
+    """The model's tdc_offset, where its code passes k (ceil), from the measured zero at which the dithered
+    code averages k: the zero sits half a step below."""
+    return zero + step / 2
+
+
+def tdc_figures(points, delays):
+    step = code_line(points)
+    e = np.array([p.e for p in points])
+    codes = np.array([p.code for p in points], dtype=float)
+    settings = np.array([p.setting for p in points], dtype=float)
+    zero = tdcmeasure.crossing(e, codes + settings / tdcmeasure.SETTINGS, tdcmeasure.K, step)
+    quarter = dither_step(delays, settings)
+    return {"step": step, "zero": zero, "dither_step": quarter, "dither_ratio": quarter / (step / tdcmeasure.SETTINGS)}
+
+
+# RUNS
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Deck:
+    """An ngspice run of a deck in the bench's folder, with its CPU time."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.cpu = 0.0
+
+    def run(self, deck, include_name, include_text, outputs):
+        shutil.copy(ROOT / "benches" / deck, self.folder / deck)
+        (self.folder / include_name).write_text(include_text)
+        for name in outputs:
+            if (self.folder / name).exists():
+                (self.folder / name).unlink()
+        log_path = self.folder / (Path(deck).stem + ".log")
+        before = children_cpu()
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+        self.cpu += children_cpu() - before
+        text = log_path.read_text(errors="replace")
+        bad = ringrun.ngspice_errors(text) + [line for line in text.splitlines()
+                                              if "failed" in line.lower() or "no such vector" in line.lower()]
+        missing = [name for name in outputs if not (self.folder / name).exists()]
+        if result.returncode != 0 or bad or missing:
+            raise RunError(f"ngspice {deck} failed (exit {result.returncode}): " + "; ".join(bad[:5])
+                           + (f"; missing {missing}" if missing else ""))
+
+
+def measure_dco(ring, trtol):
+    waves = ring.run("dco", dco_include(ring.vdd, "dco_waves.txt", trtol), DCO_STOP)
+    data = measure.read_wrdata(waves, DCO_VECTORS)
+    return dco_figures(dco_bench.edges_from(data, ring.vdd))
+
+
+@dataclass
+class IsfResult:
+    period: float
+    coefficients: np.ndarray
+    phases: np.ndarray
+    values: np.ndarray
+    linearity: float
+    capacitance: float
+    amplitude: float
+    data: dict
+    first: float
+
+
+def measure_isf(ring, period, trtol):
+    plan = kick_plan(period)
+    stop = isf_stop(plan)
+    waves = ring.run("isf", isf_include(ring.vdd, plan, "isf_waves.txt", trtol), stop)
+    data = measure.read_wrdata(waves, ISF_VECTORS)
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise ModelBenchError(f"the ISF waves end at {data['time'][-1] * 1e9:.2f} ns, before the last kick settles")
+    edges = dco_bench.rising_zeros(data["time"], data["v(xring.a2)"] - data["v(xring.b2)"])
+    times = np.array([kick.time for kick in plan])
+    charges = np.array([kick.charge for kick in plan])
+    fitted, first, shifts = kick_shifts(edges, times)
+    phases = kick_phases(times, first, fitted)
+    values = sensitivities(shifts, charges, fitted)
+    single = charges == KICK_CHARGE
+    coefficients = fourier_fit(phases[single], values[single])
+    ratio = linearity_ratio(coefficients, phases[~single], values[~single])
+    swing = data["v(xring.a0)"][(data["time"] > REFERENCE_FROM) & (data["time"] < KICK_START)]
+    capacitance = node_capacitance(data["time"], data["v(xring.a0)"], plan, fitted)
+    return IsfResult(fitted, coefficients, phases, values, ratio, capacitance, float(np.ptp(swing) / 2), data, first)
+
+
+def measure_ring_noise(deck, isf, frequency):
+    # the sampled period is the last whole one before the first kick, from an edge of the a0-b0 tap
+    phases = 2 * math.pi * np.arange(NOISE_PHASES) / NOISE_PHASES
+    start = isf.first + math.floor((KICK_START - isf.first) / isf.period - 1) * isf.period
+    a_edges = dco_bench.rising_zeros(isf.data["time"], isf.data["v(xring.a0)"] - isf.data["v(xring.b0)"])
+    start = a_edges[a_edges <= start][-1]
+    voltages = tap_voltages(isf.data, start, isf.period, phases)
+    deck.run(RING_NOISE_DECK, "ring_noise.inc", ring_noise_include(voltages, frequency), [RING_NOISE_RESULTS])
+    densities = read_noise_rows(deck.folder / RING_NOISE_RESULTS, 3 * NOISE_PHASES)
+    # the ISF's phase is counted from the a2-b2 edge that the fit uses; the noise phases from a0-b0's
+    offset = 2 * math.pi * np.mod((start - isf.first) / isf.period, 1.0)
+    return phases + offset, pair_noise(densities)
+
+
+def read_thresholds(path):
+    names = [f"{name}_kept" for name in THRESHOLD_NAMES] + ["v(ref_clk)", "v(div)", "v(xfront.clock)"]
+    try:
+        data = measure.read_wrdata(path, names)
+    except MeasureError as error:
+        raise ModelBenchError(str(error)) from error
+    return {name: float(data[name][0]) for name in names}
+
+
+def measure_edges(deck, vdd):
+    outputs = ["edge_thresholds.txt", "edge_waves.txt"] + [f"edge_noise_{block}.txt" for block in EDGE_OUTPUTS]
+    deck.run(EDGE_NOISE_DECK, "edge_noise.inc", edge_noise_include(vdd), outputs)
+    levels = read_thresholds(deck.folder / "edge_thresholds.txt")
+    for node in ("v(ref_clk)", "v(div)", "v(xfront.clock)"):
+        if abs(levels[node] - vdd / 2) > 0.02 * vdd:
+            raise ModelBenchError(f"{node} sits at {levels[node]:.3f} V at its threshold bias, not at {vdd / 2:g} V")
+    noise = {block: integrated_noise(*read_spectrum(deck.folder / f"edge_noise_{block}.txt"))
+             for block in EDGE_OUTPUTS}
+    waves = measure.read_wrdata(deck.folder / "edge_waves.txt", EDGE_VECTORS)
+    t = waves["time"]
+    slopes = {"ref": edge_slope(t, waves["v(edge_ref_clk)"], vdd / 2),
+              "div": edge_slope(t, waves["v(edge_div)"], vdd / 2),
+              "start": edge_slope(t, waves["v(xedge_start_front.clock)"], vdd / 2),
+              "stop": edge_slope(t, waves["v(xedge_stop_front.clock)"], vdd / 2)}
+    jitter = {"ref": edge_jitter(noise["ref"], slopes["ref"]),
+              "div": edge_jitter(noise["div"], slopes["div"]),
+              "start_front": edge_jitter(noise["front"], slopes["start"]),
+              "stop_front": edge_jitter(noise["front"], slopes["stop"])}
+    return jitter, noise, slopes
+
+
+def measure_tdc(folder, header, netlist, vdd, delays):
+    run = tdc_bench.Run(folder, header, netlist, vdd, delays)
+    plan = tdc_plan()
+    waves = "tdc_waves.txt"
+    text, stop = tdc_include(plan, vdd, delays, waves)
+    (run.folder / tdc_bench.INCLUDE).write_text(text)
+    if (run.folder / waves).exists():
+        (run.folder / waves).unlink()
+    before = children_cpu()
+    with open(run.folder / "tdc.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", tdc_bench.DECK], cwd=run.folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    cpu = children_cpu() - before
+    bad = ringrun.ngspice_errors((run.folder / "tdc.log").read_text(errors="replace"))
+    if result.returncode != 0 or bad or not (run.folder / waves).exists():
+        raise RunError(f"ngspice tdc run failed (exit {result.returncode}): " + "; ".join(bad[:5]))
+    data = measure.read_wrdata(run.folder / waves, tdc_bench.VECTORS + [TDC_FRONT])
+    points = tdcmeasure.comparisons(data, vdd, [setting for _, setting in plan])
+    figures = tdc_figures(points, front_delays(data, vdd, points))
+    figures["comparisons"] = len(points)
+    return figures, cpu, stop
+
+
+# MODEL
+
+def plant_params(dco, tdc, jitter):
+    """The corner's PlantParams from the block figures; div_jitter only where the model has the field."""
+    values = dict(f_centre=dco["f_centre"], fine_step=dco["fine_step"], coarse_step=dco["coarse_step"],
+                  tdc_step=tdc["step"], dither_step=tdc["dither_step"],
+                  tdc_offset=model_offset(tdc["zero"], tdc["step"]),
+                  ref_jitter=jitter["ref_jitter"], dco_jitter=jitter["dco_jitter"],
+                  tdc_noise=jitter["tdc_noise"])
+    if "div_jitter" in {field.name for field in fields(model.PlantParams)}:
+        values["div_jitter"] = jitter["div_jitter"]
+    return model.PlantParams(**values)
+
+
+def stub_loop_figures(params, filter_params=model.FilterParams(dither=True), cycles=2 ** 14, seed=1):
+    """Stand-in for model.loop_figures until the model lands: the RSS of the sources as they enter, the
+    quantiser as a uniform error of a quarter step, and no transfer. Every figure is marked as a stub."""
+    quarter = params.quarter
+    sources = {"reference": params.ref_jitter, "tdc": params.tdc_noise,
+               "quantisation": quarter / math.sqrt(12), "dco": params.dco_jitter,
+               "divider": getattr(params, "div_jitter", 0.0)}
+    total = math.sqrt(sum(value ** 2 for value in sources.values()))
+    return {"jitter_rms_ps": total * 1e12, "bandwidth_mhz": math.nan, "peaking_db": math.nan,
+            "ref_spur_rejection_db": math.nan,
+            "jitter_by_source": {name: value * 1e12 for name, value in sources.items()},
+            "spectra": {}, "stub": True}
+
+
+def stub_lock_time_us(params, folder):
+    return math.nan
+
+
+def model_functions():
+    """model.loop_figures and model.lock_time_us, or the stubs where the model does not have them yet."""
+    loop = getattr(model, "loop_figures", None)
+    lock = getattr(model, "lock_time_us", None)
+    return (loop or stub_loop_figures, lock or stub_lock_time_us, loop is None or lock is None)
+
+
+def noise_record(result, blocks):
+    """The model's output for the phase-noise plot, with the block figures behind it."""
+    spectra = result.get("spectra", {})
+    record = {"stub": bool(result.get("stub", False)), "blocks": blocks,
+              "jitter_by_source_ps": result.get("jitter_by_source", {}), "spectra": {}}
+    for name, values in spectra.items():
+        record["spectra"][name] = np.asarray(values, dtype=float).tolist() if not isinstance(values, dict) else {
+            key: np.asarray(value, dtype=float).tolist() for key, value in values.items()}
+    return record
+
+
+# MAIN
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description="model bench: block runs at the corner, then the loop model")
+    parser.add_argument("--folder", default=None, help="run folder when signoff does not give one")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse(argv if argv is not None else sys.argv[1:])
+    ring = ringrun.open_run(args.folder)
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    trtol = dco_bench.truncation(process)
+    header, netlist = ring.folder / "header.spice", ring.folder / "cells.spice"
+
+    # DCO
+    f_centre, fine_step, coarse_step = measure_dco(ring, trtol)
+
+    # ISF AND RING NOISE
+    isf = measure_isf(ring, 1 / f_centre, trtol)
+    deck = Deck(ring.folder)
+    noise_phases, (s_a, s_b, s_ab) = measure_ring_noise(deck, isf, 1 / isf.period)
+    constant = white_fm_constant(isf.coefficients, noise_phases, s_a, s_b, s_ab, 1 / isf.period)
+    t_ref = model.PlantParams().t_ref
+    gamma_rms, gamma_dc = series_rms(isf.coefficients)
+    q_max = isf.capacitance * isf.amplitude
+
+    # EDGES
+    edges, _, _ = measure_edges(deck, ring.vdd)
+
+    # TDC
+    delays = tdc_bench.clear_delays(process, float(os.environ.get("SIGNOFF_TEMP", "27")))
+    tdc, tdc_cpu, tdc_stop = measure_tdc(ring.folder / "tdc", header, netlist, ring.vdd, delays)
+
+    jitter = {"ref_jitter": edges["ref"], "div_jitter": edges["div"],
+              "tdc_noise": math.hypot(edges["start_front"], edges["stop_front"]),
+              "dco_jitter": dco_jitter(constant, t_ref)}
+    dco = {"f_centre": f_centre, "fine_step": fine_step, "coarse_step": coarse_step}
+    params = plant_params(dco, tdc, jitter)
+
+    # MODEL
+    loop_figures, lock_time_us, stub = model_functions()
+    if stub:
+        print("model bench: aborot.model has no loop_figures or lock_time_us; the loop figures are stub "
+              "estimates and lock_time_us is not a number", file=sys.stderr)
+    result = loop_figures(params, model.FilterParams(dither=True), seed=1)
+    lock_us = lock_time_us(params, ring.folder / "lock")
+    blocks = {"f_centre_hz": f_centre, "fine_step_hz": fine_step, "coarse_step_hz": coarse_step,
+              "tdc_step_s": tdc["step"], "dither_step_s": tdc["dither_step"], "tdc_zero_s": tdc["zero"],
+              "dco_c_s": constant, **{f"{name}_s": value for name, value in jitter.items()}}
+    (ring.folder / NOISE_FILE).write_text(json.dumps(noise_record(result, blocks), indent=1))
+
+    report = {
+        "jitter_rms_ps": result["jitter_rms_ps"],
+        "bandwidth_mhz": result["bandwidth_mhz"],
+        "peaking_db": result["peaking_db"],
+        "lock_time_us": lock_us,
+        "ref_spur_rejection_db": result["ref_spur_rejection_db"],
+        "model_stub": int(stub),
+        "f_centre_ghz": f_centre / 1e9,
+        "fine_step_khz": fine_step / 1e3,
+        "coarse_step_mhz": coarse_step / 1e6,
+        "tdc_step_ps": tdc["step"] * 1e12,
+        "tdc_zero_ps": tdc["zero"] * 1e12,
+        "dither_ratio": tdc["dither_ratio"],
+        "tdc_comparisons": tdc["comparisons"],
+        "dco_c": constant,
+        "dco_jitter_ps": jitter["dco_jitter"] * 1e12,
+        "dco_phase_noise_1mhz_dbc": phase_noise_dbc(constant, f_centre, 1e6),
+        "isf_gamma_rms": gamma_rms * q_max,
+        "isf_gamma_dc": gamma_dc * q_max,
+        "isf_linearity_ratio": isf.linearity,
+        "isf_kicks": KICKS + REPEATS,
+        "tap_capacitance_pf": isf.capacitance * 1e12,
+        "ref_jitter_ps": jitter["ref_jitter"] * 1e12,
+        "tdc_noise_ps": jitter["tdc_noise"] * 1e12,
+        "div_jitter_ps": jitter["div_jitter"] * 1e12,
+    }
+    for name, value in result["jitter_by_source"].items():
+        report[f"jitter_{name}_ps"] = value
+    report["sim_ns"] = (ring.simulated + tdc_stop + EDGE_STOP) * 1e9
+    report["cpu_s"] = ring.cpu + deck.cpu + tdc_cpu + ringrun.cpu_self()
+    lines = []
+    for name, value in report.items():
+        if isinstance(value, float) and math.isnan(value) and stub:
+            lines.append(f"# {name}: stub, no value")
+            continue
+        lines.append(measure.figure(name, value))
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ModelBenchError, RunError, MeasureError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
