@@ -100,8 +100,7 @@ KICK_START = 14e-9
 KICK_SPACING = 2.5e-9
 KICK_SETTLE = 1e-9
 REFERENCE_FROM = 11e-9
-ISF_VECTORS = ["v(xring.a0)", "v(xring.b0)", "v(xring.a2)", "v(xring.b2)", "v(p000)", "v(p090)"]
-HARMONICS = 5
+ISF_VECTORS = [f"v(xring.{tap})" for tap in ("a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3")] + ["v(p000)", "v(p090)"]
 # The divider's first stages load p000, and through its buffer the tap, differently on each of four cycles
 # (dco bench), so the edge fit carries a pattern of four periods.
 PATTERN = 4
@@ -208,46 +207,34 @@ def sensitivities(shifts, charges, period):
     return -2 * math.pi * shifts / period / charges
 
 
-def fourier_fit(phases, values, harmonics=HARMONICS):
-    """Coefficients [a0, a1, b1, a2, b2, ...] of the least-squares Fourier series through the points."""
-    phases = np.asarray(phases, dtype=float)
+def periodic_value(phases, values, at):
+    """Values at the phases `at` by linear interpolation around the period through the measured points."""
+    phases = np.mod(np.asarray(phases, dtype=float), 2 * math.pi)
     values = np.asarray(values, dtype=float)
-    if phases.size != values.size or phases.size < 2 * harmonics + 2:
-        raise ModelBenchError(f"{phases.size} points for a series of {harmonics} harmonics")
-    matrix = fourier_matrix(phases, harmonics)
-    coefficients, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
-    if rank < matrix.shape[1]:
-        raise ModelBenchError("the kick phases do not fix the series")
-    return coefficients
+    if phases.size < 3 or phases.size != values.size:
+        raise ModelBenchError(f"{phases.size} points cannot describe a period")
+    if np.unique(np.round(phases, 9)).size != phases.size:
+        raise ModelBenchError("two kicks share a phase")
+    return np.interp(np.mod(np.asarray(at, dtype=float), 2 * math.pi), phases, values, period=2 * math.pi)
 
 
-def fourier_matrix(phases, harmonics):
-    columns = [np.ones_like(phases)]
-    for n in range(1, harmonics + 1):
-        columns += [np.cos(n * phases), np.sin(n * phases)]
-    return np.column_stack(columns)
-
-
-def fourier_value(coefficients, phases):
-    phases = np.asarray(phases, dtype=float)
-    return fourier_matrix(phases, (len(coefficients) - 1) // 2) @ np.asarray(coefficients)
-
-
-def series_rms(coefficients):
-    """RMS over a period and the mean of a Fourier series."""
-    coefficients = np.asarray(coefficients, dtype=float)
-    return float(math.sqrt(coefficients[0] ** 2 + np.sum(coefficients[1:] ** 2) / 2)), float(coefficients[0])
-
-
-def linearity_ratio(coefficients, phases, values):
-    """Least-squares ratio of the doubled kicks' sensitivity to the series of the single kicks at the same
-    phases; 1 for a linear response."""
-    predicted = fourier_value(coefficients, phases)
+def isf_rms(values):
+    """RMS and mean of the sensitivity over kicks that cover the period evenly."""
     values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ModelBenchError("no kicks")
+    return float(np.sqrt(np.mean(values ** 2))), float(np.mean(values))
+
+
+def linearity_ratio(phases, values, doubled_phases, doubled_values):
+    """Least-squares ratio of the doubled kicks' sensitivity to the single kicks' at the same phases;
+    1 for a linear response."""
+    predicted = periodic_value(phases, values, doubled_phases)
+    doubled_values = np.asarray(doubled_values, dtype=float)
     scale = float(np.dot(predicted, predicted))
-    if values.size == 0 or scale == 0:
+    if doubled_values.size == 0 or scale == 0:
         raise ModelBenchError("no doubled kick to compare")
-    return float(np.dot(predicted, values) / scale)
+    return float(np.dot(predicted, doubled_values) / scale)
 
 
 def node_capacitance(time, value, plan, period, width=KICK_WIDTH):
@@ -276,7 +263,7 @@ def tap_voltages(data, start, period, phases, taps=("a0", "a1", "a2", "a3", "b0"
 # RING NOISE
 # At each of NOISE_PHASES points of the period the taps are held at their voltages from the ISF run and
 # .noise gives the short-circuit noise current into a0, into b0 and into both, at the ring's frequency.
-NOISE_PHASES = 16
+NOISE_PHASES = 24
 RING_NOISE_DECK = "ring_noise.sp"
 RING_NOISE_RESULTS = "ring_noise_results.txt"
 TAP_NAMES = ("a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3")
@@ -324,18 +311,18 @@ def pair_noise(densities):
     return s_a, s_b, (s_sum - s_a - s_b) / 2
 
 
-def white_fm_constant(coefficients, phases, s_a, s_b, s_ab, frequency, pairs=PAIRS):
+def white_fm_constant(isf_phases, isf_values, phases, s_a, s_b, s_ab, frequency, pairs=PAIRS):
     """Jitter variance a second (s^2/s) of the ring from its taps' ISF and noise currents.
 
     The phase of the ring moves by Gamma(x)/q_max for each coulomb into a tap at phase x (Hajimiri and
     Lee), so white current noise of single-sided density S(x) gives a phase variance that grows at
     mean(Gamma^2 S)/(2 q_max^2) a second. b0 is the tap half a period from a0, so its sensitivity is the
-    series at x + pi, and the noise of a pair into a0 and b0 is correlated. Each of the `pairs` pairs of
+    sensitivity at x + pi, and the noise of a pair into a0 and b0 is correlated. Each of the `pairs` pairs of
     taps adds the same, and the time variance is the phase variance over omega^2.
     """
     phases = np.asarray(phases, dtype=float)
-    g_a = fourier_value(coefficients, phases)
-    g_b = fourier_value(coefficients, phases + math.pi)
+    g_a = periodic_value(isf_phases, isf_values, phases)
+    g_b = periodic_value(isf_phases, isf_values, phases + math.pi)
     weighted = g_a ** 2 * s_a + g_b ** 2 * s_b + 2 * g_a * g_b * s_ab
     if np.any(weighted < 0) or not frequency > 0:
         raise ModelBenchError("the weighted noise of a phase reads negative")
@@ -563,8 +550,7 @@ def measure_dco(ring, trtol):
 @dataclass
 class IsfResult:
     period: float
-    coefficients: np.ndarray
-    phases: np.ndarray
+    phases: np.ndarray              # single kicks
     values: np.ndarray
     linearity: float
     capacitance: float
@@ -587,11 +573,10 @@ def measure_isf(ring, period, trtol):
     phases = kick_phases(times, first, fitted)
     values = sensitivities(shifts, charges, fitted)
     single = charges == KICK_CHARGE
-    coefficients = fourier_fit(phases[single], values[single])
-    ratio = linearity_ratio(coefficients, phases[~single], values[~single])
+    ratio = linearity_ratio(phases[single], values[single], phases[~single], values[~single])
     swing = data["v(xring.a0)"][(data["time"] > REFERENCE_FROM) & (data["time"] < KICK_START)]
     capacitance = node_capacitance(data["time"], data["v(xring.a0)"], plan, fitted)
-    return IsfResult(fitted, coefficients, phases, values, ratio, capacitance, float(np.ptp(swing) / 2), data, first)
+    return IsfResult(fitted, phases[single], values[single], ratio, capacitance, float(np.ptp(swing) / 2), data, first)
 
 
 def measure_ring_noise(deck, isf, frequency):
@@ -734,9 +719,9 @@ def main(argv=None):
     isf = measure_isf(ring, 1 / f_centre, trtol)
     deck = Deck(ring.folder)
     noise_phases, (s_a, s_b, s_ab) = measure_ring_noise(deck, isf, 1 / isf.period)
-    constant = white_fm_constant(isf.coefficients, noise_phases, s_a, s_b, s_ab, 1 / isf.period)
+    constant = white_fm_constant(isf.phases, isf.values, noise_phases, s_a, s_b, s_ab, 1 / isf.period)
     t_ref = model.PlantParams().t_ref
-    gamma_rms, gamma_dc = series_rms(isf.coefficients)
+    gamma_rms, gamma_dc = isf_rms(isf.values)
     q_max = isf.capacitance * isf.amplitude
 
     # EDGES

@@ -107,25 +107,33 @@ def test_kick_plan_covers_the_period():
     assert set(np.round(repeated * 24).astype(int) % 24) == {0, 3, 6, 9, 12, 15, 18, 21}
 
 
-def test_fourier_series_of_a_sine():
+def test_periodic_value_wraps_the_period():
     phases = np.linspace(0, 2 * math.pi, 24, endpoint=False) + 0.1
-    coefficients = mb.fourier_fit(phases, 3.0 * np.sin(phases) + 0.5)
-    rms, mean = mb.series_rms(coefficients)
+    values = np.sin(phases)
+    assert mb.periodic_value(phases, values, [math.pi / 2])[0] == pytest.approx(1.0, abs=0.01)
+    assert mb.periodic_value(phases, values, [2 * math.pi + 0.05])[0] == pytest.approx(math.sin(0.05), abs=0.01)
+    with pytest.raises(mb.ModelBenchError):
+        mb.periodic_value(phases[:2], values[:2], [0.0])
+    with pytest.raises(mb.ModelBenchError, match="share"):
+        mb.periodic_value([0.0, 1.0, 1.0], [0.0, 1.0, 2.0], [0.5])
+
+
+def test_isf_rms_of_a_sine():
+    phases = np.linspace(0, 2 * math.pi, 24, endpoint=False)
+    rms, mean = mb.isf_rms(3.0 * np.sin(phases) + 0.5)
     assert mean == pytest.approx(0.5)
     assert rms == pytest.approx(math.sqrt(0.25 + 4.5))
-    assert mb.fourier_value(coefficients, [math.pi / 2])[0] == pytest.approx(3.5)
     with pytest.raises(mb.ModelBenchError):
-        mb.fourier_fit(phases[:5], np.sin(phases[:5]))
+        mb.isf_rms([])
 
 
 def test_linearity_ratio():
     phases = np.linspace(0, 2 * math.pi, 24, endpoint=False)
-    coefficients = mb.fourier_fit(phases, np.sin(phases))
     chosen = phases[::3]
-    assert mb.linearity_ratio(coefficients, chosen, np.sin(chosen)) == pytest.approx(1.0)
-    assert mb.linearity_ratio(coefficients, chosen, 0.5 * np.sin(chosen)) == pytest.approx(0.5)
+    assert mb.linearity_ratio(phases, np.sin(phases), chosen, np.sin(chosen)) == pytest.approx(1.0)
+    assert mb.linearity_ratio(phases, np.sin(phases), chosen, 0.5 * np.sin(chosen)) == pytest.approx(0.5)
     with pytest.raises(mb.ModelBenchError):
-        mb.linearity_ratio(coefficients, [], [])
+        mb.linearity_ratio(phases, np.sin(phases), [], [])
 
 
 def test_node_capacitance_from_the_jump():
@@ -144,14 +152,14 @@ def test_node_capacitance_from_the_jump():
 def test_white_fm_constant_uncorrelated_and_differential():
     phases = np.linspace(0, 2 * math.pi, 16, endpoint=False)
     amplitude, density, frequency = 1e11, 1e-22, 2.4e9
-    coefficients = np.zeros(2 * mb.HARMONICS + 1)
-    coefficients[2] = amplitude                            # amplitude * sin(x)
+    isf_phases = np.linspace(0, 2 * math.pi, 64, endpoint=False)
+    isf_values = amplitude * np.sin(isf_phases)
     omega = 2 * math.pi * frequency
     flat = np.full(phases.size, density)
-    independent = mb.white_fm_constant(coefficients, phases, flat, flat, 0 * flat, frequency, pairs=4)
-    assert independent == pytest.approx(4 * amplitude ** 2 * density / 2 / omega ** 2)
+    independent = mb.white_fm_constant(isf_phases, isf_values, phases, flat, flat, 0 * flat, frequency, pairs=4)
+    assert independent == pytest.approx(4 * amplitude ** 2 * density / 2 / omega ** 2, rel=0.01)
     # a pair's noise into a0 and out of b0 adds in phase, since b0's ISF is a0's turned over
-    differential = mb.white_fm_constant(coefficients, phases, flat, flat, -flat, frequency, pairs=4)
+    differential = mb.white_fm_constant(isf_phases, isf_values, phases, flat, flat, -flat, frequency, pairs=4)
     assert differential == pytest.approx(2 * independent)
 
 
