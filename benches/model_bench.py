@@ -370,16 +370,18 @@ def edge_noise_include(vdd):
     for source, sweep, output, name in (("vref", "v(ref_source)", "v(ref_clk)", "ref_threshold"),
                                          ("vq1", "v(div_q1)", "v(div)", "div_threshold"),
                                          ("vfront", "v(front_in)", "v(xfront.clock)", "front_threshold")):
-        lines += [f"dc {source} 0 {vdd:g} 0.5m",
+        # a measure's value lives in its own plot, so it is kept in a variable across the sweeps
+        lines += [f"dc {source} 0 {vdd:g} 2m",
                   f"meas dc {name} find {sweep} when {output}={half:g}",
-                  f"let {name}_kept = {name}"]
-    lines += ["alter vref dc = $&ref_threshold_kept", "alter vq1 dc = $&div_threshold_kept",
-              "alter vfront dc = $&front_threshold_kept",
-              "op",
-              "wrdata edge_thresholds.txt " + " ".join(f"{name}_kept" for name in THRESHOLD_NAMES)
-              + " v(ref_clk) v(div) v(xfront.clock)"]
+                  f'set {name}_kept = "$&{name}"']
+    lines += ["alter vref dc = $ref_threshold_kept", "alter vq1 dc = $div_threshold_kept",
+              "alter vfront dc = $front_threshold_kept", "op"]
+    lines += [f"let {name} = ${name}_kept" for name in THRESHOLD_NAMES]
+    lines += ["wrdata edge_thresholds.txt " + " ".join(THRESHOLD_NAMES) + " v(ref_clk) v(div) v(xfront.clock)"]
+    # a swept noise run makes its totals the current plot, and its spectrum is the plot before
     for block, output in EDGE_OUTPUTS.items():
         lines += [f"noise {output} vnoise_input dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}",
+                  "setplot previous",
                   f"wrdata edge_noise_{block}.txt onoise_spectrum"]
     lines += [f"tran 1p {EDGE_STOP:.3e} 0 1p", "wrdata edge_waves.txt " + " ".join(EDGE_VECTORS), ".endc", ""]
     return "\n".join(lines)
@@ -594,12 +596,22 @@ def measure_ring_noise(deck, isf, frequency):
 
 
 def read_thresholds(path):
-    names = [f"{name}_kept" for name in THRESHOLD_NAMES] + ["v(ref_clk)", "v(div)", "v(xfront.clock)"]
+    """Thresholds and the three outputs at their bias from the operating point's one row of values."""
+    names = list(THRESHOLD_NAMES) + ["v(ref_clk)", "v(div)", "v(xfront.clock)"]
     try:
-        data = measure.read_wrdata(path, names)
-    except MeasureError as error:
-        raise ModelBenchError(str(error)) from error
-    return {name: float(data[name][0]) for name in names}
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ModelBenchError(f"cannot read {path}: {error}") from error
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise ModelBenchError(f"{path}: not one line of names and one of values")
+    try:
+        row = dict(zip([word.lower() for word in lines[0]], [float(word) for word in lines[1]]))
+    except ValueError as error:
+        raise ModelBenchError(f"{path}: unparsed value ({error})") from error
+    missing = [name for name in names if name not in row]
+    if missing or not all(math.isfinite(row[name]) for name in names if name in row):
+        raise ModelBenchError(f"{path}: {missing or 'a value that is not a number'}")
+    return {name: row[name] for name in names}
 
 
 def measure_edges(deck, vdd):
@@ -686,15 +698,25 @@ def model_functions():
     return (loop or stub_loop_figures, lock or stub_lock_time_us, loop is None or lock is None)
 
 
-def noise_record(result, blocks):
-    """The model's output for the phase-noise plot, with the block figures behind it."""
-    spectra = result.get("spectra", {})
-    record = {"stub": bool(result.get("stub", False)), "blocks": blocks,
-              "jitter_by_source_ps": result.get("jitter_by_source", {}), "spectra": {}}
-    for name, values in spectra.items():
-        record["spectra"][name] = np.asarray(values, dtype=float).tolist() if not isinstance(values, dict) else {
-            key: np.asarray(value, dtype=float).tolist() for key, value in values.items()}
+def noise_record(result, blocks, run):
+    """The JSON for the phase-noise plot: the model's own record where it has one, else the stub's sources;
+    the block figures go beside it."""
+    recorder = getattr(model, "phase_noise_record", None)
+    if recorder is not None and not result.get("stub"):
+        record = recorder(result, run)
+    else:
+        record = {"run": run, "stub": True, "jitter_ps": {"total": result["jitter_rms_ps"],
+                                                          **result["jitter_by_source"]}}
+    record["blocks"] = blocks
     return record
+
+
+def run_name():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        return "model bench, schematic blocks, corner tt outside signoff"
+    return (f"model bench, schematic blocks, corner {corner} ({os.environ.get('SIGNOFF_PROCESS', '?')}, "
+            f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C)")
 
 
 # MAIN
@@ -743,11 +765,15 @@ def main(argv=None):
         print("model bench: aborot.model has no loop_figures or lock_time_us; the loop figures are stub "
               "estimates and lock_time_us is not a number", file=sys.stderr)
     result = loop_figures(params, model.FilterParams(dither=True), seed=1)
-    lock_us = lock_time_us(params, ring.folder / "lock")
+    before = children_cpu()
+    lock_folder = ring.folder / "lock"
+    lock_folder.mkdir(exist_ok=True)
+    lock_us = lock_time_us(params, lock_folder)
+    lock_cpu = children_cpu() - before
     blocks = {"f_centre_hz": f_centre, "fine_step_hz": fine_step, "coarse_step_hz": coarse_step,
               "tdc_step_s": tdc["step"], "dither_step_s": tdc["dither_step"], "tdc_zero_s": tdc["zero"],
               "dco_c_s": constant, **{f"{name}_s": value for name, value in jitter.items()}}
-    (ring.folder / NOISE_FILE).write_text(json.dumps(noise_record(result, blocks), indent=1))
+    (ring.folder / NOISE_FILE).write_text(json.dumps(noise_record(result, blocks, run_name()), indent=1))
 
     report = {
         "jitter_rms_ps": result["jitter_rms_ps"],
@@ -778,7 +804,7 @@ def main(argv=None):
     for name, value in result["jitter_by_source"].items():
         report[f"jitter_{name}_ps"] = value
     report["sim_ns"] = (ring.simulated + tdc_stop + EDGE_STOP) * 1e9
-    report["cpu_s"] = ring.cpu + deck.cpu + tdc_cpu + ringrun.cpu_self()
+    report["cpu_s"] = ring.cpu + deck.cpu + tdc_cpu + lock_cpu + ringrun.cpu_self()
     lines = []
     for name, value in report.items():
         if isinstance(value, float) and math.isnan(value) and stub:
