@@ -291,3 +291,27 @@ def test_stub_is_marked():
     result = mb.stub_loop_figures(model.PlantParams(ref_jitter=0.3e-12))
     assert result["stub"] is True
     assert result["jitter_rms_ps"] >= 0.3
+
+
+def test_read_thresholds(tmp_path):
+    path = tmp_path / "thresholds.txt"
+    names = " ref_threshold div_threshold front_threshold v(ref_clk) v(div) v(xfront.clock)"
+    path.write_text(f" vdd {names}\n 1.8 0.87 0.84 0.87 0.9 0.9 0.9\n")
+    assert mb.read_thresholds(path)["div_threshold"] == pytest.approx(0.84)
+    path.write_text(f" vdd {names}\n 1.8 0.87 0.84 0.87 0.9 0.9\n")
+    with pytest.raises(mb.ModelBenchError):
+        mb.read_thresholds(path)
+    path.write_text(f" vdd {names}\n 1.8 0.87 x 0.87 0.9 0.9 0.9\n")
+    with pytest.raises(mb.ModelBenchError, match="unparsed"):
+        mb.read_thresholds(path)
+
+
+def test_tap_voltages_at_phases():
+    time = np.linspace(0, 2e-9, 2001)
+    data = {"time": time}
+    for index, tap in enumerate(mb.TAP_NAMES):
+        data[f"v(xring.{tap})"] = np.full(time.size, 0.1 * index)
+    rows = mb.tap_voltages(data, 0.5e-9, 0.4e-9, [0.0, math.pi])
+    assert rows[1] == pytest.approx([0.1 * i for i in range(8)])
+    with pytest.raises(mb.ModelBenchError):
+        mb.tap_voltages(data, 1.9e-9, 0.4e-9, [0.0])
