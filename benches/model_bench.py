@@ -388,12 +388,20 @@ def edge_noise_include(vdd):
 
 
 def read_spectrum(path):
-    """Frequencies and output noise densities (V/sqrt(Hz)) of one noise run."""
+    """Frequencies and output noise densities (V/sqrt(Hz)) of one swept noise run."""
     try:
-        data = measure.read_wrdata(path, ["onoise_spectrum"])
-    except MeasureError as error:
-        raise ModelBenchError(str(error)) from error
-    return data["time"], data["onoise_spectrum"]
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ModelBenchError(f"cannot read {path}: {error}") from error
+    if not lines or [word.lower() for word in lines[0]] != ["frequency", "onoise_spectrum"]:
+        raise ModelBenchError(f"{path}: no frequency and onoise_spectrum on the first line")
+    try:
+        rows = np.array([[float(word) for word in words] for words in lines[1:]])
+    except ValueError as error:
+        raise ModelBenchError(f"{path}: unparsed line ({error})") from error
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != 2 or not np.all(np.isfinite(rows)):
+        raise ModelBenchError(f"{path}: not rows of a frequency and a density")
+    return rows[:, 0], rows[:, 1]
 
 
 def integrated_noise(frequency, density, low=NOISE_LOW, high=NOISE_HIGH):

@@ -315,3 +315,16 @@ def test_tap_voltages_at_phases():
     assert rows[1] == pytest.approx([0.1 * i for i in range(8)])
     with pytest.raises(mb.ModelBenchError):
         mb.tap_voltages(data, 1.9e-9, 0.4e-9, [0.0])
+
+
+def test_read_spectrum(tmp_path):
+    path = tmp_path / "spectrum.txt"
+    path.write_text(" frequency       onoise_spectrum\n 1e4 2e-9\n 1e5 1e-9\n")
+    frequency, density = mb.read_spectrum(path)
+    assert frequency == pytest.approx([1e4, 1e5]) and density == pytest.approx([2e-9, 1e-9])
+    path.write_text(" time onoise_spectrum\n 1e4 2e-9\n 1e5 1e-9\n")
+    with pytest.raises(mb.ModelBenchError, match="first line"):
+        mb.read_spectrum(path)
+    path.write_text(" frequency onoise_spectrum\n 1e4 2e-9\n 1e5\n")
+    with pytest.raises(mb.ModelBenchError):
+        mb.read_spectrum(path)
