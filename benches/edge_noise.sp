@@ -1,4 +1,4 @@
-* Aborot edge noise: reference buffer, divider output stage and TDC front end, each at its threshold
+* Aborot edge noise: reference buffer, divider output stage and TDC front end, each stage at its threshold
 .include header.spice
 .include cells.spice
 
@@ -9,8 +9,8 @@ Vclear clear 0 0
 Vclear_n clear_n 0 {vdd}
 
 * NOISE CHAINS
-* Driven by DC sources that edge_noise.inc sets to each block's threshold. Each carries the loads of the
-* tdc deck: the TDC front end, the PFD and the wire on ref_clk and div, and the first offset cell on
+* Driven by DC sources that edge_noise.inc sets to each stage's bias in turn. Each carries the loads of
+* the tdc deck: the TDC front end, the PFD and the wire on ref_clk and div, and the first offset cell on
 * each front end's level.
 Rsource ref_source ref_in 50
 Xref_buffer ref_in ref_clk vdd 0 ref_buffer
@@ -24,12 +24,13 @@ Xwire_ref ref_clk 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 Xwire_div div 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 
 * FRONT END ALONE
-* Its own noise, without the reference buffer's in front of it
+* Its own stages, without the reference buffer in front of them
 Xfront front_in clear clear_n 0 0 front_level_n vdd 0 tdc_front
 Xfront_cell front_level_n front_offset vdd 0 tdc_fast
 
 * EDGE CHAINS
-* Copies of the noise chains driven by the LVCMOS reference and the q1 ramp, for the slope of each edge
+* Copies of the noise chains driven by the LVCMOS reference and the q1 ramp, for the slope at each
+* stage's input
 Redge_source edge_ref_source edge_ref_in 50
 Xedge_ref_buffer edge_ref_in edge_ref_clk vdd 0 ref_buffer
 Xedge_div_output edge_div_q1 edge_div vdd 0 divider_output

@@ -6,7 +6,7 @@ import resource
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +26,7 @@ BOLTZMANN = 1.380649e-23
 TAPS = 8
 PAIRS = 4
 NOISE_FILE = "model_noise.json"
+UNRUN = ("jitter_rms_ps", "bandwidth_mhz", "peaking_db", "lock_time_us", "ref_spur_rejection_db")
 
 
 class ModelBenchError(RuntimeError):
@@ -89,11 +90,11 @@ def dco_figures(edges, windows=DCO_WINDOWS, fine_codes=DCO_FINE_UP - DCO_FINE, s
 # ISF RUN
 # The ring runs at band 16 and fine 256 while a charge kick of 10 ps enters a0 every KICK_SPACING, each
 # a little later in the period than the one before, so the first KICKS cover the period evenly. The
-# last REPEATS kicks come at twice the charge at every third of those phases, for the linearity check.
+# last REPEATS kicks come at twice the charge at every fifth of those phases, for the linearity check.
 # At tt a kick of 10 fC moved the tap's edges by 0.1 ps with the new phase in place from the first edge
 # after it; the edges within KICK_SETTLE after a kick are left out of the fit.
-KICKS = 24
-REPEATS = 8
+KICKS = 20
+REPEATS = 4
 KICK_CHARGE = 40e-15
 KICK_WIDTH = 10e-12
 KICK_START = 14e-9
@@ -263,7 +264,7 @@ def tap_voltages(data, start, period, phases, taps=("a0", "a1", "a2", "a3", "b0"
 # RING NOISE
 # At each of NOISE_PHASES points of the period the taps are held at their voltages from the ISF run and
 # .noise gives the short-circuit noise current into a0, into b0 and into both, at the ring's frequency.
-NOISE_PHASES = 24
+NOISE_PHASES = 16
 RING_NOISE_DECK = "ring_noise.sp"
 RING_NOISE_RESULTS = "ring_noise_results.txt"
 TAP_NAMES = ("a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3")
@@ -346,84 +347,196 @@ def phase_noise_dbc(constant, carrier, offset):
 
 
 # EDGE NOISE
-# The reference buffer, the divider's output stage and the TDC front end are each held at their own
-# threshold, found by a DC sweep, and .noise gives the output noise of each. The per-edge jitter is that
-# noise integrated from NOISE_LOW to NOISE_HIGH over the slope of the edge in the deck's own transient.
+# An edge moves by the noise at a stage's input, referred there, over the slope of that input as it
+# crosses the stage's threshold. Each stage is held with its output at half the supply, and .noise gives
+# each of its two devices' noise at that output, the flicker part apart; the ac gain from the stage's
+# input to its output refers the white part back. The white input noise counts over the stage's own
+# bandwidth, pi/2 times the frequency where its gain falls to 1, which is the noise bandwidth of a stage
+# that drives its load as a transconductor: at threshold that is kT/C-size noise times the devices'
+# excess factor. The output noise at the bias point over the edge's large-signal slope would count the
+# small-signal gain, which a fast edge never sees. Flicker is left out, since it is no white noise on each
+# edge. The paths add their stages in squares.
 EDGE_NOISE_DECK = "edge_noise.sp"
 NOISE_LOW = 10e3
-NOISE_HIGH = 100e9
-NOISE_POINTS = 20                      # a decade
+NOISE_HIGH = 1e12
+NOISE_POINTS = 10                      # a decade
+WHITE_BAND = (1 / 30, 1 / 3)           # of the unity-gain frequency, above flicker and below the roll-off
 EDGE_STOP = 3e-9
 EDGE_AT = 1e-9
-EDGE_VECTORS = ["v(edge_ref_clk)", "v(edge_div)", "v(xedge_start_front.clock)", "v(xedge_stop_front.clock)"]
-EDGE_OUTPUTS = {"ref": "v(ref_clk)", "div": "v(div)", "front": "v(xfront.clock)"}
-THRESHOLD_NAMES = ("ref_threshold", "div_threshold", "front_threshold")
+SOURCES = {"ref": ("vref", "ref_source"), "div": ("vq1", "div_q1"), "front": ("vfront", "front_in")}
+
+
+@dataclass(frozen=True)
+class Stage:
+    name: str
+    chain: str                 # the source in SOURCES that biases it
+    node_in: str               # in the noise chains
+    node_out: str
+    devices: tuple             # (instance path, device kind)
+    position: int              # 1 for the first stage of its chain, 2 for the second
+
+
+STAGES = (
+    Stage("ref_input", "ref", "ref_in", "xref_buffer.mid",
+          (("xref_buffer.xin", "nfet"), ("xref_buffer.xip", "pfet")), 1),
+    Stage("ref_output", "ref", "xref_buffer.mid", "ref_clk",
+          (("xref_buffer.xon", "nfet"), ("xref_buffer.xop", "pfet")), 2),
+    Stage("div_input", "div", "div_q1", "xdiv_output.outb",
+          (("xdiv_output.xob1n", "nfet"), ("xdiv_output.xob1p", "pfet")), 1),
+    Stage("div_output", "div", "xdiv_output.outb", "div",
+          (("xdiv_output.xob2n", "nfet"), ("xdiv_output.xob2p", "pfet")), 2),
+    Stage("front_input", "front", "front_in", "xfront.squared_n",
+          (("xfront.xmnin", "nfet"), ("xfront.xmpin", "pfet")), 1),
+    Stage("front_square", "front", "xfront.squared_n", "xfront.clock",
+          (("xfront.xmnsq", "nfet"), ("xfront.xmpsq", "pfet")), 2),
+)
+
+# Each path is its stages with the node in the edge chains whose crossing they see, in the edge's sense.
+PATHS = {
+    "ref": (("ref_input", "edge_ref_in", "rise"), ("ref_output", "xedge_ref_buffer.mid", "fall")),
+    "div": (("div_input", "edge_div_q1", "rise"), ("div_output", "xedge_div_output.outb", "fall")),
+    "start_front": (("front_input", "edge_ref_clk", "rise"), ("front_square", "xedge_start_front.squared_n", "fall")),
+    "stop_front": (("front_input", "edge_div", "rise"), ("front_square", "xedge_stop_front.squared_n", "fall")),
+}
+EDGE_VECTORS = sorted({f"v({node})" for stages in PATHS.values() for _, node, _ in stages})
+
+
+def stage_by_name(name):
+    return next(stage for stage in STAGES if stage.name == name)
+
+
+def device_vectors(stage):
+    """The .noise output vectors of a stage's devices: the whole and the flicker part of each."""
+    names = []
+    for instance, kind in stage.devices:
+        device = f"onoise.m.{instance}.msky130_fd_pr__{kind}_01v8"
+        names += [device, f"{device}.1overf"]
+    return names
+
+
+def bias_name(stage):
+    return f"{stage.name}_bias"
 
 
 def edge_noise_include(vdd):
     half = vdd / 2
     ref = tdc_bench.ramps(0.0, vdd, [EDGE_AT], [EDGE_STOP], tdc_bench.REF_EDGE)
     q1 = tdc_bench.ramps(0.0, vdd, [EDGE_AT], [EDGE_STOP], tdc_bench.Q1_EDGE)
-    lines = ["Vref ref_source 0 dc 0", "Vq1 div_q1 0 dc 0", "Vfront front_in 0 dc 0",
+    nodes = sorted({f"v({stage.node_in})" for stage in STAGES} | {f"v({stage.node_out})" for stage in STAGES})
+    lines = ["Vref ref_source 0 dc 0 ac 1", "Vq1 div_q1 0 dc 0 ac 1", "Vfront front_in 0 dc 0 ac 1",
              f"Vedge_ref edge_ref_source 0 {ref}", f"Vedge_q1 edge_div_q1 0 {q1}",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for source, sweep, output, name in (("vref", "v(ref_source)", "v(ref_clk)", "ref_threshold"),
-                                         ("vq1", "v(div_q1)", "v(div)", "div_threshold"),
-                                         ("vfront", "v(front_in)", "v(xfront.clock)", "front_threshold")):
-        # a measure's value lives in its own plot, so it is kept in a variable across the sweeps
-        lines += [f"dc {source} 0 {vdd:g} 2m",
-                  f"meas dc {name} find {sweep} when {output}={half:g}",
-                  f'set {name}_kept = "$&{name}"']
-    lines += ["alter vref dc = $ref_threshold_kept", "alter vq1 dc = $div_threshold_kept",
-              "alter vfront dc = $front_threshold_kept", "op"]
-    lines += [f"let {name} = ${name}_kept" for name in THRESHOLD_NAMES]
-    lines += ["wrdata edge_thresholds.txt " + " ".join(THRESHOLD_NAMES) + " v(ref_clk) v(div) v(xfront.clock)"]
-    # a swept noise run makes its totals the current plot, and its spectrum is the plot before
-    for block, output in EDGE_OUTPUTS.items():
-        lines += [f"noise {output} vnoise_input dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}",
-                  "setplot previous",
-                  f"wrdata edge_noise_{block}.txt onoise_spectrum"]
+
+    # bias of each stage's chain source that puts its output at half the supply
+    for chain, (source, node) in SOURCES.items():
+        lines.append(f"dc {source} 0 {vdd:g} 1m")
+        for stage in STAGES:
+            if stage.chain == chain:
+                # a measure's value lives in its own plot, so it is kept in a variable across the sweeps
+                lines += [f"meas dc {bias_name(stage)} find v({node}) when v({stage.node_out})={half:g}",
+                          f'set {bias_name(stage)}_kept = "$&{bias_name(stage)}"']
+
+    # noise and gain at the first stages' bias, then at the second stages'
+    for position in (1, 2):
+        for stage in STAGES:
+            if stage.position == position:
+                lines.append(f"alter {SOURCES[stage.chain][0]} dc = ${bias_name(stage)}_kept")
+        lines += ["op", f"wrdata edge_bias_{position}.txt " + " ".join(nodes),
+                  f"ac dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}"]
+        gains = []
+        for node in nodes:
+            name = "gain_" + node[2:-1].replace(".", "_")
+            lines.append(f"let {name} = mag({node})")
+            gains.append(name)
+        lines.append(f"wrdata edge_gain_{position}.txt " + " ".join(gains))
+        for stage in STAGES:
+            if stage.position == position:
+                # a noise run with a summary count makes the devices' spectra, in the plot before the totals
+                lines += [f"noise v({stage.node_out}) vnoise_input dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g} 1",
+                          "setplot previous",
+                          f"wrdata edge_noise_{stage.name}.txt " + " ".join(device_vectors(stage))]
     lines += [f"tran 1p {EDGE_STOP:.3e} 0 1p", "wrdata edge_waves.txt " + " ".join(EDGE_VECTORS), ".endc", ""]
     return "\n".join(lines)
 
 
-def read_spectrum(path):
-    """Frequencies and output noise densities (V/sqrt(Hz)) of one swept noise run."""
+def read_table(path, names, rows=None):
+    """Columns of an ngspice wrdata file by their lower-case names; the first column is the scale."""
     try:
         lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     except OSError as error:
         raise ModelBenchError(f"cannot read {path}: {error}") from error
-    if not lines or [word.lower() for word in lines[0]] != ["frequency", "onoise_spectrum"]:
-        raise ModelBenchError(f"{path}: no frequency and onoise_spectrum on the first line")
+    if len(lines) < 2:
+        raise ModelBenchError(f"{path}: no names or no values")
+    header = [word.lower() for word in lines[0]]
     try:
-        rows = np.array([[float(word) for word in words] for words in lines[1:]])
+        data = np.array([[float(word) for word in words] for words in lines[1:]])
     except ValueError as error:
-        raise ModelBenchError(f"{path}: unparsed line ({error})") from error
-    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != 2 or not np.all(np.isfinite(rows)):
-        raise ModelBenchError(f"{path}: not rows of a frequency and a density")
-    return rows[:, 0], rows[:, 1]
+        raise ModelBenchError(f"{path}: unparsed value ({error})") from error
+    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise ModelBenchError(f"{path}: rows that do not match the {len(header)} names, or values that are not numbers")
+    if rows is not None and data.shape[0] != rows:
+        raise ModelBenchError(f"{path}: {data.shape[0]} rows, {rows} expected")
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise ModelBenchError(f"{path}: no {', '.join(missing)}")
+    table = {name: data[:, header.index(name.lower())] for name in names}
+    table["scale"] = data[:, 0]
+    return table
 
 
-def integrated_noise(frequency, density, low=NOISE_LOW, high=NOISE_HIGH):
-    """rms (V) of a density (V/sqrt(Hz)) from low to high; the sweep must cover the band."""
+def unity_frequency(frequency, gain):
+    """Frequency (Hz) where a gain above 1 at the start of the sweep first falls through 1, log-interpolated."""
     frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.size < 2 or frequency.size != density.size or np.any(np.diff(frequency) <= 0):
-        raise ModelBenchError("a noise spectrum needs two or more rising frequencies")
-    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
-        raise ModelBenchError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover the band")
-    if np.any(density < 0) or not np.all(np.isfinite(density)):
-        raise ModelBenchError("a noise density is negative or not a number")
-    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
-    return float(math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside])))
+    gain = np.asarray(gain, dtype=float)
+    if frequency.size < 2 or gain.size != frequency.size or np.any(np.diff(frequency) <= 0) or np.any(gain <= 0):
+        raise ModelBenchError("a gain needs positive values on two or more rising frequencies")
+    if gain[0] <= 1:
+        raise ModelBenchError(f"a stage at its threshold has a gain of {gain[0]:.3g}, not above 1")
+    below = np.nonzero(gain < 1)[0]
+    if below.size == 0:
+        raise ModelBenchError(f"the gain stays above 1 up to {frequency[-1]:g} Hz")
+    i = below[0]
+    share = math.log(gain[i - 1]) / (math.log(gain[i - 1]) - math.log(gain[i]))
+    return float(math.exp(math.log(frequency[i - 1]) + share * (math.log(frequency[i]) - math.log(frequency[i - 1]))))
 
 
-def edge_slope(time, value, level, edge="rise"):
-    """Slope (V/s) of the first crossing of `level` in the given direction, from the samples either side."""
+def white_input_density(frequency, gain, devices, band=WHITE_BAND):
+    """White input-referred density (V/sqrt(Hz)) and unity-gain frequency of a stage.
+
+    `devices` holds, for each device, its whole output noise density and its flicker part. The white part
+    is the difference in squares, referred to the input by the stage's gain and averaged in power over
+    `band`, a share of the unity-gain frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    unity = unity_frequency(frequency, gain)
+    white = np.zeros(frequency.size)
+    for whole, flicker in devices:
+        whole = np.asarray(whole, dtype=float)
+        flicker = np.asarray(flicker, dtype=float)
+        if whole.shape != frequency.shape or flicker.shape != frequency.shape or np.any(whole < 0) or np.any(flicker < 0):
+            raise ModelBenchError("a device's noise needs a density at each frequency")
+        white += np.maximum(whole ** 2 - flicker ** 2, 0.0)
+    inside = (frequency >= band[0] * unity) & (frequency <= band[1] * unity)
+    if np.count_nonzero(inside) < 2:
+        raise ModelBenchError(f"fewer than two noise points between {band[0] * unity:g} and {band[1] * unity:g} Hz")
+    return float(math.sqrt(np.mean(white[inside] / gain[inside] ** 2))), unity
+
+
+def stage_noise(density, unity):
+    """rms input noise (V) of white density over the noise bandwidth of one pole that crosses 1 at `unity`."""
+    if not (density >= 0 and unity > 0):
+        raise ModelBenchError(f"density {density} and unity-gain frequency {unity} cannot give a noise")
+    return density * math.sqrt(math.pi / 2 * unity)
+
+
+def edge_slope(time, value, level, edge="rise", after=0.0):
+    """Slope (V/s) of the first crossing of `level` after `after` in the given sense, from the samples either side."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     above = value > level
-    index = np.nonzero((~above[:-1] & above[1:]) if edge == "rise" else (above[:-1] & ~above[1:]))[0]
+    crossing = (~above[:-1] & above[1:]) if edge == "rise" else (above[:-1] & ~above[1:])
+    index = np.nonzero(crossing & (time[:-1] >= after))[0]
     if index.size == 0:
         raise ModelBenchError(f"no {edge} through {level:g} V")
     i = index[0]
@@ -434,10 +547,18 @@ def edge_slope(time, value, level, edge="rise"):
 
 
 def edge_jitter(noise_rms, slope):
-    """rms time error of an edge whose node carries `noise_rms` volts when it crosses at `slope` V/s."""
+    """rms time error of an edge whose input carries `noise_rms` volts when it crosses at `slope` V/s."""
     if not (noise_rms >= 0 and slope > 0):
         raise ModelBenchError(f"noise {noise_rms} V and slope {slope} V/s cannot give a jitter")
     return noise_rms / slope
+
+
+def path_jitter(stages):
+    """rms sum of the stages' jitters."""
+    values = np.asarray(list(stages), dtype=float)
+    if values.size == 0 or np.any(values < 0) or not np.all(np.isfinite(values)):
+        raise ModelBenchError("a path needs one or more stage jitters that are numbers")
+    return float(math.sqrt(np.sum(values ** 2)))
 
 
 # TDC COMPARISONS
@@ -603,45 +724,36 @@ def measure_ring_noise(deck, isf, frequency):
     return phases + offset, pair_noise(densities)
 
 
-def read_thresholds(path):
-    """Thresholds and the three outputs at their bias from the operating point's one row of values."""
-    names = list(THRESHOLD_NAMES) + ["v(ref_clk)", "v(div)", "v(xfront.clock)"]
-    try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise ModelBenchError(f"cannot read {path}: {error}") from error
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
-        raise ModelBenchError(f"{path}: not one line of names and one of values")
-    try:
-        row = dict(zip([word.lower() for word in lines[0]], [float(word) for word in lines[1]]))
-    except ValueError as error:
-        raise ModelBenchError(f"{path}: unparsed value ({error})") from error
-    missing = [name for name in names if name not in row]
-    if missing or not all(math.isfinite(row[name]) for name in names if name in row):
-        raise ModelBenchError(f"{path}: {missing or 'a value that is not a number'}")
-    return {name: row[name] for name in names}
-
-
 def measure_edges(deck, vdd):
-    outputs = ["edge_thresholds.txt", "edge_waves.txt"] + [f"edge_noise_{block}.txt" for block in EDGE_OUTPUTS]
+    """Jitter (s rms) of each path's edge, and each stage's figures."""
+    outputs = ([f"edge_{kind}_{position}.txt" for kind in ("bias", "gain") for position in (1, 2)]
+               + [f"edge_noise_{stage.name}.txt" for stage in STAGES] + ["edge_waves.txt"])
     deck.run(EDGE_NOISE_DECK, "edge_noise.inc", edge_noise_include(vdd), outputs)
-    levels = read_thresholds(deck.folder / "edge_thresholds.txt")
-    for node in ("v(ref_clk)", "v(div)", "v(xfront.clock)"):
-        if abs(levels[node] - vdd / 2) > 0.02 * vdd:
-            raise ModelBenchError(f"{node} sits at {levels[node]:.3f} V at its threshold bias, not at {vdd / 2:g} V")
-    noise = {block: integrated_noise(*read_spectrum(deck.folder / f"edge_noise_{block}.txt"))
-             for block in EDGE_OUTPUTS}
+    stages = {}
+    for stage in STAGES:
+        node_in, node_out = f"v({stage.node_in})", f"v({stage.node_out})"
+        bias = read_table(deck.folder / f"edge_bias_{stage.position}.txt", [node_in, node_out], rows=1)
+        level = float(bias[node_out][0])
+        if abs(level - vdd / 2) > 0.02 * vdd:
+            raise ModelBenchError(f"{node_out} sits at {level:.3f} V at its stage's bias, not at {vdd / 2:g} V")
+        gain_in, gain_out = ("gain_" + node.replace(".", "_") for node in (stage.node_in, stage.node_out))
+        gains = read_table(deck.folder / f"edge_gain_{stage.position}.txt", [gain_in, gain_out])
+        vectors = device_vectors(stage)
+        noise = read_table(deck.folder / f"edge_noise_{stage.name}.txt", vectors)
+        if noise["scale"].shape != gains["scale"].shape or not np.allclose(noise["scale"], gains["scale"], rtol=1e-6):
+            raise ModelBenchError(f"the noise and gain sweeps of {stage.name} differ in frequency")
+        devices = [(noise[vectors[i]], noise[vectors[i + 1]]) for i in range(0, len(vectors), 2)]
+        density, unity = white_input_density(gains["scale"], gains[gain_out] / gains[gain_in], devices)
+        stages[stage.name] = {"threshold_v": float(bias[node_in][0]), "density_v_rthz": density,
+                              "unity_hz": unity, "noise_v": stage_noise(density, unity)}
     waves = measure.read_wrdata(deck.folder / "edge_waves.txt", EDGE_VECTORS)
-    t = waves["time"]
-    slopes = {"ref": edge_slope(t, waves["v(edge_ref_clk)"], vdd / 2),
-              "div": edge_slope(t, waves["v(edge_div)"], vdd / 2),
-              "start": edge_slope(t, waves["v(xedge_start_front.clock)"], vdd / 2),
-              "stop": edge_slope(t, waves["v(xedge_stop_front.clock)"], vdd / 2)}
-    jitter = {"ref": edge_jitter(noise["ref"], slopes["ref"]),
-              "div": edge_jitter(noise["div"], slopes["div"]),
-              "start_front": edge_jitter(noise["front"], slopes["start"]),
-              "stop_front": edge_jitter(noise["front"], slopes["stop"])}
-    return jitter, noise, slopes
+    jitter, parts = {}, {}
+    for path, entries in PATHS.items():
+        for name, node, sense in entries:
+            slope = edge_slope(waves["time"], waves[f"v({node})"], stages[name]["threshold_v"], sense, EDGE_AT)
+            parts[f"{path}_{name}"] = edge_jitter(stages[name]["noise_v"], slope)
+        jitter[path] = path_jitter(parts[f"{path}_{name}"] for name, _, _ in entries)
+    return jitter, stages, parts
 
 
 def measure_tdc(folder, header, netlist, vdd, delays):
@@ -670,53 +782,51 @@ def measure_tdc(folder, header, netlist, vdd, delays):
 # MODEL
 
 def plant_params(dco, tdc, jitter):
-    """The corner's PlantParams from the block figures; div_jitter only where the model has the field."""
-    values = dict(f_centre=dco["f_centre"], fine_step=dco["fine_step"], coarse_step=dco["coarse_step"],
-                  tdc_step=tdc["step"], dither_step=tdc["dither_step"],
-                  tdc_offset=model_offset(tdc["zero"], tdc["step"]),
-                  ref_jitter=jitter["ref_jitter"], dco_jitter=jitter["dco_jitter"],
-                  tdc_noise=jitter["tdc_noise"])
-    if "div_jitter" in {field.name for field in fields(model.PlantParams)}:
-        values["div_jitter"] = jitter["div_jitter"]
-    return model.PlantParams(**values)
+    """The corner's PlantParams from the block figures."""
+    return model.PlantParams(f_centre=dco["f_centre"], fine_step=dco["fine_step"], coarse_step=dco["coarse_step"],
+                             tdc_step=tdc["step"], dither_step=tdc["dither_step"],
+                             tdc_offset=model_offset(tdc["zero"], tdc["step"]),
+                             ref_jitter=jitter["ref_jitter"], dco_jitter=jitter["dco_jitter"],
+                             tdc_noise=jitter["tdc_noise"], div_jitter=jitter["div_jitter"])
 
 
-def stub_loop_figures(params, filter_params=model.FilterParams(dither=True), cycles=2 ** 14, seed=1):
-    """Stand-in for model.loop_figures until the model lands: the RSS of the sources as they enter, the
-    quantiser as a uniform error of a quarter step, and no transfer. Every figure is marked as a stub."""
-    quarter = params.quarter
-    sources = {"reference": params.ref_jitter, "tdc": params.tdc_noise,
-               "quantisation": quarter / math.sqrt(12), "dco": params.dco_jitter,
-               "divider": getattr(params, "div_jitter", 0.0)}
-    total = math.sqrt(sum(value ** 2 for value in sources.values()))
-    return {"jitter_rms_ps": total * 1e12, "bandwidth_mhz": math.nan, "peaking_db": math.nan,
-            "ref_spur_rejection_db": math.nan,
-            "jitter_by_source": {name: value * 1e12 for name, value in sources.items()},
-            "spectra": {}, "stub": True}
-
-
-def stub_lock_time_us(params, folder):
-    return math.nan
-
-
-def model_functions():
-    """model.loop_figures and model.lock_time_us, or the stubs where the model does not have them yet."""
-    loop = getattr(model, "loop_figures", None)
-    lock = getattr(model, "lock_time_us", None)
-    return (loop or stub_loop_figures, lock or stub_lock_time_us, loop is None or lock is None)
-
-
-def noise_record(result, blocks, run):
-    """The JSON for the phase-noise plot: the model's own record where it has one, else the stub's sources;
-    the block figures go beside it."""
-    recorder = getattr(model, "phase_noise_record", None)
-    if recorder is not None and not result.get("stub"):
-        record = recorder(result, run)
+def run_model(params, folder):
+    """The loop figures and the lock time, or None and inf with the reasons where the model cannot run the
+    plant: the normalisation's excursion leaves the TDC range, or a start does not lock."""
+    reasons = []
+    try:
+        figures = model.loop_figures(params, model.FilterParams(dither=True), seed=1)
+    except ValueError as error:
+        figures = None
+        reasons.append(f"no loop figures: {error}")
+    try:
+        lock_us = model.lock_time_us(params, folder)
+    except ValueError as error:
+        lock_us = math.inf
+        reasons.append(f"no lock time: {error}")
     else:
-        record = {"run": run, "stub": True, "jitter_ps": {"total": result["jitter_rms_ps"],
-                                                          **result["jitter_by_source"]}}
+        if math.isinf(lock_us):
+            reasons.append("a start from the release of reset does not lock")
+    return figures, lock_us, reasons
+
+
+def noise_record(figures, blocks, run, reasons):
+    """The model's phase-noise record with the block figures beside it; without spectra where the model
+    could not run, so that the plot fails."""
+    if figures is None:
+        record = {"run": run, "failed": reasons}
+    else:
+        record = model.phase_noise_record(figures, run)
     record["blocks"] = blocks
     return record
+
+
+def figure_line(name, value):
+    """A figure as the bench prints it; a model figure that the model could not give is nan or inf, which
+    no row passes."""
+    if name in UNRUN and isinstance(value, float) and not math.isfinite(value):
+        return f"{name} = {value}"
+    return measure.figure(name, value)
 
 
 def run_name():
@@ -755,7 +865,7 @@ def main(argv=None):
     q_max = isf.capacitance * isf.amplitude
 
     # EDGES
-    edges, _, _ = measure_edges(deck, ring.vdd)
+    edges, stages, parts = measure_edges(deck, ring.vdd)
 
     # TDC
     delays = tdc_bench.clear_delays(process, float(os.environ.get("SIGNOFF_TEMP", "27")))
@@ -768,28 +878,27 @@ def main(argv=None):
     params = plant_params(dco, tdc, jitter)
 
     # MODEL
-    loop_figures, lock_time_us, stub = model_functions()
-    if stub:
-        print("model bench: aborot.model has no loop_figures or lock_time_us; the loop figures are stub "
-              "estimates and lock_time_us is not a number", file=sys.stderr)
-    result = loop_figures(params, model.FilterParams(dither=True), seed=1)
     before = children_cpu()
     lock_folder = ring.folder / "lock"
     lock_folder.mkdir(exist_ok=True)
-    lock_us = lock_time_us(params, lock_folder)
+    figures, lock_us, reasons = run_model(params, lock_folder)
     lock_cpu = children_cpu() - before
+    for reason in reasons:
+        print(f"model bench: {reason}", file=sys.stderr)
     blocks = {"f_centre_hz": f_centre, "fine_step_hz": fine_step, "coarse_step_hz": coarse_step,
               "tdc_step_s": tdc["step"], "dither_step_s": tdc["dither_step"], "tdc_zero_s": tdc["zero"],
-              "dco_c_s": constant, **{f"{name}_s": value for name, value in jitter.items()}}
-    (ring.folder / NOISE_FILE).write_text(json.dumps(noise_record(result, blocks, run_name()), indent=1))
+              "dco_c_s": constant, **{f"{name}_s": value for name, value in jitter.items()},
+              **{f"edge_{name}_s": value for name, value in parts.items()}}
+    (ring.folder / NOISE_FILE).write_text(json.dumps(noise_record(figures, blocks, run_name(), reasons), indent=1))
 
+    missing = math.nan
     report = {
-        "jitter_rms_ps": result["jitter_rms_ps"],
-        "bandwidth_mhz": result["bandwidth_mhz"],
-        "peaking_db": result["peaking_db"],
+        "jitter_rms_ps": figures["jitter_rms_ps"] if figures else missing,
+        "bandwidth_mhz": figures["bandwidth_mhz"] if figures else missing,
+        "peaking_db": figures["peaking_db"] if figures else missing,
         "lock_time_us": lock_us,
-        "ref_spur_rejection_db": result["ref_spur_rejection_db"],
-        "model_stub": int(stub),
+        "ref_spur_rejection_db": figures["ref_spur_rejection_db"] if figures else missing,
+        "spur_from_model_only": 1,
         "f_centre_ghz": f_centre / 1e9,
         "fine_step_khz": fine_step / 1e3,
         "coarse_step_mhz": coarse_step / 1e6,
@@ -809,16 +918,16 @@ def main(argv=None):
         "tdc_noise_ps": jitter["tdc_noise"] * 1e12,
         "div_jitter_ps": jitter["div_jitter"] * 1e12,
     }
-    for name, value in result["jitter_by_source"].items():
+    for name, value in parts.items():
+        report[f"edge_{name}_fs"] = value * 1e15
+    for name, value in stages.items():
+        report[f"stage_{name}_noise_mv"] = value["noise_v"] * 1e3
+        report[f"stage_{name}_unity_ghz"] = value["unity_hz"] / 1e9
+    for name, value in (figures["jitter_by_source"].items() if figures else ()):
         report[f"jitter_{name}_ps"] = value
     report["sim_ns"] = (ring.simulated + tdc_stop + EDGE_STOP) * 1e9
     report["cpu_s"] = ring.cpu + deck.cpu + tdc_cpu + lock_cpu + ringrun.cpu_self()
-    lines = []
-    for name, value in report.items():
-        if isinstance(value, float) and math.isnan(value) and stub:
-            lines.append(f"# {name}: stub, no value")
-            continue
-        lines.append(measure.figure(name, value))
+    lines = [figure_line(name, value) for name, value in report.items()]
     print("\n".join(lines))
     return 0
 

@@ -189,15 +189,6 @@ def test_read_noise_rows(tmp_path):
         mb.read_noise_rows(tmp_path / "none.txt", 1)
 
 
-def test_integrated_noise_of_a_flat_density():
-    frequency = np.logspace(4, 11, 141)
-    assert mb.integrated_noise(frequency, np.full(141, 1e-9)) == pytest.approx(math.sqrt(1e-18 * (1e11 - 1e4)))
-    with pytest.raises(mb.ModelBenchError, match="cover"):
-        mb.integrated_noise(frequency[20:], np.full(121, 1e-9))
-    with pytest.raises(mb.ModelBenchError):
-        mb.integrated_noise(frequency, np.full(141, -1e-9))
-
-
 def test_edge_slope_and_jitter():
     time = np.arange(0, 2e-9, 1e-12)
     rise = np.clip((time - 0.5e-9) * 2e9, 0, 1.8)
@@ -205,9 +196,97 @@ def test_edge_slope_and_jitter():
     assert mb.edge_slope(time, 1.8 - rise, 0.9, "fall") == pytest.approx(2e9, rel=1e-6)
     with pytest.raises(mb.ModelBenchError):
         mb.edge_slope(time, rise, 0.9, "fall")
+    with pytest.raises(mb.ModelBenchError):
+        mb.edge_slope(time, rise, 0.9, after=1.5e-9)
     assert mb.edge_jitter(1e-3, 1e10) == pytest.approx(0.1e-12)
     with pytest.raises(mb.ModelBenchError):
         mb.edge_jitter(1e-3, 0.0)
+
+
+def one_pole(frequency, dc_gain, pole):
+    return dc_gain / np.sqrt(1 + (frequency / pole) ** 2)
+
+
+def test_unity_frequency_of_one_pole():
+    frequency = np.logspace(4, 12, 81)
+    unity = mb.unity_frequency(frequency, one_pole(frequency, 20.0, 1e9))
+    assert unity == pytest.approx(math.sqrt(399) * 1e9, rel=0.02)
+    with pytest.raises(mb.ModelBenchError, match="not above 1"):
+        mb.unity_frequency(frequency, np.full(81, 0.5))
+    with pytest.raises(mb.ModelBenchError, match="stays above 1"):
+        mb.unity_frequency(frequency, np.full(81, 5.0))
+
+
+def test_white_input_density_leaves_out_flicker():
+    # 5 nV/sqrt(Hz) white at the input of a stage of gain 20 with its pole at 1 GHz, split over two
+    # devices, each with a flicker part that the white density must not keep
+    frequency = np.logspace(4, 12, 81)
+    gain = one_pole(frequency, 20.0, 1e9)
+    white = 5e-9 * gain
+    flicker = 1e-6 * gain * np.sqrt(1e4 / frequency)
+    devices = [(np.sqrt(white ** 2 * share + flicker ** 2 * share), np.sqrt(flicker ** 2 * share))
+               for share in (0.25, 0.75)]
+    density, unity = mb.white_input_density(frequency, gain, devices)
+    assert density == pytest.approx(5e-9, rel=1e-6)
+    assert unity == pytest.approx(20e9, rel=0.02)
+    with pytest.raises(mb.ModelBenchError):
+        mb.white_input_density(frequency, gain, [(white[:40], flicker[:40])])
+
+
+def test_stage_noise_is_kt_over_c():
+    # an inverter of gm 1 mS into 20 fF with thermal noise 4kT/gm at its input: the noise over its own
+    # bandwidth is sqrt(kT/C), and on a 1.8 V edge of 30 ps it is a jitter of some 10 fs
+    kt = mb.BOLTZMANN * 300.0
+    transconductance, capacitance = 1e-3, 20e-15
+    density = math.sqrt(4 * kt / transconductance)
+    unity = transconductance / (2 * math.pi * capacitance)
+    noise = mb.stage_noise(density, unity)
+    assert noise == pytest.approx(math.sqrt(kt / capacitance), rel=1e-9)
+    jitter = mb.edge_jitter(noise, 1.8 / 30e-12)
+    assert 5e-15 < jitter < 10e-15
+    with pytest.raises(mb.ModelBenchError):
+        mb.stage_noise(density, 0.0)
+
+
+def test_path_jitter_adds_in_squares():
+    assert mb.path_jitter([3e-15, 4e-15]) == pytest.approx(5e-15)
+    assert mb.path_jitter([4e-15, 3e-15]) == pytest.approx(5e-15)
+    with pytest.raises(mb.ModelBenchError):
+        mb.path_jitter([])
+    with pytest.raises(mb.ModelBenchError):
+        mb.path_jitter([math.nan])
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "gain.txt"
+    path.write_text(" frequency gain_a gain_b\n 1e4 1 20\n 1e5 1 19\n")
+    table = mb.read_table(path, ["gain_b", "GAIN_A"])
+    assert table["scale"] == pytest.approx([1e4, 1e5]) and table["gain_b"] == pytest.approx([20, 19])
+    with pytest.raises(mb.ModelBenchError, match="no gain_c"):
+        mb.read_table(path, ["gain_c"])
+    with pytest.raises(mb.ModelBenchError, match="rows"):
+        mb.read_table(path, ["gain_a"], rows=1)
+    path.write_text(" frequency gain_a gain_b\n 1e4 1 x\n")
+    with pytest.raises(mb.ModelBenchError, match="unparsed"):
+        mb.read_table(path, ["gain_a"])
+    path.write_text(" frequency gain_a gain_b\n 1e4 1\n")
+    with pytest.raises(mb.ModelBenchError):
+        mb.read_table(path, ["gain_a"])
+    with pytest.raises(mb.ModelBenchError, match="cannot read"):
+        mb.read_table(tmp_path / "none.txt", ["gain_a"])
+
+
+def test_edge_noise_include_names_each_stage():
+    text = mb.edge_noise_include(1.8)
+    for stage in mb.STAGES:
+        assert f"noise v({stage.node_out}) vnoise_input" in text
+        for vector in mb.device_vectors(stage):
+            assert vector in text
+    assert text.count("meas dc") == len(mb.STAGES)
+    assert "wrdata edge_bias_1.txt" in text and "wrdata edge_bias_2.txt" in text
+    # every path's stages are one first and one second stage of a chain
+    for entries in mb.PATHS.values():
+        assert [mb.stage_by_name(name).position for name, _, _ in entries] == [1, 2]
 
 
 # TDC
@@ -287,25 +366,6 @@ def test_plant_params_from_block_figures():
     assert params.ref_jitter == 0.1e-12 and params.dco_jitter == 0.05e-12 and params.tdc_noise == 0.2e-12
 
 
-def test_stub_is_marked():
-    result = mb.stub_loop_figures(model.PlantParams(ref_jitter=0.3e-12))
-    assert result["stub"] is True
-    assert result["jitter_rms_ps"] >= 0.3
-
-
-def test_read_thresholds(tmp_path):
-    path = tmp_path / "thresholds.txt"
-    names = " ref_threshold div_threshold front_threshold v(ref_clk) v(div) v(xfront.clock)"
-    path.write_text(f" vdd {names}\n 1.8 0.87 0.84 0.87 0.9 0.9 0.9\n")
-    assert mb.read_thresholds(path)["div_threshold"] == pytest.approx(0.84)
-    path.write_text(f" vdd {names}\n 1.8 0.87 0.84 0.87 0.9 0.9\n")
-    with pytest.raises(mb.ModelBenchError):
-        mb.read_thresholds(path)
-    path.write_text(f" vdd {names}\n 1.8 0.87 x 0.87 0.9 0.9 0.9\n")
-    with pytest.raises(mb.ModelBenchError, match="unparsed"):
-        mb.read_thresholds(path)
-
-
 def test_tap_voltages_at_phases():
     time = np.linspace(0, 2e-9, 2001)
     data = {"time": time}
@@ -317,14 +377,27 @@ def test_tap_voltages_at_phases():
         mb.tap_voltages(data, 1.9e-9, 0.4e-9, [0.0])
 
 
-def test_read_spectrum(tmp_path):
-    path = tmp_path / "spectrum.txt"
-    path.write_text(" frequency       onoise_spectrum\n 1e4 2e-9\n 1e5 1e-9\n")
-    frequency, density = mb.read_spectrum(path)
-    assert frequency == pytest.approx([1e4, 1e5]) and density == pytest.approx([2e-9, 1e-9])
-    path.write_text(" time onoise_spectrum\n 1e4 2e-9\n 1e5 1e-9\n")
-    with pytest.raises(mb.ModelBenchError, match="first line"):
-        mb.read_spectrum(path)
-    path.write_text(" frequency onoise_spectrum\n 1e4 2e-9\n 1e5\n")
-    with pytest.raises(mb.ModelBenchError):
-        mb.read_spectrum(path)
+def test_model_figures_of_a_plant_it_cannot_run(tmp_path, monkeypatch):
+    params = model.PlantParams(ref_jitter=0.1e-12)
+
+    def out_of_range(*args, **kwargs):
+        raise ValueError("the normalisation's 40.0 step excursion leaves the TDC range")
+
+    monkeypatch.setattr(model, "loop_figures", out_of_range)
+    monkeypatch.setattr(model, "lock_time_us", out_of_range)
+    figures, lock_us, reasons = mb.run_model(params, tmp_path)
+    assert figures is None and lock_us == math.inf and len(reasons) == 2
+    record = mb.noise_record(figures, {"fine_step_hz": params.fine_step}, "corner tt", reasons)
+    assert "dbc_hz" not in record and record["failed"] == reasons
+
+    monkeypatch.setattr(model, "lock_time_us", lambda *args, **kwargs: math.inf)
+    _, lock_us, reasons = mb.run_model(params, tmp_path)
+    assert lock_us == math.inf and "does not lock" in reasons[-1]
+
+
+def test_unrun_figures_print_as_nan_and_inf():
+    assert mb.figure_line("bandwidth_mhz", math.nan) == "bandwidth_mhz = nan"
+    assert mb.figure_line("lock_time_us", math.inf) == "lock_time_us = inf"
+    assert mb.figure_line("lock_time_us", 6.5) == "lock_time_us = 6.5"
+    with pytest.raises(Exception):
+        mb.figure_line("tdc_step_ps", math.nan)
