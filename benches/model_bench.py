@@ -362,6 +362,8 @@ NOISE_HIGH = 1e12
 NOISE_POINTS = 10                      # a decade
 WHITE_BAND = (1 / 30, 1 / 3)           # of the unity-gain frequency, above flicker and below the roll-off
 EDGE_STOP = 3e-9
+COARSE_SWEEP = (20e-3, 15e-3)          # step and the fine sweep's reach either side of its crossing
+FINE_SWEEP = 0.5e-3
 EDGE_AT = 1e-9
 SOURCES = {"ref": ("vref", "ref_source"), "div": ("vq1", "div_q1"), "front": ("vfront", "front_in")}
 
@@ -428,11 +430,19 @@ def edge_noise_include(vdd):
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
     # bias of each stage's chain source that puts its output at half the supply
+    # Each sweep of the whole deck costs much under the HSPICE mode, so a coarse sweep finds the chain's
+    # first crossing and a fine sweep around it gives both stages' biases.
     for chain, (source, node) in SOURCES.items():
-        lines.append(f"dc {source} 0 {vdd:g} 1m")
+        first = next(stage for stage in STAGES if stage.chain == chain and stage.position == 1)
+        lines += [f"dc {source} 0 {vdd:g} {COARSE_SWEEP[0]:g}",
+                  f"meas dc {chain}_coarse find v({node}) when v({first.node_out})={half:g}",
+                  f"let {chain}_low = {chain}_coarse - {COARSE_SWEEP[1]:g}",
+                  f"let {chain}_high = {chain}_coarse + {COARSE_SWEEP[1]:g}",
+                  # a measure's value lives in its own plot, so it is kept in a variable across the sweeps
+                  f'set {chain}_low_kept = "$&{chain}_low"', f'set {chain}_high_kept = "$&{chain}_high"',
+                  f"dc {source} ${chain}_low_kept ${chain}_high_kept {FINE_SWEEP:g}"]
         for stage in STAGES:
             if stage.chain == chain:
-                # a measure's value lives in its own plot, so it is kept in a variable across the sweeps
                 lines += [f"meas dc {bias_name(stage)} find v({node}) when v({stage.node_out})={half:g}",
                           f'set {bias_name(stage)}_kept = "$&{bias_name(stage)}"']
 
