@@ -282,7 +282,7 @@ def test_edge_noise_include_names_each_stage():
         assert f"noise v({stage.node_out}) vnoise_input" in text
         for vector in mb.device_vectors(stage):
             assert vector in text
-    assert text.count("meas dc") == len(mb.STAGES)
+    assert text.count("meas dc") == len(mb.STAGES) + len(mb.SOURCES)
     assert "wrdata edge_bias_1.txt" in text and "wrdata edge_bias_2.txt" in text
     # every path's stages are one first and one second stage of a chain
     for entries in mb.PATHS.values():
