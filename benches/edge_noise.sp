@@ -9,7 +9,7 @@ Vclear clear 0 0
 Vclear_n clear_n 0 {vdd}
 
 * NOISE CHAINS
-* Driven by DC sources that edge_noise.inc sets to each stage's bias in turn. Each carries the loads of
+* Driven by sources that edge_noise.inc sets to each stage's bias in turn. Each carries the loads of
 * the tdc deck: the TDC front end, the PFD and the wire on ref_clk and div, and the first offset cell on
 * each front end's level.
 Rsource ref_source ref_in 50

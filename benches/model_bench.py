@@ -362,8 +362,7 @@ NOISE_HIGH = 1e12
 NOISE_POINTS = 10                      # a decade
 WHITE_BAND = (1 / 30, 1 / 3)           # of the unity-gain frequency, above flicker and below the roll-off
 EDGE_STOP = 3e-9
-COARSE_SWEEP = (20e-3, 15e-3)          # step and the fine sweep's reach either side of its crossing
-FINE_SWEEP = 0.5e-3
+FEEDBACK_GAIN = 1000                   # half a millivolt from half the supply at a 0.9 V bias
 EDGE_AT = 1e-9
 SOURCES = {"ref": ("vref", "ref_source"), "div": ("vq1", "div_q1"), "front": ("vfront", "front_in")}
 
@@ -420,33 +419,44 @@ def bias_name(stage):
     return f"{stage.name}_bias"
 
 
+def feedback_name(chain, position):
+    return f"e{chain}_{position}"
+
+
 def edge_noise_include(vdd):
     half = vdd / 2
     ref = tdc_bench.ramps(0.0, vdd, [EDGE_AT], [EDGE_STOP], tdc_bench.REF_EDGE)
     q1 = tdc_bench.ramps(0.0, vdd, [EDGE_AT], [EDGE_STOP], tdc_bench.Q1_EDGE)
     nodes = sorted({f"v({stage.node_in})" for stage in STAGES} | {f"v({stage.node_out})" for stage in STAGES})
-    lines = ["Vref ref_source 0 dc 0 ac 1", "Vq1 div_q1 0 dc 0 ac 1", "Vfront front_in 0 dc 0 ac 1",
-             f"Vedge_ref edge_ref_source 0 {ref}", f"Vedge_q1 edge_div_q1 0 {q1}",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines = [f"Vhalf half 0 {half:g}", f"Vedge_ref edge_ref_source 0 {ref}", f"Vedge_q1 edge_div_q1 0 {q1}"]
 
-    # bias of each stage's chain source that puts its output at half the supply
-    # Each sweep of the whole deck costs much under the HSPICE mode, so a coarse sweep finds the chain's
-    # first crossing and a fine sweep around it gives both stages' biases.
+    # chain sources
+    # Each chain's source sits in series with one feedback source a stage, which drives the stage's output
+    # to half the supply while its gain is on; the first stage of a chain inverts, the second does not.
     for chain, (source, node) in SOURCES.items():
-        first = next(stage for stage in STAGES if stage.chain == chain and stage.position == 1)
-        lines += [f"dc {source} 0 {vdd:g} {COARSE_SWEEP[0]:g}",
-                  f"meas dc {chain}_coarse find v({node}) when v({first.node_out})={half:g}",
-                  f"let {chain}_low = {chain}_coarse - {COARSE_SWEEP[1]:g}",
-                  f"let {chain}_high = {chain}_coarse + {COARSE_SWEEP[1]:g}",
-                  # a measure's value lives in its own plot, so it is kept in a variable across the sweeps
-                  f'set {chain}_low_kept = "$&{chain}_low"', f'set {chain}_high_kept = "$&{chain}_high"',
-                  f"dc {source} ${chain}_low_kept ${chain}_high_kept {FINE_SWEEP:g}"]
+        lines.append(f"{source} {node} {chain}_feedback_1 dc 0 ac 1")
         for stage in STAGES:
             if stage.chain == chain:
-                lines += [f"meas dc {bias_name(stage)} find v({node}) when v({stage.node_out})={half:g}",
-                          f'set {bias_name(stage)}_kept = "$&{bias_name(stage)}"']
+                lower = f"{chain}_feedback_2" if stage.position == 1 else "0"
+                sense = f"{stage.node_out} half" if stage.position == 1 else f"half {stage.node_out}"
+                gain = FEEDBACK_GAIN if stage.position == 1 else 0
+                lines.append(f"{feedback_name(chain, stage.position)} {chain}_feedback_{stage.position} {lower} "
+                             f"{sense} {gain:g}")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
-    # noise and gain at the first stages' bias, then at the second stages'
+    # bias of each stage, one operating point a position with its feedback on
+    # A sweep through the thresholds instead needed gmin stepping at many points at ff and -40 C.
+    for position in (1, 2):
+        lines.append("op")
+        for chain, (_, node) in SOURCES.items():
+            stage = next(s for s in STAGES if s.chain == chain and s.position == position)
+            # a value lives in its own plot, so it is kept in a variable across the analyses
+            lines += [f"let {bias_name(stage)} = v({node})", f'set {bias_name(stage)}_kept = "$&{bias_name(stage)}"',
+                      f"alter {feedback_name(chain, position)} gain = 0"]
+            if position == 1:
+                lines.append(f"alter {feedback_name(chain, 2)} gain = {FEEDBACK_GAIN:g}")
+
+    # noise and gain at the first stages' bias, then at the second stages', with the feedback off
     for position in (1, 2):
         for stage in STAGES:
             if stage.position == position:
@@ -840,11 +850,12 @@ def figure_line(name, value):
 
 
 def run_name():
+    """The run as the phase-noise plot's title names it, short enough for one line."""
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
-        return "model bench, schematic blocks, corner tt outside signoff"
-    return (f"model bench, schematic blocks, corner {corner} ({os.environ.get('SIGNOFF_PROCESS', '?')}, "
-            f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C)")
+        return "model bench outside signoff, schematic"
+    return (f"model bench {corner} {os.environ.get('SIGNOFF_VDD', '?')} V "
+            f"{os.environ.get('SIGNOFF_TEMP', '?')} C, schematic")
 
 
 # MAIN

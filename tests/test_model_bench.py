@@ -282,7 +282,11 @@ def test_edge_noise_include_names_each_stage():
         assert f"noise v({stage.node_out}) vnoise_input" in text
         for vector in mb.device_vectors(stage):
             assert vector in text
-    assert text.count("meas dc") == len(mb.STAGES) + len(mb.SOURCES)
+    # one feedback source a stage, the first stages' on at the start, each switched off after its bias
+    for stage in mb.STAGES:
+        name = mb.feedback_name(stage.chain, stage.position)
+        assert text.count(f"alter {name} gain = 0") == 1
+    assert len([line for line in text.splitlines() if line.startswith("e") and line.endswith(" 1000")]) == 3
     assert "wrdata edge_bias_1.txt" in text and "wrdata edge_bias_2.txt" in text
     # every path's stages are one first and one second stage of a chain
     for entries in mb.PATHS.values():
@@ -401,3 +405,12 @@ def test_unrun_figures_print_as_nan_and_inf():
     assert mb.figure_line("lock_time_us", 6.5) == "lock_time_us = 6.5"
     with pytest.raises(Exception):
         mb.figure_line("tdc_step_ps", math.nan)
+
+
+def test_run_name_gives_corner_supply_and_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_TEMP", "100")
+    assert mb.run_name() == "model bench ss 1.71 V 100 C, schematic"
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    assert "outside signoff" in mb.run_name()
