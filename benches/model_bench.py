@@ -90,16 +90,16 @@ def dco_figures(edges, windows=DCO_WINDOWS, fine_codes=DCO_FINE_UP - DCO_FINE, s
 # ISF RUN
 # The ring runs at band 16 and fine 256 while a charge kick of 10 ps enters a0 every KICK_SPACING, each
 # a little later in the period than the one before, so the first KICKS cover the period evenly. The
-# last REPEATS kicks come at twice the charge at every fifth of those phases, for the linearity check.
+# last REPEATS kicks come at twice the charge at every tenth of those phases, for the linearity check.
 # At tt a kick of 10 fC moved the tap's edges by 0.1 ps with the new phase in place from the first edge
 # after it; the edges within KICK_SETTLE after a kick are left out of the fit.
 KICKS = 20
-REPEATS = 4
+REPEATS = 2
 KICK_CHARGE = 40e-15
 KICK_WIDTH = 10e-12
 KICK_START = 14e-9
-KICK_SPACING = 2.5e-9
-KICK_SETTLE = 1e-9
+KICK_SPACING = 1.7e-9                  # four periods, rounded to whole ones
+KICK_SETTLE = 0.5e-9
 REFERENCE_FROM = 11e-9
 ISF_VECTORS = [f"v(xring.{tap})" for tap in ("a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3")] + ["v(p000)", "v(p090)"]
 # The divider's first stages load p000, and through its buffer the tap, differently on each of four cycles
@@ -264,7 +264,7 @@ def tap_voltages(data, start, period, phases, taps=("a0", "a1", "a2", "a3", "b0"
 # RING NOISE
 # At each of NOISE_PHASES points of the period the taps are held at their voltages from the ISF run and
 # .noise gives the short-circuit noise current into a0, into b0 and into both, at the ring's frequency.
-NOISE_PHASES = 16
+NOISE_PHASES = 12
 RING_NOISE_DECK = "ring_noise.sp"
 RING_NOISE_RESULTS = "ring_noise_results.txt"
 TAP_NAMES = ("a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3")
@@ -582,11 +582,11 @@ def path_jitter(stages):
 
 
 # TDC COMPARISONS
-# Ten comparisons in one run, from -50 to +50 ps at the TDC inputs, which stays inside the range at every
+# Eight comparisons in one run, from -50 to +50 ps at the TDC inputs, which stays inside the range at every
 # corner (about +-140 ps at ff), with the dither settings in turn. The step comes from the line through the
 # codes against e and the setting, the zero from the dithered codes as the logic adds them back, and the
 # dither step from the delay of the START front end's level at each setting, read in the same waves.
-TDC_INPUTS = np.linspace(-50e-12, 50e-12, 10)
+TDC_INPUTS = np.linspace(-50e-12, 50e-12, 8)
 TDC_FRONT = "v(xtdc.start_level_n)"
 
 

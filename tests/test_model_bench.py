@@ -355,7 +355,7 @@ def test_tdc_include_saves_the_front_end():
     plan = mb.tdc_plan()
     text, stop = mb.tdc_include(plan, 1.8, (0.7e-9, 0.74e-9), "waves.txt")
     assert text.count(mb.TDC_FRONT) == 2
-    assert stop == pytest.approx(5e-9 + 10 * 10e-9)
+    assert stop == pytest.approx(5e-9 + len(mb.TDC_INPUTS) * 10e-9)
 
 
 # MODEL
