@@ -582,11 +582,11 @@ def path_jitter(stages):
 
 
 # TDC COMPARISONS
-# Eight comparisons in one run, from -50 to +50 ps at the TDC inputs, which stays inside the range at every
+# Ten comparisons in one run, from -50 to +50 ps at the TDC inputs, which stays inside the range at every
 # corner (about +-140 ps at ff), with the dither settings in turn. The step comes from the line through the
 # codes against e and the setting, the zero from the dithered codes as the logic adds them back, and the
 # dither step from the delay of the START front end's level at each setting, read in the same waves.
-TDC_INPUTS = np.linspace(-50e-12, 50e-12, 8)
+TDC_INPUTS = np.linspace(-50e-12, 50e-12, 10)
 TDC_FRONT = "v(xtdc.start_level_n)"
 
 
