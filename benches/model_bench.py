@@ -854,8 +854,7 @@ def run_name():
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         return "model bench outside signoff, schematic"
-    return (f"model bench {corner} {os.environ.get('SIGNOFF_VDD', '?')} V "
-            f"{os.environ.get('SIGNOFF_TEMP', '?')} C, schematic")
+    return f"model bench {corner} {os.environ.get('SIGNOFF_TEMP', '?')} C, schematic"
 
 
 # MAIN

@@ -407,10 +407,10 @@ def test_unrun_figures_print_as_nan_and_inf():
         mb.figure_line("tdc_step_ps", math.nan)
 
 
-def test_run_name_gives_corner_supply_and_temperature(monkeypatch):
+def test_run_name_gives_corner_and_temperature(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     monkeypatch.setenv("SIGNOFF_VDD", "1.71")
     monkeypatch.setenv("SIGNOFF_TEMP", "100")
-    assert mb.run_name() == "model bench ss 1.71 V 100 C, schematic"
+    assert mb.run_name() == "model bench ss 100 C, schematic"
     monkeypatch.delenv("SIGNOFF_CORNER")
     assert "outside signoff" in mb.run_name()
