@@ -545,7 +545,7 @@ def transistor(run, coarse_choice, pre_only=False, corner="tt"):
     run.compile_harness(presets_vh(writes), ())
     cycles = pre["cycle"] + TRACK_CYCLES
     shift = START_STEPS * TDC_STEP - start
-    vectors = LOOP_VECTORS
+    vectors = LOOP_VECTORS + FINE_VECTORS
     text = f"Vref ref_source 0 PWL({reference_pwl(run.vdd, cycles, pre['cycle'], shift)})\n"
     text += control_block(cycles * REF_PERIOD, MAX_STEP, vectors, "waves.txt", klu=True)
     run.ngspice("loop.sp", "loop_run.inc", text, "loop.log")
@@ -563,6 +563,7 @@ def transistor(run, coarse_choice, pre_only=False, corner="tt"):
 
 LOOP_VECTORS = ["v(ref_clk)", "v(div)", "v(locked)", "v(p000)", "v(p090)", "i(vsupply)",
                 "v(k5)", "v(k4)", "v(k3)", "v(k2)", "v(k1)", "v(k0)", "v(lol)", "v(en)", "v(div_rst_n)"]
+FINE_VECTORS = [f"v(f{bit})" for bit in range(8, -1, -1)]
 
 
 def loop_figures(run, vectors, cycle):

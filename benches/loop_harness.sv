@@ -202,14 +202,20 @@ module loop_harness (
 `endif
 
     // MONITOR
+    // The code lines carry the word retimed on done through the logic's own thermometer decode. A count
+    // of ones reads an isolated bubble as a step, and the logic does not.
+    logic [N-1:0] monitor_word;
+    always @(posedge clk_retime) monitor_word <= tdc_q;
+
+`ifdef TRACE
     int ones;
     always @(posedge clk_retime) begin
         ones = 0;
         for (int i = 0; i < N; i++) ones += tdc_q[i];
-        code <= ones[5:0];
-`ifdef TRACE
         $display("%0t retime %b %0d", $realtime, tdc_q, ones);
-`endif
     end
+`endif
+
+    aborot_decode #(.N(N), .CodeWidth(6)) monitor_decode (.thermometer(monitor_word), .code);
 
 endmodule
