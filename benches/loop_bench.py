@@ -558,6 +558,18 @@ def transistor(run, coarse_choice, pre_only=False, corner="tt"):
     print(measure.figure("model_tdc_step_ps", start.tdc_step * 1e12))
     print(measure.figure("model_tdc_offset_ps", start.tdc_offset * 1e12))
     print(measure.figure("step_error_pct", model.agreement_pct(model_errors(start), start.errors)))
+
+    # RUN CHECKS
+    t = data["time"]
+    read = run_fines(t, [data[name] for name in FINE_VECTORS], start.compared, run.vdd)
+    codes = start.codes[:np.argmax(start.codes < 0)] if np.any(start.codes < 0) else start.codes
+    replayed = replay_fines(codes, start.release_edge, fine, norm)
+    cycles = min(replayed.size, read.size)
+    print(measure.figure("fine_replay_mismatches", replay_mismatches(replayed[:cycles], read[:cycles])))
+    frequencies = cycle_frequencies(measure.crossings(t, data["v(p000)"], run.vdd / 2), start.compared)
+    for name, offset in zip(("low", "high"), line_offsets(frequencies, read[:-1], start)):
+        if np.isfinite(offset):
+            print(measure.figure(f"line_offset_{name}_mhz", offset / 1e6))
     return locked
 
 
@@ -634,6 +646,7 @@ class Start:
     tdc_step: float
     tdc_offset: float
     ref_steps: tuple = ()                # (compared edge index, seconds late) from that edge on
+    compared: tuple = ()                 # time of each compared reference edge
 
 
 def lfsr_at_release(release_edge, control_edge=CONTROL_EDGE):
@@ -731,7 +744,7 @@ def measured_start(data, vdd, release_edge, k_fine, fine, norm, ref_steps=(), lo
     step, offset = fit_tdc(errors[have], codes[have], dithers[have])
     return Start(errors=errors, codes=codes, f_preset=preset_frequency(t, data["v(p000)"], release[0] - load_before, release[0], vdd),
                  k_fine=k_fine, fine=fine, norm=norm, release_edge=release_edge, tdc_step=step,
-                 tdc_offset=offset, ref_steps=tuple(ref_steps))
+                 tdc_offset=offset, ref_steps=tuple(ref_steps), compared=tuple(times))
 
 
 def model_plant(start, start_shift=0.0):
@@ -759,6 +772,77 @@ def model_errors(start):
     if not np.all(np.isfinite(result)):
         raise BenchError("the model lost a divided edge")
     return result
+
+
+# RUN CHECKS
+# The logic's fine code follows from the codes it decoded, so a replay of its filter over the run's code
+# lines shows whether each code belongs to its own comparison. The ring's frequency over each cycle, against
+# the line through the preset and the fine gain, shows how far the ring leaves the line on either side of
+# the fine carry at 256.
+
+FINE_CARRY = 256
+CYCLE_SETTLE = 4e-9       # after a fine change the ring overshoots for about 3 ns at ss
+MIN_SIDE_CYCLES = 3
+
+
+def replay_fines(codes, release_edge, fine, norm, k=22, n=44):
+    """Fine code in force over compared cycles 0 to len(codes) as the logic's filter gives it from `codes`,
+    the code of each compared edge from the release on. A code at either end needs the PFD's sign and is
+    refused."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0 or not np.issubdtype(codes.dtype, np.integer):
+        raise BenchError("the codes to replay are not a row of integers")
+    if np.any((codes <= 0) | (codes >= n)):
+        raise BenchError("a code to replay lies at an end of the TDC range or outside it")
+    logic = model.Filter(model.FilterParams(norm=norm, dither=True), n, k, fine, fine, lfsr_at_release(release_edge))
+    # the model's edges 0 and 1 come before the first compared edge, and their codes are dropped
+    fines = []
+    for index, code in enumerate([k, k] + [int(c) for c in codes]):
+        fines.append(logic.edge(code, 0, int(index > 0)))
+    return np.array(fines[1:])
+
+
+def run_fines(time, lines, compared, vdd, after=2e-9):
+    """Fine code that the run's lines carry over each compared cycle, read `after` its edge; -1 past the end."""
+    samples = np.asarray(compared, dtype=float) + after
+    fines = np.full(samples.size, -1)
+    inside = samples < time[-1]
+    fines[inside] = code_values(time, lines, samples[inside], vdd)
+    return fines
+
+
+def replay_mismatches(replayed, read):
+    """Number of cycles whose run fine code differs from the replay, over the cycles that the run reads."""
+    replayed, read = np.asarray(replayed), np.asarray(read)
+    if replayed.shape != read.shape:
+        raise BenchError("replayed and read fine codes do not pair up")
+    have = read >= 0
+    if not have.any():
+        raise BenchError("the run reads no fine code")
+    return int(np.count_nonzero(replayed[have] != read[have]))
+
+
+def cycle_frequencies(p000_edges, compared, settle=CYCLE_SETTLE):
+    """Ring frequency over each compared cycle but the last, from `settle` after its edge to the next edge."""
+    p000_edges, compared = np.asarray(p000_edges, dtype=float), np.asarray(compared, dtype=float)
+    if compared.size < 2 or np.any(np.diff(compared) <= 0):
+        raise BenchError("compared edges must be two or more, in order")
+    return np.array([measure.fitted_frequency(p000_edges[(p000_edges > start + settle) & (p000_edges < end)])
+                     for start, end in zip(compared[:-1], compared[1:])])
+
+
+def line_offsets(frequencies, fines, start):
+    """Mean frequency less the line through the preset at the preset fine code with the measured fine gain,
+    over the cycles below the carry and over those at or above it; nan for a side with too few cycles."""
+    frequencies, fines = np.asarray(frequencies, dtype=float), np.asarray(fines)
+    if frequencies.shape != fines.shape:
+        raise BenchError("frequencies and fine codes do not pair up")
+    if not np.all(np.isfinite(frequencies)) or np.any(fines < 0):
+        raise BenchError("a cycle without a frequency or a fine code")
+    residual = frequencies - (start.f_preset + (fines - start.fine) * start.k_fine)
+    low, high = fines < FINE_CARRY, fines >= FINE_CARRY
+    return tuple(float(residual[side].mean()) if side.sum() >= MIN_SIDE_CYCLES else float("nan")
+                 for side in (low, high))
 
 if __name__ == "__main__":
     try:

@@ -397,12 +397,44 @@ def stored_start():
 
 
 def test_stored_loop_run_agreement():
-    # The whole loop of commit b4dd8b7 at tt crosses the fine carry at 255/256 after its first correction,
-    # and its ring runs about 0.35 MHz slower above it than the pre-run's line below it gives, so the model
-    # leads the run: 51.6 % against the limit of 20 %.
+    # The code lines of the whole loop of commit b4dd8b7 at tt carried the monitor's count of ones, which
+    # reads two codes above the logic's decode there, so the fit puts the TDC's zero 25 ps early and the
+    # model settles there: 51.6 % against the limit of 20 %.
     start = stored_start()
     assert start.tdc_step == pytest.approx(11.14e-12, abs=0.05e-12)
+    assert start.tdc_offset == pytest.approx(-24.6e-12, abs=0.1e-12)
     assert model.agreement_pct(loopbench.model_errors(start), start.errors) == pytest.approx(51.6, abs=0.2)
+
+
+def stored_line_residuals(bias):
+    """Ring frequency of each compared cycle of the stored run less the pre-run's line at the fine code that
+    the logic's filter gives from the stored codes less `bias`."""
+    start = stored_start()
+    frequencies = np.loadtxt(CASES / "loop_cycles_b4dd8b7.txt")[:, 1]
+    fines = loopbench.replay_fines(start.codes - bias, start.release_edge, start.fine, start.norm)[:frequencies.size]
+    return frequencies - (start.f_preset + (fines - start.fine) * start.k_fine), fines
+
+
+def test_stored_loop_run_codes_read_two_above_the_logic():
+    # With the counted codes the ring seems to run 0.3 to 0.5 MHz below the line from the first correction
+    # on, all of it above 256. Two codes lower, the replayed fine codes put it on the line within 0.02 MHz
+    # in every cycle, 14 of them below 256 and 18 above, so the ring leaves no step at the carry.
+    counted, _ = stored_line_residuals(0)
+    assert np.all(counted[3:] < -0.25e6)
+    decoded, fines = stored_line_residuals(2)
+    assert np.all(np.abs(decoded) < 0.02e6)
+    assert (fines < 256).sum() == 14 and (fines >= 256).sum() == 18
+    for bias in (1, 3):
+        assert np.abs(stored_line_residuals(bias)[0]).max() > 0.1e6
+
+
+def test_stored_loop_run_agreement_with_the_logic_codes():
+    start = stored_start()
+    dithers = loopbench.dither_sequence(loopbench.lfsr_at_release(start.release_edge), start.errors.size + 2)[2:]
+    step, offset = loopbench.fit_tdc(start.errors[1:], start.codes[1:] - 2, dithers[1:])
+    assert offset == pytest.approx(-2.3e-12, abs=0.1e-12)
+    shifted = loopbench.Start(**{**start.__dict__, "tdc_step": step, "tdc_offset": offset})
+    assert model.agreement_pct(loopbench.model_errors(shifted), start.errors) == pytest.approx(6.0, abs=0.2)
 
 
 def test_code_values_read_each_line_and_refuse_a_line_between_levels():
@@ -467,3 +499,175 @@ def test_measured_start_refuses_a_second_release_or_a_lost_edge():
     lost["v(div)"] = np.where((waves["time"] > 150e-9) & (waves["time"] < 161e-9), 0.0, waves["v(div)"])
     with pytest.raises(BenchError, match="no divided edge"):
         loopbench.measured_start(lost, 1.8, 9, start.k_fine, start.fine, start.norm)
+
+
+# RUN CHECKS
+
+def synthetic_track(start, cycles=30):
+    """The model's own run from `start`, with the fine code in force over each edge."""
+    def track(shift):
+        return model.track(loopbench.model_plant(start, shift), cycles + 2, coarse=16, fine=start.fine,
+                           integrator=start.fine, filter_params=model.FilterParams(norm=start.norm, dither=True),
+                           lfsr=loopbench.lfsr_at_release(start.release_edge))
+
+    return track(track(0.0).error[2] - start.errors[0])
+
+
+def test_replay_fines_gives_the_logic_fine_codes_of_a_run():
+    start = synthetic_start()
+    track = synthetic_track(start)
+    assert np.array_equal(track.code[2:], start.codes)
+    replayed = loopbench.replay_fines(start.codes, 9, start.fine, start.norm)
+    # one fine code more than codes, since a code reaches the fine code two edges after its comparison
+    assert replayed.size == start.codes.size + 1
+    assert list(replayed[:-1]) == list(track.fine[2:])
+    assert loopbench.replay_mismatches(replayed[:-1], track.fine[2:]) == 0
+    # the first correction comes on the fourth compared cycle
+    assert list(replayed[:3]) == [251] * 3 and replayed[3] > 251
+
+
+def test_replay_fines_tells_a_code_bias_and_a_lag_apart_from_the_logic():
+    start = synthetic_start()
+    track = synthetic_track(start)
+    read = track.fine[2:]
+    # a count that reads two codes high, and codes one comparison late
+    high = loopbench.replay_fines(start.codes + 2, 9, start.fine, start.norm)[:-1]
+    late = loopbench.replay_fines(np.append(start.codes[:1], start.codes[:-1]), 9, start.fine, start.norm)[:-1]
+    assert loopbench.replay_mismatches(high, read) > 20
+    assert loopbench.replay_mismatches(late, read) > 5
+    assert loopbench.replay_mismatches(read, high) == loopbench.replay_mismatches(high, read)
+
+
+def test_replay_refuses_garbled_codes_and_unpaired_fines():
+    codes = np.array([30, 29, 28, 27])
+    with pytest.raises(BenchError):
+        loopbench.replay_fines(np.array([30, 0, 28]), 9, 251, 254)
+    with pytest.raises(BenchError):
+        loopbench.replay_fines(np.array([30, 44, 28]), 9, 251, 254)
+    with pytest.raises(BenchError):
+        loopbench.replay_fines(codes.astype(float), 9, 251, 254)
+    with pytest.raises(BenchError):
+        loopbench.replay_fines(np.array([], dtype=int), 9, 251, 254)
+    with pytest.raises(BenchError):
+        loopbench.replay_fines(codes, 3, 251, 254)
+    with pytest.raises(BenchError):
+        loopbench.replay_mismatches(np.array([251, 252]), np.array([251]))
+    with pytest.raises(BenchError):
+        loopbench.replay_mismatches(np.array([251, 252]), np.array([-1, -1]))
+    # a cycle that the run does not read is left out
+    assert loopbench.replay_mismatches(np.array([251, 252, 253]), np.array([251, 250, -1])) == 1
+
+
+def test_run_fines_read_the_lines_after_each_edge():
+    time = np.arange(0.0, 30e-9, 0.1e-9)
+    fine = np.where(time < 12.3e-9, 251, 266)
+    lines = [1.8 * ((fine >> bit) & 1) for bit in range(8, -1, -1)]
+    assert list(loopbench.run_fines(time, lines, [5e-9, 15e-9, 29e-9], 1.8)) == [251, 266, -1]
+    # a line caught between levels
+    lines[0] = np.where(np.abs(time - 7e-9) < 0.5e-9, 0.9, lines[0])
+    with pytest.raises(BenchError):
+        loopbench.run_fines(time, lines, [5e-9, 15e-9], 1.8)
+
+
+def ring_edges(frequencies, compared, end):
+    """p000 rising edges of a ring that runs at frequencies[i] from compared[i] on."""
+    edges, t = [], 0.0
+    while t < end:
+        index = np.searchsorted(compared, t, side="right") - 1
+        t += 1.0 / frequencies[max(index, 0)]
+        edges.append(t)
+    return np.array(edges)
+
+
+def test_cycle_frequencies_known_answers_and_a_missing_edge():
+    compared = 5e-9 + 10e-9 * np.arange(4)
+    wanted = np.array([2.4e9, 2.4012e9, 2.3995e9])
+    edges = ring_edges(np.append(wanted, 2.4e9), compared, 40e-9)
+    assert loopbench.cycle_frequencies(edges, compared) == pytest.approx(wanted, abs=2e3)
+    # a 0.35 MHz step is far outside the fit's error
+    assert abs(loopbench.cycle_frequencies(edges, compared)[1] - wanted[1] + 0.35e6) > 0.3e6
+    gap = np.delete(edges, np.argmin(np.abs(edges - 22e-9)))
+    with pytest.raises(MeasureError):
+        loopbench.cycle_frequencies(gap, compared)
+    with pytest.raises(BenchError):
+        loopbench.cycle_frequencies(edges, compared[::-1])
+    with pytest.raises(BenchError):
+        loopbench.cycle_frequencies(edges, compared[:1])
+
+
+def test_line_offsets_on_each_side_of_the_carry_in_both_orders():
+    start = synthetic_start()
+    fines = np.array([251, 251, 251, 266, 262, 258, 255, 254, 256])
+    line = start.f_preset + (fines - start.fine) * start.k_fine
+    frequencies = line + np.where(fines >= 256, -0.35e6, 0.02e6)
+    low, high = loopbench.line_offsets(frequencies, fines, start)
+    assert low == pytest.approx(0.02e6, abs=1) and high == pytest.approx(-0.35e6, abs=1)
+    low, high = loopbench.line_offsets(frequencies[::-1], fines[::-1], start)
+    assert low == pytest.approx(0.02e6, abs=1) and high == pytest.approx(-0.35e6, abs=1)
+    # a fine gain off by a factor of 2 shows on the side away from the preset
+    doubled = loopbench.Start(**{**start.__dict__, "k_fine": 2 * start.k_fine})
+    assert loopbench.line_offsets(line, fines, doubled)[1] < -0.5e6
+    # too few cycles on a side give no offset
+    assert np.isnan(loopbench.line_offsets(frequencies[:5], fines[:5], start)[1])
+    with pytest.raises(BenchError):
+        loopbench.line_offsets(frequencies[:-1], fines, start)
+    with pytest.raises(BenchError):
+        loopbench.line_offsets(np.where(fines == 258, np.nan, frequencies), fines, start)
+    with pytest.raises(BenchError):
+        loopbench.line_offsets(frequencies, np.where(fines == 258, -1, fines), start)
+
+
+# MONITOR
+
+MONITOR_TOP = """`timescale 1ps/1fs
+module monitor_top;
+    logic done = 1'b0;
+    logic [43:0] word = '0;
+    logic [4:0] coarse;
+    logic [8:0] fine;
+    logic dco_en, dco_dir, div_rst_n, tdc_clear, locked, lol, div_out;
+    logic [5:0] code;
+    logic [1:0] dither;
+    loop_harness harness (
+        .clk_ref(1'b0), .done, .p000(1'b0), .div_in(1'b0), .tdc_q_high(word[43:32]), .tdc_q_low(word[31:0]),
+        .pfd_up(1'b0), .pfd_dn(1'b0), .pfd_sign(1'b0), .dir_sense(1'b0), .coarse, .fine, .dco_en, .dco_dir,
+        .div_rst_n, .tdc_clear, .locked, .lol, .div_out, .code, .dither
+    );
+    task automatic capture(input logic [43:0] value);
+        word = value;
+        #1000 done = 1'b1;
+        #1000 $display("code %0d", code);
+        done = 1'b0;
+        #1000;
+    endtask
+    initial begin
+        WORDS
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_monitor_carries_the_code_that_the_logic_decodes(tmp_path):
+    import shutil
+    import subprocess
+
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not installed"
+    thermometer = (1 << 23) - 1
+    words = [
+        thermometer,                               # 23, clean
+        thermometer | 1 << 30 | 1 << 36,           # two isolated bubbles above the edge, which a count reads as 25
+        thermometer & ~(1 << 10),                  # a zero inside the ones
+        (1 << 25) - 1,                             # 25, clean, after the bubbles
+    ]
+    top = MONITOR_TOP.replace("WORDS", " ".join(f"capture(44'd{word});" for word in words))
+    (tmp_path / "monitor_top.sv").write_text(top)
+    loopbench.compile_harness(tmp_path, loopbench.presets_vh(loopbench.register_writes(18, 251, 254, 5)))
+    sources = [str(loopbench.ROOT / "benches" / "loop_harness.sv"), str(tmp_path / "monitor_top.sv")]
+    sources += sorted(str(p) for p in (loopbench.ROOT / "rtl").glob("*.sv"))
+    subprocess.run([iverilog, "-g2012", "-o", "monitor.vvp", "-I", ".", "-s", "monitor_top"] + sources,
+                   cwd=tmp_path, check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", "monitor.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
+    codes = [int(line.split()[1]) for line in out.splitlines() if line.startswith("code ")]
+    assert codes == [23, 23, 23, 25]
