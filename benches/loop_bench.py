@@ -559,17 +559,8 @@ def transistor(run, coarse_choice, pre_only=False, corner="tt"):
     print(measure.figure("model_tdc_offset_ps", start.tdc_offset * 1e12))
     print(measure.figure("step_error_pct", model.agreement_pct(model_errors(start), start.errors)))
 
-    # RUN CHECKS
-    t = data["time"]
-    read = run_fines(t, [data[name] for name in FINE_VECTORS], start.compared, run.vdd)
-    codes = start.codes[:np.argmax(start.codes < 0)] if np.any(start.codes < 0) else start.codes
-    replayed = replay_fines(codes, start.release_edge, fine, norm)
-    cycles = min(replayed.size, read.size)
-    print(measure.figure("fine_replay_mismatches", replay_mismatches(replayed[:cycles], read[:cycles])))
-    frequencies = cycle_frequencies(measure.crossings(t, data["v(p000)"], run.vdd / 2), start.compared)
-    for name, offset in zip(("low", "high"), line_offsets(frequencies, read[:-1], start)):
-        if np.isfinite(offset):
-            print(measure.figure(f"line_offset_{name}_mhz", offset / 1e6))
+    for name, value in run_checks(data, start, run.vdd).items():
+        print(measure.figure(name, value))
     return locked
 
 
@@ -783,6 +774,21 @@ def model_errors(start):
 FINE_CARRY = 256
 CYCLE_SETTLE = 4e-9       # after a fine change the ring overshoots for about 3 ns at ss
 MIN_SIDE_CYCLES = 3
+
+
+def run_checks(data, start, vdd):
+    """Replay mismatches of the logic's fine codes and the ring's offsets from the line, from a run's waves."""
+    t = data["time"]
+    read = run_fines(t, [data[name] for name in FINE_VECTORS], start.compared, vdd)
+    codes = start.codes[:np.argmax(start.codes < 0)] if np.any(start.codes < 0) else start.codes
+    replayed = replay_fines(codes, start.release_edge, start.fine, start.norm)
+    cycles = min(replayed.size, read.size)
+    figures = {"fine_replay_mismatches": replay_mismatches(replayed[:cycles], read[:cycles])}
+    frequencies = cycle_frequencies(measure.crossings(t, data["v(p000)"], vdd / 2), start.compared)
+    for name, offset in zip(("low", "high"), line_offsets(frequencies, read[:-1], start)):
+        if np.isfinite(offset):
+            figures[f"line_offset_{name}_mhz"] = offset / 1e6
+    return figures
 
 
 def replay_fines(codes, release_edge, fine, norm, k=22, n=44):

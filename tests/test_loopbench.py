@@ -671,3 +671,27 @@ def test_monitor_carries_the_code_that_the_logic_decodes(tmp_path):
     out = subprocess.run(["vvp", "-n", "monitor.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
     codes = [int(line.split()[1]) for line in out.splitlines() if line.startswith("code ")]
     assert codes == [23, 23, 23, 25]
+
+
+def test_run_checks_on_waves_that_the_model_describes():
+    start = synthetic_start(first=54e-12)
+    track = synthetic_track(start)
+    waves = start_waves(start)
+    time = waves["time"]
+    ref_rises = 5e-9 + 10e-9 * np.arange(9 + start.errors.size + 1)
+    # the fine code of each model edge from 0.3 ns after its reference edge, and the ring at that code
+    fine = np.full(time.size, start.fine)
+    for rise, value in zip(ref_rises[8:], track.fine):
+        fine[time >= rise + 0.3e-9] = value
+    for bit in range(9):
+        waves[f"v(f{bit})"] = 1.8 * ((fine >> bit) & 1)
+    frequency = start.f_preset + (fine - start.fine) * start.k_fine
+    waves["v(p000)"] = 0.9 - 0.9 * np.cos(2 * np.pi * np.cumsum(frequency) * (time[1] - time[0]))
+    read = loopbench.measured_start(waves, 1.8, 9, start.k_fine, start.fine, start.norm)
+    figures = loopbench.run_checks(waves, read, 1.8)
+    assert figures["fine_replay_mismatches"] == 0
+    assert abs(figures["line_offset_low_mhz"]) < 0.02
+    assert "line_offset_high_mhz" not in figures or abs(figures["line_offset_high_mhz"]) < 0.02
+    # the same lines against codes that read two high
+    read.codes = read.codes + 2
+    assert loopbench.run_checks(waves, read, 1.8)["fine_replay_mismatches"] > 10
