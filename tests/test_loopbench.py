@@ -383,11 +383,11 @@ def test_model_errors_follow_a_reference_step_and_the_measured_gain():
         assert model.agreement_pct(loopbench.model_errors(wrong), stepped.errors) > 20
 
 
-def stored_start():
-    lines = (CASES / "loop_start_b4dd8b7.txt").read_text().splitlines()
+def stored_start(name="loop_start_b4dd8b7.txt"):
+    lines = (CASES / name).read_text().splitlines()
     words = lines[2].lstrip("# ").split()
     scalars = dict(zip(words[0::2], (float(word) for word in words[1::2])))
-    table = np.loadtxt(CASES / "loop_start_b4dd8b7.txt")
+    table = np.loadtxt(CASES / name)
     errors, codes = table[:, 0], table[:, 1].astype(int)
     dithers = loopbench.dither_sequence(loopbench.lfsr_at_release(int(scalars["release_edge"])), errors.size + 2)[2:]
     step, offset = loopbench.fit_tdc(errors[1:], codes[1:], dithers[1:])
@@ -435,6 +435,17 @@ def test_stored_loop_run_agreement_with_the_logic_codes():
     assert offset == pytest.approx(-2.3e-12, abs=0.1e-12)
     shifted = loopbench.Start(**{**start.__dict__, "tdc_step": step, "tdc_offset": offset})
     assert model.agreement_pct(loopbench.model_errors(shifted), start.errors) == pytest.approx(6.0, abs=0.2)
+
+
+def test_loop_run_with_the_decoded_code_lines():
+    # The same run with the code lines on the logic's decode: every code two below the count, and the
+    # model within the limit.
+    counted = stored_start()
+    decoded = stored_start("loop_start_aa8d1ec.txt")
+    assert decoded.errors == pytest.approx(counted.errors, abs=0.01e-12)
+    assert list(counted.codes - decoded.codes) == [2] * counted.codes.size
+    assert decoded.tdc_offset == pytest.approx(-2.3e-12, abs=0.1e-12)
+    assert model.agreement_pct(loopbench.model_errors(decoded), decoded.errors) == pytest.approx(6.0, abs=0.2)
 
 
 def test_code_values_read_each_line_and_refuse_a_line_between_levels():
