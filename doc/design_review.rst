@@ -163,8 +163,11 @@ the entry says so and the item stands in ``signoff/pending``.
      - The model starts on frequency while the transistor loop starts up to 0.2 MHz off, which gives 20 to 33 %
        of step error.
      - medium
-     - The model starts from the measured preset offset and the logic's own dither sequence. Not built yet.
-     - model_agreement_typical (pending).
+     - The model starts from the measured preset offset and the logic's own dither sequence. The loop bench
+       runs the model on its own start: the preset frequency and fine gain of its pre-run, the first compared
+       error, the LFSR state at the release, and the TDC step and zero fitted to the run's own decoded codes.
+     - model_agreement_typical: 6.02 % at tt (``signoff sim`` of aa8d1ec, schematic); the cycles bench's
+       model_agreement at tt, ss and ff.
    * - R21
      - The 135-degree modes keep most of the start-up margin, and an identical restart repeats the same mode.
      - medium
@@ -195,7 +198,9 @@ the entry says so and the item stands in ``signoff/pending``.
      - medium
      - Dither the TDC input over one step, and take jitter and bandwidth from a time-domain model with both
        quantisers.
-     - Not built yet (pending with the model bench).
+     - tdc bench row tdc_dither_ratio at every corner; the model bench's jitter from the cycle model with the
+       dither, both quantisers and the measured noise (0.54, 0.64 and 0.36 ps at tt, ss and ff in ``signoff
+       sim`` runs of 18886ae and 9cc2616, almost all of it quantisation).
    * - C4
      - A plain NAND arbiter on p000 and p090 toggles at 2.4 GHz and looks the same in both directions.
      - high

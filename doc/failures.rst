@@ -543,3 +543,23 @@ Cycles bench start error from the ring run alone
    start error after the quick start was 380 to 506 ps over the corners. The cycles bench therefore runs 27.5
    ns of the loop bench's pre-run deck with the same quick start, measures the first error and moves the
    reference onto it, so that the run starts in lock within the 9 ps it accepts.
+
+Loop bench code lines two codes above the logic
+   The first model comparison of the loop bench gave a step error of 51.6 % on the whole-loop run of b4dd8b7
+   at tt, with a TDC step of 11.14 ps and a zero 24.6 ps off fitted to the run's codes. The harness's code
+   lines carried a count of the ones in the TDC word, while the logic decodes the word with its majority
+   decode, which drops isolated ones; in that loop every word held stray ones, and the count read exactly two
+   codes above the decode. Read through the proportional gain, the two codes looked like the ring running
+   0.3 to 0.5 MHz under the pre-run's line above fine 256. The lines now carry the logic's own decode, the
+   bench replays the filter over them against the run's fine lines (no mismatch) and measures the ring
+   against the pre-run's line on both sides of 256 (−0.005 and +0.003 MHz). The rerun at tt gave 6.02 %
+   (``signoff sim`` of aa8d1ec, schematic). Where the stray ones come from inside the loop is not known: two
+   TDC-alone runs with the same netlist gave clean words, and the loop run does not save the q lines.
+
+Model bench edge jitter from the output noise at threshold
+   The first model bench gave 1.08, 1.25 and 1.37 ps of jitter a reference, TDC and divider edge at tt, from
+   each stage's output noise at its threshold bias, integrated to 100 GHz and divided by the output slope.
+   That multiplies the low-frequency noise by the small-signal gain at the threshold, which a fast edge
+   never sees. The bench now refers each stage's white noise to its input through its AC gain, counts it over
+   the stage's own bandwidth and divides by the input slope, and adds the stages in squares: 0.110, 0.051
+   and 0.042 ps at tt, of the size that kT/C and the edge rates give.
