@@ -4,7 +4,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 export TMPDIR := /tmp
 
-.PHONY: all venv rtl test lock tuning logic loop-beh signoff clean
+.PHONY: all venv rtl test lock tuning logic loop-beh phase-noise signoff clean
 
 all: rtl
 
@@ -48,6 +48,11 @@ lock: venv rtl
 tuning: venv
 	signoff sim signoff/aborot.toml dco --samples 0
 	$(PYTHON) scripts/plot_tuning.py doc/tuning_curves.png $(addprefix $(BUILD)/signoff/aborot.sim.dco/spec/dco/,tt ss ff)
+
+# PHASE NOISE BY SOURCE
+phase-noise: venv rtl
+	signoff sim signoff/aborot.toml model --corner ss --samples 0
+	$(PYTHON) scripts/plot_phase_noise.py $(BUILD)/signoff/aborot.sim.model/spec/model/ss/model_noise.json doc/phase_noise.png
 
 signoff: venv rtl
 	signoff run signoff/aborot.toml -j 8

@@ -431,6 +431,43 @@ reset, over 16 starting phases across the period and band positions 0, ¼, ½, �
 worst, or infinity when any start does not lock. `agreement_pct` is the RMS difference of two phase-error
 sequences over the RMS of the transistor sequence. `tests/test_model_noise.py` checks these against known answers.
 
+## Model bench
+
+The model bench (`benches/model_bench.py`) measures the blocks at its corner through the configuration's
+netlist and runs the model on them, within 190 simulated ns. Nothing is read from another bench.
+
+| measurement | how |
+|---|---|
+| mid-code frequency, fine step, coarse step | one 30 ns ring run: band 16 at fine 256, then fine 384, then band 17, each window checked for settling |
+| TDC step, zero, dither step | ten comparisons from −50 to +50 ps in the tdc deck with the dither settings in turn; the step from a least-squares fit, the zero where code + d/4 crosses k, the dither step from the START front end's delay at each setting |
+| DCO impulse sensitivity | 20 charge kicks of 40 fC into a0 over the period, four periods apart, each one's phase shift from the ring's edges, and two kicks of twice the charge for linearity |
+| DCO device noise | `.noise` of the ring with its taps held at 12 phases of the cycle (benches/ring_noise.sp), the noise current into each tap; Hajimiri and Lee's formula gives the white-FM constant; flicker is left out |
+| reference, TDC and divider edges | each stage held at its threshold (benches/edge_noise.sp), its white noise referred to its input and counted over its own bandwidth, over the input slope, stages added in squares; the TSPC stages ahead of the divider's output stage, the arbiters and flicker are left out |
+
+| model bench, schematic, `signoff sim` of 18886ae (tt, ff) and 9cc2616 (ss) | tt | ss | ff |
+|---|---|---|---|
+| mid-code frequency, fine step, coarse step | 2.3691 GHz, 74.27 kHz, 14.61 MHz | 2.3419 GHz, 73.70 kHz, 16.12 MHz | 2.3826 GHz, 71.87 kHz, 13.32 MHz |
+| TDC step, zero, dither step over a quarter step | 10.06 ps, +4.49 ps, 0.79 | 12.14 ps, +4.20 ps, 0.79 | 6.27 ps, +1.11 ps, 1.14 |
+| DCO phase noise at 1 MHz (white FM, from the ISF) | −124.2 dBc/Hz | −123.7 dBc/Hz | −125.3 dBc/Hz |
+| jitter a reference, TDC and divider edge | 0.110, 0.051, 0.042 ps | 0.137, 0.081, 0.055 ps | 0.090, 0.033, 0.034 ps |
+| jitter, 10 kHz to 50 MHz | 0.54 ps | 0.64 ps | 0.36 ps |
+| of which quantisation (TDC with dither, fine-code sigma-delta) | 0.537 ps | 0.634 ps | 0.349 ps |
+| of which random: DCO, reference, TDC, divider | 0.067, 0.026, 0.013, 0.011 ps | 0.072, 0.033, 0.020, 0.014 ps | 0.062, 0.021, 0.008, 0.008 ps |
+| bandwidth, peaking | 1.957 MHz, 0.42 dB | 1.949 MHz, 0.42 dB | 1.949 MHz, 0.42 dB |
+| lock time, worst of 80 starts | 6.66 us | 6.58 us | 7.46 us |
+| simulated ns, CPU s | 190, 150 | 190, 146 | 190, 310 |
+
+The jitter figures are estimates from simulated sensitivities and device noise, run through the cycle model.
+Almost all of the total is the pattern noise of the two quantisers, which the cycle model carries edge for edge;
+the random part is under 0.1 ps at every corner. The DCO's flicker noise and the divider's TSPC stages are not in
+it. The ten comparisons give the TDC step to a few per cent (the tdc bench's 36 give 9.23, 11.85 and 6.31 ps).
+The reference spur row prints the model's own periodic part only (`spur_from_model_only = 1`), the code changes
+inside each cycle, which is negligible; no transistor run gives the DCO's periodic disturbance at 100 MHz yet, so
+that row says nothing about the circuit. `make phase-noise` runs the bench at ss, the worst corner, and draws the
+plot below with `scripts/plot_phase_noise.py`.
+
+![Phase noise by source at ss](doc/phase_noise.png)
+
 ## Logic bench
 
 The logic bench (`benches/logic_bench.py`, `benches/logic_cases.py`) closes aborot_logic around the cycle model
