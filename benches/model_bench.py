@@ -811,14 +811,18 @@ def plant_params(dco, tdc, jitter):
 
 
 def run_model(params, folder):
-    """The loop figures and the lock time, or None and inf with the reasons where the model cannot run the
-    plant: the normalisation's excursion leaves the TDC range, or a start does not lock."""
+    """The loop figures, the lock time and whether every start locked, with the reasons where the model cannot
+    run the plant: None where the normalisation's excursion leaves the TDC range, inf where the lock runs fail.
+
+    A start that has not locked by the end of its run gives the run's length, a lower bound on its lock time,
+    so that the row reads a number beyond its limit rather than none."""
     reasons = []
     try:
         figures = model.loop_figures(params, model.FilterParams(dither=True), seed=1)
     except ValueError as error:
         figures = None
         reasons.append(f"no loop figures: {error}")
+    all_locked = 0
     try:
         lock_us = model.lock_time_us(params, folder)
     except ValueError as error:
@@ -826,8 +830,11 @@ def run_model(params, folder):
         reasons.append(f"no lock time: {error}")
     else:
         if math.isinf(lock_us):
-            reasons.append("a start from the release of reset does not lock")
-    return figures, lock_us, reasons
+            lock_us = model.LOCK_CYCLES * params.t_ref * 1e6
+            reasons.append(f"a start from the release of reset does not lock within {lock_us:g} us")
+        else:
+            all_locked = 1
+    return figures, lock_us, all_locked, reasons
 
 
 def noise_record(figures, blocks, run, reasons):
@@ -901,7 +908,7 @@ def main(argv=None):
     before = children_cpu()
     lock_folder = ring.folder / "lock"
     lock_folder.mkdir(exist_ok=True)
-    figures, lock_us, reasons = run_model(params, lock_folder)
+    figures, lock_us, all_locked, reasons = run_model(params, lock_folder)
     lock_cpu = children_cpu() - before
     for reason in reasons:
         print(f"model bench: {reason}", file=sys.stderr)
@@ -917,6 +924,7 @@ def main(argv=None):
         "bandwidth_mhz": figures["bandwidth_mhz"] if figures else missing,
         "peaking_db": figures["peaking_db"] if figures else missing,
         "lock_time_us": lock_us,
+        "lock_all_starts": all_locked,
         "ref_spur_rejection_db": figures["ref_spur_rejection_db"] if figures else missing,
         "spur_from_model_only": 1,
         "f_centre_ghz": f_centre / 1e9,

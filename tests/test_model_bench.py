@@ -389,14 +389,19 @@ def test_model_figures_of_a_plant_it_cannot_run(tmp_path, monkeypatch):
 
     monkeypatch.setattr(model, "loop_figures", out_of_range)
     monkeypatch.setattr(model, "lock_time_us", out_of_range)
-    figures, lock_us, reasons = mb.run_model(params, tmp_path)
-    assert figures is None and lock_us == math.inf and len(reasons) == 2
+    figures, lock_us, all_locked, reasons = mb.run_model(params, tmp_path)
+    assert figures is None and lock_us == math.inf and all_locked == 0 and len(reasons) == 2
     record = mb.noise_record(figures, {"fine_step_hz": params.fine_step}, "corner tt", reasons)
     assert "dbc_hz" not in record and record["failed"] == reasons
 
     monkeypatch.setattr(model, "lock_time_us", lambda *args, **kwargs: math.inf)
-    _, lock_us, reasons = mb.run_model(params, tmp_path)
-    assert lock_us == math.inf and "does not lock" in reasons[-1]
+    _, lock_us, all_locked, reasons = mb.run_model(params, tmp_path)
+    assert lock_us == pytest.approx(15.0) and all_locked == 0 and "does not lock" in reasons[-1]
+    assert lock_us > 10.0
+
+    monkeypatch.setattr(model, "lock_time_us", lambda *args, **kwargs: 6.5)
+    _, lock_us, all_locked, reasons = mb.run_model(params, tmp_path)
+    assert lock_us == 6.5 and all_locked == 1
 
 
 def test_unrun_figures_print_as_nan_and_inf():

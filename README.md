@@ -23,7 +23,7 @@ divided clock (TSPC ÷2 ÷2 ÷6), and SystemVerilog logic closes the loop with a
 ## Results
 
 Every row of the specification, with its limit and the run that gave the figure. All figures come from
-schematic runs (no block is drawn yet). Pending rows are listed with their reasons in `signoff/pending`.
+schematic runs (no block is drawn yet); the model rows come from the model run on the blocks' schematic figures. Pending rows are listed with their reasons in `signoff/pending`.
 
 | row | figure | limit | value | run | status |
 |---|---|---|---|---|---|
@@ -48,17 +48,17 @@ schematic runs (no block is drawn yet). Pending rows are listed with their reaso
 | tdc_range | tdc.range_ps | ≥ 250 ps | 402 tt, 510 ss, 261 ff | tdc bench, schematic, CI run of 45eb6bb | met |
 | tdc_step_cold / tdc_range_cold | tdc.step_ps / range_ps at ss −40 °C | < 15 ps / ≥ 250 ps | 11.44 ps / 499 ps | tdc bench, schematic, CI run of 45eb6bb | met |
 | static_phase_error | tdc.static_phase_error_ps | ≤ 20 ps | 1.10 tt, 0.80 ss, 2.79 ff | tdc bench's short loop, schematic, CI run of 45eb6bb | met |
-| jitter | model.jitter_rms_ps | ≤ 2.5 ps rms | — | — | pending: model bench not built |
-| bandwidth | model.bandwidth_mhz | 1.4 to 2.6 MHz | — | — | pending: model bench not built |
-| peaking | model.peaking_db | ≤ 1 dB | — | — | pending: model bench not built |
-| lock_time | model.lock_time_us | ≤ 10 us | — | — | pending: model bench not built (the logic bench's cold starts around the cycle model lock within 6.85 us with the nominal and each corner's plant) |
+| jitter | model.jitter_rms_ps | ≤ 2.5 ps rms | 0.54 tt, 0.64 ss, 0.36 ff (quantisation 0.35 to 0.63, random under 0.1) | model bench, schematic blocks and the model, `signoff sim` of 18886ae and 9cc2616 | met |
+| bandwidth | model.bandwidth_mhz | 1.4 to 2.6 MHz | 1.957 tt, 1.949 ss, 1.949 ff | model bench, as above | met |
+| peaking | model.peaking_db | ≤ 1 dB | 0.42 at tt, ss and ff | model bench, as above | met |
+| lock_time | model.lock_time_us | ≤ 10 us | 6.66 tt, 6.58 ss, 7.46 ff (worst of 80 starts) | model bench: the logic in Icarus against the model with the corner's measured blocks, `signoff sim` of 18886ae and 9cc2616 | met |
 | lock_typical | loop.locked | 1 | 1 (flag held, mean \|t(div) − t(ref)\| 3.90 ps over the last 10 cycles, TDC dither on) | loop bench, schematic, tt, CI run of 45eb6bb | met |
-| model_agreement_typical | loop.step_error_pct | ≤ 20 % | — | — | pending: the loop bench does not run the model yet |
+| model_agreement_typical | loop.step_error_pct | ≤ 20 % | 6.02 % | loop bench, schematic, tt, `signoff sim` of aa8d1ec | met |
 | analog_power | loop.power_mw | ≤ 50 mW | 41.49 mW | loop bench, schematic, tt, CI run of 45eb6bb | met |
-| lock_settling | settle.locked | 1 | — | — | pending: settle bench not built |
-| lock_count | cycles.count | 24 | — | — | pending: cycles bench not built |
-| lock_correction | cycles.correction_ok | 1 | — | — | pending: cycles bench not built |
-| model_agreement | cycles.step_error_pct | ≤ 20 % | — | — | pending: cycles bench not built |
+| lock_settling | settle.locked | 1 | 1 at tt, ss and ff (mean \|e\| 4.7, 6.1, 4.6 ps) | settle bench, schematic, `signoff sim` of d327878 | met |
+| lock_count | cycles.count | 24 | 24 at tt, ss and ff | cycles bench, schematic, `signoff sim` of 9b86c00 | met |
+| lock_correction | cycles.correction_ok | 1 | 1 at tt, ss and ff | cycles bench, as above | met |
+| model_agreement | cycles.step_error_pct | ≤ 20 % | 9.03 tt, 6.34 ss, 0.50 ff | cycles bench, as above | met |
 | logic_failures | logic.failures | 0 | 0 | logic bench, Icarus around the cycle model, CI run | met |
 | logic_cases | logic.cases | ≥ 5 | 22 | logic bench, CI run | met |
 | calibration_failure | logic.cal_fail_flagged | 1 | 1 | logic bench, CI run | met |
@@ -67,8 +67,8 @@ schematic runs (no block is drawn yet). Pending rows are listed with their reaso
 | route_violations | flow.route_violations | 0 | — | — | pending: flow bench not built |
 | logic_power | flow.power_mw | ≤ 50 mW | — | — | pending: flow bench not built |
 | total power (goal) | analog_power + logic_power | ≤ 50 mW | — | — | pending: needs the flow bench |
-| jitter_stretch | model.jitter_rms_ps | ≤ 1.8 ps rms (stretch) | — | — | not measured |
-| reference_spur | model.ref_spur_rejection_db | ≥ 45 dB (stretch) | — | — | not measured |
+| jitter_stretch | model.jitter_rms_ps | ≤ 1.8 ps rms (stretch) | as jitter | model bench | met |
+| reference_spur | model.ref_spur_rejection_db | ≥ 45 dB (stretch) | the model's own periodic part only, about 190 to 300 dB; no transistor estimate yet | model bench | printed, says nothing of the circuit |
 
 Rows of the project's own configuration:
 
@@ -85,19 +85,27 @@ Rows of the project's own configuration:
 | dco_carry_kick | dco.carry_kick_fine_steps | ≤ 2 fine steps | 1.61 tt, 0.88 ss, 0.57 ff | dco bench, schematic, CI run | met at tt, ss and ff |
 | modes_fundamental | phases.fundamental | 1 | 1 at tt, ss and ff | phases bench, CI run | met |
 | modes_fundamental_mismatch | phases.fundamental, 10 seeds | 1 | 1 in every seed | phases bench, seeds 1 to 10 at tt, CI run | met |
+| settle_early_locked / settle_late_locked | settle_early.locked / settle_late.locked | 1 | 0 at tt, ss and ff: settled through the held sign, flag 33 to 34 cycles after the first comparison, too late to hold 10 within 40 comparisons | settle benches, schematic, `signoff sim` of d327878 | missed, pending |
 | tdc_zero / tdc_zero_cold | tdc.zero_steps | −0.5 to 0.5 steps | +0.10 tt, +0.01 ss, −0.05 ff, −0.04 ss −40 °C | tdc bench, schematic, CI run of 45eb6bb | met |
 | tdc_zero_mismatch | tdc.zero_ps, 10 seeds | −20 to 20 ps | −10.9 to +22.8 ps (σ 11.5 ps), seeds 2 and 4 outside | tdc bench, seeds 1 to 10 at tt, CI run of 45eb6bb | missed, pending |
 | tdc_recovery / tdc_recovery_cold | tdc.recovery_ns | ≤ 7 ns | 4.21 tt, 5.92 ss, 3.17 ff, 5.95 ss −40 °C | tdc bench, schematic, CI run of 45eb6bb | met |
 | tdc_dither_ratio | tdc.dither_ratio | 0.5 to 1.5 | 1.00 tt, 1.00 ss, 1.40 ff, 1.20 ss −40 °C | tdc bench, schematic, CI run of 45eb6bb | met |
 | tdc_monotonic | tdc.monotonic | 1 | 1 at tt, ss, ff and ss −40 °C | tdc bench, schematic, CI run of 45eb6bb | met |
 
-Three planted faults run in CI, each a patch that signoff applies to a copy of the tree. The logic fault
+Four planted faults run in CI, each a patch that signoff applies to a copy of the tree. The logic fault
 (`tests/faults/logic_dither_sign.patch`) subtracts the dither instead of adding it back, the first circuit fault
 (`tests/faults/pfd_sign_pins_swapped.patch`) swaps the clock and data pins of the PFD's held-sign flop, and the
 second (`tests/faults/arbiter_grants_crossed.patch`) crosses the grant gates at the foot of the direction
 arbiter's update stacks, so that the arbiter latches the wrong direction (row arbiter_clockwise_steady). In the CI
 run all three turned their rows red in 69 s: logic_failures read 1 with the logic fault, pfd_sign_early 1.71 to
 1.89 V at the three corners with the PFD fault, and arbiter_clockwise_steady 1.71 to 1.89 V with the arbiter fault.
+
+The fourth fault (`tests/faults/fine_units_double.patch`) draws every varactor unit of the fine bank at twice its
+width, which moves a model row. The model bench then measures a fine step of 137 kHz at tt and 133 kHz at ff.
+The normalisation brings the tracking gains back, but the acquisition gear runs on the raw gain, about 2.5
+times nominal at ff, where starts from the release of reset no longer lock: lock_time reads the 15 us bound of
+its runs at ff and the row turns red. At tt the starts still lock (7.71 us). These are `signoff sim` runs of the
+model bench on a patched copy of eb71bb6 (schematic).
 
 ## Ring
 
