@@ -553,14 +553,18 @@ def transistor(run, coarse_choice, pre_only=False, corner="tt"):
     locked = loop_figures(run, vectors, pre["cycle"])
 
     # MODEL ON THE SAME START
-    data = measure.read_wrdata(run.folder / "waves.txt", vectors)
-    start = measured_start(data, run.vdd, pre["cycle"] - 1, k_fine, fine, norm)
-    print(measure.figure("model_tdc_step_ps", start.tdc_step * 1e12))
-    print(measure.figure("model_tdc_offset_ps", start.tdc_offset * 1e12))
-    print(measure.figure("step_error_pct", model.agreement_pct(model_errors(start), start.errors)))
-
-    for name, value in run_checks(data, start, run.vdd).items():
-        print(measure.figure(name, value))
+    # The loop's figures are out already; a start the model cannot take leaves step_error_pct unprinted,
+    # which fails its own row only.
+    try:
+        data = measure.read_wrdata(run.folder / "waves.txt", vectors)
+        start = measured_start(data, run.vdd, pre["cycle"] - 1, k_fine, fine, norm)
+        print(measure.figure("model_tdc_step_ps", start.tdc_step * 1e12))
+        print(measure.figure("model_tdc_offset_ps", start.tdc_offset * 1e12))
+        print(measure.figure("step_error_pct", model.agreement_pct(model_errors(start), start.errors)))
+        for name, value in run_checks(data, start, run.vdd).items():
+            print(measure.figure(name, value))
+    except (BenchError, measure.MeasureError, ValueError) as error:
+        print(f"loop bench: no model agreement: {error}", file=sys.stderr)
     return locked
 
 
