@@ -27,16 +27,18 @@ the entry says so and the item stands in ``signoff/pending``.
      - high
      - START runs on the slow chain and STOP on the fast chain, behind an offset section loaded like the stages,
        so code k is zero time. Built in the tdc block.
-     - The loop bench at tt measures the settled error at the TDC inputs. The tdc bench transfer and the
-       static_phase_error row are not built yet (pending).
+     - The loop bench at tt measures the settled error at the TDC inputs. The tdc bench's transfer at tt, ss,
+       ff and ss −40 °C and its short loop (static_phase_error 1.10, 0.80 and 2.79 ps at tt, ss and ff, CI run
+       of 45eb6bb).
    * - R2
      - Arbiters that hold a decision only while both clocks are high read an early divided edge as a clean code,
        and some starting phases never locked.
      - high
      - An edge-to-level front end holds both requests until ``tdc_clear``, which the logic asserts after capture.
        Built in the tdc block and the logic.
-     - The tdc bench over the whole reference period and the model and logic benches from every phase are not
-       built yet (pending).
+     - tdc bench over ±4 ns at every corner (tdc_monotonic: early inputs read 0 and late ones 44); logic bench
+       cold starts from phases across the period; model bench lock_time over 16 phases and five band positions
+       at tt, ss and ff.
    * - R3
      - A 32-cycle lock count and a 10-cycle hold did not fit a 40-cycle transistor run.
      - high
@@ -55,7 +57,9 @@ the entry says so and the item stands in ``signoff/pending``.
      - high
      - Acquisition gear, a final neighbour comparison in band search, and the rail test on the settled
        integrator. Only the registers exist now.
-     - Not built yet (pending with lock_time).
+     - Logic bench cold starts at five band positions (no case holds the settled integrator at a rail yet);
+       model bench lock_time at tt, ss and ff (6.66, 6.58 and 7.46 us
+       in ``signoff sim`` runs of 18886ae and 9cc2616).
    * - R6
      - Divider restart latency made the PFD read phase instead of frequency and biased each band decision by 7 to
        12 MHz.
@@ -63,32 +67,35 @@ the entry says so and the item stands in ``signoff/pending``.
      - The divider restarts into a state that cancels most of its latency. Built: in the divider's design runs (schematic, tt) the
        first rising edge lands within -120 to +292 ps of 24 periods after release. The sign read at the end of the window and the
        neighbour comparison come with band search.
-     - The logic bench case with a 1.2 ns restart latency is not built yet (pending).
+     - Logic bench case restart_latency_1p2ns (the band ends within ±7 MHz).
    * - R7
      - The step grows from 11 ps at tt to 14 to 16.4 ps at ss and at ss -40 C, and buffer cells left the ff span
        under 250 ps.
      - medium
      - Inverter cells, a step of about 9 ps at tt, N = 44 and k = 22. Built.
-     - The tdc bench at ss and ff and the crossing run are not built yet (pending).
+     - tdc bench at tt, ss, ff and ss −40 °C (9.23, 11.85, 6.31 and 11.44 ps, range 261 ps at ff, CI run of
+       45eb6bb). The crossing of ff at 100 °C and 1.71 V is not run yet.
    * - R8
      - A kit flip-flop as direction sampler read a clockwise wave as counter-clockwise at ss, and the PLL would
        never start.
      - high
      - A symmetric NAND-latch arbiter compares the rising edges of p000 and p090. Every other phase carries a
        dummy of its input. Built.
-     - Own rows arbiter_clockwise_steady and arbiter_counter_steady at every corner. The phases bench rows
-       direction_sense and direction_sense_mismatch are not built yet (pending). The logic smoke test covers
-       three restarts and the direction fault.
+     - Own rows arbiter_clockwise_steady and arbiter_counter_steady at every corner; the phases bench rows
+       direction_sense, direction_sense_mismatch and direction_sense_cold. The logic bench covers three restarts
+       and the direction fault.
    * - R9
      - The kit's cap corner moves the centre by about 5 %, which left 1 % of margin at each end of the range.
      - medium
      - C_max/C_min of about 1.5 and 40 fF a tap reserved for wiring. The oscillator's design runs (schematic, tt, outside the project's benches) cover 2.187 to 2.668 GHz.
-     - The dco bench at ss and ff is not built yet (pending).
+     - dco bench at tt, ss and ff: 2.107 to 2.640 GHz at ss and 2.183 to 2.631 GHz at ff (CI run of 45eb6bb).
+       The extracted core waits for the layout (pending).
    * - R10
      - The divider and the sampler loaded only p000 and p090, a spacing error of 1.5 to 2 ps.
      - low
      - Identical dummies of the divider and arbiter inputs on every other buffer output. Built in the ring level.
-     - The phases bench spacing rows are not built yet (pending).
+     - Phases bench rows phase_spacing (0.16 to 0.28 ps at tt, ss and ff) and phase_spacing_mismatch (0.58 to
+       2.03 ps in ten seeds), CI run of 45eb6bb.
    * - R11
      - The dco bench needs about 15 minutes a corner and CI about 250 CPU minutes.
      - medium
@@ -100,8 +107,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - high
      - Every unselected plate is tied to its tap through a small nfet while its bit is set. Built in dco_core.
      - Ring alone at coarse 16 (schematic, tt): 2.383481 GHz held to 0.1 kHz from 20 to 150 ns. The loop bench
-       prints the pre-run's preset error and the preset error measured in the loop. The dco bench's drift row
-       at every corner is not built yet (pending).
+       prints the pre-run's preset error and the preset error measured in the loop. The dco bench's own row
+       dco_drift at tt, ss and ff (at most 0.019 fine steps, CI run of 45eb6bb).
    * - R13
      - A preset 0.8 MHz off leaves about 35 ps of proportional-path error, which the integrator removes over
        about 190 cycles, so a short run ends above the 20 ps of ``locked``.
@@ -118,7 +125,7 @@ the entry says so and the item stands in ``signoff/pending``.
        in its pre-run, takes the shorter of a wait of 5 and 6 whose first judged sample comes 2.5 ns or more after
        it, and refuses a run whose release cycle differs from the pre-run's.
      - Loop bench (arbiter_settle_ns, dir_wait, release_cycle_shift); the logic bench's direction_settles_late
-       case. The phases bench's arbiter settle time at every corner is not built yet (pending).
+       case. The phases bench prints the arbiter settle time of every start at every corner (3.0 to 8.6 ns).
    * - R15
      - The path from the retiming register through the decode, the gain multiply and the integrator add needs
        about 11 ns at tt against the 7 ns that one cycle of latency leaves.
@@ -126,7 +133,7 @@ the entry says so and the item stands in ``signoff/pending``.
      - Two cycles of latency with the gains derived again. Built in the logic: the decoded error is registered
        on ``clk_ref`` and the filter uses it on the next edge.
      - The cycle model carries the latency and matches the logic edge for edge (``tests/test_model.py``). The flow
-       bench's setup slack is not built yet (pending).
+       bench's setup slack is not built yet (pending with the flow).
    * - R16
      - A plain TDC acts as a dead zone one step wide, so the edge wanders across the step inside the jitter
        band.
@@ -136,22 +143,24 @@ the entry says so and the item stands in ``signoff/pending``.
        varactors on the clock node of the START front end, and the loop bench runs with the dither on.
      - Logic bench lock_point case and the planted logic fault. tdc bench at tt, ss, ff and ss −40 °C in the CI run of 45eb6bb
        (own row tdc_dither_ratio, the dither step over a quarter step: 1.00, 1.00, 1.40 and 1.20). Loop bench
-       with the dither on at tt in the same run: locked, flag 21 cycles after the first comparison. The model bench's jitter
-       with both quantisers is not built yet (pending).
+       with the dither on at tt in the same run: locked, flag 21 cycles after the first comparison. Model bench
+       jitter with the dither and both quantisers, 0.36 to 0.64 ps at tt, ss and ff.
    * - R17
      - The acquisition gear of alpha x 4 and rho x 16 runs on the raw gain and goes unstable at 1.5 times
        nominal with two cycles of latency.
      - high
      - A gear of alpha x 3 and rho x 9. Built in the logic.
-     - Logic bench cold_start_gain_0.6 and cold_start_gain_1.6. The model bench's lock_time at ff is not built yet
-       (pending).
+     - Logic bench cold_start_gain_0.6 and cold_start_gain_1.6. Model bench lock_time at ff, 7.46 us with the
+       measured ff plant; the planted fault with the fine units at twice their width pushes the raw gain to
+       about 2.5 times nominal at ff, where starts no longer lock.
    * - R18
      - With two cycles of latency the one-cycle gains give 2.34 MHz, so a 7 % gain error leaves the bandwidth
        window.
      - medium
      - alpha G of about 0.088 and rho G of about 0.00046. Built as the register defaults (alpha 40, rho 54 at
        G = 0.035).
-     - Model bench bandwidth and peaking (pending).
+     - Model bench bandwidth and peaking at tt, ss and ff: 1.949 to 1.957 MHz and 0.42 dB (``signoff sim``
+       runs of 18886ae and 9cc2616).
    * - R19
      - The dither stage's insertion delay on START has nothing to match it on STOP, so the loop would lock that
        much late.
@@ -173,7 +182,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - medium
      - Start the ring from rest at both coarse ends at every corner and in the mismatch seeds, and restart at
        coarse 0 after a failed band search. The restart at coarse 0 is built in the sequencer.
-     - Logic bench no_usable_band case. The starts from rest at every corner are not built yet (pending).
+     - Logic bench no_usable_band case. Phases bench starts from rest at coarse 0, 16 and 31 in both
+       directions at every corner and seed (modes rows).
    * - C1
      - The PFD's up and dn are short pulses, so the logic could not read the sign of an error beyond the TDC
        range.
@@ -228,7 +238,8 @@ the entry says so and the item stands in ``signoff/pending``.
        cycles after the flag can have held.
      - README's CI table, from the CI run: with the ring benches added, the loop bench took 2,527 CPU s for 575
        simulated ns (the ring grew to 1,360 MOSFETs), and ``.ci/run`` took 3,254 s. The loop starts after the
-       dco and phases runs in row order. The benches of the later parts are not built yet (pending).
+       dco and phases runs in row order. The closed-loop rows now open the limits (R38), and the tdc, model,
+       settle and cycles benches run beside the loop; the CI table in the README gives their times.
    * - R23
      - The ring's start-up at ss is three times slower than at tt (21.5 ns at coarse 0), which puts the threefold
        start-up margin at ss in doubt, and a direction wait set at tt judges a ring still building up.
