@@ -59,7 +59,7 @@ the entry says so and the item stands in ``signoff/pending``.
        integrator. Only the registers exist now.
      - Logic bench cold starts at five band positions (no case holds the settled integrator at a rail yet);
        model bench lock_time at tt, ss and ff (6.66, 6.58 and 7.46 us
-       in ``signoff sim`` runs of 18886ae and 9cc2616).
+       in the CI run of 9d7c776).
    * - R6
      - Divider restart latency made the PFD read phase instead of frequency and biased each band decision by 7 to
        12 MHz.
@@ -159,8 +159,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - medium
      - alpha G of about 0.088 and rho G of about 0.00046. Built as the register defaults (alpha 40, rho 54 at
        G = 0.035).
-     - Model bench bandwidth and peaking at tt, ss and ff: 1.949 to 1.957 MHz and 0.42 dB (``signoff sim``
-       runs of 18886ae and 9cc2616).
+     - Model bench bandwidth and peaking at tt, ss and ff: 1.949 to 1.957 MHz and 0.42 dB (CI run of
+       9d7c776).
    * - R19
      - The dither stage's insertion delay on START has nothing to match it on STOP, so the loop would lock that
        much late.
@@ -175,8 +175,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - The model starts from the measured preset offset and the logic's own dither sequence. The loop bench
        runs the model on its own start: the preset frequency and fine gain of its pre-run, the first compared
        error, the LFSR state at the release, and the TDC step and zero fitted to the run's own decoded codes.
-     - model_agreement_typical: 6.02 % at tt (``signoff sim`` of aa8d1ec, schematic); the cycles bench's
-       model_agreement at tt, ss and ff.
+     - model_agreement_typical: 6.02 % at tt; the cycles bench's model_agreement 0.63, 2.59 and 0.50 % at tt,
+       ss and ff (CI run of 9d7c776, schematic).
    * - R21
      - The 135-degree modes keep most of the start-up margin, and an identical restart repeats the same mode.
      - medium
@@ -195,7 +195,7 @@ the entry says so and the item stands in ``signoff/pending``.
        was right on every saturated comparison and the loop entered the range after 8 to 9 of them at tt, ss
        and ff, but the flag rose 33 to 34 cycles after the first comparison, too late to hold 10 cycles within
        the plan's 40 comparisons, so settle_early_locked and settle_late_locked are missed and pending
-       (``signoff sim`` runs of d327878, schematic).
+       (CI run of 9d7c776, schematic).
    * - C2
      - The PFD was not reset with the divider, so a trial band up to 37 MHz fast could read as slow.
      - high
@@ -209,8 +209,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - Dither the TDC input over one step, and take jitter and bandwidth from a time-domain model with both
        quantisers.
      - tdc bench row tdc_dither_ratio at every corner; the model bench's jitter from the cycle model with the
-       dither, both quantisers and the measured noise (0.54, 0.64 and 0.36 ps at tt, ss and ff in ``signoff
-       sim`` runs of 18886ae and 9cc2616, almost all of it quantisation).
+       dither, both quantisers and the measured noise (0.54, 0.64 and 0.36 ps at tt, ss and ff in the CI run
+       of 9d7c776, almost all of it quantisation).
    * - C4
      - A plain NAND arbiter on p000 and p090 toggles at 2.4 GHz and looks the same in both directions.
      - high
@@ -295,17 +295,16 @@ the entry says so and the item stands in ``signoff/pending``.
        once in manual mode, about 130 ns.
      - Loop bench ``cpu_s`` in the CI table (2,527 s with eight runs at once, under the 45 minutes). The cycles
        bench starts the ring at once through a quick-start harness and runs 184 ns (a 30 ns ring run, a 27.5 ns
-       pre-run and 127 ns of the whole deck): 731, 687 and 1,049 CPU s at tt, ss and ff in ``signoff sim``
-       runs of 9b86c00 beside other runs, so ff is over its 15 minutes (pending).
+       pre-run and 127 ns of the whole deck): 880, 740 and 1,255 CPU s at tt, ss and ff in the CI run of
+       9d7c776, so ff is over its 15 minutes (pending). The loop took 2,425 CPU s in the same run.
    * - R30
      - The settle, tdc and model caps assumed cheap comparisons without a measured cost.
      - high
      - Free step between edges, at most 40 comparisons a settle start, at most 60 in the tdc bench, and a model
        bench that takes the TDC step from a few comparisons. The settle benches run 40 comparisons a start
        (4 for the TDC step, a 24 ns ring run, then the calibration edge and 35 compared cycles).
-     - settle, tdc and model benches' ``cpu_s``: settle 310, 230 and 324 CPU s at tt, ss and ff and the
-       starts beyond the range 173 to 299 CPU s (``signoff sim`` runs of d327878 beside other runs, so tt
-       and ff are over the 5 minutes, pending).
+     - settle, tdc and model benches' ``cpu_s`` in the CI run of 9d7c776: settle 236 to 257 CPU s a start,
+       tdc 302 to 349, model 132 and 145 at tt and ss but 310 at ff, over its 5 minutes (pending).
    * - R31
      - The phases bench at ss needs six starts from rest, and the modes check in ten seeds broke the rule that
        seeds run only on short benches.

@@ -48,17 +48,17 @@ schematic runs (no block is drawn yet); the model rows come from the model run o
 | tdc_range | tdc.range_ps | ≥ 250 ps | 402 tt, 510 ss, 261 ff | tdc bench, schematic, CI run of 45eb6bb | met |
 | tdc_step_cold / tdc_range_cold | tdc.step_ps / range_ps at ss −40 °C | < 15 ps / ≥ 250 ps | 11.44 ps / 499 ps | tdc bench, schematic, CI run of 45eb6bb | met |
 | static_phase_error | tdc.static_phase_error_ps | ≤ 20 ps | 1.10 tt, 0.80 ss, 2.79 ff | tdc bench's short loop, schematic, CI run of 45eb6bb | met |
-| jitter | model.jitter_rms_ps | ≤ 2.5 ps rms | 0.54 tt, 0.64 ss, 0.36 ff (quantisation 0.35 to 0.63, random under 0.1) | model bench, schematic blocks and the model, `signoff sim` of 18886ae and 9cc2616 | met |
+| jitter | model.jitter_rms_ps | ≤ 2.5 ps rms | 0.54 tt, 0.64 ss, 0.36 ff (quantisation 0.35 to 0.63, random under 0.1) | model bench, schematic blocks and the model, CI run of 9d7c776 | met |
 | bandwidth | model.bandwidth_mhz | 1.4 to 2.6 MHz | 1.957 tt, 1.949 ss, 1.949 ff | model bench, as above | met |
 | peaking | model.peaking_db | ≤ 1 dB | 0.42 at tt, ss and ff | model bench, as above | met |
-| lock_time | model.lock_time_us | ≤ 10 us | 6.66 tt, 6.58 ss, 7.46 ff (worst of 80 starts) | model bench: the logic in Icarus against the model with the corner's measured blocks, `signoff sim` of 18886ae and 9cc2616 | met |
+| lock_time | model.lock_time_us | ≤ 10 us | 6.66 tt, 6.58 ss, 7.46 ff (worst of 80 starts) | model bench: the logic in Icarus against the model with the corner's measured blocks, CI run of 9d7c776 | met |
 | lock_typical | loop.locked | 1 | 1 (flag held, mean \|t(div) − t(ref)\| 3.90 ps over the last 10 cycles, TDC dither on) | loop bench, schematic, tt, CI run of 45eb6bb | met |
-| model_agreement_typical | loop.step_error_pct | ≤ 20 % | 6.02 % | loop bench, schematic, tt, `signoff sim` of aa8d1ec | met |
+| model_agreement_typical | loop.step_error_pct | ≤ 20 % | 6.02 % | loop bench, schematic, tt, CI run of 9d7c776 | met |
 | analog_power | loop.power_mw | ≤ 50 mW | 41.49 mW | loop bench, schematic, tt, CI run of 45eb6bb | met |
-| lock_settling | settle.locked | 1 | 1 at tt, ss and ff (mean \|e\| 4.7, 6.1, 4.6 ps) | settle bench, schematic, `signoff sim` of d327878 | met |
-| lock_count | cycles.count | 24 | 24 at tt, ss and ff | cycles bench, schematic, `signoff sim` of 9b86c00 | met |
+| lock_settling | settle.locked | 1 | 1 at tt, ss and ff (mean \|e\| 4.7, 6.1, 4.6 ps) | settle bench, schematic, CI run of 9d7c776 | met |
+| lock_count | cycles.count | 24 | 24 at tt, ss and ff | cycles bench, schematic, CI run of 9d7c776 | met |
 | lock_correction | cycles.correction_ok | 1 | 1 at tt, ss and ff | cycles bench, as above | met |
-| model_agreement | cycles.step_error_pct | ≤ 20 % | 9.03 tt, 6.34 ss, 0.50 ff | cycles bench, as above | met |
+| model_agreement | cycles.step_error_pct | ≤ 20 % | 0.63 tt, 2.59 ss, 0.50 ff | cycles bench, as above | met |
 | logic_failures | logic.failures | 0 | 0 | logic bench, Icarus around the cycle model, CI run | met |
 | logic_cases | logic.cases | ≥ 5 | 22 | logic bench, CI run | met |
 | calibration_failure | logic.cal_fail_flagged | 1 | 1 | logic bench, CI run | met |
@@ -85,7 +85,7 @@ Rows of the project's own configuration:
 | dco_carry_kick | dco.carry_kick_fine_steps | ≤ 2 fine steps | 1.61 tt, 0.88 ss, 0.57 ff | dco bench, schematic, CI run | met at tt, ss and ff |
 | modes_fundamental | phases.fundamental | 1 | 1 at tt, ss and ff | phases bench, CI run | met |
 | modes_fundamental_mismatch | phases.fundamental, 10 seeds | 1 | 1 in every seed | phases bench, seeds 1 to 10 at tt, CI run | met |
-| settle_early_locked / settle_late_locked | settle_early.locked / settle_late.locked | 1 | 0 at tt, ss and ff: settled through the held sign, flag 33 to 34 cycles after the first comparison, too late to hold 10 within 40 comparisons | settle benches, schematic, `signoff sim` of d327878 | missed, pending |
+| settle_early_locked / settle_late_locked | settle_early.locked / settle_late.locked | 1 | 0 at tt, ss and ff: settled through the held sign, flag 33 to 34 cycles after the first comparison, too late to hold 10 within 40 comparisons | settle benches, schematic, CI run of 9d7c776 | missed, pending |
 | tdc_zero / tdc_zero_cold | tdc.zero_steps | −0.5 to 0.5 steps | +0.10 tt, +0.01 ss, −0.05 ff, −0.04 ss −40 °C | tdc bench, schematic, CI run of 45eb6bb | met |
 | tdc_zero_mismatch | tdc.zero_ps, 10 seeds | −20 to 20 ps | −10.9 to +22.8 ps (σ 11.5 ps), seeds 2 and 4 outside | tdc bench, seeds 1 to 10 at tt, CI run of 45eb6bb | missed, pending |
 | tdc_recovery / tdc_recovery_cold | tdc.recovery_ns | ≤ 7 ns | 4.21 tt, 5.92 ss, 3.17 ff, 5.95 ss −40 °C | tdc bench, schematic, CI run of 45eb6bb | met |
@@ -104,8 +104,8 @@ The fourth fault (`tests/faults/fine_units_double.patch`) draws every varactor u
 width, which moves a model row. The model bench then measures a fine step of 137 kHz at tt and 133 kHz at ff.
 The normalisation brings the tracking gains back, but the acquisition gear runs on the raw gain, about 2.5
 times nominal at ff, where starts from the release of reset no longer lock: lock_time reads the 15 us bound of
-its runs at ff and the row turns red. At tt the starts still lock (7.71 us). These are `signoff sim` runs of the
-model bench on a patched copy of eb71bb6 (schematic).
+its runs at ff and the row turns red. At tt and ss the starts still lock (7.71 and 7.34 us). These figures come
+from the fault's run in the CI run of 9d7c776, where all four faults turned their rows red in 449 s.
 
 ## Ring
 
@@ -228,7 +228,7 @@ edge after it. Runs of this bench at tt outside CI (schematic) raised the flag 2
 comparison with the dither off and 21 with the TDC dither on (`signoff sim` of 2e4f26c). `locked` is 1 when the flag holds over the last 10 cycles, the wave
 runs clockwise and the mean |t(div) − t(ref)| at the TDC inputs over those cycles is under 20 ps.
 
-| figure (loop bench, schematic, tt) | CI run of 45eb6bb |
+| figure (loop bench, schematic, tt) | CI run of 9d7c776 |
 |---|---|
 | coarse code, pre-run fine code, ring there | 18, 224, 2.39791 GHz |
 | fine gain (pre-run) | 76.07 kHz a code |
@@ -240,12 +240,23 @@ runs clockwise and the mean |t(div) − t(ref)| at the TDC inputs over those cyc
 | flag | rose 21 cycles after the first comparison, held over the last 10 |
 | mean \|t(div) − t(ref)\|, last 10 cycles | 3.90 ps |
 | power | 41.49 mW |
-| simulated time, CPU time | 585 ns (145 of pre-run, 440 of loop), 2,527 s |
+| model on the same start: step error, fitted TDC step and zero | 6.02 %, 11.14 ps, −2.30 ps |
+| filter replayed over the run's codes against its fine lines | 0 mismatches |
+| ring against the pre-run's line below and above fine 256 | −0.005 and +0.003 MHz |
+| simulated time, CPU time | 585 ns (145 of pre-run, 440 of loop), 2,425 s |
 
 ![Loop run at tt](doc/lock_transient.png)
 
 The error falls from the 6-step start and is still moving at the end, as the integrator takes up the proportional path with its time constant of about α/ρ ≈ 190 cycles. The run is
 judged on the flag and the mean over the last 10 cycles, not on a settled value.
+
+After the loop the bench runs the cycle model on the same start (R20): the preset frequency from the run's own
+window, the pre-run's fine gain, the first compared error, the dither sequence that the logic's LFSR gives from
+its own release, and the TDC's step and zero fitted to the run's own codes, which the harness's code lines carry
+as the logic decodes them. `step_error_pct` is the RMS of the model's phase errors less the run's over the RMS of
+the run's. The bench also replays the logic's filter over the run's codes against the fine lines it saved, and
+measures the ring against the pre-run's line on both sides of fine 256, so that a code paired with the wrong
+comparison or a ring off its line shows.
 
 `scripts/plot_lock.py` draws the plot from a run folder of the loop bench, here the run above, and
 `make lock` runs the bench and draws it again. `make loop-beh` closes the same loop on the behavioural
@@ -266,7 +277,7 @@ as in the loop bench. The same script with `--start early` and `--start late` is
 settle_late, which start 33 TDC steps either side of zero, 1.5 times the range's half-width, so that the loop
 starts on the PFD's held sign.
 
-| settle bench, schematic, `signoff sim` of d327878 | tt | ss | ff |
+| settle bench, schematic, CI run of 9d7c776 | tt | ss | ff |
 |---|---|---|---|
 | in range: start, flag, mean \|e\| over the last 10, locked | 6.04 steps, 20, 4.68 ps, 1 | 6.05 steps, 18, 6.13 ps, 1 | 6.08 steps, 24, 4.59 ps, 1 |
 | 33 steps early: flag, mean \|e\|, locked | 33, 5.38 ps, 0 | 34, 8.57 ps, 0 | 34, 3.65 ps, 0 |
@@ -285,15 +296,17 @@ compared cycles, 127 ns, with KLU and the 7.9937 ps step. `count` is the number 
 period, `correction_ok` is 1 when the fine code moves against the step and the error shrinks, and
 `step_error_pct` compares the model on the same start.
 
-| cycles bench, schematic, `signoff sim` of 9b86c00 | tt | ss | ff |
+| cycles bench, schematic, CI run of 9d7c776 | tt | ss | ff |
 |---|---|---|---|
 | coarse, fine preset | 18, 252 | 19, 357 | 17, 314 |
 | error after the step, at the end | −90.4, −49.9 ps | +90.1, +58.9 ps | +90.3, +30.5 ps |
 | count, correction_ok | 24, 1 | 24, 1 | 24, 1 |
-| step_error_pct | 9.03 % | 6.34 % | 0.50 % |
-| simulated ns, CPU s | 184.5, 731 | 184.3, 687 | 184.2, 1,049 |
+| step_error_pct | 0.63 % | 2.59 % | 0.50 % |
+| simulated ns, CPU s | 184.5, 880 | 184.3, 740 | 184.2, 1,255 |
 
-These CPU times come from runs beside other runs on the host; ff is over the plan's 15 minutes.
+The model takes the TDC's step and zero from a line fitted to the codes that the run visits, about three codes
+after the step, so the fitted line describes that stretch only (7.2 ps and +36 ps at ss against the tdc bench's
+11.85 ps). At ff the run is over the plan's 15 CPU minutes (`signoff/pending`).
 
 ## TDC
 
@@ -452,7 +465,7 @@ netlist and runs the model on them, within 190 simulated ns. Nothing is read fro
 | DCO device noise | `.noise` of the ring with its taps held at 12 phases of the cycle (benches/ring_noise.sp), the noise current into each tap; Hajimiri and Lee's formula gives the white-FM constant; flicker is left out |
 | reference, TDC and divider edges | each stage held at its threshold (benches/edge_noise.sp), its white noise referred to its input and counted over its own bandwidth, over the input slope, stages added in squares; the TSPC stages ahead of the divider's output stage, the arbiters and flicker are left out |
 
-| model bench, schematic, `signoff sim` of 18886ae (tt, ff) and 9cc2616 (ss) | tt | ss | ff |
+| model bench, schematic, CI run of 9d7c776 | tt | ss | ff |
 |---|---|---|---|
 | mid-code frequency, fine step, coarse step | 2.3691 GHz, 74.27 kHz, 14.61 MHz | 2.3419 GHz, 73.70 kHz, 16.12 MHz | 2.3826 GHz, 71.87 kHz, 13.32 MHz |
 | TDC step, zero, dither step over a quarter step | 10.06 ps, +4.49 ps, 0.79 | 12.14 ps, +4.20 ps, 0.79 | 6.27 ps, +1.11 ps, 1.14 |
@@ -463,7 +476,7 @@ netlist and runs the model on them, within 190 simulated ns. Nothing is read fro
 | of which random: DCO, reference, TDC, divider | 0.067, 0.026, 0.013, 0.011 ps | 0.072, 0.033, 0.020, 0.014 ps | 0.062, 0.021, 0.008, 0.008 ps |
 | bandwidth, peaking | 1.957 MHz, 0.42 dB | 1.949 MHz, 0.42 dB | 1.949 MHz, 0.42 dB |
 | lock time, worst of 80 starts | 6.66 us | 6.58 us | 7.46 us |
-| simulated ns, CPU s | 190, 150 | 190, 146 | 190, 310 |
+| simulated ns, CPU s | 190, 145 | 190, 132 | 190, 310 |
 
 The jitter figures are estimates from simulated sensitivities and device noise, run through the cycle model.
 Almost all of the total is the pattern noise of the two quantisers, which the cycle model carries edge for edge;
@@ -570,28 +583,36 @@ The Python environment is a virtual environment with numpy, scipy, control, pyte
 
 signoff runs the benches side by side on 8 cores, in the order of the specification's rows, and the faults after
 every bench. The closed-loop rows come first, so the loop bench starts at once. The figures below come from one
-run of `.ci/run` on a clean clone with an empty HOME (commit 45eb6bb, started 17:32). The figures in the tables
-above that say "CI run" come from the same run.
+run of `.ci/run` on a clean clone with an empty HOME (commit 9d7c776, started 22:40, nothing else running). The
+figures in the tables above that say "CI run" come from the same run; every row that the earlier CI runs of
+45eb6bb and b4dd8b7 also printed gave the same value in it.
 
 | bench | corner | simulated ns | CPU s |
 |---|---|---|---|
-| loop | tt | 585 | 2,527 |
-| dco | tt, ss, ff | 486 each | 474, 487, 1,559 |
-| phases | tt, ss, ff, ss −40 °C | 176 each | 182, 188, 260, 164 |
-| phases | seeds 1 to 10 at tt | 176 each | 152 to 190 |
-| tdc | tt, ss, ff, ss −40 °C | 635 each | 332, 325, 339, 346 |
-| tdc | seeds 1 to 10 at tt | 250 each | 105 to 152 |
-| startup | tt, ss, ff, ss −40 °C | an operating point and one AC point | 2.0, 1.9, 5.5, 2.0 |
-| logic | no corner | 2,359,720 (235,972 reference cycles in the cycle model) | 20.8 |
-| pfd_sign | tt, ss, ff | 70 each | 18.8, 19.3, 22.5 |
-| arbiter | tt, ss, ff | 15 each | 5.1, 4.6, 5.8 |
+| loop | tt | 585 | 2,425 |
+| cycles | tt, ss, ff | 184 each | 880, 740, 1,255 |
+| settle | tt, ss, ff | 515 each | 257, 236, 253 |
+| settle_early | tt, ss, ff | 515 each | 216, 211, 222 |
+| settle_late | tt, ss, ff | 515 each | 219, 217, 216 |
+| model | tt, ss, ff | 190 each | 145, 132, 310 |
+| dco | tt, ss, ff | 486 each | 435, 421, 1,427 |
+| phases | tt, ss, ff, ss −40 °C | 176 each | 145, 149, 191, 182 |
+| phases | seeds 1 to 10 at tt | 176 each | 132 to 163 |
+| tdc | tt, ss, ff, ss −40 °C | 635 each | 335, 302, 349, 320 |
+| tdc | seeds 1 to 10 at tt | 250 each | 91 to 107 |
+| startup | tt, ss, ff, ss −40 °C | an operating point and one AC point | 1.7, 1.7, 4.4, 2.1 |
+| logic | no corner | 2,359,720 (235,972 reference cycles in the cycle model) | 18.7 |
+| pfd_sign | tt, ss, ff | 70 each | 18.4, 19.1, 20.1 |
+| arbiter | tt, ss, ff | 15 each | 5.0, 4.3, 5.4 |
 
-The whole of `.ci/run` took 2,627 s (44 minutes) on 8 cores: the build and 284 tests, then signoff's spec stage in
-2,534 s and the three faults in 40 s. The loop bench sets the wall time. The CPU times were taken with up to
-eight runs at once. Two figures are over the run-time plan, and `signoff/pending` lists them: the dco bench at ff
-(1,559 CPU s against 10 minutes, because it runs with `trtol=1` there) and the phases bench at ff (260 CPU s
-against 4 minutes). The loop bench's 2,527 CPU s are inside its 45 minutes here, but earlier CI runs took
-3,481 and 4,014 CPU s, so its time-out stays at 90 minutes.
+The whole of `.ci/run` took 2,941 s (49 minutes) on 8 cores: the build and 416 tests, then signoff's spec stage in
+2,432 s with 14,754 CPU s (246 CPU minutes) of benches, and the four faults in 449 s, of which the model-row
+fault's run of the model bench at ff is the longest. The loop bench sets the spec stage's wall time. The CPU times
+were taken with up to eight runs at once. Three figures are over the run-time plan, and `signoff/pending` lists
+them: the dco bench at ff (1,427 CPU s against 10 minutes, because it runs with `trtol=1` there), the cycles bench
+at ff (1,255 CPU s against 15 minutes) and the model bench at ff (310 CPU s against 5 minutes). The loop bench's
+2,425 CPU s are inside its 45 minutes, but earlier CI runs took 3,481 and 4,014 CPU s, so its time-out stays at
+90 minutes.
 
 ## Documents
 
