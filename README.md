@@ -611,8 +611,9 @@ fault's run of the model bench at ff is the longest. The loop bench sets the spe
 were taken with up to eight runs at once. Three figures are over the run-time plan, and `signoff/pending` lists
 them: the dco bench at ff (1,427 CPU s against 10 minutes, because it runs with `trtol=1` there), the cycles bench
 at ff (1,255 CPU s against 15 minutes) and the model bench at ff (310 CPU s against 5 minutes). The loop bench's
-2,425 CPU s are inside its 45 minutes, but earlier CI runs took 3,481 and 4,014 CPU s, so its time-out stays at
-90 minutes.
+2,425 CPU s are inside its 45 minutes (2,368 in a second CI run of f141c45), and its time-out is 60 minutes.
+Earlier CI runs of older loop decks took 3,481 and 4,014 CPU s; a run that slow would now time out and fail
+lock_typical.
 
 ## Documents
 
