@@ -35,6 +35,35 @@ aharness [ d_ref_clk d_done d_p000 d_div d_q43 d_q42 d_q41 d_q40 d_q39 d_q38 d_q
 + d_k2 d_k1 d_k0 d_dith1 d_dith0 ] harness
 adrive [ d_c4 d_c3 d_c2 d_c1 d_c0 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_en d_dir
 + d_divrst d_clear d_locked d_lol d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 d_dith1 d_dith0 ] [ c4 c3 c2 c1 c0
-+ f8 f7 f6 f5 f4 f3 f2 f1 f0 en dir div_rst_n tdc_clear locked lol k5 k4 k3 k2 k1 k0 dith1 dith0 ] drive
++ fs8 fs7 fs6 fs5 fs4 fs3 fs2 fs1 fs0 en dir div_rst_n clear_source locked lol k5 k4 k3 k2 k1 k0
++ dith1_source dith0_source ] drive
+
+* OUTPUT CELLS ON THE PINS THAT SWITCH IN THE RUN
+* The fine code, the TDC's clear and the dither change every cycle, so each leaves the logic through the
+* kit cell that the flow places there and a wire estimate of 20 fF. The static pins keep the bridge.
+Xfine8_driver fs8 0 0 vdd vdd f8 sky130_fd_sc_hd__buf_2
+Xfine7_driver fs7 0 0 vdd vdd f7 sky130_fd_sc_hd__buf_2
+Xfine6_driver fs6 0 0 vdd vdd f6 sky130_fd_sc_hd__buf_2
+Xfine5_driver fs5 0 0 vdd vdd f5 sky130_fd_sc_hd__buf_2
+Xfine4_driver fs4 0 0 vdd vdd f4 sky130_fd_sc_hd__buf_2
+Xfine3_driver fs3 0 0 vdd vdd f3 sky130_fd_sc_hd__buf_2
+Xfine2_driver fs2 0 0 vdd vdd f2 sky130_fd_sc_hd__buf_2
+Xfine1_driver fs1 0 0 vdd vdd f1 sky130_fd_sc_hd__buf_2
+Xfine0_driver fs0 0 0 vdd vdd f0 sky130_fd_sc_hd__buf_2
+Xclear_driver clear_source 0 0 vdd vdd tdc_clear sky130_fd_sc_hd__buf_2
+Xdither1_driver dith1_source 0 0 vdd vdd dith1 sky130_fd_sc_hd__buf_2
+Xdither0_driver dith0_source 0 0 vdd vdd dith0 sky130_fd_sc_hd__buf_2
+Xwire_f8 f8 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f7 f7 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f6 f6 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f5 f5 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f4 f4 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f3 f3 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f2 f2 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f1 f1 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f0 f0 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_clear tdc_clear 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_dither1 dith1 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_dither0 dith0 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 
 .end

@@ -10,8 +10,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+for path in (ROOT, ROOT / "benches"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
 
+import dco_bench  # noqa: E402
 from aborot import measure, model, ringrun  # noqa: E402
 
 REF_PERIOD = 10e-9
@@ -24,71 +27,42 @@ PHASE_LIMIT = 20e-12
 # The planned TDC step at tt; the ring's own figures are measured here.
 TDC_STEP = 9.0e-12
 
-# TIMELINE (reference cycles from t = 0, rising edges at k*T + T/2)
+# BEHAVIOURAL TIMELINE (reference cycles from t = 0, rising edges at k*T + T/2)
 # Reset is released before the first edge, so the logic leaves its reset synchroniser after edge 1 and
-# switches the ring on at edge 2 (25 ns). The sequencer judges the last four dir_sense samples of a wait
-# of W cycles; behind its two-flop synchroniser they are the samples of edges W - 2 to W + 1, so the first
-# comes W - 4 cycles after switch-on, and the divider is released at edge W + 4. The wait is the shorter
-# of DIR_WAITS when the pre-run's arbiter settles ARBITER_MARGIN before the first judged sample of that
-# wait, and the pre-run repeats at the longer wait otherwise (the arbiter settled 6.2 ns after switch-on
-# in the CI run of the first loop at tt). The pre-run and the loop are identical up to the judgement but
-# for the TDC and PFD, which the pre-run carries as pin loads.
+# switches the ring on at edge 2 (25 ns). The divider is released at edge W + 4 of a direction wait of W.
+# The settling runs start 6 steps off and track for the pull-in, lock_count, three edges from an error to
+# the flag, the hold and one edge more.
 RESET_RELEASE = 1e-9
 DIR_WAITS = (5, 6)
 ARBITER_MARGIN = 2.5e-9
-
-# The tracking part ends a counted number of cycles after the first comparison, once the flag can have
-# held over the 10 cycles that `locked` reads: the pull-in from a 6-step start to within the lock
-# threshold of 2 steps, lock_count, three edges from an error to the flag, the hold, and the edge after
-# the last one read. With the two-cycle latency the flag of this bench's loop at tt rose 22 cycles after
-# the first comparison with the dither off (a run of 36 tracking cycles outside CI) and 21 with the TDC
-# dither on (a run of 36, with a TDC whose zero sat 8 ps later), so the pull-in is 11 cycles and one
-# more is kept as margin.
 PULL_IN_CYCLES = 12
 FLAG_LATENCY = 3
 TRACK_CYCLES = PULL_IN_CYCLES + LOCK_COUNT + FLAG_LATENCY + HOLD_CYCLES + 1
+START_STEPS = 6.0
+START_RANGE = (5.0, 8.0)
 
-# One step limit for the pre-run and the loop, so that the ring runs at the same frequency in both:
-# ngspice's trapezoidal rule runs it about 1.3 MHz slower at 8 ps than at 5 ps. A limit of exactly 8 ps
-# stalled ring runs one step short of a breakpoint (timestep too small), so it is held just under.
+# One step limit for the ring run, the pre-run and the loop, so that the ring runs at the same frequency in
+# all three: ngspice's trapezoidal rule runs it about 1.3 MHz slower at 8 ps than at 5 ps. A limit of
+# exactly 8 ps stalled ring runs one step short of a breakpoint (timestep too small), so it is held just under.
 MAX_STEP = 7.9937e-12
 
-# PRE-RUN
-# The ring runs at a first fine code, the divider is released as in the loop, and the fine code steps
-# once after the first compared edge. The settled frequency comes from the window before the step, the
-# fine gain from the two windows.
-#
-# The fine preset is loaded one cycle before the release, in the pre-run as in the loop. The pre-run
-# runs on the preset's side of 256, so that its fine gain is that of the codes the loop tracks: below
-# 256 at 224, with its window from FINE_SETTLE after the load and a step to 255 that only raises bits,
-# and from 256 with a step to 352 (bits 5 and 6) and its window from SETTLED_FROM. A first pre-run on
-# the wrong side is followed by one on the other. The step comes a cycle after the first compared edge,
-# so that the window after the load is long enough.
-PRE_STOP = 145e-9
-STEP_AFTER_WAIT = 6               # the fine step comes 1.5 ns after reference edge W + 6
+# Any XSPICE device makes ngspice lower trtol to 1 for the whole deck, which holds the TDC's edges to steps
+# of a few hundred femtoseconds. The whole decks set it back to the default of 7, as the tdc bench and
+# the ring run have it, through the control variable that ngspice reads for this case.
+XSPICE_TRTOL = 7
+
 FINE_LOW = (224, 31, "v(f0)")     # first code, step, a bit that changes only at the step
 FINE_HIGH = (256, 96, "v(f6)")
-FINE_FIRST = 256                  # mid-scale, the fine code before the load
-STEP_SETTLE = 4e-9                # a rising step overshoots by 0.12 MHz for about 3 ns at ss
-FINE_SETTLE = 14e-9               # at ss the ring is 0.25 MHz off 7 ns after the fall and 3 kHz off 14 ns after
-SETTLED_FROM = 70e-9
+FINE_FIRST = 256                  # mid-scale
+FINE_SETTLE = 14e-9               # at ss the ring is 0.25 MHz off 7 ns after a fall of the MSB and 3 kHz off 14 ns after
 PRESET_LIMIT = 0.2e6
-STEADY_LIMIT = 50e3      # the two halves of a window may differ by under this
-STEP_SETTLING = 0.03     # or, after the fine step, by under this part of the step
 
 # COARSE CHOICE
-# The first coarse code and fine side tried at each corner (schematic ring with its loads), and the
-# planned coarse step that moves the next try. The code nearest 2.4 GHz is taken, which keeps the
-# pre-run's fine correction under half a coarse step, so that the loop's divider counts from the DCO
-# edge that the pre-run predicts; a code whose fine preset lies within FINE_MARGIN of a rail is passed
-# over. At tt coarse 18 ran 2.3979 GHz at fine 224 in the pre-run with the low-Vt pairs, so its preset
-# lies below 256.
-FIRST_TRY = {"tt": (18, FINE_LOW)}
+# The code nearest 2.4 GHz by the planned coarse step is taken, which keeps the fine correction under half
+# a coarse step; a code whose fine preset lies within FINE_MARGIN of a rail is passed over.
 COARSE_STEP = 15e6
 COARSE_TRIES = 3
 FINE_MARGIN = 64
-START_STEPS = 6.0
-START_RANGE = (5.0, 8.0)
 RELEASE_MARGIN = 20e-12
 
 
@@ -169,13 +143,15 @@ def first_compared_error(times, errors, release):
     return float(errors[after[0]]), float(times[after[0]])
 
 
-def control_block(stop, max_step, vectors, waves="waves.txt", klu=False):
-    """Transient of `stop` seconds at steps of at most `max_step`; KLU for the transistor decks."""
+def control_block(stop, max_step, vectors, waves="waves.txt", klu=False, xspice_trtol=None):
+    """Transient of `stop` seconds at steps of at most `max_step`; KLU for the transistor decks, and the
+    truncation tolerance that a deck with XSPICE devices runs at."""
     return "\n".join([
         ".option method=trap",
         ".options klu" if klu else "* Sparse 1.3",
         ".control",
         "set num_threads=1",
+        f"set xtrtol={xspice_trtol}" if xspice_trtol is not None else "* trtol 1 for the XSPICE devices",
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(vectors),
@@ -210,11 +186,10 @@ CONTROL_DITHER = 0b10000   # the TDC dither, off after reset
 def register_writes(coarse, fine, norm, dir_wait, dither=True):
     """Bench register writes in order, one a cycle from edge 2.
 
-    The enable is set at reset, so the ring switches on at 25 ns at coarse 16 and the direction wait is
+    The enable is set at reset, so the ring switches on at edge 2 at coarse 16 and the direction wait is
     running when the writes arrive. The coarse preset comes first: once the control write has made the
-    start manual, the sequencer follows the preset through the wait, so the ring runs in its band from
-    45 ns. dir_wait then shortens the wait, and the last write lands on edge 8, before the load on edge
-    W + 3 of the shortest wait."""
+    start manual, the sequencer follows the preset through the wait. dir_wait then shortens the wait, and
+    the last write lands on edge 8, before the load on edge W + 3 of the shortest wait."""
     return [
         (2, coarse),
         (0, CONTROL_MANUAL | (CONTROL_DITHER if dither else 0)),
@@ -225,8 +200,6 @@ def register_writes(coarse, fine, norm, dir_wait, dither=True):
         (7, norm),
     ]
 
-
-# PRE-RUN
 
 def first_error(run, deck, waves, div_lag=0.0):
     """t(div) - t(ref) at the first divided edge, with its reference cycle."""
@@ -244,6 +217,306 @@ def first_error(run, deck, waves, div_lag=0.0):
         raise BenchError(f"{deck}: the first divided edge has no reference edge within half a period")
     cycle = int(round((times[0] - REF_PERIOD / 2) / REF_PERIOD))
     return float(errors[0]), cycle
+
+
+# RING RUN
+# The ring alone with its loads, at the loop's step and truncation tolerance. It switches on at the corner's
+# coarse code and a first fine code on the preset's side of 256, and the fine code steps once; each window
+# opens once the ring has settled, 12 ns after switch-on and 4 ns after the step.
+RING_ON = 1e-9
+RING_RELEASE = 3e-9
+RING_CHANGE = 20e-9
+RING_WINDOWS = ((13e-9, 20e-9), (24e-9, 30e-9))
+RING_STOP = 30e-9
+RING_VECTORS = ["v(xring.a0)", "v(xring.b0)", "v(p000)", "v(p090)"]
+RING_SETTLED_SHARE = 0.02
+
+# The first coarse code and fine side at each corner, from the ring runs at the default truncation
+# tolerance; a run whose preset lies on the other side of 256 is followed by one on that side, and a code
+# whose preset lies within FINE_MARGIN of a rail moves by the planned coarse step.
+FIRST_TRY = {"tt": (18, FINE_HIGH), "ss": (19, FINE_HIGH), "ff": (17, FINE_HIGH)}
+
+
+def ring_include(vdd, coarse, side, waves="ring_waves.txt"):
+    first, step, _ = side
+    edge = dco_bench.SOURCE_EDGE
+    lines = [f"Ven en_source 0 {ringrun.pwl([(0.0, 0.0), (RING_ON, vdd)], edge)}",
+             "Vdir dir_source 0 0",
+             f"Vrelease release_source 0 {ringrun.pwl([(0.0, 0.0), (RING_RELEASE, vdd)], edge)}"]
+    lines += dco_bench.code_sources("c_source", [(0.0, coarse)], dco_bench.COARSE_BITS, vdd)
+    lines += dco_bench.code_sources("f_source", [(0.0, first), (RING_CHANGE, first + step)], dco_bench.FINE_BITS,
+                                    vdd)
+    lines += ringrun.control_block(RING_STOP, MAX_STEP, RING_VECTORS, waves)
+    return "\n".join(lines)
+
+
+def fine_gain(edges, windows, codes, share):
+    """Fine gain in Hz a code between two windows of the ring's edges; refused when it is not positive or
+    a window moves by more than `share` of the step between the codes."""
+    readings = [dco_bench.settled_frequency(edges, window, np.inf) for window in windows]
+    (f_first, change_first), (f_second, change_second) = readings
+    gain = (f_second - f_first) / (codes[1] - codes[0])
+    if not (np.isfinite(gain) and gain > 0):
+        raise BenchError(f"fine gain {gain:.4g} Hz a code from fine {codes[0]} to {codes[1]}: wrong sign or none")
+    limit = share * abs(f_second - f_first)
+    for window, change in zip(windows, (change_first, change_second)):
+        if abs(change) > limit:
+            raise BenchError(f"the ring moves {change / 1e3:+.1f} kHz within the window from {window[0] * 1e9:.1f} "
+                             f"to {window[1] * 1e9:.1f} ns: not settled")
+    return float(gain)
+
+
+def ring_figures(data, vdd, side):
+    """Frequency at the side's first code and the fine gain from the two windows of a ring run."""
+    first, step, _ = side
+    edges = dco_bench.edges_from(data, vdd)
+    try:
+        gain = fine_gain(edges, RING_WINDOWS, (first, first + step), RING_SETTLED_SHARE)
+        frequency, _ = dco_bench.settled_frequency(edges, RING_WINDOWS[0], np.inf)
+    except dco_bench.BenchError as error:
+        raise BenchError(f"ring run: {error}") from error
+    except BenchError as error:
+        raise BenchError(f"ring run: {error}") from error
+    return {"fine_first": first, "f_settled": frequency, "k_fine": gain}
+
+
+def ring_run(ring, coarse, side):
+    waves = ring.run(f"ring_c{coarse}_f{side[0]}", ring_include(ring.vdd, coarse, side,
+                                                                f"ring_c{coarse}_f{side[0]}_waves.txt"), RING_STOP)
+    return ring_figures(measure.read_wrdata(waves, RING_VECTORS), ring.vdd, side)
+
+
+def next_coarse(coarse, f_ring, k_fine, margin=FINE_MARGIN, fine_first=FINE_FIRST):
+    """None when `coarse` is the code nearest 2.4 GHz by the planned coarse step and its fine preset lies
+    `margin` codes inside the rails, else the coarse code to try next, moved by at least one code.
+    `f_ring` is the frequency at `fine_first`."""
+    fine = fine_first + (F_TARGET - f_ring) / k_fine
+    move = int(round((F_TARGET - f_ring - (FINE_FIRST - fine_first) * k_fine) / COARSE_STEP))
+    if move == 0 and margin <= fine <= 511 - margin:
+        return None
+    if move == 0:
+        move = 1 if fine > FINE_FIRST else -1
+    return min(max(coarse + move, 0), 31)
+
+
+def corner_ring(ring, corner, coarse=None):
+    """Ring run at a coarse code whose fine preset for 2.4 GHz lies on the run's side of 256 and FINE_MARGIN
+    inside the rails. The pre-run replays the loop at the presets, so any such code serves."""
+    if corner not in FIRST_TRY:
+        raise BenchError(f"no first coarse code for corner {corner}")
+    first_coarse, side = FIRST_TRY[corner]
+    coarse = first_coarse if coarse is None else coarse
+    tried = {}
+    for _ in range(COARSE_TRIES):
+        figures = ring_run(ring, coarse, side)
+        print(measure.figure(f"ring_c{coarse}_f{side[0]}_ghz", figures["f_settled"] / 1e9))
+        print(measure.figure(f"ring_c{coarse}_f{side[0]}_fine_step_khz", figures["k_fine"] / 1e3))
+        tried[coarse] = figures["f_settled"]
+        fine = fine_for(figures)
+        wanted = FINE_HIGH if fine >= 256 else FINE_LOW
+        if FINE_MARGIN <= fine <= 511 - FINE_MARGIN:
+            if wanted == side:
+                return figures, coarse
+            side = wanted
+        else:
+            coarse = next_coarse(coarse, figures["f_settled"], figures["k_fine"], fine_first=figures["fine_first"])
+    found = ", ".join(f"coarse {code}: {f / 1e9:.5f} GHz" for code, f in tried.items())
+    raise BenchError(f"no coarse code holds 2.4 GHz on its fine side within {COARSE_TRIES} ring runs ({found})")
+
+
+def fine_for(pre):
+    """Fine code for 2.4 GHz on the line through the ring run's code and its fine gain."""
+    return pre["fine_first"] + int(round((F_TARGET - pre["f_settled"]) / pre["k_fine"]))
+
+
+def fine_preset(pre):
+    """Fine preset for 2.4 GHz on the ring run's side of 256, its frequency change from the run's code, and
+    the preset's error."""
+    first, k_fine = pre["fine_first"], pre["k_fine"]
+    fine = fine_for(pre)
+    if not 0 <= fine <= 511:
+        raise BenchError(f"fine code {fine} needed for 2.4 GHz (f = {pre['f_settled'] / 1e9:.5f} GHz at {first})")
+    # a preset just across 256 from the run's side is held at the side's end
+    fine = min(fine, 255) if first < 256 else max(fine, 256)
+    delta_f = (fine - first) * k_fine
+    return fine, delta_f, pre["f_settled"] + delta_f - F_TARGET
+
+
+def loop_norm(k_fine):
+    """norm register for the loop gain of the measured fine gain and the planned TDC step."""
+    gain = k_fine * REF_PERIOD / (F_TARGET * TDC_STEP)
+    return int(round(256 * 0.035 / gain))
+
+
+# QUICK START
+# The harness gives the logic its first nine edges itself (QUICK_START): reset leaves the synchroniser on
+# edges 0 and 1, the ring switches on at edge 2, and the bench's seven writes land on edges 2 to 8. With a
+# direction wait of 5 the sequencer judges the dir_sense samples of edges 3 to 6, which come 8 ns after
+# switch-on (the arbiter settled 3.2 ns after it at tt and 4.7 ns at ss in the cycles bench's pre-runs),
+# loads the presets on edge 8 and releases the divider on edge 9, the deck's first reference edge. Edge 10
+# compares the divider's first edge.
+PREAMBLE_PS = (1500.0, 2000.0, 2500.0, 11000.0, 11500.0, 12000.0, 12500.0, 13000.0, 13500.0)
+PREAMBLE_HIGH_PS = 200.0
+DIR_WAIT = 5
+JUDGED_EDGE = 3
+LOAD_EDGE = 8
+RELEASE_EDGE = 9
+START_EDGE = 10
+FIRST_REFERENCE = 16e-9          # start of the rise of the deck's first reference edge, edge 9
+OUTPUT_PATH = 345e-12            # logic edge to a control pin: output delay, cosim delay, half the bridge edge
+PRE_STOP_AFTER = 1.5e-9          # the pre-run ends this long after the rise of edge 10
+PRE_SETTLE = 7e-9                # from the load to the pre-run's frequency window
+RUN_TAIL = 0.4e-9                # a run ends this long after the rise of its last edge
+COMPARED_TAIL = 0.2e-9           # and compares each reference edge at least this long before its end
+
+
+def edge_time(edge):
+    """Start of the rise of a reference edge at the source, before any shift."""
+    return FIRST_REFERENCE + (edge - RELEASE_EDGE) * REF_PERIOD
+
+
+def logic_edge(edge):
+    """Time of logic edge `edge` in the preamble."""
+    return PREAMBLE_PS[edge] * 1e-12
+
+
+def quick_reference_pwl(vdd, last_edge, shifts=None):
+    """LVCMOS reference from edge 9 to `last_edge`; `shifts` maps an edge to seconds earlier from there on."""
+    shifts = shifts or {}
+    points = [(0.0, 0.0)]
+    shift = 0.0
+    for edge in range(RELEASE_EDGE, last_edge + 1):
+        shift = shifts.get(edge, shift)
+        rise = edge_time(edge) - shift
+        fall = edge_time(edge) + REF_PERIOD / 2
+        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise BenchError("reference edges overlap")
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def quick_presets(writes):
+    lines = [presets_vh(writes),
+             f"localparam int PREAMBLE_EDGES = {len(PREAMBLE_PS)};",
+             f"localparam real PREAMBLE_HIGH_PS = {PREAMBLE_HIGH_PS};",
+             "function automatic real preamble_edge_ps(input int index);",
+             "    case (index)"]
+    lines += [f"        {i}: preamble_edge_ps = {time};" for i, time in enumerate(PREAMBLE_PS)]
+    lines += ["        default: preamble_edge_ps = 0.0;", "    endcase", "endfunction", ""]
+    return "\n".join(lines)
+
+
+def step_sign(fine):
+    """+1 for a preset at or above 256, whose phase error is made positive so that the fine code rises away
+    from the carry; -1 below it."""
+    return 1 if fine >= 256 else -1
+
+
+# PRE-RUN
+# The start up to its first compared edge in the pre-run deck: ring, divider and reference buffer under the
+# logic at the presets, with the TDC and PFD as pin loads. It gives the error of the divider's first edge,
+# which the loop's reference then moves to the planned start.
+PRE_VECTORS = ["v(ref_clk)", "v(div)", "v(div_rst_n)", "v(p000)", "v(p090)", "v(dir_sense)", "v(en)"]
+
+
+def pre_run(run, coarse, fine, norm):
+    writes = register_writes(coarse, fine, norm, DIR_WAIT, dither=False)
+    run.compile_harness(quick_presets(writes), ("PRE_RUN", "QUICK_START"))
+    stop = edge_time(START_EDGE) + PRE_STOP_AFTER
+    text = f"Vref ref_source 0 PWL({quick_reference_pwl(run.vdd, START_EDGE)})\n"
+    text += control_block(stop, MAX_STEP, PRE_VECTORS, "pre_waves.txt", klu=True, xspice_trtol=XSPICE_TRTOL)
+    run.ngspice("loop_pre.sp", "loop_run.inc", text, "loop_pre.log")
+    run.simulated += stop
+    return pre_figures(measure.read_wrdata(run.folder / "pre_waves.txt", PRE_VECTORS), run.vdd)
+
+
+def pre_figures(data, vdd):
+    """Switch-on, arbiter, release and the first compared error of the pre-run's waves."""
+    t = data["time"]
+    level = vdd / 2
+    switch_on = measure.crossings(t, data["v(en)"], level)
+    if switch_on.size != 1:
+        raise BenchError(f"pre-run: the ring was switched on {switch_on.size} times")
+    release, ref = release_and_reference(t, data, vdd, "pre-run")
+    div = measure.crossings(t, data["v(div)"], level)
+    div = div[div > release]
+    if div.size == 0 or ref.size < 2:
+        raise BenchError("pre-run: no compared edge after the divider release")
+    times, errors = measure.phase_errors(ref[1:2], div[:1], REF_PERIOD)
+    if times.size != 1:
+        raise BenchError("pre-run: the divider's first edge has no reference edge within half a period")
+    p000 = measure.crossings(t, data["v(p000)"], level)
+    p090 = measure.crossings(t, data["v(p090)"], level)
+    running = p000 > logic_edge(JUDGED_EDGE)
+    direction = measure.wave_direction(p000[running], p090[p090 > logic_edge(JUDGED_EDGE)])
+    sense = np.concatenate([measure.crossings(t, data["v(dir_sense)"], level, edge) for edge in ("rise", "fall")])
+    sense = sense[sense > switch_on[0]]
+    # the ring has not fully settled from the load here, so this reading is only printed
+    window = (p000 > logic_edge(LOAD_EDGE) + OUTPUT_PATH + PRE_SETTLE) & (p000 < release + REF_PERIOD)
+    return {
+        "switch_on": float(switch_on[0]),
+        "frequency": measure.fitted_frequency(p000[window]),
+        "arbiter_settle": float(sense.max() - switch_on[0]) if sense.size else 0.0,
+        "clockwise": int(direction == 1 and data["v(dir_sense)"][-1] < level),
+        "release": release,
+        "release_margin": float(np.min(np.abs(p000 - release))),
+        "start_error": float(errors[0]),
+    }
+
+
+def release_and_reference(t, data, vdd, name):
+    """The divider release, which must follow the first reference edge, and the reference edges."""
+    release = measure.crossings(t, data["v(div_rst_n)"], vdd / 2)
+    ref = measure.crossings(t, data["v(ref_clk)"], vdd / 2)
+    if release.size != 1:
+        raise BenchError(f"{name}: the divider was released {release.size} times")
+    if ref.size == 0 or not ref[0] < release[0] < ref[0] + 1e-9:
+        raise BenchError(f"{name}: the divider release does not follow the first reference edge")
+    return float(release[0]), ref
+
+
+def pre_refusals(pre):
+    if not pre["clockwise"]:
+        raise BenchError("pre-run: the ring did not run clockwise with dir = 0, or the arbiter read it wrong")
+    if pre["switch_on"] + pre["arbiter_settle"] > logic_edge(JUDGED_EDGE) - ARBITER_MARGIN:
+        raise BenchError(f"the arbiter settles {pre['arbiter_settle'] * 1e9:.1f} ns after switch-on, too late "
+                         f"for the samples from {logic_edge(JUDGED_EDGE) * 1e9:.1f} ns")
+    if pre["release_margin"] < RELEASE_MARGIN:
+        raise BenchError(f"a DCO edge lies {pre['release_margin'] * 1e12:.1f} ps from the divider release")
+
+
+LOOP_VECTORS = ["v(ref_clk)", "v(div)", "v(locked)", "v(p000)", "v(p090)", "i(vsupply)",
+                "v(k5)", "v(k4)", "v(k3)", "v(k2)", "v(k1)", "v(k0)", "v(lol)", "v(en)", "v(div_rst_n)"]
+FINE_VECTORS = [f"v(f{bit})" for bit in range(8, -1, -1)]
+
+
+def whole_loop(run, coarse, fine, norm, shifts, last_edge):
+    """The whole deck from the quick start with the dither on, the reference shifted by `shifts` (edge to
+    seconds earlier from there on), up to just after `last_edge`."""
+    writes = register_writes(coarse, fine, norm, DIR_WAIT)
+    run.compile_harness(quick_presets(writes), ("QUICK_START",))
+    last_shift = shifts[max(shifts)] if shifts else 0.0
+    stop = edge_time(last_edge) - last_shift + RUN_TAIL
+    vectors = LOOP_VECTORS + FINE_VECTORS
+    text = f"Vref ref_source 0 PWL({quick_reference_pwl(run.vdd, last_edge, shifts)})\n"
+    text += control_block(stop, MAX_STEP, vectors, "waves.txt", klu=True, xspice_trtol=XSPICE_TRTOL)
+    run.ngspice("loop.sp", "loop_run.inc", text, "loop.log")
+    run.simulated += stop
+    return measure.read_wrdata(run.folder / "waves.txt", vectors)
+
+
+# LOCK ON TRANSISTORS
+# The loop starts LOOP_START_STEPS off, beyond the lock threshold of 2 steps and the 20 ps mean, and on the
+# side that moves the fine code away from the carry at 256. With the two-cycle latency the error comes
+# within the threshold about 8 cycles after the first comparison, the flag rises lock_count and three edges
+# later, and `locked` reads the flag over the last HOLD_CYCLES edges. The run keeps FLAG_MARGIN cycles
+# beyond the latest flag seen in runs of this bench, so a host whose arithmetic moves the trajectory by a
+# few cycles still reads a held flag.
+LOOP_START_STEPS = 4.5
+LOOP_START_RANGE = (4.0, 5.0)
+FLAG_SEEN = 19                   # latest flag seen, compared cycles after the first comparison
+FLAG_MARGIN = 5
+LOOP_CYCLES = FLAG_SEEN + HOLD_CYCLES + FLAG_MARGIN
 
 
 # MAIN
@@ -271,13 +544,16 @@ def main(argv=None):
         header = netlist = None
     elif not header or not netlist:
         header, netlist = ringrun.standalone_files(folder, vdd)
-    run = Run(folder, header, netlist, vdd)
     if args.behavioural:
-        return behavioural(run, args.swap_tdc)
+        return behavioural(Run(folder, header, netlist, vdd), args.swap_tdc)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    transistor(run, args.coarse, args.pre_only, corner)
-    print(measure.figure("sim_ns", run.simulated * 1e9))
-    print(measure.figure("cpu_s", run.cpu + ringrun.cpu_self()))
+    ring = ringrun.RingRun(folder, header, netlist, vdd)
+    run = Run(ring.folder, ring.folder / "header.spice", ring.folder / "cells.spice", vdd)
+    try:
+        transistor(run, ring, args.coarse, corner, args.pre_only)
+    finally:
+        print(measure.figure("sim_ns", (ring.simulated + run.simulated) * 1e9))
+        print(measure.figure("cpu_s", ring.cpu + run.cpu + ringrun.cpu_self()))
     return 0
 
 
@@ -340,226 +616,47 @@ def behavioural(run, swap_tdc=False):
     return 0
 
 
-PRE_VECTORS = ["v(ref_clk)", "v(div)", "v(div_rst_n)", "v(p000)", "v(p090)", "v(dir_sense)", "v(en)",
-               "v(f8)", "v(f6)", "v(f0)"]
-
-
-def pre_run(run, coarse, norm, side, dir_wait):
-    """Pre-run at the fine code of `side`: settled frequency, fine gain, arbiter settling and start error.
-
-    The harness's TDC reads zero error in every cycle and the dither is off, so the filter holds the
-    presets.
-    """
-    first, probe, _ = side
-    writes = register_writes(coarse, first, norm, dir_wait, dither=False)
-    step_time = rising_edge_after(dir_wait + STEP_AFTER_WAIT) + 1.5e-9
-    run.compile_harness(presets_vh(writes, fine_step_ps=step_time * 1e12, fine_step=probe), ("PRE_RUN",))
-    text = f"Vref ref_source 0 PWL({reference_pwl(run.vdd, int(PRE_STOP / REF_PERIOD) + 1)})\n"
-    text += control_block(PRE_STOP, MAX_STEP, PRE_VECTORS, "pre_waves.txt", klu=True)
-    run.ngspice("loop_pre.sp", "loop_run.inc", text, "loop_pre.log")
-    run.simulated += PRE_STOP
-    data = measure.read_wrdata(run.folder / "pre_waves.txt", PRE_VECTORS)
-    figures = pre_run_figures(data, run.vdd, side)
-    figures["start_error"], figures["cycle"] = first_error(run, "loop_pre.sp", "pre_waves.txt")
-    figures["dir_wait"] = dir_wait
-    return figures
-
-
-def judged_from(switch_on, dir_wait):
-    """Time of the first dir_sense sample that a wait of `dir_wait` cycles judges."""
-    return switch_on + (dir_wait - 4) * REF_PERIOD
-
-
-def arbiter_in_time(pre):
-    return pre["switch_on"] + pre["arbiter_settle"] <= judged_from(pre["switch_on"], pre["dir_wait"]) - ARBITER_MARGIN
-
-
-def waited_pre_run(run, coarse, side, waits=DIR_WAITS):
-    """Pre-run at the shortest wait of `waits` for which the arbiter settles in time; refused past the last."""
-    for dir_wait in waits:
-        pre = pre_run(run, coarse, 256, side, dir_wait)
-        if arbiter_in_time(pre):
-            return pre
-    raise BenchError(f"the arbiter settles {pre['arbiter_settle'] * 1e9:.1f} ns after switch-on, too late "
-                     f"for a wait of {waits[-1]}")
-
-
-def pre_run_figures(data, vdd, side=FINE_LOW):
-    """Ring, arbiter and release figures of the pre-run waves (everything but the start error)."""
-    first, probe, step_bit = side
-    t = data["time"]
-    level = vdd / 2
-    switch_on = measure.crossings(t, data["v(en)"], level)
-    if switch_on.size != 1:
-        raise BenchError(f"pre-run: the ring was switched on {switch_on.size} times")
-    steps = measure.crossings(t, data[step_bit], level)
-    if steps.size != 1:
-        raise BenchError(f"pre-run: the fine code stepped {steps.size} times")
-    release = measure.crossings(t, data["v(div_rst_n)"], level)
-    if release.size != 1:
-        raise BenchError(f"pre-run: the divider was released {release.size} times")
-    # a load under 256 drops the MSB, and the window opens once the ring has settled from it
-    loads = measure.crossings(t, data["v(f8)"], level, "fall")
-    if loads.size != (1 if first < 256 else 0):
-        raise BenchError(f"pre-run: the MSB fell {loads.size} times for a load of {first}")
-    settled_from = loads[0] + FINE_SETTLE if loads.size else SETTLED_FROM
-    p000 = measure.crossings(t, data["v(p000)"], level)
-    p090 = measure.crossings(t, data["v(p090)"], level)
-    settled = (p000 > settled_from) & (p000 < steps[0] - 0.3e-9)
-    stepped = p000 > steps[0] + STEP_SETTLE
-    f_settled = halves_steady(p000[settled])
-    f_stepped = measure.fitted_frequency(p000[stepped])
-    # The ring may still settle by a small part of the fine step in the stepped window (91 kHz of 7.2 MHz
-    # at ss), which moves the fine gain by about half of that part; more means that something else moved.
-    halves_steady(p000[stepped], max(STEADY_LIMIT, STEP_SETTLING * abs(f_stepped - f_settled)))
-    direction = measure.wave_direction(p000[p000 > SETTLED_FROM], p090[p090 > SETTLED_FROM])
-    sense = np.concatenate([measure.crossings(t, data["v(dir_sense)"], level, edge)
-                            for edge in ("rise", "fall")])
-    sense = sense[sense > switch_on[0]]
-    return {
-        "switch_on": float(switch_on[0]),
-        "step_time": float(steps[0]),
-        "release": float(release[0]),
-        "fine_first": first,
-        "f_settled": f_settled,
-        "k_fine": (f_stepped - f_settled) / probe,
-        "clockwise": int(direction == 1 and data["v(dir_sense)"][-1] < level),
-        "arbiter_settle": float(sense.max() - switch_on[0]) if sense.size else 0.0,
-        "release_margin": float(np.min(np.abs(p000 - release[0]))),
-    }
-
-
-def halves_steady(edges, limit=STEADY_LIMIT):
-    """Frequency over the window, refused when its two halves differ by more than `limit`."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 6:
-        raise BenchError(f"only {edges.size} ring edges in a pre-run window")
-    half = edges.size // 2
-    first, second = measure.fitted_frequency(edges[:half + 1]), measure.fitted_frequency(edges[half:])
-    if abs(second - first) > limit:
-        raise BenchError(f"ring not settled: {first / 1e9:.6f} then {second / 1e9:.6f} GHz in one window")
-    return measure.fitted_frequency(edges)
-
-
-def next_coarse(coarse, f_ring, k_fine, margin=FINE_MARGIN, fine_first=FINE_FIRST):
-    """None when `coarse` is the code nearest 2.4 GHz by the planned coarse step and its fine preset lies
-    `margin` codes inside the rails, else the coarse code to try next, moved by at least one code.
-    `f_ring` is the frequency at `fine_first`."""
-    fine = fine_first + (F_TARGET - f_ring) / k_fine
-    move = int(round((F_TARGET - f_ring - (FINE_FIRST - fine_first) * k_fine) / COARSE_STEP))
-    if move == 0 and margin <= fine <= 511 - margin:
-        return None
-    if move == 0:
-        move = 1 if fine > FINE_FIRST else -1
-    return min(max(coarse + move, 0), 31)
-
-
-def corner_pre_run(run, corner, coarse=None):
-    """Pre-run at the coarse code nearest 2.4 GHz, on the side of 256 where the fine preset lies."""
-    if corner not in FIRST_TRY:
-        raise BenchError(f"no first coarse code for corner {corner}")
-    first_coarse, side = FIRST_TRY[corner]
-    coarse = first_coarse if coarse is None else coarse
-    waits = DIR_WAITS
-    tried = {}
-    for _ in range(COARSE_TRIES):
-        pre = waited_pre_run(run, coarse, side, waits)
-        waits = tuple(wait for wait in DIR_WAITS if wait >= pre["dir_wait"])
-        if pre["k_fine"] <= 0:
-            raise BenchError(f"fine bank gives {pre['k_fine']:.3g} Hz a code: wrong sign or no effect")
-        tried[coarse] = pre["f_settled"]
-        following = next_coarse(coarse, pre["f_settled"], pre["k_fine"], fine_first=pre["fine_first"])
-        if following is None:
-            wanted = FINE_HIGH if fine_for(pre) >= 256 else FINE_LOW
-            if wanted != side:
-                pre = waited_pre_run(run, coarse, wanted, waits)
-            return pre, coarse
-        if following in tried:
-            break
-        coarse = following
-    found = ", ".join(f"coarse {code}: {f / 1e9:.5f} GHz" for code, f in tried.items())
-    raise BenchError(f"no coarse code holds 2.4 GHz inside its fine range (fine {side[0]} at {found})")
-
-
-def fine_for(pre):
-    """Fine code for 2.4 GHz on the line through the pre-run's code and its fine gain."""
-    return pre["fine_first"] + int(round((F_TARGET - pre["f_settled"]) / pre["k_fine"]))
-
-
-def fine_preset(pre):
-    """Fine preset for 2.4 GHz on the pre-run's side of 256, its frequency change from the pre-run's
-    code, and the preset's error."""
-    first, k_fine = pre["fine_first"], pre["k_fine"]
-    fine = fine_for(pre)
-    if not 0 <= fine <= 511:
-        raise BenchError(f"fine code {fine} needed for 2.4 GHz (f = {pre['f_settled'] / 1e9:.5f} GHz at {first})")
-    # a preset just across 256 from the pre-run's side is held at the side's end
-    fine = min(fine, 255) if first < 256 else max(fine, 256)
-    delta_f = (fine - first) * k_fine
-    return fine, delta_f, pre["f_settled"] + delta_f - F_TARGET
-
-
-def start_after_correction(error, delta_f, frequency, first_edge, load):
-    """Start error once the fine code loaded at `load` runs delta_f faster up to the first divided edge."""
-    return error - delta_f / frequency * (first_edge - load)
-
-
-def transistor(run, coarse_choice, pre_only=False, corner="tt"):
-    # PRE-RUN
-    pre, coarse = corner_pre_run(run, corner, coarse_choice)
+def transistor(run, ring, coarse_choice, corner="tt", pre_only=False):
+    # RING RUN
+    figures, coarse = corner_ring(ring, corner, coarse_choice)
+    k_fine = figures["k_fine"]
+    fine, _, preset_error = fine_preset(figures)
+    norm = loop_norm(k_fine)
     print(measure.figure("coarse", coarse))
-    k_fine = pre["k_fine"]
-    fine, delta_f, preset_error = fine_preset(pre)
-    gain = k_fine * REF_PERIOD / (F_TARGET * TDC_STEP)
-    norm = int(round(256 * 0.035 / gain))
-    first_edge = rising_edge_after(pre["cycle"]) + pre["start_error"]
-    load = pre["release"] - REF_PERIOD
-    start = start_after_correction(pre["start_error"], delta_f, F_TARGET, first_edge, load)
-    print(measure.figure("pre_fine", pre["fine_first"]))
-    print(measure.figure("ring_f_ghz", pre["f_settled"] / 1e9))
+    print(measure.figure("ring_f_ghz", figures["f_settled"] / 1e9))
     print(measure.figure("fine_step_khz", k_fine / 1e3))
     print(measure.figure("fine_preset", fine))
-    print(measure.figure("preset_error_mhz", preset_error / 1e6))
-    print(measure.figure("arbiter_settle_ns", pre["arbiter_settle"] * 1e9))
-    print(measure.figure("dir_wait", pre["dir_wait"]))
-    print(measure.figure("release_margin_ps", pre["release_margin"] * 1e12))
-    print(measure.figure("pre_start_error_ps", pre["start_error"] * 1e12))
-
-    # REFUSALS
-    if not pre["clockwise"]:
-        raise BenchError("pre-run: the ring did not run clockwise with dir = 0, or the arbiter read it wrong")
-    if not arbiter_in_time(pre):
-        raise BenchError(f"the arbiter settles {pre['arbiter_settle'] * 1e9:.1f} ns after switch-on, too late "
-                         f"for a wait of {pre['dir_wait']}")
+    print(measure.figure("ring_preset_error_mhz", preset_error / 1e6))
+    print(measure.figure("norm", norm))
     if abs(preset_error) > PRESET_LIMIT:
         raise BenchError(f"preset {preset_error / 1e6:.3f} MHz off 2.4 GHz")
-    if pre["release_margin"] < RELEASE_MARGIN + abs(delta_f) / F_TARGET * REF_PERIOD:
-        raise BenchError(f"a DCO edge lies {pre['release_margin'] * 1e12:.1f} ps from the divider release")
-    if first_edge > pre["step_time"] - 0.5e-9:
-        raise BenchError("pre-run: the fine code stepped before the first divided edge")
+
+    # PRE-RUN
+    pre = pre_run(run, coarse, fine, norm)
+    print(measure.figure("switch_on_ns", pre["switch_on"] * 1e9))
+    print(measure.figure("pre_preset_error_mhz", (pre["frequency"] - F_TARGET) / 1e6))
+    print(measure.figure("arbiter_settle_ns", pre["arbiter_settle"] * 1e9))
+    print(measure.figure("release_margin_ps", pre["release_margin"] * 1e12))
+    print(measure.figure("pre_start_error_ps", pre["start_error"] * 1e12))
+    pre_refusals(pre)
     if pre_only:
         return None
 
     # LOOP
-    writes = register_writes(coarse, fine, norm, pre["dir_wait"])
-    run.compile_harness(presets_vh(writes), ())
-    cycles = pre["cycle"] + TRACK_CYCLES
-    shift = START_STEPS * TDC_STEP - start
-    vectors = LOOP_VECTORS + FINE_VECTORS
-    text = f"Vref ref_source 0 PWL({reference_pwl(run.vdd, cycles, pre['cycle'], shift)})\n"
-    text += control_block(cycles * REF_PERIOD, MAX_STEP, vectors, "waves.txt", klu=True)
-    run.ngspice("loop.sp", "loop_run.inc", text, "loop.log")
-    run.simulated += cycles * REF_PERIOD
-    locked = loop_figures(run, vectors, pre["cycle"])
+    planned = step_sign(fine) * LOOP_START_STEPS * TDC_STEP
+    shifts = {START_EDGE: planned - pre["start_error"]}
+    data = whole_loop(run, coarse, fine, norm, shifts, START_EDGE + LOOP_CYCLES - 1)
+    locked = loop_figures(data, run.vdd, planned, run.folder)
 
     # MODEL ON THE SAME START
     # The loop's figures are out already; a start the model cannot take leaves step_error_pct unprinted,
     # which fails its own row only.
     try:
-        data = measure.read_wrdata(run.folder / "waves.txt", vectors)
-        start = measured_start(data, run.vdd, pre["cycle"] - 1, k_fine, fine, norm)
+        start = measured_start(data, run.vdd, RELEASE_EDGE, k_fine, fine, norm,
+                               load_before=pre["release"] - logic_edge(LOAD_EDGE) - OUTPUT_PATH, tail=COMPARED_TAIL)
         print(measure.figure("model_tdc_step_ps", start.tdc_step * 1e12))
         print(measure.figure("model_tdc_offset_ps", start.tdc_offset * 1e12))
+        print(measure.figure("start_error_fitted_steps", start.errors[0] / start.tdc_step))
         print(measure.figure("step_error_pct", model.agreement_pct(model_errors(start), start.errors)))
         for name, value in run_checks(data, start, run.vdd).items():
             print(measure.figure(name, value))
@@ -568,53 +665,62 @@ def transistor(run, coarse_choice, pre_only=False, corner="tt"):
     return locked
 
 
-LOOP_VECTORS = ["v(ref_clk)", "v(div)", "v(locked)", "v(p000)", "v(p090)", "i(vsupply)",
-                "v(k5)", "v(k4)", "v(k3)", "v(k2)", "v(k1)", "v(k0)", "v(lol)", "v(en)", "v(div_rst_n)"]
-FINE_VECTORS = [f"v(f{bit})" for bit in range(8, -1, -1)]
+def flag_figures(time, flag, ref, first_compared, vdd):
+    """Compared cycle at which the lock flag last rose, counted from the first compared edge, and its
+    margin: the cycles between that rise and the first of the HOLD_CYCLES edges that `locked` reads."""
+    rises = measure.crossings(time, flag, vdd / 2, "rise")
+    if rises.size == 0:
+        return None, None
+    last = np.asarray(ref)[-HOLD_CYCLES:]
+    if last.size < HOLD_CYCLES:
+        raise BenchError(f"only {last.size} reference edges to read the flag over")
+    rise = rises[-1]
+    cycle = int(np.floor((rise - first_compared) / REF_PERIOD))
+    margin = int(np.floor((last[0] - rise) / REF_PERIOD))
+    return cycle, margin
 
 
-def loop_figures(run, vectors, cycle):
-    """Figures of a transistor loop run from its waves.txt; `cycle` is the first compared cycle of the pre-run."""
-    data, ref, div, phase_error, held, times, errors = settle_figures(run, "waves.txt", vectors)
+def loop_figures(data, vdd, planned, folder="."):
+    """Figures of a transistor loop run from its waves, refused when it did not start on the side and
+    within the steps planned; `planned` is the start error that the reference was placed for."""
     t = data["time"]
-    last = ref[-HOLD_CYCLES - 1:]
-    power = measure.average_power(t, data["i(vsupply)"], run.vdd, last[0], last[-1])
-    p000 = measure.crossings(t, data["v(p000)"], run.vdd / 2)
-    p090 = measure.crossings(t, data["v(p090)"], run.vdd / 2)
+    release, _ = release_and_reference(t, data, vdd, "loop")
+    ref = measure.crossings(t, data["v(ref_clk)"], vdd / 2)
+    div = measure.crossings(t, data["v(div)"], vdd / 2)
+    ref = ref[ref < t[-1] - REF_PERIOD / 2]
+    last = ref[-HOLD_CYCLES:]
+    phase_error = measure.settled_phase_error(ref, div, REF_PERIOD, HOLD_CYCLES)
+    # the flag is read a quarter period after each of the last reference edges
+    held = measure.held_high(t, data["v(locked)"], last + REF_PERIOD / 4, vdd / 2)
+    times, errors = measure.phase_errors(ref, div, REF_PERIOD)
+    power = measure.average_power(t, data["i(vsupply)"], vdd, ref[-HOLD_CYCLES - 1], ref[-1])
+    p000 = measure.crossings(t, data["v(p000)"], vdd / 2)
+    p090 = measure.crossings(t, data["v(p090)"], vdd / 2)
     window = (p000 > last[0]) & (p000 < last[-1])
     clockwise = int(measure.wave_direction(p000[window], p090[(p090 > last[0]) & (p090 < last[-1])]) == 1)
     locked = int(held and clockwise and phase_error < PHASE_LIMIT)
 
-    # The presets hold from the load, a cycle before the release, until the first update four cycles after it;
-    # the window opens once the ring has settled from the load.
-    release = measure.crossings(t, data["v(div_rst_n)"], run.vdd / 2)
-    if release.size != 1:
-        raise BenchError(f"loop: the divider was released {release.size} times")
-    preset = (p000 > release[0] - REF_PERIOD + FINE_SETTLE) & (p000 < release[0] + 3 * REF_PERIOD - 1e-9)
-    preset_error = measure.fitted_frequency(p000[preset]) - F_TARGET
-    start_error, start_time = first_compared_error(times, errors, release[0])
-    shift = round((start_time - rising_edge_after(cycle)) / REF_PERIOD)
+    start_error, start_time = first_compared_error(times, errors, release)
+    flag_cycle, flag_margin = flag_figures(t, data["v(locked)"], ref, start_time, vdd)
     steps = start_error / TDC_STEP
-    print(measure.figure("loop_preset_error_mhz", preset_error / 1e6))
-    print(measure.figure("release_cycle_shift", shift))
+    print(measure.figure("start_error_ps", start_error * 1e12))
     print(measure.figure("start_error_steps", steps))
     print(measure.figure("phase_error_ps", phase_error * 1e12))
     print(measure.figure("lock_held", int(held)))
     print(measure.figure("clockwise", clockwise))
     print(measure.figure("power_mw", power * 1e3))
-    flag = measure.crossings(t, data["v(locked)"], run.vdd / 2)
-    if flag.size:
-        print(measure.figure("flag_cycles_after_first_comparison", round((flag[0] - start_time) / REF_PERIOD)))
-    np.savetxt(run.folder / "phase_errors.txt", np.column_stack([times, errors]), header="t_ref error")
+    print(measure.figure("compared_cycles", int(np.count_nonzero(times > release))))
+    if flag_cycle is not None:
+        print(measure.figure("flag_cycles_after_first_comparison", flag_cycle))
+        print(measure.figure("flag_margin_cycles", flag_margin))
+    np.savetxt(Path(folder) / "phase_errors.txt", np.column_stack([times, errors]), header="t_ref error")
 
     # A run that did not start as planned is refused rather than judged.
-    if shift != 0:
-        raise BenchError(f"the loop released the divider {shift} cycles after the pre-run")
-    if not START_RANGE[0] <= steps <= START_RANGE[1]:
-        raise BenchError(f"the loop started {steps:.2f} steps off, outside 5 to 8")
+    if np.sign(start_error) != np.sign(planned) or not LOOP_START_RANGE[0] <= abs(steps) <= LOOP_START_RANGE[1]:
+        raise BenchError(f"the loop started {steps:.2f} steps off, outside {LOOP_START_RANGE[0]:g} to "
+                         f"{LOOP_START_RANGE[1]:g}")
     print(measure.figure("locked", locked))
     return locked
-
 
 
 # MODEL ON THE SAME START

@@ -39,6 +39,27 @@ aharness [ d_ref_clk d_zero d_p000 d_div d_zero d_zero d_zero d_zero d_zero d_ze
 + d_dir_sense ] [ d_c4 d_c3 d_c2 d_c1 d_c0 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_en
 + d_dir d_divrst d_clear d_locked d_lol d_divout d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 d_dith1 d_dith0 ] harness
 adrive [ d_c4 d_c3 d_c2 d_c1 d_c0 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_en d_dir
-+ d_divrst ] [ c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 en dir div_rst_n ] drive
++ d_divrst ] [ c4 c3 c2 c1 c0 fs8 fs7 fs6 fs5 fs4 fs3 fs2 fs1 fs0 en dir div_rst_n ] drive
+
+* FINE CODE OUTPUT CELLS
+* As in the loop deck: the kit cell that the flow places on each fine pin and a wire estimate of 20 fF.
+Xfine8_driver fs8 0 0 vdd vdd f8 sky130_fd_sc_hd__buf_2
+Xfine7_driver fs7 0 0 vdd vdd f7 sky130_fd_sc_hd__buf_2
+Xfine6_driver fs6 0 0 vdd vdd f6 sky130_fd_sc_hd__buf_2
+Xfine5_driver fs5 0 0 vdd vdd f5 sky130_fd_sc_hd__buf_2
+Xfine4_driver fs4 0 0 vdd vdd f4 sky130_fd_sc_hd__buf_2
+Xfine3_driver fs3 0 0 vdd vdd f3 sky130_fd_sc_hd__buf_2
+Xfine2_driver fs2 0 0 vdd vdd f2 sky130_fd_sc_hd__buf_2
+Xfine1_driver fs1 0 0 vdd vdd f1 sky130_fd_sc_hd__buf_2
+Xfine0_driver fs0 0 0 vdd vdd f0 sky130_fd_sc_hd__buf_2
+Xwire_f8 f8 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f7 f7 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f6 f6 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f5 f5 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f4 f4 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f3 f3 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f2 f2 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f1 f1 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_f0 f0 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 
 .end

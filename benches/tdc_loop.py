@@ -164,19 +164,11 @@ def q1_path(time, q1, div, vdd, after=0.0):
 
 
 def fine_gain(edges, windows=FIT_WINDOWS, codes=FIT_CODES, share=FIT_SETTLED_SHARE):
-    """Fine gain in Hz a code between two windows of the ring's edges; refused when it is not positive or
-    a window moves by more than `share` of the step between the codes."""
-    readings = [dco_bench.settled_frequency(edges, window, np.inf) for window in windows]
-    (f_first, change_first), (f_second, change_second) = readings
-    gain = (f_second - f_first) / (codes[1] - codes[0])
-    if not (np.isfinite(gain) and gain > 0):
-        raise LoopError(f"fine gain {gain:.4g} Hz a code from fine {codes[0]} to {codes[1]}: wrong sign or none")
-    limit = share * abs(f_second - f_first)
-    for window, change in zip(windows, (change_first, change_second)):
-        if abs(change) > limit:
-            raise LoopError(f"the ring moves {change / 1e3:+.1f} kHz within the window from {window[0] * 1e9:.1f} "
-                            f"to {window[1] * 1e9:.1f} ns: not settled")
-    return float(gain)
+    """Fine gain in Hz a code between two windows of the ring's edges, as the loop bench's ring run takes it."""
+    try:
+        return loop_bench.fine_gain(edges, windows, codes, share)
+    except loop_bench.BenchError as error:
+        raise LoopError(str(error)) from error
 
 
 def loop_norm(k_fine, tdc_step, period=REF_PERIOD, frequency=F_TARGET):

@@ -19,43 +19,43 @@ def rises(text):
 # TIMELINE
 
 def test_reference_starts_at_the_release_edge_and_keeps_each_shift():
-    plain = rises(cycles.reference_pwl(1.8, 13))
+    plain = rises(loop_bench.quick_reference_pwl(1.8, 13))
     assert plain == pytest.approx(16e-9 + T * np.arange(5))
-    shifted = rises(cycles.reference_pwl(1.8, 13, {10: -0.4e-9, 11: -0.4e-9 + 90e-12}))
+    shifted = rises(loop_bench.quick_reference_pwl(1.8, 13, {10: -0.4e-9, 11: -0.4e-9 + 90e-12}))
     assert shifted - plain == pytest.approx([0.0, 0.4e-9, 0.4e-9 - 90e-12, 0.4e-9 - 90e-12, 0.4e-9 - 90e-12],
                                             abs=1e-18)
     with pytest.raises(BenchError):
-        cycles.reference_pwl(1.8, 12, {10: 6e-9})
+        loop_bench.quick_reference_pwl(1.8, 12, {10: 6e-9})
 
 
 def test_preamble_holds_the_writes_and_the_direction_check():
-    writes = loop_bench.register_writes(18, 252, 255, cycles.DIR_WAIT)
-    text = cycles.presets(writes)
+    writes = loop_bench.register_writes(18, 252, 255, loop_bench.DIR_WAIT)
+    text = loop_bench.quick_presets(writes)
     assert "localparam int PREAMBLE_EDGES = 9;" in text
     assert "3: preamble_edge_ps = 11000.0;" in text
     assert "localparam int NUM_WRITES = 7;" in text
-    times = np.array(cycles.PREAMBLE_PS) * 1e-12
+    times = np.array(loop_bench.PREAMBLE_PS) * 1e-12
     assert np.all(np.diff(times) > 0) and times[0] > loop_bench.RESET_RELEASE
     # the writes land on edges 2 to 8, the last on the load edge; the sequencer releases on edge W + 4
-    assert 2 + len(writes) - 1 == cycles.LOAD_EDGE == cycles.DIR_WAIT + 3
-    assert cycles.RELEASE_EDGE == cycles.DIR_WAIT + 4 == len(cycles.PREAMBLE_PS)
+    assert 2 + len(writes) - 1 == loop_bench.LOAD_EDGE == loop_bench.DIR_WAIT + 3
+    assert loop_bench.RELEASE_EDGE == loop_bench.DIR_WAIT + 4 == len(loop_bench.PREAMBLE_PS)
     # the judged samples come well after switch-on, and the deck's first edge after the preamble
-    switch_on = times[2] + cycles.OUTPUT_PATH
-    assert times[cycles.JUDGED_EDGE] - switch_on > 3.2e-9 + cycles.ARBITER_MARGIN
-    assert cycles.edge_time(cycles.RELEASE_EDGE) > times[-1] + 2e-9
+    switch_on = times[2] + loop_bench.OUTPUT_PATH
+    assert times[loop_bench.JUDGED_EDGE] - switch_on > 3.2e-9 + loop_bench.ARBITER_MARGIN
+    assert loop_bench.edge_time(loop_bench.RELEASE_EDGE) > times[-1] + 2e-9
     # about 130 ns in all
-    assert 120e-9 < cycles.edge_time(cycles.LAST_EDGE) + cycles.RUN_TAIL < 135e-9
+    assert 120e-9 < loop_bench.edge_time(cycles.LAST_EDGE) + loop_bench.RUN_TAIL < 135e-9
 
 
 def test_step_moves_the_fine_code_away_from_the_carry():
-    assert cycles.step_sign(252) == -1
-    assert cycles.step_sign(256) == 1
-    assert cycles.step_sign(261) == 1
+    assert loop_bench.step_sign(252) == -1
+    assert loop_bench.step_sign(256) == 1
+    assert loop_bench.step_sign(261) == 1
 
 
 # RING RUN
 
-def ring_waves(f_first, f_second, change=cycles.RING_CHANGE, stop=cycles.RING_STOP, lag=0.25):
+def ring_waves(f_first, f_second, change=loop_bench.RING_CHANGE, stop=loop_bench.RING_STOP, lag=0.25):
     time = np.arange(0.0, stop, 2e-12)
     phase = np.where(time < change, f_first * time, f_first * change + f_second * (time - change))
     return {"time": time, "v(xring.a0)": np.sin(2 * np.pi * phase), "v(xring.b0)": -np.sin(2 * np.pi * phase),
@@ -65,15 +65,15 @@ def ring_waves(f_first, f_second, change=cycles.RING_CHANGE, stop=cycles.RING_ST
 
 def test_ring_figures_known_answers():
     side = loop_bench.FINE_LOW
-    figures = cycles.ring_figures(ring_waves(2.3979e9, 2.3979e9 + 31 * 76e3), 1.8, side)
+    figures = loop_bench.ring_figures(ring_waves(2.3979e9, 2.3979e9 + 31 * 76e3), 1.8, side)
     assert figures["f_settled"] == pytest.approx(2.3979e9, abs=5e3)
     assert figures["k_fine"] == pytest.approx(76e3, rel=0.01)
     assert figures["fine_first"] == 224
     # a fine bank that slows the ring is refused, and so is a counter-clockwise wave
     with pytest.raises(BenchError):
-        cycles.ring_figures(ring_waves(2.3979e9, 2.3979e9 - 31 * 76e3), 1.8, side)
+        loop_bench.ring_figures(ring_waves(2.3979e9, 2.3979e9 - 31 * 76e3), 1.8, side)
     with pytest.raises(BenchError):
-        cycles.ring_figures(ring_waves(2.3979e9, 2.3979e9 + 31 * 76e3, lag=0.75), 1.8, side)
+        loop_bench.ring_figures(ring_waves(2.3979e9, 2.3979e9 + 31 * 76e3, lag=0.75), 1.8, side)
 
 
 def test_corner_ring_moves_to_the_preset_side_and_gives_up(monkeypatch):
@@ -85,26 +85,27 @@ def test_corner_ring_moves_to_the_preset_side_and_gives_up(monkeypatch):
         frequency = 2.3975e9 + (coarse - 17) * 15e6 + (side[0] - 224) * 79e3
         return {"fine_first": side[0], "f_settled": frequency, "k_fine": 79e3}
 
-    monkeypatch.setattr(cycles, "ring_run", ring_run)
+    monkeypatch.setattr(loop_bench, "ring_run", ring_run)
+    monkeypatch.setitem(loop_bench.FIRST_TRY, "tt", (18, loop_bench.FINE_LOW))
     # a preset 190 codes above 256 is taken where it lies, inside the margin, though band 17 is nearer
-    figures, coarse = cycles.corner_ring(None, "tt", 16)
+    figures, coarse = loop_bench.corner_ring(None, "tt", 16)
     assert coarse == 16 and tried == [(16, 224), (16, 256)]
     assert loop_bench.fine_for(figures) == 446
     tried.clear()
     # from the low side the preset lies above 256: the second run takes the high side
-    figures, coarse = cycles.corner_ring(None, "tt", 17)
+    figures, coarse = loop_bench.corner_ring(None, "tt", 17)
     assert coarse == 17 and tried == [(17, 224), (17, 256)] and figures["fine_first"] == 256
     tried.clear()
     # four coarse steps high: the code moves down to 17, whose preset then lies on the other side
-    figures, coarse = cycles.corner_ring(None, "tt", 21)
+    figures, coarse = loop_bench.corner_ring(None, "tt", 21)
     assert coarse == 17 and tried == [(21, 224), (17, 224), (17, 256)]
     tried.clear()
-    monkeypatch.setattr(cycles, "COARSE_TRIES", 2)
+    monkeypatch.setattr(loop_bench, "COARSE_TRIES", 2)
     with pytest.raises(BenchError, match="ring runs"):
-        cycles.corner_ring(None, "tt", 21)
+        loop_bench.corner_ring(None, "tt", 21)
     assert tried == [(21, 224), (17, 224)]
     with pytest.raises(BenchError, match="corner"):
-        cycles.corner_ring(None, "nocorner")
+        loop_bench.corner_ring(None, "nocorner")
 
 
 # PRE-RUN
@@ -133,35 +134,35 @@ def pre_waves(start_error=0.4226e-9, release=19.627e-9, sense_fall=None, ref_fir
 
 @pytest.mark.parametrize("start_error", [0.4226e-9, -0.15e-9])
 def test_pre_figures_known_answers(start_error):
-    figures = cycles.pre_figures(pre_waves(start_error), 1.8)
+    figures = loop_bench.pre_figures(pre_waves(start_error), 1.8)
     assert figures["start_error"] == pytest.approx(start_error, abs=3e-12)
     assert figures["switch_on"] == pytest.approx(2.845e-9, abs=2e-12)
     assert figures["release"] == pytest.approx(19.627e-9, abs=2e-12)
     assert figures["clockwise"] == 1 and figures["arbiter_settle"] == 0.0
     assert 0 <= figures["release_margin"] <= 0.5 / 2.4e9
     assert figures["frequency"] == pytest.approx(2.4e9, abs=20e3)
-    late = cycles.pre_figures(pre_waves(sense_fall=6.0e-9), 1.8)
+    late = loop_bench.pre_figures(pre_waves(sense_fall=6.0e-9), 1.8)
     assert late["arbiter_settle"] == pytest.approx(6.0e-9 - 2.845e-9, abs=3e-12)
-    cycles.pre_refusals(late)
+    loop_bench.pre_refusals(late)
     with pytest.raises(BenchError, match="too late"):
-        cycles.pre_refusals(cycles.pre_figures(pre_waves(sense_fall=9.0e-9), 1.8))
+        loop_bench.pre_refusals(loop_bench.pre_figures(pre_waves(sense_fall=9.0e-9), 1.8))
 
 
 def test_pre_figures_refuse_a_start_not_as_planned():
     waves = pre_waves()
     waves["v(div_rst_n)"] = np.zeros_like(waves["time"])
     with pytest.raises(BenchError, match="released 0 times"):
-        cycles.pre_figures(waves, 1.8)
+        loop_bench.pre_figures(waves, 1.8)
     # a release that does not follow the first reference edge
     with pytest.raises(BenchError, match="follow"):
-        cycles.pre_figures(pre_waves(release=21e-9), 1.8)
+        loop_bench.pre_figures(pre_waves(release=21e-9), 1.8)
     stuck = pre_waves(sense_fall=40e-9)
     with pytest.raises(BenchError, match="clockwise"):
-        cycles.pre_refusals(cycles.pre_figures(stuck, 1.8))
+        loop_bench.pre_refusals(loop_bench.pre_figures(stuck, 1.8))
     waves = pre_waves()
     waves["v(p000)"][(waves["time"] > 25e-9) & (waves["time"] < 26e-9)] = 0.0
     with pytest.raises(MeasureError):
-        cycles.pre_figures(waves, 1.8)
+        loop_bench.pre_figures(waves, 1.8)
 
 
 # LOOP FIGURES
@@ -211,7 +212,7 @@ def loop_waves(errors, fines, step=2e-12, tdc_step=9e-12):
     """Loop waves with a 2.4 GHz ring whose every 24th rise is a divided edge, reference edges placed
     `errors` before them from edge 10 on, the TDC's codes of a 9 ps step and the fine code."""
     f = 2.4e9
-    first_div = cycles.edge_time(cycles.START_EDGE) + 0.3e-9
+    first_div = loop_bench.edge_time(loop_bench.START_EDGE) + 0.3e-9
     div_rises = first_div + 24 / f * np.arange(len(errors) + 1)
     ref_rises = np.concatenate([[first_div - 10e-9], div_rises[:len(errors)] - np.asarray(errors)])
     time = np.arange(0.0, ref_rises[-1] + 0.4e-9, step)
@@ -228,7 +229,7 @@ def loop_waves(errors, fines, step=2e-12, tdc_step=9e-12):
              "v(div_rst_n)": np.where(time >= release, 1.8, 0.0),
              "v(p000)": 0.9 + 0.9 * np.sin(2 * np.pi * phase),
              "v(p090)": 0.9 + 0.9 * np.sin(2 * np.pi * (phase - 0.25))}
-    dithers = loop_bench.dither_sequence(loop_bench.lfsr_at_release(cycles.RELEASE_EDGE), len(errors) + 2)[2:]
+    dithers = loop_bench.dither_sequence(loop_bench.lfsr_at_release(loop_bench.RELEASE_EDGE), len(errors) + 2)[2:]
     codes = np.ceil(22 + (np.asarray(errors) - dithers * tdc_step / 4) / tdc_step).astype(int)
     code = np.zeros_like(time, dtype=int)
     fine = np.full_like(time, fines[0], dtype=int)
@@ -289,12 +290,12 @@ endmodule
 def test_quick_start_switches_on_at_once_and_releases_on_the_first_reference_edge(tmp_path):
     import subprocess
 
-    writes = loop_bench.register_writes(18, 252, 255, cycles.DIR_WAIT)
+    writes = loop_bench.register_writes(18, 252, 255, loop_bench.DIR_WAIT)
     top = tmp_path / "quick_top.sv"
-    top.write_text(QUICK_TOP.replace("FIRST_PS", f"{cycles.edge_time(cycles.RELEASE_EDGE) * 1e12:.1f}"))
-    loop_bench.compile_harness(tmp_path, cycles.presets(writes), ("QUICK_START",))
-    sources = [str(cycles.ROOT / "benches" / "loop_harness.sv"), str(top)]
-    sources += sorted(str(p) for p in (cycles.ROOT / "rtl").glob("*.sv"))
+    top.write_text(QUICK_TOP.replace("FIRST_PS", f"{loop_bench.edge_time(loop_bench.RELEASE_EDGE) * 1e12:.1f}"))
+    loop_bench.compile_harness(tmp_path, loop_bench.quick_presets(writes), ("QUICK_START",))
+    sources = [str(loop_bench.ROOT / "benches" / "loop_harness.sv"), str(top)]
+    sources += sorted(str(p) for p in (loop_bench.ROOT / "rtl").glob("*.sv"))
     subprocess.run(["iverilog", "-g2012", "-o", "quick.vvp", "-I", ".", "-DQUICK_START", "-s", "quick_top"] + sources,
                    cwd=tmp_path, check=True, capture_output=True)
     out = subprocess.run(["vvp", "-n", "quick.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
@@ -303,10 +304,10 @@ def test_quick_start_switches_on_at_once_and_releases_on_the_first_reference_edg
     on = [float(e[1]) for e in events if e[0] == "dco_en"]
     released = [e for e in events if e[0] == "div_rst_n"]
     # the ring switches on 300 ps after preamble edge 2, and the divider 300 ps after the deck's first edge
-    assert on == [cycles.PREAMBLE_PS[2] + 300.0]
+    assert on == [loop_bench.PREAMBLE_PS[2] + 300.0]
     assert len(released) == 1
-    assert float(released[0][1]) == pytest.approx(cycles.edge_time(cycles.RELEASE_EDGE) * 1e12 + 300.0)
+    assert float(released[0][1]) == pytest.approx(loop_bench.edge_time(loop_bench.RELEASE_EDGE) * 1e12 + 300.0)
     assert released[0][3:] == ["18", "fine", "252"]
     # the preset band from edge 4 on
     bands = [(float(e[1]), int(e[2])) for e in events if e[0] == "coarse"]
-    assert (cycles.PREAMBLE_PS[4] + 300.0, 18) in bands
+    assert (loop_bench.PREAMBLE_PS[4] + 300.0, 18) in bands

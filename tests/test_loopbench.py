@@ -95,148 +95,19 @@ def test_presets_and_writes():
 
 
 def test_control_block_step_and_solver():
-    text = loopbench.control_block(440e-9, 8e-12, ["v(div)"], klu=True)
+    text = loopbench.control_block(440e-9, 8e-12, ["v(div)"], klu=True, xspice_trtol=7)
     assert ".options klu" in text.splitlines()
     assert "tran 1p 4.400000e-07 0 8.000e-12" in text
-    assert ".options klu" not in loopbench.control_block(100e-9, 5e-12, ["v(div)"])
+    # the truncation tolerance is set inside the control block, before the transient
+    lines = text.splitlines()
+    assert lines.index("set xtrtol=7") < lines.index("tran 1p 4.400000e-07 0 8.000e-12")
+    plain = loopbench.control_block(100e-9, 5e-12, ["v(div)"])
+    assert ".options klu" not in plain and "xtrtol" not in plain.replace("trtol 1", "")
 
 
-def test_judged_window_follows_the_wait():
-    # samples of edges W - 2 to W + 1 behind the synchroniser: the first W - 4 cycles after switch-on
-    assert loopbench.judged_from(25.3e-9, 5) == pytest.approx(35.3e-9)
-    assert loopbench.judged_from(25.3e-9, 6) == pytest.approx(45.3e-9)
-    on_time = {"switch_on": 25.3e-9, "arbiter_settle": 6.2e-9, "dir_wait": 5}
-    assert loopbench.arbiter_in_time(on_time)
-    assert not loopbench.arbiter_in_time(dict(on_time, arbiter_settle=8.0e-9))
-    assert loopbench.arbiter_in_time(dict(on_time, arbiter_settle=8.0e-9, dir_wait=6))
-
-
-def test_waited_pre_run_takes_the_shortest_wait_in_time(monkeypatch):
-    calls = []
-
-    def fake_pre_run(settle):
-        def pre_run(run, coarse, norm, side, dir_wait):
-            calls.append(dir_wait)
-            return {"switch_on": 25.3e-9, "arbiter_settle": settle, "dir_wait": dir_wait}
-        return pre_run
-
-    monkeypatch.setattr(loopbench, "pre_run", fake_pre_run(6.2e-9))
-    assert loopbench.waited_pre_run(None, 16, loopbench.FINE_HIGH)["dir_wait"] == 5 and calls == [5]
-    calls.clear()
-    monkeypatch.setattr(loopbench, "pre_run", fake_pre_run(9.0e-9))
-    assert loopbench.waited_pre_run(None, 16, loopbench.FINE_HIGH)["dir_wait"] == 6 and calls == [5, 6]
-    calls.clear()
-    monkeypatch.setattr(loopbench, "pre_run", fake_pre_run(19.0e-9))
-    with pytest.raises(BenchError, match="too late"):
-        loopbench.waited_pre_run(None, 16, loopbench.FINE_HIGH)
-    assert calls == [5, 6]
-
-
-def test_corner_pre_run_moves_to_the_preset_side(monkeypatch):
-    sides = []
-
-    def pre_run(run, coarse, norm, side, dir_wait):
-        sides.append((coarse, side[0], dir_wait))
-        # coarse 18 runs 2.3979 GHz at fine 224, 68 kHz a code
-        f_settled = 2.3979e9 - (224 - side[0]) * K_FINE + (coarse - 18) * 15e6
-        return {"switch_on": 25.3e-9, "arbiter_settle": 6.2e-9, "dir_wait": dir_wait, "fine_first": side[0],
-                "f_settled": f_settled, "k_fine": K_FINE}
-
-    monkeypatch.setattr(loopbench, "pre_run", pre_run)
-    pre, coarse = loopbench.corner_pre_run(None, "tt")
-    assert coarse == 18 and pre["fine_first"] == 224 and sides == [(18, 224, 5)]
-    sides.clear()
-    loopbench.corner_pre_run(None, "tt", 19)
-    # coarse 19 is a step high: the next try moves down to 18
-    assert [entry[0] for entry in sides] == [19, 18]
-    with pytest.raises(BenchError, match="corner"):
-        loopbench.corner_pre_run(None, "nocorner")
-
-
-# PRE-RUN
+# RING RUN
 
 K_FINE = 68e3
-F_LOW = 2.3996e9
-F_LOW_STEPPED = F_LOW + loopbench.FINE_LOW[1] * K_FINE
-
-
-def pre_waves(f_first=F_LOW, f_stepped=F_LOW_STEPPED, lag=0.25, sense_fall=50e-9, step=137e-9, release=115.06e-9,
-              jump=0.0, jump_at=128e-9, late_jump=0.0, late_at=148.5e-9, side=loopbench.FINE_LOW):
-    """Pre-run waves: ring switched on at 35 ns, arbiter settling low, the load a cycle before the divider
-    release (the MSB falls there for a load under 256), one fine step. `jump` (Hz) is added to the first
-    frequency from `jump_at`, as a code that moves in the window, and `late_jump` to the stepped
-    frequency from `late_at`."""
-    time = np.arange(0.0, 160e-9, 2e-12)
-    phase = np.where(time < step, f_first * time, f_first * step + f_stepped * (time - step))
-    phase = phase + jump * np.clip(time - jump_at, 0.0, step - jump_at)
-    phase = phase + late_jump * np.clip(time - late_at, 0.0, None)
-    # sine waves, as the ring's taps, so that crossings interpolate to well under a picosecond
-    ring = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
-    quarter = 0.9 + 0.9 * np.sin(2 * np.pi * (phase - lag))
-
-    def level(at):
-        return np.where(time >= at, 1.8, 0.0)
-
-    sense = np.where((time >= 36e-9) & (time < sense_fall), 1.8, 0.0)
-    waves = {"time": time, "v(p000)": ring, "v(p090)": quarter, "v(en)": level(35.05e-9),
-             "v(div_rst_n)": level(release), "v(dir_sense)": sense,
-             "v(f8)": np.full_like(time, 1.8), "v(f6)": np.zeros_like(time), "v(f0)": np.zeros_like(time)}
-    if side[0] < 256:
-        waves["v(f8)"] = 1.8 - level(release - 10e-9)
-    waves[side[2]] = level(step)
-    return waves
-
-
-def test_pre_run_figures_known_answers():
-    figures = loopbench.pre_run_figures(pre_waves(), 1.8)
-    assert figures["fine_first"] == 224
-    assert figures["f_settled"] == pytest.approx(F_LOW, abs=5e3)
-    assert figures["k_fine"] == pytest.approx(K_FINE, rel=0.02)
-    assert figures["arbiter_settle"] == pytest.approx(50e-9 - 35.05e-9, abs=5e-12)
-    assert figures["clockwise"] == 1
-    assert figures["release"] == pytest.approx(115.06e-9, abs=2e-12)
-    assert 0 <= figures["release_margin"] <= 0.5 / F_LOW
-    # the high side: no load step, the window from 80 ns and a step of 96 codes
-    high = pre_waves(f_stepped=F_LOW + 96 * K_FINE, side=loopbench.FINE_HIGH)
-    figures = loopbench.pre_run_figures(high, 1.8, loopbench.FINE_HIGH)
-    assert figures["fine_first"] == 256
-    assert figures["k_fine"] == pytest.approx(K_FINE, rel=0.01)
-
-
-def test_pre_run_figures_settled_window_follows_the_load():
-    # a ring still 9 MHz off inside the window is refused, in either sign
-    for jump in (-9e6, 9e6):
-        with pytest.raises(BenchError, match="not settled"):
-            loopbench.pre_run_figures(pre_waves(jump=jump, jump_at=121e-9), 1.8)
-    # the ring runs 9 MHz fast for the first 5 ns after the load; the window leaves it out
-    spike = pre_waves()
-    time = spike["time"]
-    fast = (time > 105.06e-9) & (time < 110.06e-9)
-    phase = F_LOW * time + 9e6 * np.clip(time - 105.06e-9, 0.0, 5e-9) * 1.0
-    phase = np.where(time < 137e-9, phase, phase[np.searchsorted(time, 137e-9)] + F_LOW_STEPPED * (time - 137e-9))
-    spike["v(p000)"] = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
-    spike["v(p090)"] = 0.9 + 0.9 * np.sin(2 * np.pi * (phase - 0.25))
-    assert fast.any()
-    assert loopbench.pre_run_figures(spike, 1.8)["f_settled"] == pytest.approx(F_LOW, abs=5e3)
-    # a load under 256 without the MSB falling is refused
-    missing = pre_waves()
-    missing["v(f8)"] = np.full_like(time, 1.8)
-    with pytest.raises(BenchError, match="MSB"):
-        loopbench.pre_run_figures(missing, 1.8)
-
-
-def test_pre_run_figures_refuse_a_moving_ring():
-    # one fine code (68 kHz) in the middle of the settled window is refused; 20 kHz is not
-    with pytest.raises(BenchError, match="not settled"):
-        loopbench.pre_run_figures(pre_waves(jump=68e3), 1.8)
-    with pytest.raises(BenchError, match="not settled"):
-        loopbench.pre_run_figures(pre_waves(jump=-68e3), 1.8)
-    assert loopbench.pre_run_figures(pre_waves(jump=20e3), 1.8)["f_settled"] == pytest.approx(F_LOW, abs=15e3)
-    # after the fine step, a change of 1 % of the 2.1 MHz step is let through and 5 % is refused
-    settling = loopbench.pre_run_figures(pre_waves(late_jump=21e3), 1.8)
-    assert settling["k_fine"] == pytest.approx(K_FINE, rel=0.02)
-    with pytest.raises(BenchError, match="not settled"):
-        loopbench.pre_run_figures(pre_waves(late_jump=105e3), 1.8)
 
 
 def test_fine_preset_on_each_side():
@@ -252,37 +123,6 @@ def test_fine_preset_on_each_side():
     assert loopbench.fine_preset(below)[0] == 256
     with pytest.raises(BenchError):
         loopbench.fine_preset({"fine_first": 224, "f_settled": 2.4e9 - 400 * K_FINE, "k_fine": K_FINE})
-
-
-def test_pre_run_figures_direction_and_sense():
-    assert loopbench.pre_run_figures(pre_waves(lag=0.75), 1.8)["clockwise"] == 0
-    late = loopbench.pre_run_figures(pre_waves(sense_fall=80e-9), 1.8)
-    assert late["arbiter_settle"] == pytest.approx(80e-9 - 35.05e-9, abs=5e-12)
-    stuck = pre_waves()
-    stuck["v(dir_sense)"] = np.where(stuck["time"] >= 36e-9, 1.8, 0.0)
-    assert loopbench.pre_run_figures(stuck, 1.8)["clockwise"] == 0
-
-
-def test_pre_run_figures_refuse_missing_events():
-    waves = pre_waves()
-    waves["v(f0)"] = np.zeros_like(waves["time"])
-    with pytest.raises(BenchError):
-        loopbench.pre_run_figures(waves, 1.8)
-    waves = pre_waves()
-    waves["v(div_rst_n)"] = np.zeros_like(waves["time"])
-    with pytest.raises(BenchError):
-        loopbench.pre_run_figures(waves, 1.8)
-    waves = pre_waves()
-    waves["v(p000)"][(waves["time"] > 128e-9) & (waves["time"] < 130e-9)] = 0.0
-    with pytest.raises(MeasureError):
-        loopbench.pre_run_figures(waves, 1.8)
-
-
-def test_start_after_correction_sign():
-    # 1 MHz faster for 20 ns moves the divided edge 8.3 ps earlier
-    moved = loopbench.start_after_correction(40e-12, 1e6, 2.4e9, 135e-9, 115e-9)
-    assert moved == pytest.approx(40e-12 - 8.333e-12, abs=0.01e-12)
-    assert loopbench.start_after_correction(40e-12, -1e6, 2.4e9, 135e-9, 115e-9) > 40e-12
 
 
 # MODEL ON THE SAME START
