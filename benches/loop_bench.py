@@ -490,13 +490,13 @@ LOOP_VECTORS = ["v(ref_clk)", "v(div)", "v(locked)", "v(p000)", "v(p090)", "i(vs
 FINE_VECTORS = [f"v(f{bit})" for bit in range(8, -1, -1)]
 
 
-def whole_loop(run, coarse, fine, norm, shifts, last_edge):
+def whole_loop(run, coarse, fine, norm, shifts, last_edge, tail=RUN_TAIL):
     """The whole deck from the quick start with the dither on, the reference shifted by `shifts` (edge to
-    seconds earlier from there on), up to just after `last_edge`."""
+    seconds earlier from there on), up to `tail` after the rise of `last_edge`."""
     writes = register_writes(coarse, fine, norm, DIR_WAIT)
     run.compile_harness(quick_presets(writes), ("QUICK_START",))
     last_shift = shifts[max(shifts)] if shifts else 0.0
-    stop = edge_time(last_edge) - last_shift + RUN_TAIL
+    stop = edge_time(last_edge) - last_shift + tail
     vectors = LOOP_VECTORS + FINE_VECTORS
     text = f"Vref ref_source 0 PWL({quick_reference_pwl(run.vdd, last_edge, shifts)})\n"
     text += control_block(stop, MAX_STEP, vectors, "waves.txt", klu=True, xspice_trtol=XSPICE_TRTOL)
@@ -517,6 +517,7 @@ LOOP_START_RANGE = (4.0, 5.0)
 FLAG_SEEN = 19                   # latest flag seen, compared cycles after the first comparison
 FLAG_MARGIN = 5
 LOOP_CYCLES = FLAG_SEEN + HOLD_CYCLES + FLAG_MARGIN
+LOOP_TAIL = 3e-9                 # the last edge, its divided edge and the flag a quarter period after it
 
 
 # MAIN
@@ -645,7 +646,7 @@ def transistor(run, ring, coarse_choice, corner="tt", pre_only=False):
     # LOOP
     planned = step_sign(fine) * LOOP_START_STEPS * TDC_STEP
     shifts = {START_EDGE: planned - pre["start_error"]}
-    data = whole_loop(run, coarse, fine, norm, shifts, START_EDGE + LOOP_CYCLES - 1)
+    data = whole_loop(run, coarse, fine, norm, shifts, START_EDGE + LOOP_CYCLES - 1, LOOP_TAIL)
     locked = loop_figures(data, run.vdd, planned, run.folder)
 
     # MODEL ON THE SAME START
@@ -667,7 +668,8 @@ def transistor(run, ring, coarse_choice, corner="tt", pre_only=False):
 
 def flag_figures(time, flag, ref, first_compared, vdd):
     """Compared cycle at which the lock flag last rose, counted from the first compared edge, and its
-    margin: the cycles between that rise and the first of the HOLD_CYCLES edges that `locked` reads."""
+    margin: how many cycles later it could have risen and still be read high a quarter period after the
+    first of the HOLD_CYCLES edges that `locked` reads."""
     rises = measure.crossings(time, flag, vdd / 2, "rise")
     if rises.size == 0:
         return None, None
@@ -676,7 +678,7 @@ def flag_figures(time, flag, ref, first_compared, vdd):
         raise BenchError(f"only {last.size} reference edges to read the flag over")
     rise = rises[-1]
     cycle = int(np.floor((rise - first_compared) / REF_PERIOD))
-    margin = int(np.floor((last[0] - rise) / REF_PERIOD))
+    margin = int(np.floor((last[0] + REF_PERIOD / 4 - rise) / REF_PERIOD))
     return cycle, margin
 
 
@@ -687,7 +689,7 @@ def loop_figures(data, vdd, planned, folder="."):
     release, _ = release_and_reference(t, data, vdd, "loop")
     ref = measure.crossings(t, data["v(ref_clk)"], vdd / 2)
     div = measure.crossings(t, data["v(div)"], vdd / 2)
-    ref = ref[ref < t[-1] - REF_PERIOD / 2]
+    ref = ref[ref < t[-1] - COMPARED_TAIL]
     last = ref[-HOLD_CYCLES:]
     phase_error = measure.settled_phase_error(ref, div, REF_PERIOD, HOLD_CYCLES)
     # the flag is read a quarter period after each of the last reference edges

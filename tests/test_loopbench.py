@@ -546,3 +546,121 @@ def test_run_checks_on_waves_that_the_model_describes():
     # the same lines against codes that read two high
     read.codes = read.codes + 2
     assert loopbench.run_checks(waves, read, 1.8)["fine_replay_mismatches"] > 10
+
+
+# LOCK ON TRANSISTORS
+
+T = 10e-9
+
+
+def lock_waves(errors, flag_rises=(), step=4e-12, clockwise=True, supply_ma=23.0):
+    """Whole-loop waves from the quick start: reference edges from edge 9, the divider released after edge 9
+    and its edges `errors` after reference edges 10 on, a 2.4 GHz ring, the lock flag rising at each time of
+    `flag_rises` (falling 1 ns before the next), and a steady supply current."""
+    f = 2.4e9
+    ref_rises = loopbench.edge_time(loopbench.RELEASE_EDGE) + 0.1e-9 + T * np.arange(len(errors) + 1)
+    div_rises = ref_rises[1:] + np.asarray(errors)
+    end = ref_rises[-1] + loopbench.LOOP_TAIL
+    time = np.arange(0.0, end, step)
+    phase = f * time
+
+    def square(rises, ramp=50e-12):
+        value = np.zeros_like(time)
+        for rise in rises:
+            value += np.clip((time - rise) / ramp + 0.5, 0, 1) - np.clip((time - rise - 5e-9) / ramp + 0.5, 0, 1)
+        return 1.8 * value
+
+    flag = np.zeros_like(time)
+    for index, rise in enumerate(flag_rises):
+        fall = flag_rises[index + 1] - 1e-9 if index + 1 < len(flag_rises) else np.inf
+        flag[(time >= rise) & (time < fall)] = 1.8
+    lag = 0.25 if clockwise else 0.75
+    return {"time": time, "v(ref_clk)": square(ref_rises), "v(div)": square(div_rises),
+            "v(div_rst_n)": np.where(time >= ref_rises[0] + 0.35e-9, 1.8, 0.0),
+            "v(locked)": flag, "i(vsupply)": np.full_like(time, -supply_ma * 1e-3),
+            "v(p000)": 0.9 + 0.9 * np.sin(2 * np.pi * phase),
+            "v(p090)": 0.9 + 0.9 * np.sin(2 * np.pi * (phase - lag))}
+
+
+def decaying(first, cycles=34, rate=0.14, latency=3):
+    errors = [first] * latency
+    while len(errors) < cycles:
+        errors.append(errors[-1] * (1 - rate))
+    return np.array(errors)
+
+
+def flag_at(cycle, errors_first_ref):
+    return errors_first_ref + cycle * T + 0.35e-9
+
+
+def test_flag_figures_known_cycle_and_margin():
+    ref = 26e-9 + T * np.arange(34)
+    time = np.arange(0.0, ref[-1] + 1e-9, 10e-12)
+    flag = np.where(time >= ref[19] + 0.35e-9, 1.8, 0.0)
+    # risen 0.35 ns after compared edge 19; `locked` reads from edge 24 on, a quarter period after it, so
+    # the flag could have risen five cycles later
+    assert loopbench.flag_figures(time, flag, ref, ref[0], 1.8) == (19, 5)
+    assert loopbench.flag_figures(time, np.zeros_like(time), ref, ref[0], 1.8) == (None, None)
+    with pytest.raises(BenchError):
+        loopbench.flag_figures(time, flag, ref[:5], ref[0], 1.8)
+
+
+def test_flag_figures_take_the_last_rise_in_either_order():
+    ref = 26e-9 + T * np.arange(34)
+    time = np.arange(0.0, ref[-1] + 1e-9, 10e-12)
+    early_then_late = np.where(((time > ref[12]) & (time < ref[15])) | (time > ref[21]), 1.8, 0.0)
+    late_only = np.where(time > ref[21], 1.8, 0.0)
+    assert loopbench.flag_figures(time, early_then_late, ref, ref[0], 1.8)[0] == 21
+    assert loopbench.flag_figures(time, late_only, ref, ref[0], 1.8)[0] == 21
+    late_then_early = np.where(((time > ref[8]) & (time < ref[10])) | (time > ref[13]), 1.8, 0.0)
+    assert loopbench.flag_figures(time, late_then_early, ref, ref[0], 1.8)[0] == 13
+
+
+def test_loop_figures_lock_from_the_planned_start(tmp_path, capsys):
+    errors = decaying(40.5e-12)
+    first_ref = loopbench.edge_time(loopbench.RELEASE_EDGE) + 0.1e-9 + T
+    waves = lock_waves(errors, [flag_at(19, first_ref)])
+    assert loopbench.loop_figures(waves, 1.8, 40.5e-12, tmp_path) == 1
+    out = capsys.readouterr().out
+    assert "flag_cycles_after_first_comparison = 19" in out
+    assert "flag_margin_cycles = 5" in out
+    assert "compared_cycles = 34" in out
+    assert "start_error_steps = 4.5" in out
+    assert "power_mw = 41.4" in out
+    assert (tmp_path / "phase_errors.txt").exists()
+
+
+def test_loop_figures_judge_the_hold_the_direction_and_the_error(tmp_path):
+    errors = decaying(40.5e-12)
+    first_ref = loopbench.edge_time(loopbench.RELEASE_EDGE) + 0.1e-9 + T
+    # the flag rises inside the 10 cycles that are read
+    assert loopbench.loop_figures(lock_waves(errors, [flag_at(27, first_ref)]), 1.8, 40.5e-12, tmp_path) == 0
+    assert loopbench.loop_figures(lock_waves(errors, [flag_at(19, first_ref)], clockwise=False), 1.8, 40.5e-12,
+                                  tmp_path) == 0
+    # a settled error of 25 ps is not locked, whatever the flag says
+    stuck = np.concatenate([errors[:3], np.full(31, 25e-12)])
+    assert loopbench.loop_figures(lock_waves(stuck, [flag_at(19, first_ref)]), 1.8, 40.5e-12, tmp_path) == 0
+
+
+def test_loop_figures_refuse_a_start_off_plan(tmp_path):
+    first_ref = loopbench.edge_time(loopbench.RELEASE_EDGE) + 0.1e-9 + T
+    # 3 steps is inside the reach of the lock threshold's neighbourhood, 6 beyond the plan
+    for first in (27e-12, 54e-12):
+        with pytest.raises(BenchError, match="steps off"):
+            loopbench.loop_figures(lock_waves(decaying(first), [flag_at(19, first_ref)]), 1.8, 40.5e-12, tmp_path)
+    # the right size on the wrong side
+    with pytest.raises(BenchError, match="steps off"):
+        loopbench.loop_figures(lock_waves(decaying(-40.5e-12), [flag_at(19, first_ref)]), 1.8, 40.5e-12, tmp_path)
+    garbled = lock_waves(decaying(40.5e-12), [flag_at(19, first_ref)])
+    garbled["v(div_rst_n)"] = np.zeros_like(garbled["time"])
+    with pytest.raises(BenchError, match="released 0 times"):
+        loopbench.loop_figures(garbled, 1.8, 40.5e-12, tmp_path)
+
+
+def test_quick_start_run_reaches_past_the_last_shifted_edge():
+    # the run's end follows the shift in force at the last edge, early or late
+    text = loopbench.quick_reference_pwl(1.8, 43, {10: -20e-12, 11: 60e-12})
+    rises = [float(word) for word in text.split()[0::2]]
+    assert max(rises) < loopbench.edge_time(43) + T
+    assert loopbench.LOOP_CYCLES >= loopbench.FLAG_SEEN + loopbench.HOLD_CYCLES + 5
+    assert loopbench.step_sign(280) == 1 and loopbench.step_sign(240) == -1
