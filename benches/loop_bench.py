@@ -507,14 +507,14 @@ def whole_loop(run, coarse, fine, norm, shifts, last_edge, tail=RUN_TAIL):
 
 # LOCK ON TRANSISTORS
 # The loop starts LOOP_START_STEPS off, beyond the lock threshold of 2 steps and the 20 ps mean, and on the
-# side that moves the fine code away from the carry at 256. With the two-cycle latency the error comes
-# within the threshold about 8 cycles after the first comparison, the flag rises lock_count and three edges
-# later, and `locked` reads the flag over the last HOLD_CYCLES edges. The run keeps FLAG_MARGIN cycles
-# beyond the latest flag seen in runs of this bench, so a host whose arithmetic moves the trajectory by a
-# few cycles still reads a held flag.
+# side that moves the fine code away from the carry at 256. With the two-cycle latency the error came within
+# the threshold 10 cycles after the first comparison at tt, the flag rose lock_count and three edges later,
+# and `locked` reads the flag over the last HOLD_CYCLES edges. The run keeps FLAG_MARGIN cycles beyond the
+# latest flag seen in runs of this bench, so a host whose arithmetic moves the trajectory by a few cycles
+# still reads a held flag.
 LOOP_START_STEPS = 4.5
 LOOP_START_RANGE = (4.0, 5.0)
-FLAG_SEEN = 19                   # latest flag seen, compared cycles after the first comparison
+FLAG_SEEN = 21                   # compared cycles after the first comparison, signoff sim at tt of 1b2a4eb
 FLAG_MARGIN = 5
 LOOP_CYCLES = FLAG_SEEN + HOLD_CYCLES + FLAG_MARGIN
 LOOP_TAIL = 3e-9                 # the last edge, its divided edge and the flag a quarter period after it
