@@ -201,61 +201,63 @@ The startup bench swept over temperature at ss and 1.71 V (`signoff sim signoff/
 ## Closed loop on transistors
 
 The loop bench runs the whole analog deck as transistors at tt (`benches/loop_bench.py`, decks `loop_pre.sp`
-and `loop.sp`, 1,383 MOSFETs) with the logic in Icarus through d_cosim. Both decks run with KLU and one step
-limit of 7.9937 ps, at which the trapezoidal rule runs the ring about 1.3 MHz slower than at 5 ps, so the pre-run
-and the loop share it. A limit of exactly 8 ps stalled ring runs one step short of a breakpoint.
+and `loop.sp`) with the logic in Icarus through d_cosim. The fine code, `tdc_clear` and the two dither bits
+leave the logic through a kit buf_2 each, the cell that the flow places on those pins, with 20 fF of wire, as
+they change every cycle. The static pins keep their XSPICE bridges. Every run of the bench (the ring run, the
+pre-run and the loop) uses KLU, one step limit of 7.9937 ps and ngspice's default truncation tolerance
+(trtol = 7). ngspice lowers trtol to 1 for a whole deck that holds any XSPICE device, and the loop decks set it
+back with `set xtrtol=7`. With the same deck and stimulus the ten-cycle run of the cycles bench took 16,189 time
+points at 7 against 29,931 at 1, the TDC's codes followed the tdc bench's transfer to within one code either way,
+and the ring ran 2.1 MHz slower at 7, so the ring run that sets the presets shares the setting.
 
-Reset is released before the first reference edge, the ring switches on at 25 ns, and the bench writes the
-coarse preset, the control word (enable, manual, clockwise, the TDC dither on; off in the pre-run), `dir_wait`, `lock_count` (8), the
-fine and integrator presets and `norm`, one a cycle. The manual start runs the ring in its preset band from the
-control write on. The sequencer judges the last four `dir_sense` samples of its wait; behind the two-flop
-synchroniser the first of them comes W − 4 cycles after switch-on, and the divider is released W + 2 cycles
-after switch-on.
+The bench starts the ring at once, as the cycles bench does. A 30 ns ring-alone run at the corner's first coarse
+code gives the frequency and the fine gain, and moves the code or the fine side until the preset for 2.4 GHz lies
+inside the fine range on the side of 256 that the run measured. The harness then gives the logic its first
+nine edges itself (`QUICK_START`). The ring switches on at 2.8 ns, the bench writes the coarse preset, the
+control word (enable, manual, clockwise, the TDC dither on), `dir_wait` = 5, `lock_count` = 8, the fine and
+integrator presets and `norm`, and the divider is released on the deck's first reference edge at 16 ns. A
+27.5 ns pre-run of the ring, divider and reference buffer gives the first divided edge's error, and the loop's
+reference is placed so that the first compared edge lies 4.5 planned TDC steps (40.5 ps) off, on the side that
+moves the fine code away from 256. The loop is refused when the ring does not run clockwise, the arbiter
+settles too late, a DCO edge lies within 20 ps of the release, the preset is more than 0.2 MHz off, or the start
+lies outside 4 to 5 steps.
 
-The pre-run (145 ns) runs the ring, divider and reference buffer under the logic, with the TDC and PFD clock pins
-as loads and the filter held. It gives the settled ring frequency, the fine gain from one step of the fine code
-after the first compared edge, the arbiter settling time and the start error. It runs with a wait of 5 when the
-arbiter settles 2.5 ns or more before the first judged sample of that wait, and again with a wait of 6 when it
-does not. The pre-run's fine code lies on the same side of 256 as the loop's preset. The fine preset is
-corrected once, and the loop is refused when the preset is more than 0.2 MHz off, when the arbiter settles too
-late for a wait of 6, or when a DCO edge lies too close to the release. The loop is also refused when it releases
-the divider on another cycle or starts outside 5 to 8 TDC steps.
+The run ends 36 compared cycles after the first comparison: the latest flag seen in runs of this bench (21
+cycles after the first comparison at tt), the 10 cycles of the hold, and 5 cycles of margin for a host whose
+arithmetic moves the trajectory (another host's run of the earlier bench raised the flag 4 cycles later than
+ours). The bench prints the flag's cycle and that margin. `locked` is 1 when the flag holds over the last 10
+cycles, the wave runs clockwise and the mean |t(div) − t(ref)| at the TDC inputs over those cycles is under 20 ps.
 
-The loop then runs from reset on the same timeline, with a reference step that puts the first compared edge
-6 TDC steps late, and ends 34 cycles after the first comparison: 12 cycles of pull-in to within 2 steps (11 and
-one of margin), the lock count of 8, three edges from an error to the flag, the 10 cycles of the hold and the
-edge after it. Runs of this bench at tt outside CI (schematic) raised the flag 22 cycles after the first
-comparison with the dither off and 21 with the TDC dither on (`signoff sim` of 2e4f26c). `locked` is 1 when the flag holds over the last 10 cycles, the wave
-runs clockwise and the mean |t(div) − t(ref)| at the TDC inputs over those cycles is under 20 ps.
-
-| figure (loop bench, schematic, tt) | CI run of 9d7c776 |
+| figure (loop bench, schematic, tt) | `signoff sim` of 1b2a4eb |
 |---|---|
-| coarse code, pre-run fine code, ring there | 18, 224, 2.39791 GHz |
-| fine gain (pre-run) | 76.07 kHz a code |
-| fine preset | 251 |
-| preset error, pre-run / measured in the loop | −0.037 / −0.027 MHz |
-| arbiter settling after switch-on, wait | 3.18 ns, 5 cycles |
-| release margin (nearest DCO edge to the release) | 95.2 ps |
-| start error | 6.02 steps of 9 ps, release on the pre-run's cycle |
+| coarse code, fine side, ring there | 18, 256, 2.39819 GHz |
+| fine gain (ring run) | 76.81 kHz a code |
+| fine preset, preset error (ring run, pre-run) | 280, +0.036 / +0.020 MHz |
+| arbiter settling after switch-on | 3.18 ns |
+| release margin (nearest DCO edge to the release) | 66.6 ps |
+| start error | 40.4 ps, 4.49 steps of 9 ps, 4.34 of the fitted 9.31 ps |
 | flag | rose 21 cycles after the first comparison, held over the last 10 |
-| mean \|t(div) − t(ref)\|, last 10 cycles | 3.90 ps |
-| power | 41.49 mW |
-| model on the same start: step error, fitted TDC step and zero | 6.02 %, 11.14 ps, −2.30 ps |
+| mean \|t(div) − t(ref)\|, last 10 cycles | 1.55 ps |
+| power | 41.48 mW |
+| model on the same start: step error, fitted TDC step and zero | 4.76 %, 9.31 ps, +4.64 ps |
 | filter replayed over the run's codes against its fine lines | 0 mismatches |
-| ring against the pre-run's line below and above fine 256 | −0.005 and +0.003 MHz |
-| simulated time, CPU time | 585 ns (145 of pre-run, 440 of loop), 2,425 s |
+| ring against the ring run's line above fine 256 | −0.040 MHz |
+| simulated time, CPU time | 414 ns (30 of ring run, 27.5 of pre-run, 357 of loop), 1,190 s with ten runs on eight cores |
+
+That run ended 33 compared cycles after the first comparison; the window is now 36.
 
 ![Loop run at tt](doc/lock_transient.png)
 
-The error falls from the 6-step start and is still moving at the end, as the integrator takes up the proportional path with its time constant of about α/ρ ≈ 190 cycles. The run is
-judged on the flag and the mean over the last 10 cycles, not on a settled value.
+The error falls from the 4.5-step start through zero about 25 cycles after the first comparison and is still
+moving at the end, as the integrator takes up the proportional path with its time constant of about α/ρ ≈ 190
+cycles. The run is judged on the flag and the mean over the last 10 cycles, not on a settled value.
 
 After the loop the bench runs the cycle model on the same start (R20): the preset frequency from the run's own
-window, the pre-run's fine gain, the first compared error, the dither sequence that the logic's LFSR gives from
+window, the ring run's fine gain, the first compared error, the dither sequence that the logic's LFSR gives from
 its own release, and the TDC's step and zero fitted to the run's own codes, which the harness's code lines carry
 as the logic decodes them. `step_error_pct` is the RMS of the model's phase errors less the run's over the RMS of
 the run's. The bench also replays the logic's filter over the run's codes against the fine lines it saved, and
-measures the ring against the pre-run's line on both sides of fine 256, so that a code paired with the wrong
+measures the ring against the ring run's line on both sides of fine 256, so that a code paired with the wrong
 comparison or a ring off its line shows.
 
 `scripts/plot_lock.py` draws the plot from a run folder of the loop bench, here the run above, and
