@@ -8,7 +8,10 @@ review of the plan revised after it. R22 to R34 come from a review of the calibr
 refused for its run time, with timed decks and scratch runs of the ring and the TDC at tt, ss and ff. R35 to R38
 come from a review of the landed ring and logic at the crossings of the specification's ranges, a second draw of
 mismatch seeds, a ring run with the fine code toggled across its carries, and the logic around the cycle model
-with each corner's measured plant. The table
+with each corner's measured plant. R39 to R53 come from a review of the landed TDC, model and benches that read
+the netlists as a tape-out review would, reran the logic around the cycle model with other plants, and ran CI on
+a slower host; the findings on the drawn core, normalisation and noise (R41 to R44, R49 to R51) are listed with
+that work. The table
 keeps each finding with its fix and the test or run that covers it. Where that test or run does not exist yet,
 the entry says so and the item stands in ``signoff/pending``.
 
@@ -374,3 +377,44 @@ the entry says so and the item stands in ``signoff/pending``.
      - medium
      - The locked limits open with the closed-loop rows, and the loop bench comes first in the configuration.
      - README's CI time table.
+   * - R45
+     - The loop, cycles and settle decks drove the analog control pins from XSPICE bridges with 50 ps edges,
+       so the fine bank's carry kick and the TDC's clear were judged on ideal edges in the loop.
+     - medium
+     - The pins that switch during a run (fine code, ``tdc_clear``, both dither bits) leave the logic through
+       a kit buf_2 each, with 20 fF of wire, in the loop, pre-run, cycles and settle decks. The static pins
+       keep their bridges.
+     - Loop bench at tt (locked, analog_power, model_agreement_typical) and the cycles and settle benches at
+       tt, ss and ff with the drivers, in the CI run named in the README.
+   * - R47
+     - A clean-clone CI run on a host 2.1 to 3.2 times slower than the developers' CI table hit five
+       time-outs and failed after 84 minutes.
+     - high
+     - The loop starts from the quick start with a ring run instead of a 145 ns pre-run, and every whole deck
+       runs at ngspice's default truncation tolerance (``set xtrtol=7``), which XSPICE devices otherwise lower
+       to 1. This halves the time points of the whole deck. Every bench's time-out is at least 2.5 times its
+       CPU in the CI table.
+     - README's CI time table, with each bench's simulated ns and CPU s and the host's ratio to it.
+   * - R48
+     - The run-time targets did not add up, and a loop of 1,600 CPU s would have left a start of 2 to 3
+       steps, which meets the lock threshold and the 20 ps mean with the loop doing nothing.
+     - high
+     - The loop at most 1,800 CPU s with a start of 4.5 planned steps (4 to 5 accepted), the spec stage at
+       most 13,000 CPU s before the drawn core, and CI within 40 minutes on the host of the CI table.
+     - Loop bench figures start_error_steps and cpu_s; README's CI time table.
+   * - R52
+     - The TDC's output inverters and kit cells on the control pins add about a fifth to the loop deck, and
+       the flow's rows sat at the end of the row order.
+     - medium
+     - Kit cells on the switching pins only. The deck-size test counts the loop deck with its output cells,
+       and its limit moved with the measured CPU of the new deck. The lock puts the logic and flow rows after
+       the closed-loop rows.
+     - ``tests/test_deck_size.py`` and the loop bench's CPU in the CI time table.
+   * - R53
+     - The loop read locked 0 on another host: the flag rose 25 cycles after the first comparison and held
+       9 of the 10 cycles read, as the window kept one cycle after the flag.
+     - high
+     - The loop starts 4.5 steps off with the ring running and ends 36 compared cycles after the first
+       comparison, 5 cycles beyond the latest flag seen (21 at tt) and the 10-cycle hold. The bench prints
+       the flag's cycle and its margin.
+     - Loop bench figures flag_cycles_after_first_comparison and flag_margin_cycles at tt in CI.
