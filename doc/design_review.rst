@@ -10,8 +10,8 @@ come from a review of the landed ring and logic at the crossings of the specific
 mismatch seeds, a ring run with the fine code toggled across its carries, and the logic around the cycle model
 with each corner's measured plant. R39 to R53 come from a review of the landed TDC, model and benches that read
 the netlists as a tape-out review would, reran the logic around the cycle model with other plants, and ran CI on
-a slower host; the findings on the drawn core, normalisation and noise (R41 to R44, R49 to R51) are listed with
-that work. The table
+a slower host. Its findings on the drawn core, the normalisation and the noise (R41 to R44, R49 to R51) concern
+work not built yet and are not in this table yet. The table
 keeps each finding with its fix and the test or run that covers it. Where that test or run does not exist yet,
 the entry says so and the item stands in ``signoff/pending``.
 
