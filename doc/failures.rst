@@ -556,6 +556,24 @@ Loop bench code lines two codes above the logic
    (``signoff sim`` of aa8d1ec, schematic). Where the stray ones come from inside the loop is not known: two
    TDC-alone runs with the same netlist gave clean words, and the loop run does not save the q lines.
 
+Whole-loop run time on a slower host
+   A clean-clone CI run on a host 2.1 to 3.2 times slower than ours hit five time-outs: the loop bench alone
+   took 4,534 CPU s there, 2,425 here, because its 145 ns pre-run and 440 ns loop ran the whole deck with
+   ngspice's truncation tolerance lowered to 1, which ngspice does for any deck with XSPICE devices. At that
+   tolerance the TDC's edges hold the step to a fraction of a picosecond for several nanoseconds a cycle. The
+   loop now starts from the quick start with a 30 ns ring-alone run in place of the pre-run, and the whole
+   decks set the tolerance back to the default with ``set xtrtol=7``. The same ten-cycle deck and stimulus
+   took 16,189 time points at 7 against 29,931 at 1, with TDC codes inside one code of the tdc bench's
+   transfer in both, and the cycles bench at tt took 556 CPU s against 992 with the other benches running
+   beside it (scratch runs of 34c18b1). The ring runs 2.1 MHz slower at 7 than at 1 at tt, so the ring runs
+   that set the presets use the default as well.
+
+Loop flag later than the start predicted
+   From a start of 4.5 steps the behavioural loop raises the flag 19 cycles after the first comparison, and
+   the window was first set from it. The transistor loop at tt raised it at 21 (``signoff sim`` of 1b2a4eb),
+   which left a margin of one cycle. The window now runs 36 compared cycles, 5 beyond the flag seen and the
+   10-cycle hold.
+
 Model bench edge jitter from the output noise at threshold
    The first model bench gave 1.08, 1.25 and 1.37 ps of jitter a reference, TDC and divider edge at tt, from
    each stage's output noise at its threshold bias, integrated to 100 GHz and divided by the output slope.
