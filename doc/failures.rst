@@ -569,9 +569,9 @@ Whole-loop run time on a slower host
    that set the presets use the default as well.
 
 Loop flag later than the start predicted
-   From a start of 4.5 steps the behavioural loop raises the flag 19 cycles after the first comparison, and
-   the window was first set from it. The transistor loop at tt raised it at 21 (``signoff sim`` of 1b2a4eb),
-   which left a margin of one cycle. The window now runs 36 compared cycles, 5 beyond the flag seen and the
+   The window was first set for a flag 19 cycles after the first comparison, estimated from the behavioural
+   loop's error trajectory from 6 steps (``make loop-beh``, flag at 21) read from 4.5 steps. The transistor
+   loop at tt raised it at 21 (``signoff sim`` of 1b2a4eb), which left a margin of one cycle. The window now runs 36 compared cycles, 5 beyond the flag seen and the
    10-cycle hold.
 
 Model bench edge jitter from the output noise at threshold

@@ -49,11 +49,25 @@ def test_count_refuses_bad_netlists():
         netlist.count_mosfets("b", netlist.parse(".subckt a x\n.ends\n"))
 
 
+def deck_as_subckt(path, name):
+    """A bench deck's top level as a subcircuit, so that its instances count like any other."""
+    return f".subckt {name}\n{Path(path).read_text()}\n.ends\n"
+
+
 def loop_deck_count():
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     paths = sorted((ROOT / "circuits").glob("*.spice")) + [kit]
-    cells = netlist.parse(netlist.read_files(paths))
-    return netlist.count_mosfets("aborot_analog", cells)
+    text = netlist.read_files(paths) + deck_as_subckt(ROOT / "benches" / "loop.sp", "loop_deck")
+    return netlist.count_mosfets("loop_deck", netlist.parse(text))
+
+
+def test_deck_as_subckt_counts_the_top_level_cells(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include x.spice\nVsupply vdd 0 1.8\nXa a b vdd 0 inv\nXb b a vdd 0 inv\n"
+                    "adrive [ d ] [ a ] drive\n.end\n")
+    text = ".subckt inv a y vdd vss\nXMN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+    text += "XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15\n.ends\n"
+    assert netlist.count_mosfets("top", netlist.parse(text + deck_as_subckt(deck, "top"))) == 4
 
 
 def test_loop_deck_under_limit():
