@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = "ring.sp"
 INCLUDE = "ring_run.inc"
 CONTROL_EDGE = 100e-12         # edge of the logic's output cells
+TRTOL_MAX = 100
 
 
 class RunError(RuntimeError):
@@ -125,11 +126,11 @@ def code_sources(prefix, changes, bits, vdd):
 
 def control_block(stop, max_step, vectors, waves, method="trap", trtol=None, first_step=1e-12):
     """Transient of `stop` s at steps of at most `max_step`, KLU, one thread; writes the vectors to `waves`.
-    `trtol` tightens ngspice's truncation-error control (default 7)."""
+    `trtol` sets ngspice's truncation-error tolerance (default 7); a smaller value tightens it."""
     if method not in ("trap", "gear"):
         raise RunError(f"unknown integration method {method}")
-    if trtol is not None and not 0 < trtol <= 7:
-        raise RunError(f"trtol {trtol} outside 0 to 7")
+    if trtol is not None and not 0 < trtol <= TRTOL_MAX:
+        raise RunError(f"trtol {trtol} outside 0 to {TRTOL_MAX:g}")
     return [
         f".option method={method}" + (f" trtol={trtol:g}" if trtol is not None else ""),
         ".options klu",

@@ -51,7 +51,7 @@ DCO_VECTORS = ["v(xring.a0)", "v(xring.b0)", "v(p000)", "v(p090)"]
 SETTLED_SHARE = 0.02
 
 
-def dco_include(vdd, waves, trtol=None):
+def dco_include(vdd, waves, max_step=dco_bench.MAX_STEP, trtol=None):
     edge = dco_bench.SOURCE_EDGE
     lines = [f"Ven en_source 0 {ringrun.pwl([(0.0, 0.0), (DCO_ON, vdd)], edge)}",
              "Vdir dir_source 0 0",
@@ -60,7 +60,7 @@ def dco_include(vdd, waves, trtol=None):
                                     dco_bench.COARSE_BITS, vdd)
     lines += dco_bench.code_sources("f_source", [(0.0, DCO_FINE), (DCO_FINE_CHANGE, DCO_FINE_UP)],
                                     dco_bench.FINE_BITS, vdd)
-    lines += ringrun.control_block(DCO_STOP, dco_bench.MAX_STEP, DCO_VECTORS, waves, trtol=trtol)
+    lines += ringrun.control_block(DCO_STOP, max_step, DCO_VECTORS, waves, trtol=trtol)
     return "\n".join(lines)
 
 
@@ -142,7 +142,7 @@ def isf_stop(plan, spacing=KICK_SPACING):
     return plan[-1].time + spacing
 
 
-def isf_include(vdd, plan, waves, trtol=None):
+def isf_include(vdd, plan, waves, max_step=dco_bench.MAX_STEP, trtol=None):
     edge = dco_bench.SOURCE_EDGE
     lines = [f"Ven en_source 0 {ringrun.pwl([(0.0, 0.0), (DCO_ON, vdd)], edge)}",
              "Vdir dir_source 0 0",
@@ -150,7 +150,7 @@ def isf_include(vdd, plan, waves, trtol=None):
              f"Ikick 0 xring.a0 {kick_pwl(plan)}"]
     lines += dco_bench.code_sources("c_source", [(0.0, DCO_BAND)], dco_bench.COARSE_BITS, vdd)
     lines += dco_bench.code_sources("f_source", [(0.0, DCO_FINE)], dco_bench.FINE_BITS, vdd)
-    lines += ringrun.control_block(isf_stop(plan), dco_bench.MAX_STEP, ISF_VECTORS, waves, trtol=trtol)
+    lines += ringrun.control_block(isf_stop(plan), max_step, ISF_VECTORS, waves, trtol=trtol)
     return "\n".join(lines)
 
 
@@ -692,8 +692,8 @@ class Deck:
                            + (f"; missing {missing}" if missing else ""))
 
 
-def measure_dco(ring, trtol):
-    waves = ring.run("dco", dco_include(ring.vdd, "dco_waves.txt", trtol), DCO_STOP)
+def measure_dco(ring, step):
+    waves = ring.run("dco", dco_include(ring.vdd, "dco_waves.txt", *step), DCO_STOP)
     data = measure.read_wrdata(waves, DCO_VECTORS)
     return dco_figures(dco_bench.edges_from(data, ring.vdd))
 
@@ -710,10 +710,10 @@ class IsfResult:
     first: float
 
 
-def measure_isf(ring, period, trtol):
+def measure_isf(ring, period, step):
     plan = kick_plan(period)
     stop = isf_stop(plan)
-    waves = ring.run("isf", isf_include(ring.vdd, plan, "isf_waves.txt", trtol), stop)
+    waves = ring.run("isf", isf_include(ring.vdd, plan, "isf_waves.txt", *step), stop)
     data = measure.read_wrdata(waves, ISF_VECTORS)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise ModelBenchError(f"the ISF waves end at {data['time'][-1] * 1e9:.2f} ns, before the last kick settles")
@@ -876,14 +876,14 @@ def main(argv=None):
     args = parse(argv if argv is not None else sys.argv[1:])
     ring = ringrun.open_run(args.folder)
     process = os.environ.get("SIGNOFF_PROCESS", "tt")
-    trtol = dco_bench.truncation(process)
+    step = dco_bench.ring_step(process)
     header, netlist = ring.folder / "header.spice", ring.folder / "cells.spice"
 
     # DCO
-    f_centre, fine_step, coarse_step = measure_dco(ring, trtol)
+    f_centre, fine_step, coarse_step = measure_dco(ring, step)
 
     # ISF AND RING NOISE
-    isf = measure_isf(ring, 1 / f_centre, trtol)
+    isf = measure_isf(ring, 1 / f_centre, step)
     deck = Deck(ring.folder)
     noise_phases, (s_a, s_b, s_ab) = measure_ring_noise(deck, isf, 1 / isf.period)
     constant = white_fm_constant(isf.phases, isf.values, noise_phases, s_a, s_b, s_ab, 1 / isf.period)

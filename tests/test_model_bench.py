@@ -49,6 +49,19 @@ def test_dco_figures_refuse_an_unsettled_window():
         mb.dco_figures(stepped_edges(changes))
 
 
+def test_ring_runs_take_the_dco_bench_step_of_the_corner():
+    plan = mb.kick_plan(1 / 2.4e9)
+    for process, limit, option in (("ff", "5.000e-12", ".option method=trap trtol=50"),
+                                   ("tt", "8.000e-12", ".option method=trap"),
+                                   ("ss", "8.000e-12", ".option method=trap")):
+        step = dco_bench.ring_step(process)
+        dco = mb.dco_include(1.8, "waves.txt", *step).splitlines()
+        isf = mb.isf_include(1.8, plan, "waves.txt", *step).splitlines()
+        assert option in dco and option in isf
+        assert f"tran 1p {mb.DCO_STOP:.6e} 0 {limit}" in dco
+        assert f"tran 1p {mb.isf_stop(plan):.6e} 0 {limit}" in isf
+
+
 # ISF
 
 def kicked_edges(period, shifts, times, start=10e-9, stop=None, pattern=(0.0, 3e-15, -2e-15, -1e-15)):
