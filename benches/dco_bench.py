@@ -24,25 +24,20 @@ TABLE = "tuning_table.txt"
 # One step limit for every ring bench; see the loop bench for its effect on the frequency.
 MAX_STEP = 8e-12
 
-# After a breakpoint ngspice steps a tenth of the limit and doubles it up to the limit (0.8, 1.6, 3.2 and
-# 6.4 ps, then 8 ps), so a 100 ps source edge ends exactly on its time grid. A time point that lands a
-# rounding error short of a breakpoint stops the run with "timestep too small" (it did at a coarse change
-# 11.9 ns after the end of the release edge). Edges of 102 ps, and breakpoints a whole number of 4 ps apart,
-# keep every breakpoint 2 ps off the 8 ps grid, and 0.5 ps off the 5 ps grid of ff.
+# After a breakpoint ngspice steps 0.8, 1.6, 3.2 and 6.4 ps and then 8 ps, so a 100 ps source edge ends
+# exactly on its time grid. A time point that lands a rounding error short of a breakpoint stops the run
+# with "timestep too small" (it did at a coarse change 11.9 ns after the end of the release edge). Edges of
+# 102 ps, and breakpoints a whole number of 4 ps apart, keep every breakpoint 2 ps off the grid.
 SOURCE_EDGE = 102e-12
 
-# FAST CORNER STEP
-# At ff the low-Vt pairs give the taps edges of about 80 V/ns. With the default truncation control
-# ngspice's step then wanders between 6.7 and 8 ps, while at tt and ss it holds at MAX_STEP between
-# breakpoints, and the wandering grid moved groups of four periods by up to 118 kHz in windows that had
-# settled. At ff the step is held at FAST_STEP instead. The truncation tolerance is loosened there so that
-# the control never shortens the step (the step it allows grows as the cube root of trtol). The error of a
-# fixed grid beats with the period and drifts slowly where an eighth of the period lies near a whole number
-# of steps: it moved groups of four periods by up to 370 kHz at 8 ps and 325 kHz at 6 ps (coarse 30 and 31,
-# fine 511), and by 32 kHz at 5 ps at the worst such code of ff (coarse 23, fine 511). trtol = 1 at 8 ps
-# also removed the error, at a step of about 3 ps and 3.3 times the CPU of tt.
-FAST_STEP = 5e-12
-RING_STEPS = {"ff": (FAST_STEP, 50)}
+# At ff the low-Vt pairs give the taps edges of about 80 V/ns, and with the default truncation control
+# ngspice's step wanders between 6.7 and 8 ps on them. The tap's period then moves by about 12 fs rms with
+# the grid, which moved groups of four periods by up to 118 kHz and failed the settling check in windows
+# that had settled. With trtol = 1 the same ring at coarse 16 ran with 0.0 fs and 3.2 MHz faster, for
+# 2.6 times the CPU; at tt it changed nothing but the CPU. A fixed step at ff costs half as much but does not
+# keep the carry figures: at 5 ps (trtol = 50) the carry ratios moved by up to 0.22 and three of the six
+# kicks changed sign, and at 6 and 8 ps windows near the top of the range failed the settling check.
+TRUNCATION = {"ff": 1}
 
 # START AND DRIFT
 # At tt the ring is within 50 kHz of its final frequency 15 ns after switch-on at coarse 15.
@@ -215,9 +210,9 @@ def run_include(vdd, vectors, waves, points, max_step=MAX_STEP, trtol=None):
     return "\n".join(lines)
 
 
-def ring_step(process):
-    """ngspice's step limit and trtol for the corner's process; trtol None for the default."""
-    return RING_STEPS.get(process, (MAX_STEP, None))
+def truncation(process):
+    """ngspice's trtol for the corner's process, None for the default."""
+    return TRUNCATION.get(process)
 
 
 # EDGES
@@ -539,8 +534,8 @@ def main(argv=None):
     carries = carry_schedule()
     points = schedule()
     stop = run_stop(points)
-    max_step, trtol = ring_step(os.environ.get("SIGNOFF_PROCESS"))
-    waves = run.run("dco", run_include(run.vdd, VECTORS, "dco_waves.txt", carries + points, max_step, trtol), stop)
+    waves = run.run("dco", run_include(run.vdd, VECTORS, "dco_waves.txt", carries + points,
+                                      trtol=truncation(os.environ.get("SIGNOFF_PROCESS"))), stop)
     data = measure.read_wrdata(waves, VECTORS)
     if data["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"the waves end at {data['time'][-1] * 1e9:.2f} ns, before the sweep does")

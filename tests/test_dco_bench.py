@@ -357,20 +357,15 @@ def test_repeated_code_is_refused():
 
 
 def test_breakpoints_stay_off_the_time_grid():
-    # after a breakpoint ngspice steps a tenth of the limit and doubles it up to the limit, 1.5 limits in
-    # all, so no breakpoint may lie a whole number of steps after that ramp from the previous one
+    # after a breakpoint ngspice steps 12 ps and then 8 ps at a time, so no breakpoint may lie a whole
+    # number of steps after the previous one, with or without the first 12 ps
     times = dco_bench.breakpoints(dco_bench.carry_schedule() + dco_bench.schedule())
     assert len(times) == 2 * (2 + 1 + 8 + 64)
-    for step, least in ((dco_bench.MAX_STEP, 2e-12), (dco_bench.FAST_STEP, 0.5e-12)):
-        gaps = []
-        for before, after in zip(times, times[1:]):
-            remainder = (after - before - 1.5 * step) % step
-            gaps.append(min(remainder, step - remainder))
-        assert min(gaps) > least - 1e-15
-    # the plain 8 ps grid without the ramp misses them too
+    step = dco_bench.MAX_STEP
     for before, after in zip(times, times[1:]):
-        remainder = (after - before) % dco_bench.MAX_STEP
-        assert min(remainder, dco_bench.MAX_STEP - remainder) > 1.5e-12
+        for offset in (0.0, 12e-12):
+            remainder = (after - before - offset) % step
+            assert min(remainder, step - remainder) > 1.5e-12
 
 
 def test_drift_windows_end_before_the_sweep():
@@ -600,19 +595,13 @@ def test_missing_or_garbled_waves_fail(tmp_path):
         measure.read_wrdata(short, dco_bench.VECTORS)
 
 
-def test_step_held_at_ff_only():
+def test_truncation_control_tightened_at_ff_only():
     points = dco_bench.schedule()
-    assert dco_bench.ring_step("ff") == (5e-12, 50)
-    assert dco_bench.ring_step("tt") == dco_bench.ring_step("ss") == (8e-12, None)
-    assert dco_bench.ring_step(None) == (8e-12, None)
-    stop = dco_bench.run_stop(points)
-    fast = dco_bench.run_include(VDD, dco_bench.VECTORS, "waves.txt", points, *dco_bench.ring_step("ff"))
-    typical = dco_bench.run_include(VDD, dco_bench.VECTORS, "waves.txt", points, *dco_bench.ring_step("tt"))
-    assert ".option method=trap trtol=50" in fast.splitlines()
-    assert f"tran 1p {stop:.6e} 0 5.000e-12" in fast.splitlines()
+    assert dco_bench.truncation("ff") == 1
+    assert dco_bench.truncation("tt") is None and dco_bench.truncation("ss") is None
+    fast = dco_bench.run_include(VDD, dco_bench.VECTORS, "waves.txt", points, trtol=dco_bench.truncation("ff"))
+    typical = dco_bench.run_include(VDD, dco_bench.VECTORS, "waves.txt", points, trtol=None)
+    assert ".option method=trap trtol=1" in fast.splitlines()
     assert ".option method=trap" in typical.splitlines()
-    assert f"tran 1p {stop:.6e} 0 8.000e-12" in typical.splitlines()
     with pytest.raises(ringrun.RunError):
         ringrun.control_block(1e-9, 8e-12, ["v(p000)"], "waves.txt", trtol=0)
-    with pytest.raises(ringrun.RunError):
-        ringrun.control_block(1e-9, 8e-12, ["v(p000)"], "waves.txt", trtol=ringrun.TRTOL_MAX * 2)
