@@ -49,17 +49,30 @@ def test_dco_figures_refuse_an_unsettled_window():
         mb.dco_figures(stepped_edges(changes))
 
 
-def test_ring_runs_take_the_dco_bench_step_of_the_corner():
+def test_ring_runs_hold_a_fixed_step_at_ff_only():
     plan = mb.kick_plan(1 / 2.4e9)
+    assert mb.ring_step("ff") == (5e-12, 50)
+    assert mb.ring_step("tt") == mb.ring_step("ss") == (dco_bench.MAX_STEP, None)
     for process, limit, option in (("ff", "5.000e-12", ".option method=trap trtol=50"),
                                    ("tt", "8.000e-12", ".option method=trap"),
                                    ("ss", "8.000e-12", ".option method=trap")):
-        step = dco_bench.ring_step(process)
+        step = mb.ring_step(process)
         dco = mb.dco_include(1.8, "waves.txt", *step).splitlines()
         isf = mb.isf_include(1.8, plan, "waves.txt", *step).splitlines()
         assert option in dco and option in isf
         assert f"tran 1p {mb.DCO_STOP:.6e} 0 {limit}" in dco
         assert f"tran 1p {mb.isf_stop(plan):.6e} 0 {limit}" in isf
+
+
+def test_dco_run_breakpoints_stay_off_the_fast_grid():
+    # after a breakpoint ngspice steps a tenth of the limit and doubles it up to the limit, 1.5 limits in all
+    edge = dco_bench.SOURCE_EDGE
+    starts = [mb.DCO_ON, mb.DCO_FINE_CHANGE, mb.DCO_BAND_CHANGE]
+    times = sorted(starts + [t + edge for t in starts])
+    step = mb.ring_step("ff")[0]
+    for before, after in zip(times, times[1:]):
+        remainder = (after - before - 1.5 * step) % step
+        assert min(remainder, step - remainder) > 0.4e-12
 
 
 # ISF
