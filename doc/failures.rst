@@ -172,6 +172,25 @@ Tap period error at ff
    or Gear integration moved the frequency or the error. The dco bench now runs with trtol = 1 at ff only
    (scratch ring runs of 60 ns, coarse 16, fine 256).
 
+Fixed step at ff
+   The dco bench at ff took 1,427 CPU s in CI at ``trtol=1``, against 435 at tt and a cap of 10 minutes. At
+   tt and ss ngspice's step holds at the 8 ps limit between breakpoints, so we held it fixed at ff too, with
+   ``trtol=50`` so that the truncation control never shortens it. The error of a fixed grid beats with the
+   period and drifts slowly where an eighth of the period lies near a whole number of steps. At 8 ps the
+   bench failed its settling check at coarse 28, 30 and 31, fine 511 (up to 182 kHz), and at 6 ps at coarse
+   30, fine 511 (166 kHz). At 5 ps every window settled and the bench took 823 CPU s against 1,746 at
+   ``trtol=1`` on the same loaded host (486 at tt beside it). The band frequencies came out 0.25 to 1.9 MHz
+   lower and each band's fine and coarse steps moved by 1.4 % or less (range 2.1824 to 2.6290 GHz against
+   2.1828 to 2.6309, overlap 1.768 against 1.771), but the carry figures did not hold. The carry steps moved
+   from 81.9, 80.3 and 71.1 kHz (127/128, 255/256, 383/384) to 91.1, 72.6 and 87.1 kHz, the ratios from 0.99
+   to 1.14 to 1.01 to 1.27, and three of the six kicks changed sign (largest 0.57 to 0.67 fine steps). A
+   carry's step is one fine step over a 2.5 ns window, so a few tens of femtoseconds of grid error at the
+   window's ends move it by a tenth. Not fixed: the dco bench keeps ``trtol=1`` at ff, and its run time stays
+   over the plan. The model bench measures its steps over 128 codes and a whole band, and its ring runs now
+   hold 5 ps at ff: its CPU fell from 285 to 197 s in two runs side by side, the white-FM constant moved by
+   5 % and the steps, jitter and bandwidth by 0.2 % or less (``signoff sim`` runs of the schematic, and
+   scratch ring runs of 30 ns at coarse 16, 23, 28, 30 and 31 for the grid error).
+
 Sweep windows not settled at ss
    To pay for the carries the dco bench's sweep first settled for 1 to 4 ns by bit with 2.5 ns windows. At ss
    the window at coarse 15, after the step down from 16, still moved by -104 kHz at fine 0 and -130 kHz at

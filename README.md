@@ -105,7 +105,9 @@ width, which moves a model row. The model bench then measures a fine step of 137
 The normalisation brings the tracking gains back, but the acquisition gear runs on the raw gain, about 2.5
 times nominal at ff, where starts from the release of reset no longer lock: lock_time reads the 15 us bound of
 its runs at ff and the row turns red. At tt and ss the starts still lock (7.71 and 7.34 us). These figures come
-from the fault's run in the CI run of 9d7c776, where all four faults turned their rows red in 449 s.
+from the fault's run in the CI run of 9d7c776, where all four faults turned their rows red in 449 s. With the
+model bench's fixed 5 ps step at ff, a `signoff sim` run of the patched tree at ff measured 132.6 kHz, and
+lock_time read the 15 us bound again.
 
 ## Ring
 
@@ -186,6 +188,27 @@ At ff the low-Vt pairs give the taps edges of about 80 V/ns, and with ngspice's 
 the step wanders between 6.7 and 8 ps on them. The tap's period then moved by about 12 fs rms with the grid,
 which failed the dco bench's settling check in windows that had settled. The dco bench therefore runs with
 `trtol=1` at ff (about 2.6 times the CPU), which removes that error. At tt it changed nothing but the CPU.
+A step held at 5 ps at ff (`trtol=50`, so that the truncation control never shortens it) halves the CPU and
+keeps the band figures, but not the carry figures, so the dco bench stays at `trtol=1`. These are `signoff sim`
+runs of the schematic at ff on one loaded host, from the same tree:
+
+| dco bench at ff | `trtol=1`, 8 ps limit | fixed 5 ps step |
+|---|---|---|
+| f_low_ghz to f_high_ghz | 2.1828 to 2.6309 | 2.1824 to 2.6290 |
+| band_overlap | 1.771 | 1.768 |
+| fine step of band 16, coarse step (mean) | 71.83 kHz, 12.945 MHz | 71.67 kHz, 12.902 MHz |
+| drift_fine_steps | 0.000001 | 0.0005 |
+| steps across 127/128, 255/256, 383/384 in band 16 | 81.9, 80.3, 71.1 kHz | 91.1, 72.6, 87.1 kHz |
+| carry_ratio_min to carry_ratio_max | 0.99 to 1.14 | 1.01 to 1.27 |
+| carry_kick_fine_steps (kicks with their sign) | 0.57 (all six negative) | 0.67 (three of six positive) |
+| simulated ns, CPU s | 486, 1,746 | 486, 823 |
+
+The band frequencies move by 0.25 to 1.9 MHz and each band's fine and coarse steps by 1.4 % or less, but a
+carry's step is one fine step, about 75 kHz over a 2.5 ns window, and a few tens of femtoseconds of grid error
+at the window's ends move it by a tenth. At 6 and 8 ps the bench failed its settling check at coarse 28, 30 and 31,
+fine 511. The dco bench at tt took 486 CPU s in a run beside the 5 ps one. The `trtol=1` run's carry and drift
+figures differ slightly from the CI run's in the table above (carry_kick_fine_steps 0.57 against 0.60); the
+tree's circuits and bench are the same.
 
 The startup bench swept over temperature at ss and 1.71 V (`signoff sim signoff/aborot.toml startup --corner ss
 --at temp=-40,0,27,60,100`, schematic) shows the cold end as the worst:
@@ -488,6 +511,27 @@ that row says nothing about the circuit. `make phase-noise` runs the bench at ss
 plot below with `scripts/plot_phase_noise.py`.
 
 ![Phase noise by source at ss](doc/phase_noise.png)
+
+At ff both ring runs now hold the step at 5 ps (`trtol=50`, so that the truncation control never shortens it)
+in place of `trtol=1`, which the dco bench keeps for its carry figures. tt and ss keep the 8 ps limit at the
+default tolerance, and their decks are unchanged. The ff column above comes from the CI run at `trtol=1`. Two
+`signoff sim` runs of the schematic at ff, side by side on one loaded host, compare the two:
+
+| model bench at ff | `trtol=1`, 8 ps limit | fixed 5 ps step |
+|---|---|---|
+| mid-code frequency, fine step, coarse step | 2.3826 GHz, 71.87 kHz, 13.319 MHz | 2.3816 GHz, 71.96 kHz, 13.315 MHz |
+| TDC step, zero, dither step over a quarter step | 6.27 ps, +1.11 ps, 1.14 | 6.27 ps, +1.11 ps, 1.14 |
+| DCO phase noise at 1 MHz (white FM, from the ISF) | −125.26 dBc/Hz | −125.05 dBc/Hz |
+| jitter, 10 kHz to 50 MHz, of which DCO | 0.359 ps, 0.062 ps | 0.359 ps, 0.063 ps |
+| bandwidth, peaking | 1.949 MHz, 0.42 dB | 1.953 MHz, 0.42 dB |
+| lock time, worst of 80 starts | 7.46 us | 7.07 us |
+| simulated ns, CPU s | 190, 285 | 190, 197 |
+
+Only the ring runs change. The fine and coarse steps come from 128 codes and a whole band, so the fixed grid's
+error of a few femtoseconds at a window's ends stays under 0.2 % of them, and the white-FM constant moves by 5 %.
+Outside signoff at ff, the DCO run took 41 CPU s, the ISF run 74, the ring's `.noise` 19, the edge noise 16, the
+ten TDC comparisons 67 and the model with its 80 lock starts 28 (6 ps step, loaded host); at `trtol=1` the DCO
+and ISF runs took 107 and 194.
 
 ## Logic bench
 
