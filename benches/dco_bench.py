@@ -35,7 +35,7 @@ SOURCE_EDGE = 102e-12
 # the grid, which moved groups of four periods by up to 118 kHz and failed the settling check in windows
 # that had settled. With trtol = 1 the same ring at coarse 16 ran with 0.0 fs and 3.2 MHz faster, for
 # 2.6 times the CPU; at tt it changed nothing but the CPU. A fixed step at ff costs half as much but does not
-# keep the carry figures: at 5 ps (trtol = 50) the carry ratios moved by up to 0.22 and three of the six
+# keep the carry figures: at 5 ps (trtol = 50) the carry ratios moved by up to 0.22 and two of the six
 # kicks changed sign, and at 6 and 8 ps windows near the top of the range failed the settling check.
 TRUNCATION = {"ff": 1}
 

@@ -183,7 +183,7 @@ Fixed step at ff
    lower and each band's fine and coarse steps moved by 1.4 % or less (range 2.1824 to 2.6290 GHz against
    2.1828 to 2.6309, overlap 1.768 against 1.771), but the carry figures did not hold. The carry steps moved
    from 81.9, 80.3 and 71.1 kHz (127/128, 255/256, 383/384) to 91.1, 72.6 and 87.1 kHz, the ratios from 0.99
-   to 1.14 to 1.01 to 1.27, and three of the six kicks changed sign (largest 0.57 to 0.67 fine steps). A
+   to 1.14 to 1.01 to 1.27, and two of the six kicks changed sign (largest 0.57 to 0.67 fine steps). A
    carry's step is one fine step over a 2.5 ns window, so a few tens of femtoseconds of grid error at the
    window's ends move it by a tenth. Not fixed: the dco bench keeps ``trtol=1`` at ff, and its run time stays
    over the plan. The model bench measures its steps over 128 codes and a whole band, and its ring runs now

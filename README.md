@@ -200,7 +200,7 @@ runs of the schematic at ff on one loaded host, from the same tree:
 | drift_fine_steps | 0.000001 | 0.0005 |
 | steps across 127/128, 255/256, 383/384 in band 16 | 81.9, 80.3, 71.1 kHz | 91.1, 72.6, 87.1 kHz |
 | carry_ratio_min to carry_ratio_max | 0.99 to 1.14 | 1.01 to 1.27 |
-| carry_kick_fine_steps (kicks with their sign) | 0.57 (all six negative) | 0.67 (three of six positive) |
+| carry_kick_fine_steps (kicks with their sign) | 0.57 (all six negative) | 0.67 (two of six positive) |
 | simulated ns, CPU s | 486, 1,746 | 486, 823 |
 
 The band frequencies move by 0.25 to 1.9 MHz and each band's fine and coarse steps by 1.4 % or less, but a
