@@ -75,12 +75,26 @@ module loop_harness (
     assign #(OUTPUT_DELAY_PS) dither    = dither_logic;
 
     // TDC CLEAR
+    // tdc_clear leaves through the retiming toggle flop, the xor and the pin's buffer, whose delays are
+    // the kit's Liberty figures that the TDC bench uses. The TDC needs the fall delay: its rising-edge
+    // arbiters six cells after a line reset point finish their reset only after done has fallen, and a
+    // clear that fell with done left them holding a one from then on. A bench that does not give its
+    // corner's delays gets the ff pair, the shortest, which leaves the reset the least time.
+`ifndef CLEAR_RISE_PS
+`define CLEAR_RISE_PS 470.0
+`endif
+`ifndef CLEAR_FALL_PS
+`define CLEAR_FALL_PS 500.0
+`endif
+    localparam real CLEAR_RISE_PS = `CLEAR_RISE_PS;
+    localparam real CLEAR_FALL_PS = `CLEAR_FALL_PS;
+
 `ifdef DIVIDED_EDGES
     // The logic uses no comparison from before the divider release, so the TDC is held in clear until
     // then, which spares the short loop seven conversions.
-    assign tdc_clear = tdc_clear_logic | !div_rst_n;
+    assign #(CLEAR_RISE_PS, CLEAR_FALL_PS) tdc_clear = tdc_clear_logic | !div_rst_n;
 `else
-    assign tdc_clear = tdc_clear_logic;
+    assign #(CLEAR_RISE_PS, CLEAR_FALL_PS) tdc_clear = tdc_clear_logic;
 `endif
 
     // LOGIC CLOCK

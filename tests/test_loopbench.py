@@ -664,3 +664,58 @@ def test_quick_start_run_reaches_past_the_last_shifted_edge():
     assert max(rises) < loopbench.edge_time(43) + T
     assert loopbench.LOOP_CYCLES >= loopbench.FLAG_SEEN + loopbench.HOLD_CYCLES + 5
     assert loopbench.step_sign(280) == 1 and loopbench.step_sign(240) == -1
+
+
+# TDC CLEAR
+
+CLEAR_TOP = """`timescale 1ps/1fs
+module clear_top;
+    logic clk_ref = 1'b0;
+    logic done = 1'b0;
+    logic [4:0] coarse;
+    logic [8:0] fine;
+    logic dco_en, dco_dir, div_rst_n, tdc_clear, locked, lol, div_out;
+    logic [5:0] code;
+    logic [1:0] dither;
+    loop_harness harness (
+        .clk_ref, .done, .p000(1'b0), .div_in(1'b0), .tdc_q_high(12'd0), .tdc_q_low(32'd0),
+        .pfd_up(1'b0), .pfd_dn(1'b0), .pfd_sign(1'b0), .dir_sense(1'b0), .coarse, .fine, .dco_en, .dco_dir,
+        .div_rst_n, .tdc_clear, .locked, .lol, .div_out, .code, .dither
+    );
+    always @(tdc_clear) $display("clear %b %0.1f", tdc_clear, $realtime);
+    initial begin
+        repeat (3) begin
+            #2000 clk_ref = 1'b1;
+            #1000 clk_ref = 1'b0;
+        end
+        #11000 done = 1'b1;
+        #2000 done = 1'b0;
+        #5000 $finish;
+    end
+endmodule
+"""
+
+
+def clear_edges(tmp_path, defines=()):
+    import shutil
+    import subprocess
+
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not installed"
+    (tmp_path / "clear_top.sv").write_text(CLEAR_TOP)
+    (tmp_path / "loop_presets.vh").write_text(loopbench.presets_vh(loopbench.register_writes(18, 251, 254, 5)))
+    sources = [str(loopbench.ROOT / "benches" / "loop_harness.sv"), str(tmp_path / "clear_top.sv")]
+    sources += sorted(str(p) for p in (loopbench.ROOT / "rtl").glob("*.sv"))
+    subprocess.run([iverilog, "-g2012", "-o", "clear.vvp", "-I", ".", "-s", "clear_top"]
+                   + [f"-D{name}" for name in defines] + sources, cwd=tmp_path, check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", "clear.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
+    return [(line.split()[1], float(line.split()[2])) for line in out.splitlines() if line.startswith("clear ")]
+
+
+def test_clear_follows_done_through_the_retiming_path_delays(tmp_path):
+    # reset leaves the logic's synchroniser on the second clk_ref edge, at 5 ns; done rises at 20 ns and
+    # falls at 22 ns
+    default = clear_edges(tmp_path)
+    assert default == [("1", 470.0), ("0", 5500.0), ("1", 20470.0), ("0", 22500.0)]
+    corner = clear_edges(tmp_path, ("CLEAR_RISE_PS=1320.0", "CLEAR_FALL_PS=1350.0"))
+    assert corner == [("1", 1320.0), ("0", 6350.0), ("1", 21320.0), ("0", 23350.0)]
