@@ -336,13 +336,25 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def harness_defines(clear_delays=None):
+    """The harness's defines: the divided edges, and the corner's clear delays (rise, fall) in seconds when
+    given, which otherwise take the harness's ff pair."""
+    defines = ["DIVIDED_EDGES"]
+    if clear_delays is not None:
+        rise, fall = clear_delays
+        if not (0 < rise < 5e-9 and 0 < fall < 5e-9):
+            raise LoopError(f"clear delays {rise!r}, {fall!r} s are not between 0 and 5 ns")
+        defines += [f"CLEAR_RISE_PS={rise * 1e12:.1f}", f"CLEAR_FALL_PS={fall * 1e12:.1f}"]
+    return tuple(defines)
+
+
 def run_loop(folder, vdd, norm, k_fine, start_error, rise, fall, path_guess, cycles=CYCLES, lock_count=None,
-             vectors=LOOP_VECTORS):
+             vectors=LOOP_VECTORS, clear_delays=None):
     """Compile the harness with the DCO model and run the loop deck; returns its waves."""
     folder = Path(folder)
     try:
         loop_bench.compile_harness(folder, presets(norm, k_fine, start_error, path_guess, lock_count),
-                                   ("DIVIDED_EDGES",), ("dco_edges.sv",))
+                                   harness_defines(clear_delays), ("dco_edges.sv",))
     except loop_bench.BenchError as error:
         raise LoopError(str(error)) from error
 

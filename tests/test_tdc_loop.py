@@ -381,3 +381,16 @@ def test_harness_builds_with_the_dco_model_and_its_presets(tmp_path):
     build = subprocess.run(["iverilog", "-g2012", "-DDIVIDED_EDGES", "-I", ".", "-o", "harness.vvp"]
                            + [str(p) for p in sources], cwd=tmp_path, capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
+
+
+def test_harness_defines_carry_the_corners_clear_delays():
+    assert tdc_loop.harness_defines() == ("DIVIDED_EDGES",)
+    assert tdc_loop.harness_defines((0.70e-9, 0.74e-9)) == ("DIVIDED_EDGES", "CLEAR_RISE_PS=700.0",
+                                                            "CLEAR_FALL_PS=740.0")
+    assert tdc_loop.harness_defines((1.45e-9, 1.53e-9))[1:] == ("CLEAR_RISE_PS=1450.0", "CLEAR_FALL_PS=1530.0")
+
+
+@pytest.mark.parametrize("delays", [(700.0, 740.0), (-0.7e-9, 0.74e-9), (0.70e-9, 0.0), (float("nan"), 0.74e-9)])
+def test_harness_defines_refuse_delays_not_in_seconds(delays):
+    with pytest.raises(LoopError):
+        tdc_loop.harness_defines(delays)
