@@ -75,16 +75,17 @@ module loop_harness (
     assign #(OUTPUT_DELAY_PS) dither    = dither_logic;
 
     // TDC CLEAR
-    // tdc_clear leaves through the retiming toggle flop, the xor and the pin's buffer, whose delays are
-    // the kit's Liberty figures that the TDC bench uses. The TDC needs the fall delay: its rising-edge
-    // arbiters six cells after a line reset point finish their reset only after done has fallen, and a
-    // clear that fell with done left them holding a one from then on. A bench that does not give its
-    // corner's delays gets the ff pair, the shortest, which leaves the reset the least time.
+    // tdc_clear leaves the logic through the retiming toggle flop and the xor, whose delays follow done's
+    // edges as the kit's Liberty tables give them (80 ps input slew, 4 fF). The TDC needs the fall delay:
+    // its rising-edge arbiters six cells after a line reset point finish their reset about 150 ps after
+    // done falls at tt, and a clear that fell with done left them holding a one. A bench gives its corner's
+    // pair, and adds the pin's buffer where its deck has none; without one it gets the ff pair, the
+    // shortest, which leaves the reset the least time.
 `ifndef CLEAR_RISE_PS
-`define CLEAR_RISE_PS 470.0
+`define CLEAR_RISE_PS 370.0
 `endif
 `ifndef CLEAR_FALL_PS
-`define CLEAR_FALL_PS 500.0
+`define CLEAR_FALL_PS 390.0
 `endif
     localparam real CLEAR_RISE_PS = `CLEAR_RISE_PS;
     localparam real CLEAR_FALL_PS = `CLEAR_FALL_PS;

@@ -716,6 +716,6 @@ def test_clear_follows_done_through_the_retiming_path_delays(tmp_path):
     # reset leaves the logic's synchroniser on the second clk_ref edge, at 5 ns; done rises at 20 ns and
     # falls at 22 ns
     default = clear_edges(tmp_path)
-    assert default == [("1", 470.0), ("0", 5500.0), ("1", 20470.0), ("0", 22500.0)]
+    assert default == [("1", 370.0), ("0", 5390.0), ("1", 20370.0), ("0", 22390.0)]
     corner = clear_edges(tmp_path, ("CLEAR_RISE_PS=1320.0", "CLEAR_FALL_PS=1350.0"))
     assert corner == [("1", 1320.0), ("0", 6350.0), ("1", 21320.0), ("0", 23350.0)]
