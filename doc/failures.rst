@@ -574,6 +574,36 @@ Loop flag later than the start predicted
    loop at tt raised it at 21 (``signoff sim`` of 1b2a4eb), which left a margin of one cycle. The window now runs 36 compared cycles, 5 beyond the flag seen and the
    10-cycle hold.
 
+Stray ones in the loop's TDC words
+   The harness passed the logic's ``tdc_clear`` to the pin through the cosim's 20 ps and the bridge's 50 ps
+   edge alone, so clear fell 47 ps after ``done`` fell, where the logic's falling-edge toggle flop and xor
+   take 0.39 ns at ff and 0.58 ns at tt. The NAND arbiters six cells after each of the lines' reset points
+   (q6, q14, q22, q30 and q38) are the last rising-edge latches whose START tap returns, and their qn stood
+   at about 1.0 V when the TDC's internal clear released, 127 ps after ``done`` fell. A latch left so held its
+   one through every later decision with STOP first. The loop's first conversion, taken while the divider
+   was held in reset, had no STOP edge and set every bit, so from then on those bits read one wherever the
+   code lay below them. In a copy of the cycles bench's loop deck at tt (``signoff sim`` of 34c18b1,
+   schematic) run for 60 ns with the q lines, clear and the arbiters' qn saved, the words held 25 and 15
+   ones against decodes of 23 and 12, with stray ones at q30 and q38 and then at q14, q22 and q30. The tdc
+   bench's deck alone gave the same ones at q22 and q30 when its first comparison had no STOP edge and
+   clear followed ``done`` by 1 ps, and clean words at the same inputs with its Liberty delays. The earlier
+   TDC-alone runs were clean because every comparison had a STOP edge and clear followed ``done`` by those
+   delays.
+
+   The decode drops an isolated one, but a stuck bit one or two above the code joins the thermometer, so a
+   code of 21 or 22 read one high at the lock point. In the cycles run of 34c18b1 the first compared edge, at
+   −0.16 ps, decoded 23 and the one at −68.6 ps 15. The harness now passes ``tdc_clear`` through the flop's
+   and xor's delays from the kit's Liberty tables (80 ps input slew, 4 fF). A bench can give its corner's
+   pair, and without one the harness takes the ff pair, 0.37 and 0.39 ns, the shortest. The settle benches
+   give their corner's whole path with the pin's buffer, as the tdc bench does, because the short loop's
+   deck has no buffer on the pin. In the same 60 ns copy the qn of every arbiter was at 1.84 V when the
+   internal clear released and the words were clean (22, then 12 three times). The cycles run of 34c18b1
+   with the delays decoded 22 and 14 at those two edges, fitted a TDC step of 9.20 ps and a zero of
+   +4.01 ps against 8.68 and −1.43 ps, and gave a step error of 0.28 % against 0.63 %. Since 1b2a4eb the
+   loop deck drives the clear pin through a kit buf_2, which with the old harness already released the
+   internal clear 318 ps after ``done`` fell and gave clean words at tt in the same copy. The TDC needs
+   about 150 ps at tt after ``done`` falls, the time these qn take to pass 1.5 V.
+
 Model bench edge jitter from the output noise at threshold
    The first model bench gave 1.08, 1.25 and 1.37 ps of jitter a reference, TDC and divider edge at tt, from
    each stage's output noise at its threshold bias, integrated to 100 GHz and divided by the output slope.

@@ -209,6 +209,9 @@ pre-run and the loop) uses KLU, one step limit of 7.9937 ps and ngspice's defaul
 back with `set xtrtol=7`. With the same deck and stimulus the ten-cycle run of the cycles bench took 16,189 time
 points at 7 against 29,931 at 1, the TDC's codes followed the tdc bench's transfer to within one code either way,
 and the ring ran 2.1 MHz slower at 7, so the ring run that sets the presets shares the setting.
+The harness passes `tdc_clear` through the delays of the logic's toggle flop and xor from the kit's Liberty
+tables, 0.37 ns after `done` rises and 0.39 ns after it falls (ff, the shortest, unless a bench gives its
+corner's), ahead of the pin's kit buffer.
 
 The bench starts the ring at once, as the cycles bench does. A 30 ns ring-alone run at the corner's first coarse
 code gives the frequency and the fine gain, and moves the code or the fine side until the preset for 2.4 GHz lies
@@ -326,7 +329,10 @@ The dither stage is a pair of PMOS varactors on the START front end's squared ed
 delay START by about a quarter and a half of a step when their bits are high. The STOP front end carries the
 same varactors held at setting 0. While clear is high, one resting-low node in every eight cells is pulled low,
 at the same places in the offset section and in the first 22 stages, and the arbiters reset through minimum
-devices, so `done` falls about 1 ns after clear rises at every corner.
+devices, so `done` falls about 1 ns after clear rises at every corner. The NAND latches six cells after a reset
+point finish their reset last: in a 60 ns copy of the cycles bench's loop deck at tt (schematic) their qn passed
+1.5 V about 150 ps after `done` fell, so clear must stay high at least that long after `done` falls. By the kit's
+Liberty tables the logic's falling-edge toggle flop and xor hold it 0.39 ns at ff, before the pin's buffer.
 
 The loop settles where the code, with the dither added back, crosses 22, which is the middle of code 22. The
 tdc bench (`benches/tdc_bench.py`, deck `benches/tdc.sp`) drives START through the transistor ref_buffer from a
