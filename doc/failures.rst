@@ -575,34 +575,42 @@ Loop flag later than the start predicted
    10-cycle hold.
 
 Stray ones in the loop's TDC words
-   The harness passed the logic's ``tdc_clear`` to the pin through the cosim's 20 ps and the bridge's 50 ps
-   edge alone, so clear fell 47 ps after ``done`` fell, where the logic's falling-edge toggle flop and xor
-   take 0.39 ns at ff and 0.58 ns at tt. The NAND arbiters six cells after each of the lines' reset points
-   (q6, q14, q22, q30 and q38) are the last rising-edge latches whose START tap returns, and their qn stood
-   at about 1.0 V when the TDC's internal clear released, 127 ps after ``done`` fell. A latch left so held its
-   one through every later decision with STOP first. The loop's first conversion, taken while the divider
-   was held in reset, had no STOP edge and set every bit, so from then on those bits read one wherever the
-   code lay below them. In a copy of the cycles bench's loop deck at tt (``signoff sim`` of 34c18b1,
-   schematic) run for 60 ns with the q lines, clear and the arbiters' qn saved, the words held 25 and 15
-   ones against decodes of 23 and 12, with stray ones at q30 and q38 and then at q14, q22 and q30. The tdc
-   bench's deck alone gave the same ones at q22 and q30 when its first comparison had no STOP edge and
-   clear followed ``done`` by 1 ps, and clean words at the same inputs with its Liberty delays. The earlier
-   TDC-alone runs were clean because every comparison had a STOP edge and clear followed ``done`` by those
-   delays.
+   The harness passed the logic's ``tdc_clear`` to the pin through the cosim's 20 ps and the bridge's 50 ps edge
+   alone, so clear fell 47 ps after ``done`` fell, where the logic's falling-edge toggle flop and xor take 0.39
+   ns at ff and 0.58 ns at tt. The NAND arbiters six cells after each of the lines' reset points (q6, q14, q22,
+   q30 and q38) are the last rising-edge latches whose START tap returns, and their qn stood at about 1.0 V when
+   the TDC's internal clear released, 127 ps after ``done`` fell. A latch left so held its one through every
+   later decision with STOP first. The loop's first conversion, taken while the divider was held in reset, had
+   no STOP edge and set every bit, so from then on those bits read one wherever the code lay below them. In a
+   copy of the cycles bench's loop deck at tt (``signoff sim`` of 34c18b1, schematic) run for 60 ns with the q
+   lines, clear and the arbiters' qn saved, the words held 25 and 15 ones against decodes of 23 and 12, with
+   stray ones at q30 and q38 and then at q14, q22 and q30. In scratch runs at tt the tdc bench's deck alone gave
+   the same ones at q22 and q30 when its first comparison had no STOP edge and clear followed ``done`` by 1 ps,
+   and clean words at the same inputs with its Liberty delays. The earlier TDC-alone runs were clean because
+   every comparison had a STOP edge and clear followed ``done`` by those delays.
 
-   The decode drops an isolated one, but a stuck bit one or two above the code joins the thermometer, so a
-   code of 21 or 22 read one high at the lock point. In the cycles run of 34c18b1 the first compared edge, at
-   −0.16 ps, decoded 23 and the one at −68.6 ps 15. The harness now passes ``tdc_clear`` through the flop's
-   and xor's delays from the kit's Liberty tables (80 ps input slew, 4 fF). A bench can give its corner's
-   pair, and without one the harness takes the ff pair, 0.37 and 0.39 ns, the shortest. The settle benches
-   give their corner's whole path with the pin's buffer, as the tdc bench does, because the short loop's
-   deck has no buffer on the pin. In the same 60 ns copy the qn of every arbiter was at 1.84 V when the
-   internal clear released and the words were clean (22, then 12 three times). The cycles run of 34c18b1
-   with the delays decoded 22 and 14 at those two edges, fitted a TDC step of 9.20 ps and a zero of
-   +4.01 ps against 8.68 and −1.43 ps, and gave a step error of 0.28 % against 0.63 %. Since 1b2a4eb the
-   loop deck drives the clear pin through a kit buf_2, which with the old harness already released the
-   internal clear 318 ps after ``done`` fell and gave clean words at tt in the same copy. The TDC needs
-   about 150 ps at tt after ``done`` falls, the time these qn take to pass 1.5 V.
+   The decode drops an isolated one, but a stuck bit one or two above the code joins the thermometer, so a code
+   of 21 or 22 read one high at the lock point. In the cycles run of 34c18b1 the first compared edge, at −0.16
+   ps, decoded 23 and the one at −68.6 ps 15.
+
+   The harness now passes ``tdc_clear`` through the flop's and xor's delays from the kit's Liberty tables (80 ps
+   input slew, 4 fF). A bench can give its corner's pair, and without one the harness takes the ff pair, 0.37
+   and 0.39 ns, the shortest. The settle benches give their corner's whole path with the pin's buffer, as the
+   tdc bench does, because the short loop's deck has no buffer on the pin. With the delays at 0.47 and 0.50 ns,
+   the ff path with the pin's buffer, the same 60 ns copy had the qn of every arbiter at 1.84 V when the
+   internal clear released and clean words (22, then 12 three times), and the cycles run of 34c18b1 decoded 22
+   and 14 at those two edges, fitted a TDC step of 9.20 ps and a zero of +4.01 ps against 8.68 and −1.43 ps, and
+   gave a step error of 0.28 % against 0.63 %.
+
+   Since 1b2a4eb the loop deck drives the clear pin through a kit buf_2, which with the old harness already
+   released the internal clear 318 ps after ``done`` fell and gave clean words at tt in the same copy. The
+   cycles run of 801e2e7 at tt, with the flop's and xor's delays and the buffer, read the same codes as a run of
+   the bench at 423bdbf without the delays but for one at a code edge (31 against 32 at +88.9 ps), and both gave
+   a step error of 1.13 %.
+
+   The TDC needs clear to outlast ``done`` by the time these qn take to reach 80 % of the supply after ``done``
+   falls: 140 ps at tt and 165 ps at ss and 100 °C in the tdc bench's deck. At ss that deck gave the same stray
+   ones with clear 1 ps after ``done`` and clean words with the harness's ff pair and no pin buffer.
 
 Model bench edge jitter from the output noise at threshold
    The first model bench gave 1.08, 1.25 and 1.37 ps of jitter a reference, TDC and divider edge at tt, from
