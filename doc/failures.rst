@@ -608,6 +608,12 @@ Stray ones in the loop's TDC words
    the bench at 423bdbf without the delays but for one at a code edge (31 against 32 at +88.9 ps), and both gave
    a step error of 1.13 %.
 
+   The settle bench's short loop carried a stuck q22 as well, after the conversions that read 23 and more on the
+   way in. In a run of the bench at 423bdbf at tt its last ten words held ones at q0 to q20 and at q22 with q21
+   low, which the decode takes for 22, and the loop settled at a mean error of −4.58 ps with the flag on cycle
+   20. With the tdc bench's clear delays at tt (``signoff sim`` of 801e2e7, schematic) all 36 words were clean,
+   the mean error was +0.66 ps (1.49 ps in size) and the flag rose on cycle 24.
+
    The TDC needs clear to outlast ``done`` by the time these qn take to reach 80 % of the supply after ``done``
    falls: 140 ps at tt and 165 ps at ss and 100 °C in the tdc bench's deck. At ss that deck gave the same stray
    ones with clear 1 ps after ``done`` and clean words with the harness's ff pair and no pin buffer.
