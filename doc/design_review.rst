@@ -386,6 +386,16 @@ the entry says so and the item stands in ``signoff/pending``.
        keep their bridges.
      - Loop bench at tt (locked, analog_power, model_agreement_typical) and the cycles and settle benches at
        tt, ss and ff with the drivers, in the CI run named in the README.
+   * - R46
+     - The loop's TDC words carried isolated ones that TDC-alone runs did not show.
+     - medium
+     - The harness passed ``tdc_clear`` without the delay of the logic's clear path, so clear fell with
+       ``done`` and the NAND arbiters six cells after each line reset point kept a one. The harness now passes
+       it through the toggle flop's and xor's Liberty delays, and the settle benches give their corner's whole
+       path with the pin's buffer.
+     - Cycles bench at tt (``signoff sim`` of bd4f78c) and settle bench at tt, ss and ff (36 clean words
+       each, mean error +0.66, −0.57 and −0.19 ps), with the 60 ns copies of the cycles deck named in the
+       failure note on stray ones in the loop's TDC words.
    * - R47
      - A clean-clone CI run on a host 2.1 to 3.2 times slower than the developers' CI table hit five
        time-outs and failed after 84 minutes.

@@ -604,15 +604,17 @@ Stray ones in the loop's TDC words
 
    Since 1b2a4eb the loop deck drives the clear pin through a kit buf_2, which with the old harness already
    released the internal clear 318 ps after ``done`` fell and gave clean words at tt in the same copy. The
-   cycles run of 801e2e7 at tt, with the flop's and xor's delays and the buffer, read the same codes as a run of
+   cycles run of bd4f78c at tt, with the flop's and xor's delays and the buffer, read the same codes as a run of
    the bench at 423bdbf without the delays but for one at a code edge (31 against 32 at +88.9 ps), and both gave
    a step error of 1.13 %.
 
    The settle bench's short loop carried a stuck q22 as well, after the conversions that read 23 and more on the
-   way in. In a run of the bench at 423bdbf at tt its last ten words held ones at q0 to q20 and at q22 with q21
-   low, which the decode takes for 22, and the loop settled at a mean error of −4.58 ps with the flag on cycle
-   20. With the tdc bench's clear delays at tt (``signoff sim`` of 801e2e7, schematic) all 36 words were clean,
-   the mean error was +0.66 ps (1.49 ps in size) and the flag rose on cycle 24.
+   way in. In a run of the bench at a40ce27 at tt, with signoff's header, netlist and ngspice settings, its last
+   ten words held ones at q0 to q20 and at q22 with q21 low, which the decode takes for 22, and the loop settled
+   at a mean error of −4.68 ps with the flag on cycle 20, as in the CI run of 9d7c776. With the tdc bench's
+   clear delays (``signoff sim`` of bd4f78c, schematic) all 36 words were clean at tt, ss and ff, the mean error
+   was +0.66, −0.57 and −0.19 ps against 4.68, 6.13 and 4.59 ps in size in that CI run, and the flag rose on
+   cycle 24 at each corner against 20, 18 and 24.
 
    The TDC needs clear to outlast ``done`` by the time these qn take to reach 80 % of the supply after ``done``
    falls: 140 ps at tt and 165 ps at ss and 100 °C in the tdc bench's deck. At ss that deck gave the same stray
