@@ -605,8 +605,8 @@ Stray ones in the loop's TDC words
    Since 1b2a4eb the loop deck drives the clear pin through a kit buf_2, which with the old harness already
    released the internal clear 318 ps after ``done`` fell and gave clean words at tt in the same copy. The
    cycles run of bd4f78c at tt, with the flop's and xor's delays and the buffer, read the same codes as a run of
-   the bench at 423bdbf without the delays but for one at a code edge (31 against 32 at +88.9 ps), and both gave
-   a step error of 1.13 %.
+   the bench at a40ce27 without the delays, with signoff's header, netlist and ngspice settings, but for one at
+   a code edge (31 against 32 at +88.9 ps), and both gave a step error of 1.13 %.
 
    The settle bench's short loop carried a stuck q22 as well, after the conversions that read 23 and more on the
    way in. In a run of the bench at a40ce27 at tt, with signoff's header, netlist and ngspice settings, its last
