@@ -393,9 +393,10 @@ the entry says so and the item stands in ``signoff/pending``.
        ``done`` and the NAND arbiters six cells after each line reset point kept a one. The harness now passes
        it through the toggle flop's and xor's Liberty delays, and the settle benches give their corner's whole
        path with the pin's buffer.
-     - Cycles bench at tt (``signoff sim`` of bd4f78c) and settle bench at tt, ss and ff (36 clean words
-       each, mean error +0.66, −0.57 and −0.19 ps), with the 60 ns copies of the cycles deck named in the
-       failure note on stray ones in the loop's TDC words.
+     - Loop and cycles benches at tt (``signoff sim`` of bd4f78c: locked, flag 21 cycles after the first
+       comparison) and settle bench at tt, ss and ff (36 clean words each, mean error +0.66, −0.57 and
+       −0.19 ps), with the 60 ns copies of the cycles deck named in the failure note on stray ones in the
+       loop's TDC words.
    * - R47
      - A clean-clone CI run on a host 2.1 to 3.2 times slower than the developers' CI table hit five
        time-outs and failed after 84 minutes.

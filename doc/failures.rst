@@ -606,7 +606,9 @@ Stray ones in the loop's TDC words
    released the internal clear 318 ps after ``done`` fell and gave clean words at tt in the same copy. The
    cycles run of bd4f78c at tt, with the flop's and xor's delays and the buffer, read the same codes as a run of
    the bench at a40ce27 without the delays, with signoff's header, netlist and ngspice settings, but for one at
-   a code edge (31 against 32 at +88.9 ps), and both gave a step error of 1.13 %.
+   a code edge (31 against 32 at +88.9 ps), and both gave a step error of 1.13 %. The loop bench at tt with the
+   delays (``signoff sim`` of bd4f78c, schematic) locked with the flag 21 cycles after the first comparison, as
+   in the run of 1b2a4eb, and a mean error of 1.87 ps over the last 10 cycles.
 
    The settle bench's short loop carried a stuck q22 as well, after the conversions that read 23 and more on the
    way in. In a run of the bench at a40ce27 at tt, with signoff's header, netlist and ngspice settings, its last
