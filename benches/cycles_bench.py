@@ -158,7 +158,7 @@ def cycles(ring, corner, args):
     # LOOP
     shifts = {loop_bench.START_EDGE: -pre["start_error"],
               STEP_EDGE: -pre["start_error"] + loop_bench.step_sign(fine) * PHASE_STEP}
-    data = loop_bench.whole_loop(run, coarse, fine, norm, shifts, LAST_EDGE)
+    data = loop_bench.whole_loop(run, coarse, fine, norm, shifts, LAST_EDGE, corner)
     result = loop_figures(data, ring.vdd, fine, k_fine, norm)
     start = result["start"]
     print(measure.figure("loop_preset_error_mhz", (start.f_preset - F_TARGET) / 1e6))

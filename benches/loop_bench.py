@@ -485,16 +485,31 @@ def pre_refusals(pre):
         raise BenchError(f"a DCO edge lies {pre['release_margin'] * 1e12:.1f} ps from the divider release")
 
 
+# CLEAR DELAYS
+# tdc_clear leaves the logic through the retiming toggle flop and an xor, whose delays after done rises and
+# falls come from the kit's Liberty tables (80 ps input slew, 4 fF) at the Liberty corner nearest the run.
+# The whole deck adds the pin's buf_2 itself.
+CLEAR_DELAYS = {"tt": (550e-12, 580e-12), "ss": (1060e-12, 1090e-12), "ff": (370e-12, 390e-12)}
+
+
+def clear_defines(corner):
+    """The harness's defines for the corner's clear delays."""
+    if corner not in CLEAR_DELAYS:
+        raise BenchError(f"no clear delays for corner {corner}")
+    rise, fall = CLEAR_DELAYS[corner]
+    return (f"CLEAR_RISE_PS={rise * 1e12:.1f}", f"CLEAR_FALL_PS={fall * 1e12:.1f}")
+
+
 LOOP_VECTORS = ["v(ref_clk)", "v(div)", "v(locked)", "v(p000)", "v(p090)", "i(vsupply)",
                 "v(k5)", "v(k4)", "v(k3)", "v(k2)", "v(k1)", "v(k0)", "v(lol)", "v(en)", "v(div_rst_n)"]
 FINE_VECTORS = [f"v(f{bit})" for bit in range(8, -1, -1)]
 
 
-def whole_loop(run, coarse, fine, norm, shifts, last_edge, tail=RUN_TAIL):
-    """The whole deck from the quick start with the dither on, the reference shifted by `shifts` (edge to
-    seconds earlier from there on), up to `tail` after the rise of `last_edge`."""
+def whole_loop(run, coarse, fine, norm, shifts, last_edge, corner, tail=RUN_TAIL):
+    """The whole deck at `corner` from the quick start with the dither on, the reference shifted by `shifts`
+    (edge to seconds earlier from there on), up to `tail` after the rise of `last_edge`."""
     writes = register_writes(coarse, fine, norm, DIR_WAIT)
-    run.compile_harness(quick_presets(writes), ("QUICK_START",))
+    run.compile_harness(quick_presets(writes), ("QUICK_START",) + clear_defines(corner))
     last_shift = shifts[max(shifts)] if shifts else 0.0
     stop = edge_time(last_edge) - last_shift + tail
     vectors = LOOP_VECTORS + FINE_VECTORS
@@ -646,7 +661,7 @@ def transistor(run, ring, coarse_choice, corner="tt", pre_only=False):
     # LOOP
     planned = step_sign(fine) * LOOP_START_STEPS * TDC_STEP
     shifts = {START_EDGE: planned - pre["start_error"]}
-    data = whole_loop(run, coarse, fine, norm, shifts, START_EDGE + LOOP_CYCLES - 1, LOOP_TAIL)
+    data = whole_loop(run, coarse, fine, norm, shifts, START_EDGE + LOOP_CYCLES - 1, corner, LOOP_TAIL)
     locked = loop_figures(data, run.vdd, planned, run.folder)
 
     # MODEL ON THE SAME START

@@ -719,3 +719,13 @@ def test_clear_follows_done_through_the_retiming_path_delays(tmp_path):
     assert default == [("1", 370.0), ("0", 5390.0), ("1", 20370.0), ("0", 22390.0)]
     corner = clear_edges(tmp_path, ("CLEAR_RISE_PS=1320.0", "CLEAR_FALL_PS=1350.0"))
     assert corner == [("1", 1320.0), ("0", 6350.0), ("1", 21320.0), ("0", 23350.0)]
+
+
+def test_clear_defines_for_each_corner():
+    assert loopbench.clear_defines("tt") == ("CLEAR_RISE_PS=550.0", "CLEAR_FALL_PS=580.0")
+    assert loopbench.clear_defines("ff") == ("CLEAR_RISE_PS=370.0", "CLEAR_FALL_PS=390.0")
+    # the slow corner holds clear longest
+    slow = [float(d.split("=")[1]) for d in loopbench.clear_defines("ss")]
+    assert slow[0] > 1000 and slow[1] > slow[0]
+    with pytest.raises(BenchError):
+        loopbench.clear_defines("nocorner")
