@@ -21,11 +21,13 @@ Xtdc ref_clk div clear dither1 dither0 done q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q1
 + q40 q41 q42 q43 vdd 0 tdc
 
 * LOADS
-* As in the loop deck: the PFD with the divider released, the wires of ref_clk and div, and one
-* retiming flop D pin on each q bit and the flops' clock pins on done.
+* As in the loop deck: the PFD with the divider released, the wires of ref_clk and div, and the flops'
+* clock pins and their wire on done. Each q bit drives a retiming flop's D pin (1.09 fF, measured at tt)
+* and a wire of q_wire on a side; tdc_run.inc sets q_wire, 3.16 um (20 fF) in the main passes.
 Xpfd ref_clk div vdd up dn sign vdd 0 pfd
 Xwire_ref ref_clk 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 Xwire_div div 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+Xflop_clk done 0 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 Xflop_d0 q0 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
 Xflop_d1 q1 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
 Xflop_d2 q2 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
@@ -70,17 +72,67 @@ Xflop_d40 q40 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
 Xflop_d41 q41 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
 Xflop_d42 q42 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
 Xflop_d43 q43 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_clk done 0 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+Xwire_q0 q0 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q1 q1 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q2 q2 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q3 q3 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q4 q4 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q5 q5 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q6 q6 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q7 q7 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q8 q8 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q9 q9 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q10 q10 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q11 q11 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q12 q12 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q13 q13 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q14 q14 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q15 q15 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q16 q16 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q17 q17 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q18 q18 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q19 q19 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q20 q20 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q21 q21 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q22 q22 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q23 q23 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q24 q24 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q25 q25 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q26 q26 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q27 q27 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q28 q28 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q29 q29 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q30 q30 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q31 q31 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q32 q32 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q33 q33 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q34 q34 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q35 q35 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q36 q36 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q37 q37 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q38 q38 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q39 q39 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q40 q40 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q41 q41 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q42 q42 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
+Xwire_q43 q43 0 sky130_fd_pr__cap_mim_m3_1 w={q_wire} l={q_wire}
 
-* CLEAR
+* CONTROL PINS
 * The logic's toggle pair raises tdc_clear after done rises and drops it after done falls; tdc_run.inc
-* sets the delay of each edge and the reset at the start of the run.
+* sets the delay of each edge up to the output cell and the reset at the start of the run. clear and
+* both dither pins are driven through the buf_2 cells that the flow places there, each with a 20 fF wire.
 .model clear_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model clear_or d_or(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
 .model clear_drive dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p input_load=1e-15)
 aclear_sense [done reset_source] [d_done d_reset] clear_sense
 aclear_delay d_done d_done_late clear_delay
 aclear_or [d_done_late d_reset] d_clear clear_or
-aclear_drive [d_clear] [clear] clear_drive
+aclear_drive [d_clear] [clear_cell] clear_drive
+Xclear_cell clear_cell 0 0 vdd vdd clear sky130_fd_sc_hd__buf_2
+Xdither1_cell dither1_cell 0 0 vdd vdd dither1 sky130_fd_sc_hd__buf_2
+Xdither0_cell dither0_cell 0 0 vdd vdd dither0 sky130_fd_sc_hd__buf_2
+Xwire_clear clear 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_dither1 dither1 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_dither0 dither0 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 
 .end

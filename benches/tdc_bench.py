@@ -19,38 +19,50 @@ import tdc_loop  # noqa: E402
 
 DECK = "tdc.sp"
 INCLUDE = "tdc_run.inc"
-MAX_COMPARISONS = 36
+MAX_COMPARISONS = 52
 
 # STIMULUS
 REF_EDGE = 300e-12              # LVCMOS reference through 50 ohm, as in the loop deck
 # In runs of the divider alone from a 2.4 GHz clock, q1 of its last Johnson stage rose in 76 to 104 ps and
 # fell in 68 to 148 ps (10 to 90 %) over ff, tt and ss. A 110 ps ramp gives 88 ps.
 Q1_EDGE = 110e-12
-CONTROL_EDGE = 100e-12          # dither pins from the logic's output cells
+CONTROL_EDGE = 80e-12           # edge at the inputs of the control pins' buf_2 cells
 RESET_END = 0.5e-9
 FIRST_EDGE = 5e-9               # room for a STOP 4 ns early after the reset
 EDGE_LIMIT = 4.5e-9             # a STOP stays within half a period of its START
 MAX_STEP = 2e-9                 # free step between edges
 
 # CLEAR DELAY
-# tdc_clear rises after done rises through a rising-edge toggle flop, an xor2_1 and the buf_4 on the
-# TDC's clear pin, and falls after done falls through a falling-edge flop and the same two cells. Each
-# delay is the sum of the slower output edge of each cell in the kit's Liberty tables (80 ps input slew,
-# 4 fF, 12 fF on the buffer) at the Liberty corner nearest the run: tt_025C_1v80, ss_100C_1v60,
-# ss_n40C_1v60 and ff_n40C_1v95. The slow tables are at 1.60 V against the corner's 1.71 V, which makes
-# the recovery at ss a little pessimistic.
+# tdc_clear rises after done rises through a rising-edge toggle flop and an xor2_1, and falls after done
+# falls through a falling-edge flop and the same xor2_1; the buf_2 on the TDC's clear pin is in the deck.
+# Each delay is the sum of the slower output edge of each cell in the kit's Liberty tables (80 ps input
+# slew, 4 fF) at the Liberty corner nearest the run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and
+# ff_n40C_1v95. These are the earlier sums through a buf_4 less that buffer's slower edge at 12 fF (157,
+# 261, 311 and 112 ps). The slow tables are at 1.60 V against the corner's 1.71 V, which makes the
+# recovery at ss a little pessimistic.
 CLEAR_DELAYS = {
-    "tt": (0.70e-9, 0.74e-9),
-    "ss": (1.32e-9, 1.35e-9),
-    "ss_cold": (1.45e-9, 1.53e-9),
-    "ff": (0.47e-9, 0.50e-9),
+    "tt": (0.543e-9, 0.583e-9),
+    "ss": (1.059e-9, 1.089e-9),
+    "ss_cold": (1.139e-9, 1.219e-9),
+    "ff": (0.358e-9, 0.388e-9),
 }
+
+# Q WIRES
+# The side of the MIM on each q bit: 5, 20 and 40 fF at the kit's 2 fF a square micron. The survey, ends
+# and dither passes run at the 20 fF estimate, and the wire passes repeat a few comparisons near zero at
+# the other two.
+Q_WIRES = {5: 1.58, 20: 3.16, 40: 4.47}
+Q_WIRE = 20
+WIRE_INPUTS = 2
 
 # SURVEY
 # Inputs in ps. Eight lie across +-400 ps, which holds the planned range at every corner (about +-200 ps
 # at tt and +-300 ps at ss -40 C) and both saturations. Four lie far outside it in each sign.
 NEAR = [-400, -240, -120, -40, 40, 120, 240, 400]
 FAR = [-4000, -1500, 1500, 4000]
+# A mismatch sample reads only the zero, from a line through four inputs inside the range at every
+# corner (about +-130 ps at ff) and the wire plan around its crossing of k.
+SHORT = [-120, -40, 40, 120]
 
 # Shares of the range at which the second pass adds inputs inside it, off the survey's grid.
 INTERIOR = [0.14, 0.38, 0.62, 0.86]
@@ -72,7 +84,7 @@ def clear_delays(process, temp):
 # a period after the one before.
 
 def survey_plan(far=True):
-    inputs = sorted(NEAR + (FAR if far else []))
+    inputs = sorted(NEAR + FAR) if far else SHORT
     return [(value * 1e-12, 0) for value in inputs]
 
 
@@ -106,6 +118,14 @@ def dither_plan(zero, step):
             for index in range(SETTINGS) for setting in range(SETTINGS)]
 
 
+def wire_plan(zero, step, count=WIRE_INPUTS):
+    """`count` inputs around the expected crossing of k, a step over count * SETTINGS apart, each at every
+    setting, so that the delayed STARTs fall evenly over one step."""
+    spacing = step / (count * SETTINGS)
+    return [(zero + (index - (count - 1) / 2) * spacing, setting)
+            for index in range(count) for setting in range(SETTINGS)]
+
+
 def skew(plan, points):
     """Median of measured less planned e: the lag of STOP's source path over START's."""
     if len(plan) != len(points):
@@ -137,7 +157,7 @@ def ramps(low, high, starts, ends, edge):
     return "PWL(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def run_include(plan, lag, vdd, delays, waves):
+def run_include(plan, lag, vdd, delays, waves, wire=Q_WIRE):
     refs, rises = edge_times(plan, lag)
     gaps = np.append(np.diff(rises), 2 * REF_PERIOD)
     falls = rises + np.minimum(REF_PERIOD / 2, gaps / 2)
@@ -147,12 +167,15 @@ def run_include(plan, lag, vdd, delays, waves):
     # each setting is made at the reference's falling edge before its START, as the logic makes it
     changes = [(0.0, settings[0])] + [(ref + REF_PERIOD / 2, setting) for ref, setting in zip(refs, settings[1:])]
     stop = FIRST_EDGE + REF_PERIOD * len(plan)
+    if wire not in Q_WIRES:
+        raise RunError(f"no q wire of {wire} fF")
     lines = [
+        f".param q_wire={Q_WIRES[wire]:g}",
         f"Vref ref_source 0 {ramps(0.0, vdd, refs, refs + REF_PERIOD / 2, REF_EDGE)}",
         f"Vq1 div_q1 0 {ramps(0.0, vdd, rises, falls, Q1_EDGE)}",
         f"Vreset reset_source 0 PWL(0 {vdd:g} {RESET_END:.6e} {vdd:g} {RESET_END + CONTROL_EDGE:.6e} 0)",
-        f"Vdither1 dither1 0 {ringrun.pwl(ringrun.bit_levels(changes, 1, vdd), CONTROL_EDGE)}",
-        f"Vdither0 dither0 0 {ringrun.pwl(ringrun.bit_levels(changes, 0, vdd), CONTROL_EDGE)}",
+        f"Vdither1 dither1_cell 0 {ringrun.pwl(ringrun.bit_levels(changes, 1, vdd), CONTROL_EDGE)}",
+        f"Vdither0 dither0_cell 0 {ringrun.pwl(ringrun.bit_levels(changes, 0, vdd), CONTROL_EDGE)}",
         f".model clear_delay d_buffer(rise_delay={delays[0]:.4e} fall_delay={delays[1]:.4e} input_load=1e-15)",
     ]
     # at the default trtol a comparison near zero read three codes off and the pins' difference 2 ps
@@ -174,12 +197,12 @@ class Run:
         self.count = 0
         shutil.copy(ROOT / "benches" / DECK, self.folder / DECK)
 
-    def comparisons(self, name, plan, lag):
-        """Run the plan's comparisons in one transient and measure them."""
+    def comparisons(self, name, plan, lag, wire=Q_WIRE):
+        """Run the plan's comparisons in one transient with `wire` fF on each q bit and measure them."""
         if self.count + len(plan) > MAX_COMPARISONS:
             raise RunError(f"{self.count + len(plan)} comparisons, over {MAX_COMPARISONS} a corner")
         waves = f"{name}_waves.txt"
-        text, stop = run_include(plan, lag, self.vdd, self.delays, waves)
+        text, stop = run_include(plan, lag, self.vdd, self.delays, waves, wire)
         (self.folder / INCLUDE).write_text(text)
         (self.folder / f"{name}.inc").write_text(text)
         if (self.folder / waves).exists():
@@ -219,26 +242,39 @@ def transfer_figures(points):
 
 
 def measure_tdc(run, short=False):
-    """All comparisons of the corner and the dithered ones among them.
+    """All comparisons of the corner at the 20 fF q wire, the dithered ones among them, and the dithered
+    comparisons at each other q wire.
 
     A survey finds the range, a second pass places inputs at its ends and across it, and the third takes
-    four inputs around the crossing of k at every dither setting. A mismatch sample runs the survey
-    without its far inputs and the third pass alone, since its row reads only the zero.
+    four inputs around the crossing of k at every dither setting. The wire passes take two inputs around
+    the third pass's zero at every setting, at 5 and at 40 fF. A mismatch sample runs the survey without
+    its far inputs and the third pass alone, since its row reads only the zero.
     """
     plan = survey_plan(far=not short)
     points = run.comparisons("survey", plan, 0.0)
     lag = skew(plan, points)
-    if not short:
-        points += run.comparisons("ends", refine_plan(*survey_line(points)), lag)
+    if short:
+        slope, intercept = survey_line(points)
+        dithered = run.comparisons("dither", wire_plan((K - intercept) / slope, 1 / slope), lag)
+        return points + dithered, dithered, {}
+    points += run.comparisons("ends", refine_plan(*survey_line(points)), lag)
     _, step, zero = transfer_figures(points)
     dithered = run.comparisons("dither", dither_plan(zero, step), lag)
-    return points + dithered, dithered
+    centre, _ = tdcmeasure.dither_figures(dithered, step)
+    wired = {wire: run.comparisons(f"wire{wire}", wire_plan(centre, step), lag, wire)
+             for wire in sorted(Q_WIRES) if wire != Q_WIRE}
+    return points + dithered, dithered, wired
 
 
-def bench_figures(points, dithered, short=False):
-    """The bench's figures. A short run's ends lie between survey inputs over 100 ps apart, so it gives
-    no range."""
-    ends, step, _ = transfer_figures(points)
+def bench_figures(points, dithered, wired=None, short=False):
+    """The bench's figures. A short run's survey stays inside the range, so it gives its step from the
+    survey's line and no range or monotonicity. Each wire pass gives the zero at its q wire and its shift
+    from the zero at 20 fF, in steps."""
+    if short:
+        step = 1 / survey_line([p for p in points if p not in dithered])[0]
+        ends = (np.nan, np.nan)
+    else:
+        ends, step, _ = transfer_figures(points)
     zero, dither_step = tdcmeasure.dither_figures(dithered, step)
     figures = {
         "step_ps": step * 1e12,
@@ -248,10 +284,18 @@ def bench_figures(points, dithered, short=False):
         "recovery_ns": tdcmeasure.recovery(points) * 1e9,
         "zero_ps": zero * 1e12,
         "zero_steps": zero / step,
-        "comparisons": len(points),
+        "comparisons": len(points) + sum(len(wire_points) for wire_points in (wired or {}).values()),
     }
+    shifts = []
+    for wire, wire_points in sorted((wired or {}).items()):
+        wire_zero, _ = tdcmeasure.dither_figures(wire_points, step)
+        figures[f"zero_{wire}ff_ps"] = wire_zero * 1e12
+        figures[f"zero_shift_{wire}ff_steps"] = (wire_zero - zero) / step
+        shifts.append((wire_zero - zero) / step)
+    if shifts:
+        figures["zero_shift_worst_steps"] = max(shifts, key=abs)
     if short:
-        del figures["range_ps"]
+        del figures["range_ps"], figures["monotonic"]
     return figures
 
 
@@ -273,9 +317,9 @@ def main(argv=None):
     args = parse(argv if argv is not None else sys.argv[1:])
     run = open_run(args.folder)
     short = bool(os.environ.get("SIGNOFF_SEED"))
-    points, dithered = measure_tdc(run, short)
-    write_comparisons(run.folder / "comparisons.txt", points)
-    figures = bench_figures(points, dithered, short)
+    points, dithered, wired = measure_tdc(run, short)
+    write_comparisons(run.folder / "comparisons.txt", points + [p for wire in sorted(wired) for p in wired[wire]])
+    figures = bench_figures(points, dithered, wired, short)
 
     # SHORT LOOP
     # Mismatch samples judge the zero alone. The loop starts at the measured zero, since it removes only

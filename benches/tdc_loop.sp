@@ -17,52 +17,53 @@ Xtdc ref_clk div tdc_clear dith1 dith0 done q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q1
 Xpfd ref_clk div div_rst_n up dn sign vdd 0 pfd
 
 * LOADS OF THE LOOP DECK
+* Each q bit carries a dfxtp_1 D pin (1.09 fF, measured at tt) and a 20 fF wire, 21.1 fF in all.
 Xwire_ref ref_clk 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 Xwire_div div 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-Xflop_d0 q0 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d1 q1 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d2 q2 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d3 q3 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d4 q4 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d5 q5 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d6 q6 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d7 q7 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d8 q8 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d9 q9 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d10 q10 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d11 q11 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d12 q12 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d13 q13 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d14 q14 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d15 q15 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d16 q16 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d17 q17 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d18 q18 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d19 q19 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d20 q20 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d21 q21 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d22 q22 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d23 q23 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d24 q24 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d25 q25 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d26 q26 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d27 q27 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d28 q28 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d29 q29 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d30 q30 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d31 q31 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d32 q32 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d33 q33 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d34 q34 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d35 q35 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d36 q36 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d37 q37 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d38 q38 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d39 q39 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d40 q40 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d41 q41 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d42 q42 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d43 q43 0 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
+Xflop_d0 q0 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d1 q1 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d2 q2 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d3 q3 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d4 q4 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d5 q5 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d6 q6 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d7 q7 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d8 q8 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d9 q9 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d10 q10 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d11 q11 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d12 q12 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d13 q13 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d14 q14 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d15 q15 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d16 q16 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d17 q17 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d18 q18 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d19 q19 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d20 q20 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d21 q21 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d22 q22 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d23 q23 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d24 q24 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d25 q25 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d26 q26 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d27 q27 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d28 q28 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d29 q29 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d30 q30 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d31 q31 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d32 q32 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d33 q33 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d34 q34 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d35 q35 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d36 q36 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d37 q37 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d38 q38 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d39 q39 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d40 q40 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d41 q41 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d42 q42 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d43 q43 0 sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
 Xflop_clk done 0 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 
 * LOGIC AND DCO MODEL
@@ -86,8 +87,18 @@ aharness [ d_ref_clk d_done d_zero d_div d_q43 d_q42 d_q41 d_q40 d_q39 d_q38 d_q
 + d_up d_dn d_sign d_zero ] [ d_c4 d_c3 d_c2 d_c1 d_c0 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
 + d_en d_dir d_divrst d_clear d_locked d_lol d_divout d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 d_dith1 d_dith0
 + ] harness
-adrive [ d_divrst d_clear d_dith1 d_dith0 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 ] [ div_rst_n tdc_clear dith1 dith0
-+ k5 k4 k3 k2 k1 k0 ] drive
+adrive [ d_divrst d_clear d_dith1 d_dith0 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 ] [ div_rst_n clear_cell dith1_cell
++ dith0_cell k5 k4 k3 k2 k1 k0 ] drive
+
+* CONTROL PINS THAT SWITCH IN THE RUN
+* tdc_clear and both dither pins are driven through the buf_2 cells that the flow places there, each with
+* a 20 fF wire.
+Xclear_cell clear_cell 0 0 vdd vdd tdc_clear sky130_fd_sc_hd__buf_2
+Xdith1_cell dith1_cell 0 0 vdd vdd dith1 sky130_fd_sc_hd__buf_2
+Xdith0_cell dith0_cell 0 0 vdd vdd dith0 sky130_fd_sc_hd__buf_2
+Xwire_clear tdc_clear 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_dith1 dith1 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+Xwire_dith0 dith0 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 adivider [ d_divout ] [ div_q1 ] q1_drive
 
 * lock flag, read by the settling runs

@@ -18,51 +18,52 @@ Xwire_ref ref_clk vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24  ; 10 fF to the T
 Xwire_div div vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24  ; 10 fF to the TDC and PFD
 
 * RETIMING REGISTER INPUTS
-* The retiming flops run in the logic; each TDC bit sees one dfxtp_1 D pin (1.09 fF, measured at tt).
-Xflop_d0 q0 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d1 q1 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d2 q2 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d3 q3 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d4 q4 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d5 q5 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d6 q6 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d7 q7 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d8 q8 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d9 q9 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d10 q10 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d11 q11 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d12 q12 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d13 q13 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d14 q14 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d15 q15 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d16 q16 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d17 q17 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d18 q18 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d19 q19 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d20 q20 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d21 q21 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d22 q22 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d23 q23 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d24 q24 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d25 q25 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d26 q26 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d27 q27 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d28 q28 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d29 q29 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d30 q30 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d31 q31 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d32 q32 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d33 q33 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d34 q34 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d35 q35 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d36 q36 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d37 q37 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d38 q38 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d39 q39 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d40 q40 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d41 q41 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d42 q42 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
-Xflop_d43 q43 vss sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74
+* The retiming flops run in the logic; each TDC bit sees one dfxtp_1 D pin (1.09 fF, measured at tt) and
+* a 20 fF wire, 21.1 fF in all.
+Xflop_d0 q0 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d1 q1 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d2 q2 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d3 q3 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d4 q4 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d5 q5 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d6 q6 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d7 q7 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d8 q8 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d9 q9 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d10 q10 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d11 q11 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d12 q12 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d13 q13 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d14 q14 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d15 q15 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d16 q16 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d17 q17 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d18 q18 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d19 q19 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d20 q20 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d21 q21 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d22 q22 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d23 q23 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d24 q24 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d25 q25 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d26 q26 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d27 q27 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d28 q28 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d29 q29 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d30 q30 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d31 q31 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d32 q32 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d33 q33 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d34 q34 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d35 q35 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d36 q36 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d37 q37 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d38 q38 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d39 q39 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d40 q40 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d41 q41 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d42 q42 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+Xflop_d43 q43 vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
 Xflop_clk done vss sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1  ; 44 clock pins and wire, about 34 fF
 
 .ends aborot_analog

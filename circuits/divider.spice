@@ -85,7 +85,7 @@ Cwrst rst vss 1f
 .subckt divider_output q1 out vdd vss
 XOB1N outb q1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ low threshold rejects the hold-high dip of q1
 XOB1P outb q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak pull-up, low threshold
-XOB2N out outb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the ref_buffer's output stage, so both TDC inputs see the same edge
-XOB2P out outb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal rise and fall
+XOB2N out outb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ the ref_buffer's output stage, so both TDC inputs see the same edge
+XOB2P out outb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ equal rise and fall
 Cwout out vss 2f
 .ends

@@ -21,20 +21,26 @@ class ModelRun:
     """Stands in for the bench's Run: each comparison comes from an ideal TDC, and the STOP path lags the
     planned placement by `lag`. The plan's edges are checked as the Run checks them."""
 
-    def __init__(self, step=9e-12, zero=-4e-12, dither=None, lag=-37e-12, recovery=6.8e-9):
+    def __init__(self, step=9e-12, zero=-4e-12, dither=None, lag=-37e-12, recovery=6.8e-9, wire_shift=0.0):
         self.step, self.zero, self.lag, self.recovery = step, zero, lag, recovery
         self.dither = step / 4 if dither is None else dither
+        self.wire_shift = wire_shift      # zero shift a fF of q wire from 20 fF
+        self.wire = bench.Q_WIRE
         self.count = 0
         self.placed = []
+        self.wires = []
 
     def code(self, e, setting):
-        return int(min(max(K + math.floor((e - setting * self.dither - self.zero) / self.step), 0), N))
+        zero = self.zero + self.wire_shift * (self.wire - bench.Q_WIRE)
+        return int(min(max(K + math.floor((e - setting * self.dither - zero) / self.step), 0), N))
 
-    def comparisons(self, name, plan, lag):
+    def comparisons(self, name, plan, lag, wire=bench.Q_WIRE):
         if self.count + len(plan) > bench.MAX_COMPARISONS:
             raise RunError("over the comparisons of a corner")
         bench.edge_times(plan, lag)
         self.count += len(plan)
+        self.wire = wire
+        self.wires.append(wire)
         result = []
         for index, (planned, setting) in enumerate(plan):
             e = planned - lag + self.lag
@@ -48,9 +54,12 @@ class ModelRun:
 def test_bench_figures_from_a_model():
     for step in (6.5e-12, 9e-12, 14e-12):
         run = ModelRun(step=step)
-        points, dithered = bench.measure_tdc(run)
-        figures = bench.bench_figures(points, dithered)
+        points, dithered, wired = bench.measure_tdc(run)
+        figures = bench.bench_figures(points, dithered, wired)
         assert run.count == bench.MAX_COMPARISONS == figures["comparisons"]
+        assert sorted(wired) == [5, 40] and run.wires == [20, 20, 20, 5, 40]
+        for wire in (5, 40):
+            assert figures[f"zero_shift_{wire}ff_steps"] == pytest.approx(0.0, abs=0.2)
         assert figures["step_ps"] == pytest.approx(step * 1e12, rel=0.02)
         assert figures["range_ps"] == pytest.approx((N - 1) * step * 1e12, abs=0.8 * step * 1e12)
         assert figures["monotonic"] == 1
@@ -71,8 +80,8 @@ def test_later_passes_land_where_planned():
 
 def test_dither_twice_or_reversed_shows_in_the_ratio():
     for dither, ratio in ((9e-12 / 2, 2.0), (-9e-12 / 4, -1.0), (0.0, 0.0)):
-        points, dithered = bench.measure_tdc(ModelRun(dither=dither))
-        assert bench.bench_figures(points, dithered)["dither_ratio"] == pytest.approx(ratio, abs=0.3)
+        points, dithered, wired = bench.measure_tdc(ModelRun(dither=dither))
+        assert bench.bench_figures(points, dithered, wired)["dither_ratio"] == pytest.approx(ratio, abs=0.3)
 
 
 def test_zero_follows_the_tdc_in_both_signs():
@@ -82,13 +91,33 @@ def test_zero_follows_the_tdc_in_both_signs():
     assert late["zero_ps"] == pytest.approx(25 + 4.5, abs=2.0)
 
 
-def test_mismatch_sample_runs_short():
+def test_wire_shift_in_both_signs():
+    for shift in (0.2e-12, -0.2e-12):
+        run = ModelRun(wire_shift=shift)
+        figures = bench.bench_figures(*bench.measure_tdc(run))
+        steps = shift / run.step
+        assert figures["zero_shift_5ff_steps"] == pytest.approx(-15 * steps, abs=0.15)
+        assert figures["zero_shift_40ff_steps"] == pytest.approx(20 * steps, abs=0.15)
+        assert figures["zero_shift_worst_steps"] == figures["zero_shift_40ff_steps"]
+        assert figures["zero_40ff_ps"] - figures["zero_ps"] == pytest.approx(20 * shift * 1e12, abs=1.5)
+    # the worst is the larger magnitude, whichever wire it comes from
     run = ModelRun()
-    points, dithered = bench.measure_tdc(run, short=True)
-    assert run.count == len(bench.NEAR) + 16 == len(points)
-    figures = bench.bench_figures(points, dithered, short=True)
-    assert figures["zero_ps"] == pytest.approx((run.zero + 4.5e-12) * 1e12, abs=2.0)
-    assert "range_ps" not in figures
+    points, dithered, wired = bench.measure_tdc(run)
+    far = [Comparison(e=p.e, code=min(p.code + 1, N - 1), setting=p.setting, start=p.start, done_rise=p.done_rise,
+                      done_fall=p.done_fall) for p in wired[5]]
+    figures = bench.bench_figures(points, dithered, {5: far, 40: wired[40]})
+    assert figures["zero_shift_worst_steps"] == figures["zero_shift_5ff_steps"] == pytest.approx(-1.0, abs=0.15)
+
+
+def test_mismatch_sample_runs_short():
+    for step in (6.5e-12, 9e-12, 14e-12):
+        run = ModelRun(step=step)
+        points, dithered, wired = bench.measure_tdc(run, short=True)
+        assert run.count == len(bench.SHORT) + 8 == len(points) and not wired
+        figures = bench.bench_figures(points, dithered, wired, short=True)
+        assert figures["zero_ps"] == pytest.approx((run.zero + step / 2) * 1e12, abs=0.2 * step * 1e12)
+        assert figures["step_ps"] == pytest.approx(step * 1e12, rel=0.1)
+        assert "range_ps" not in figures and "monotonic" not in figures
 
 
 def test_survey_must_see_the_range():
@@ -112,7 +141,7 @@ def test_plans():
     assert len(survey) == 12 and all(setting == 0 for _, setting in survey)
     inputs = [e for e, _ in survey]
     assert inputs == sorted(inputs) and inputs[0] == pytest.approx(-4e-9) and inputs[-1] == pytest.approx(4e-9)
-    assert len(bench.survey_plan(far=False)) == 8
+    assert [e for e, _ in bench.survey_plan(far=False)] == pytest.approx([-120e-12, -40e-12, 40e-12, 120e-12])
     slope = 1 / 10e-12
     ends = bench.refine_plan(slope, K - slope * 5e-12)
     low, high = (0.5 - K) * 10e-12 + 5e-12, (N - 0.5 - K) * 10e-12 + 5e-12
@@ -123,6 +152,10 @@ def test_plans():
     assert len(dither) == 16
     assert sorted({e for e, _ in dither}) == pytest.approx([0.0, 2e-12, 4e-12, 6e-12])
     assert all(sum(1 for _, s in dither if s == setting) == 4 for setting in range(4))
+    wire = bench.wire_plan(3e-12, 8e-12)
+    assert len(wire) == 8
+    assert sorted({e for e, _ in wire}) == pytest.approx([2.5e-12, 3.5e-12])
+    assert all(sum(1 for _, s in wire if s == setting) == 2 for setting in range(4))
 
 
 def test_skew_is_measured_less_planned():
@@ -162,11 +195,15 @@ def source_line(include, name):
 def test_include_places_edges_and_settings():
     plan = [(-2e-9, 0), (-50e-12, 2), (30e-12, 1), (3e-9, 3)]
     include, stop = bench.run_include(plan, -40e-12, VDD, (0.7e-9, 0.74e-9), "waves.txt")
+    assert re.search(r"^\.param q_wire=3\.16$", include, re.MULTILINE)
+    assert re.search(r"^\.param q_wire=4\.47$", bench.run_include(plan, 0.0, VDD, (0.7e-9, 0.74e-9), "w.txt", 40)[0],
+                     re.MULTILINE)
     refs = crossing_times(source_line(include, "Vref"), VDD / 2)
     q1 = crossing_times(source_line(include, "Vq1"), VDD / 2)
     assert refs.size == q1.size == len(plan)
     assert q1 - refs == pytest.approx(np.array([e for e, _ in plan]) + 40e-12, abs=1e-15)
     assert stop == pytest.approx(refs[-1] + 10e-9 - bench.REF_EDGE / 2)
+    assert source_line(include, "Vdither1").split()[1] == "dither1_cell"
     for bit, source in ((1, "Vdither1"), (0, "Vdither0")):
         times, values = pwl_points(source_line(include, source))
         for ref, (_, setting) in zip(refs, plan):
@@ -184,6 +221,8 @@ def test_include_refuses_bad_plans():
         bench.run_include([(0.0, 4)], 0.0, VDD, (1e-9, 1e-9), "w.txt")
     with pytest.raises(RunError):
         bench.run_include([], 0.0, VDD, (1e-9, 1e-9), "w.txt")
+    with pytest.raises(RunError):
+        bench.run_include([(0.0, 0)], 0.0, VDD, (1e-9, 1e-9), "w.txt", 30)
 
 
 def test_deck_matches_the_tdc_ports():
