@@ -3,6 +3,11 @@
 .include cells.spice
 .include tdc_run.inc
 
+* SOLVER
+* The operating point at ff found no solution with the buf_2 on clear at the default gmin of 1 pS; 10 pS
+* carries 19 pA at the supply.
+.options gmin=1e-11
+
 * SUPPLY
 Vsupply vdd 0 {vdd}
 

@@ -268,7 +268,8 @@ def measure_tdc(run, short=False):
 
 def bench_figures(points, dithered, wired=None, short=False):
     """The bench's figures. A short run's survey stays inside the range, so it gives its step from the
-    survey's line and no range or monotonicity. Each wire pass gives the zero at its q wire and its shift
+    survey's line and no range or monotonicity, and its two comparisons at each setting give no dither
+    step. Each wire pass gives the zero at its q wire and its shift
     from the zero at 20 fF, in steps."""
     if short:
         step = 1 / survey_line([p for p in points if p not in dithered])[0]
@@ -295,7 +296,7 @@ def bench_figures(points, dithered, wired=None, short=False):
     if shifts:
         figures["zero_shift_worst_steps"] = max(shifts, key=abs)
     if short:
-        del figures["range_ps"], figures["monotonic"]
+        del figures["range_ps"], figures["monotonic"], figures["dither_ratio"]
     return figures
 
 

@@ -3,6 +3,11 @@
 .include cells.spice
 .include tdc_loop_run.inc
 
+* SOLVER
+* The tdc deck's operating point at ff found no solution with the buf_2 on clear at the default gmin of
+* 1 pS, and this deck drives clear the same way; 10 pS carries 19 pA at the supply.
+.options gmin=1e-11
+
 * SUPPLY AND REFERENCE
 Vsupply vdd 0 {vdd}
 Rsource ref_source ref_in 50

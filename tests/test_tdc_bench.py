@@ -117,7 +117,7 @@ def test_mismatch_sample_runs_short():
         figures = bench.bench_figures(points, dithered, wired, short=True)
         assert figures["zero_ps"] == pytest.approx((run.zero + step / 2) * 1e12, abs=0.2 * step * 1e12)
         assert figures["step_ps"] == pytest.approx(step * 1e12, rel=0.1)
-        assert "range_ps" not in figures and "monotonic" not in figures
+        assert not {"range_ps", "monotonic", "dither_ratio"} & set(figures)
 
 
 def test_survey_must_see_the_range():
