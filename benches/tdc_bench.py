@@ -19,7 +19,7 @@ import tdc_loop  # noqa: E402
 
 DECK = "tdc.sp"
 INCLUDE = "tdc_run.inc"
-MAX_COMPARISONS = 52
+MAX_COMPARISONS = 60
 
 # STIMULUS
 REF_EDGE = 300e-12              # LVCMOS reference through 50 ohm, as in the loop deck
@@ -49,8 +49,8 @@ CLEAR_DELAYS = {
 
 # Q WIRES
 # The side of the MIM on each q bit: 5, 20 and 40 fF at the kit's 2 fF a square micron. The survey, ends
-# and dither passes run at the 20 fF estimate, and the wire passes repeat a few comparisons near zero at
-# the other two.
+# and dither passes run at the 20 fF estimate, and the wire passes take the same few comparisons near zero
+# at each of the three.
 Q_WIRES = {5: 1.58, 20: 3.16, 40: 4.47}
 Q_WIRE = 20
 WIRE_INPUTS = 2
@@ -247,7 +247,8 @@ def measure_tdc(run, short=False):
 
     A survey finds the range, a second pass places inputs at its ends and across it, and the third takes
     four inputs around the crossing of k at every dither setting. The wire passes take two inputs around
-    the third pass's zero at every setting, at 5 and at 40 fF. A mismatch sample runs the survey without
+    the third pass's zero at every setting, at 5, 20 and 40 fF, so that each wire's zero is compared with
+    one from the same inputs. A mismatch sample runs the survey without
     its far inputs and the third pass alone, since its row reads only the zero.
     """
     plan = survey_plan(far=not short)
@@ -261,16 +262,15 @@ def measure_tdc(run, short=False):
     _, step, zero = transfer_figures(points)
     dithered = run.comparisons("dither", dither_plan(zero, step), lag)
     centre, _ = tdcmeasure.dither_figures(dithered, step)
-    wired = {wire: run.comparisons(f"wire{wire}", wire_plan(centre, step), lag, wire)
-             for wire in sorted(Q_WIRES) if wire != Q_WIRE}
+    wired = {wire: run.comparisons(f"wire{wire}", wire_plan(centre, step), lag, wire) for wire in sorted(Q_WIRES)}
     return points + dithered, dithered, wired
 
 
 def bench_figures(points, dithered, wired=None, short=False):
     """The bench's figures. A short run's survey stays inside the range, so it gives its step from the
     survey's line and no range or monotonicity, and its two comparisons at each setting give no dither
-    step. Each wire pass gives the zero at its q wire and its shift
-    from the zero at 20 fF, in steps."""
+    step. Each wire pass gives the zero at its q wire, and the passes at other wires their shift from the
+    pass at 20 fF, in steps."""
     if short:
         step = 1 / survey_line([p for p in points if p not in dithered])[0]
         ends = (np.nan, np.nan)
@@ -287,13 +287,18 @@ def bench_figures(points, dithered, wired=None, short=False):
         "zero_steps": zero / step,
         "comparisons": len(points) + sum(len(wire_points) for wire_points in (wired or {}).values()),
     }
-    shifts = []
-    for wire, wire_points in sorted((wired or {}).items()):
-        wire_zero, _ = tdcmeasure.dither_figures(wire_points, step)
-        figures[f"zero_{wire}ff_ps"] = wire_zero * 1e12
-        figures[f"zero_shift_{wire}ff_steps"] = (wire_zero - zero) / step
-        shifts.append((wire_zero - zero) / step)
-    if shifts:
+    if wired:
+        if Q_WIRE not in wired:
+            raise MeasureError(f"no wire pass at {Q_WIRE} fF to compare the others with")
+        wire_zeros = {wire: tdcmeasure.dither_figures(wire_points, step)[0] for wire, wire_points in wired.items()}
+        shifts = []
+        for wire in sorted(wire_zeros):
+            figures[f"zero_{wire}ff_ps"] = wire_zeros[wire] * 1e12
+            if wire != Q_WIRE:
+                shifts.append((wire_zeros[wire] - wire_zeros[Q_WIRE]) / step)
+                figures[f"zero_shift_{wire}ff_steps"] = shifts[-1]
+        if not shifts:
+            raise MeasureError(f"no wire pass other than {Q_WIRE} fF")
         figures["zero_shift_worst_steps"] = max(shifts, key=abs)
     if short:
         del figures["range_ps"], figures["monotonic"], figures["dither_ratio"]

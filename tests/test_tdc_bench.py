@@ -57,7 +57,7 @@ def test_bench_figures_from_a_model():
         points, dithered, wired = bench.measure_tdc(run)
         figures = bench.bench_figures(points, dithered, wired)
         assert run.count == bench.MAX_COMPARISONS == figures["comparisons"]
-        assert sorted(wired) == [5, 40] and run.wires == [20, 20, 20, 5, 40]
+        assert sorted(wired) == [5, 20, 40] and run.wires == [20, 20, 20, 5, 20, 40]
         for wire in (5, 40):
             assert figures[f"zero_shift_{wire}ff_steps"] == pytest.approx(0.0, abs=0.2)
         assert figures["step_ps"] == pytest.approx(step * 1e12, rel=0.02)
@@ -92,7 +92,7 @@ def test_zero_follows_the_tdc_in_both_signs():
 
 
 def test_wire_shift_in_both_signs():
-    for shift in (0.2e-12, -0.2e-12):
+    for shift in (0.3e-12, -0.3e-12):
         run = ModelRun(wire_shift=shift)
         figures = bench.bench_figures(*bench.measure_tdc(run))
         steps = shift / run.step
@@ -105,8 +105,14 @@ def test_wire_shift_in_both_signs():
     points, dithered, wired = bench.measure_tdc(run)
     far = [Comparison(e=p.e, code=min(p.code + 1, N - 1), setting=p.setting, start=p.start, done_rise=p.done_rise,
                       done_fall=p.done_fall) for p in wired[5]]
-    figures = bench.bench_figures(points, dithered, {5: far, 40: wired[40]})
+    figures = bench.bench_figures(points, dithered, {5: far, 20: wired[20], 40: wired[40]})
     assert figures["zero_shift_worst_steps"] == figures["zero_shift_5ff_steps"] == pytest.approx(-1.0, abs=0.15)
+    assert figures["zero_shift_40ff_steps"] == pytest.approx(0.0, abs=1e-9)
+    # a missing 20 fF pass, or no other wire, cannot give a shift
+    with pytest.raises(MeasureError):
+        bench.bench_figures(points, dithered, {5: wired[5], 40: wired[40]})
+    with pytest.raises(MeasureError):
+        bench.bench_figures(points, dithered, {20: wired[20]})
 
 
 def test_mismatch_sample_runs_short():
