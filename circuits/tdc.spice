@@ -97,7 +97,7 @@ Xstop_end stop_tap43 stop_end vdd vss tdc_fast
 * edge rate at the pin moves the level by the first inverter's delay change alone. The level is set
 * only by a rising edge that follows clear: armed charges while the input is low and is emptied when
 * the level is set, so a high input at the release of clear cannot set it again. Every device is five
-* times its first size, so that the two front ends' delays match to about a ps.
+* times its earlier width, because the zero moves with any difference between the two front ends' delays.
 .subckt tdc_front in clear clear_n dither1 dither0 level_n vdd vss
 XMNIN squared_n in vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ one gate of load, so its delay moves little with the pin's edge
 XMPIN squared_n in vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
@@ -131,13 +131,13 @@ Cw out vss 0.5f
 .ends
 
 .subckt tdc_slow in out vdd vss
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.175 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ under the fast cell's gate area, and long enough for a range of 250 ps at ff
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.175 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 3 % under the fast cell's gate area, with the length that sets the step
 XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.175 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Cw out vss 0.5f
 .ends
 
 .subckt tdc_fast_wide in out vdd vss
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ five times the gate area for a fifth of the delay mismatch
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ five times the gate area, 0.45 of the narrow cell's delay mismatch
 XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 Cw out vss 1f
 .ends

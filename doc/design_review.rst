@@ -8,7 +8,7 @@ review of the plan revised after it. R22 to R34 come from a review of the calibr
 refused for its run time, with timed decks and scratch runs of the ring and the TDC at tt, ss and ff. R35 to R38
 come from a review of the landed ring and logic at the crossings of the specification's ranges, a second draw of
 mismatch seeds, a ring run with the fine code toggled across its carries, and the logic around the cycle model
-with each corner's measured plant. The table
+with each corner's measured plant. R39 and R40 come from a review of the landed TDC and model. The table
 keeps each finding with its fix and the test or run that covers it. Where that test or run does not exist yet,
 the entry says so and the item stands in ``signoff/pending``.
 
@@ -374,3 +374,21 @@ the entry says so and the item stands in ``signoff/pending``.
      - medium
      - The locked limits open with the closed-loop rows, and the loop bench comes first in the configuration.
      - README's CI time table.
+   * - R39
+     - Each TDC arbiter's q drove the retiming flop's D pin and its wire, balanced by a 1.09 fF MIM on qn under
+       the drawn minimum width. A few tenths of a femtofarad between the sides move the zero by a step, so the
+       5 to 30 fF of routed wire to each flop would move each bit by many steps.
+     - high
+     - Equal inverters on both sides of every arbiter, the bus driven from the one on grant_n, no MIM on the
+       latch. The benches load each bit with the dfxtp_1 D pin's measured 1.09 fF and a 20 fF wire.
+     - tdc bench, own row tdc_zero_wire: the zero with every q wire at 5 and at 40 fF against 20 fF, at tt, ss,
+       ff and ss -40 C.
+   * - R40
+     - The TDC's zero under mismatch: ten seeds at tt read -10.9 to +22.8 ps (sigma 11.5 ps) against 20 ps, with
+       the zero path (arbiters near code 22, the 88 line cells before them, the front ends, the dither
+       varactors) at minimum size.
+     - high
+     - The front ends, the dither varactors, the offset section and the first 28 stages with their arbiters five
+       times as wide, the clear drivers, ref_buffer and divider output stage scaled with them.
+     - tdc bench, own row tdc_zero_mismatch in ten seeds at tt; step, range, recovery, zero and dither rows at
+       tt, ss, ff and ss -40 C.

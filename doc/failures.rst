@@ -308,9 +308,42 @@ Trim toward the wrong zero
 
 Zero spread under mismatch
    In ten mismatch seeds at tt (tdc bench, CI run of 45eb6bb, schematic) the zero with the dither running spread
-   from −10.9 to +22.8 ps (σ 11.5 ps), and two seeds lay beyond 20 ps. Each input's path to the stage that decides code k runs through 44 cells and a front
-   end of near-minimum devices, and the dither varactors' step ranged from none to twice its size. This is open;
-   larger cells in the offset section and the first stages, or a zero trim, are the candidates.
+   from −10.9 to +22.8 ps (σ 11.5 ps), and two seeds lay beyond 20 ps. Each input's path to the stage that
+   decides code k ran through 44 cells, a front end of near-minimum devices and the arbiters near code k, and the
+   dither varactors' step ranged from none to twice its size. The front ends with their varactors, the offset
+   section and the first 28 stages with their arbiters and resets are now five times as wide, with the clear
+   drivers, the ref_buffer and the divider's output stage scaled to drive them. Stages 28 to 43 stay narrow, six
+   codes above k, where the change of width cannot move the zero. In the ten seeds at tt the zero now reads
+   −4.94 to +5.98 ps (σ 3.1 ps; tdc bench, ``signoff sim`` of a157560, schematic). The TDC draws 1.65 mA at tt
+   against 0.45 mA before, in a scratch run of the tdc deck with the TDC on its own supply.
+
+Bus load on the latch
+   Each arbiter drove the retiming flop's D pin and its wire from q and balanced it with a 1.09 fF MIM on qn,
+   under the drawn minimum width. A few tenths of a femtofarad between the sides move the zero by a step (about
+   23 ps a femtofarad at tt), so the 5 to 30 fF that the flow routes to each flop would have moved each bit by
+   many steps. Each latch side now drives an equal inverter, the bit comes from the one on grant_n, and the MIM
+   is gone. With every q wire at 5 and at 40 fF in place of 20 fF the zero moved by at most 0.006 step at tt, ss,
+   ff and ss −40 °C (tdc bench, ``signoff sim`` of a157560, schematic).
+
+Kit flops on every bit too slow to simulate
+   With a kit dfxtp_1 clocked by done on each of the 44 bits, eight comparisons at tt took 277 CPU s against 116 s
+   with a capacitor in place of each D pin (scratch runs of the tdc deck on a loaded host). The D pin measures
+   1.09 fF at tt with the clock low and high alike, so the tdc bench and the loop decks carry that capacitance
+   and a 20 fF wire on each bit.
+
+No operating point at ff with buf_2 on clear
+   With clear driven through its buf_2, ngspice found no operating point for the tdc deck at ff: gmin stepping
+   and source stepping failed, while the same deck with clear straight from its source, and the earlier TDC
+   behind the buf_2, both solved. A nodeset on clear did not help. The tdc and short-loop decks now run at a
+   gmin of 10 pS, which carries 19 pA at the supply.
+
+Wide cells slow the tdc bench
+   With the zero path five times wider, ngspice at ``trtol=1`` took about twice as many time points while START
+   and STOP run through the wide part (210 against 110 in the 1.5 ns after START at tt), and the 176 output
+   inverters cost about 40 % more a point. A raised ``chgtol`` (5e-14) cut the points to 2,551 from 4,359 but the
+   CPU by only 12 %, and moved the pins' measured input difference by 2 ps, so it was not taken. The tdc bench
+   now takes 516 to 708 CPU s a corner with 60 comparisons (``signoff sim`` of a157560, four runs at once on four
+   cores), over its 8 minutes, and 870 to 1,043 s with 52 comparisons on a more loaded host. This is open.
 
 Logic
 -----

@@ -44,10 +44,10 @@ schematic runs (no block is drawn yet); the model rows come from the model run o
 | duty_low_mismatch / duty_high_mismatch | the same, 10 seeds | 48 to 52 % | 49.78 to 50.68 | phases bench, seeds 1 to 10 at tt, CI run | met |
 | duty_low_cold / duty_high_cold | the same | 48 to 52 % | 50.46 to 50.83 at ss −40 °C | phases bench, CI run | met |
 | startup_margin_cold | startup.margin | ≥ 3 | 3.46 at ss −40 °C | startup bench, schematic, CI run | met |
-| tdc_step | tdc.step_ps | < 15 ps | 9.23 tt, 11.85 ss, 6.31 ff | tdc bench, schematic, CI run of 45eb6bb | met |
-| tdc_range | tdc.range_ps | ≥ 250 ps | 402 tt, 510 ss, 261 ff | tdc bench, schematic, CI run of 45eb6bb | met |
-| tdc_step_cold / tdc_range_cold | tdc.step_ps / range_ps at ss −40 °C | < 15 ps / ≥ 250 ps | 11.44 ps / 499 ps | tdc bench, schematic, CI run of 45eb6bb | met |
-| static_phase_error | tdc.static_phase_error_ps | ≤ 20 ps | 1.10 tt, 0.80 ss, 2.79 ff | tdc bench's short loop, schematic, CI run of 45eb6bb | met |
+| tdc_step | tdc.step_ps | < 15 ps | 9.03 tt, 11.49 ss, 8.14 ff | tdc bench, schematic, `signoff sim` of a157560 | met |
+| tdc_range | tdc.range_ps | ≥ 250 ps | 386 tt, 494 ss, 369 ff | tdc bench, schematic, `signoff sim` of a157560 | met |
+| tdc_step_cold / tdc_range_cold | tdc.step_ps / range_ps at ss −40 °C | < 15 ps / ≥ 250 ps | 10.19 ps / 433 ps | tdc bench, schematic, `signoff sim` of a157560 | met |
+| static_phase_error | tdc.static_phase_error_ps | ≤ 20 ps | 1.62 tt, 2.97 ss, 0.02 ff | tdc bench's short loop, schematic, `signoff sim` of a157560 | met |
 | jitter | model.jitter_rms_ps | ≤ 2.5 ps rms | 0.54 tt, 0.64 ss, 0.36 ff (quantisation 0.35 to 0.63, random under 0.1) | model bench, schematic blocks and the model, CI run of 9d7c776 | met |
 | bandwidth | model.bandwidth_mhz | 1.4 to 2.6 MHz | 1.957 tt, 1.949 ss, 1.949 ff | model bench, as above | met |
 | peaking | model.peaking_db | ≤ 1 dB | 0.42 at tt, ss and ff | model bench, as above | met |
@@ -86,11 +86,12 @@ Rows of the project's own configuration:
 | modes_fundamental | phases.fundamental | 1 | 1 at tt, ss and ff | phases bench, CI run | met |
 | modes_fundamental_mismatch | phases.fundamental, 10 seeds | 1 | 1 in every seed | phases bench, seeds 1 to 10 at tt, CI run | met |
 | settle_early_locked / settle_late_locked | settle_early.locked / settle_late.locked | 1 | 0 at tt, ss and ff: settled through the held sign, flag 33 to 34 cycles after the first comparison, too late to hold 10 within 40 comparisons | settle benches, schematic, CI run of 9d7c776 | missed, pending |
-| tdc_zero / tdc_zero_cold | tdc.zero_steps | −0.5 to 0.5 steps | +0.10 tt, +0.01 ss, −0.05 ff, −0.04 ss −40 °C | tdc bench, schematic, CI run of 45eb6bb | met |
-| tdc_zero_mismatch | tdc.zero_ps, 10 seeds | −20 to 20 ps | −10.9 to +22.8 ps (σ 11.5 ps), seeds 2 and 4 outside | tdc bench, seeds 1 to 10 at tt, CI run of 45eb6bb | missed, pending |
-| tdc_recovery / tdc_recovery_cold | tdc.recovery_ns | ≤ 7 ns | 4.21 tt, 5.92 ss, 3.17 ff, 5.95 ss −40 °C | tdc bench, schematic, CI run of 45eb6bb | met |
-| tdc_dither_ratio | tdc.dither_ratio | 0.5 to 1.5 | 1.00 tt, 1.00 ss, 1.40 ff, 1.20 ss −40 °C | tdc bench, schematic, CI run of 45eb6bb | met |
-| tdc_monotonic | tdc.monotonic | 1 | 1 at tt, ss, ff and ss −40 °C | tdc bench, schematic, CI run of 45eb6bb | met |
+| tdc_zero / tdc_zero_cold | tdc.zero_steps | −0.5 to 0.5 steps | −0.10 tt, −0.18 ss, +0.07 ff, +0.03 ss −40 °C | tdc bench, schematic, `signoff sim` of a157560 | met |
+| tdc_zero_mismatch | tdc.zero_ps, 10 seeds | −20 to 20 ps | −4.94 to +5.98 ps (σ 3.1 ps) | tdc bench, seeds 1 to 10 at tt, `signoff sim` of a157560 | met |
+| tdc_zero_wire | tdc.zero_shift_worst_steps | −0.5 to 0.5 steps | +0.006 tt, −0.0001 ss, +0.002 ff, −0.001 ss −40 °C | tdc bench, schematic, `signoff sim` of a157560 | met |
+| tdc_recovery / tdc_recovery_cold | tdc.recovery_ns | ≤ 7 ns | 4.24 tt, 5.83 ss, 3.20 ff, 5.90 ss −40 °C | tdc bench, schematic, `signoff sim` of a157560 | met |
+| tdc_dither_ratio | tdc.dither_ratio | 0.5 to 1.5 | 0.70 tt, 0.70 ss, 0.70 ff, 0.60 ss −40 °C | tdc bench, schematic, `signoff sim` of a157560 | met |
+| tdc_monotonic | tdc.monotonic | 1 | 1 at tt, ss, ff and ss −40 °C | tdc bench, schematic, `signoff sim` of a157560 | met |
 
 Four planted faults run in CI, each a patch that signoff applies to a copy of the tree. The logic fault
 (`tests/faults/logic_dither_sign.patch`) subtracts the dither instead of adding it back, the first circuit fault
@@ -316,35 +317,51 @@ moves its delay little, and then an edge-to-level stage that sets a level on the
 it until `tdc_clear`. A level is armed only while its input is low, so an input still high when clear falls
 cannot set it again. START runs through 22 fast cells and STOP through 22 slow cells of the offset section,
 then each through 44 stages of slow (START) and fast (STOP) cells with an arbiter at every tap: NAND latches on
-the rising taps and NOR latches on the falling ones, each with a copy of the retiming flop's D input on its
-unused side. The slow cell is 0.175 um long, which sets the step. `done` rises six slow cells after the last
-stage.
+the rising taps and NOR latches on the falling ones. Each latch side drives an equal inverter, and the bit is taken
+from the one on the side opposite the grant (`grant_n`), so the bus wire and the retiming flop never load the
+latch. The slow cell is 0.175 um long, which sets the step. `done` rises six slow cells after the last stage.
+
+The zero rests on matching alone, so the path that sets it is sized for mismatch: the front ends, the offset
+section and the first 28 stages with their arbiters, dummy arbiter inputs and resets are five times as wide as
+the narrow cells of stages 28 to 43, whose change of width lies six codes above k. The ref_buffer's and the
+divider output stage's last inverters are n 4.5 um, p 9 um for the wider front ends.
 
 The dither stage is a pair of PMOS varactors on the START front end's squared edge, of one and two units, which
 delay START by about a quarter and a half of a step when their bits are high. The STOP front end carries the
 same varactors held at setting 0. While clear is high, one resting-low node in every eight cells is pulled low,
-at the same places in the offset section and in the first 22 stages, and the arbiters reset through minimum
-devices, so `done` falls about 1 ns after clear rises at every corner.
+at the same places in the offset section and in the first 22 stages, and the arbiters reset through devices as
+wide as their latches', so `done` falls about 1 ns after clear rises at every corner.
 
 The loop settles where the code, with the dither added back, crosses 22, which is the middle of code 22. The
 tdc bench (`benches/tdc_bench.py`, deck `benches/tdc.sp`) drives START through the transistor ref_buffer from a
 300 ps source through 50 Ω and STOP through the divider's own output stage (`divider_output`), with the loop
-deck's loads on both pins and on every q bit, and clear following `done` through the logic's cell delays from
-the kit's Liberty tables. It runs 36 comparisons a corner with a free step between edges at `trtol=1`: a survey
-over ±4 ns, inputs at the range's ends, and four inputs near zero at each dither setting. A mismatch sample runs
-24. Then a short loop (`benches/tdc_loop.py`) closes the transistor ref_buffer, divider output stage, TDC and
-PFD around the logic and a DCO model fitted from a 24 ns ring run, which gives the divided edges alone, and
-takes the mean error over its last 10 of 24 cycles as the static phase error.
+deck's loads on both pins. Each bit carries the dfxtp_1 D pin's measured 1.09 fF and a 20 fF wire. `tdc_clear`
+follows `done` through the logic's cell delays from the kit's Liberty tables and then the buf_2 that the flow
+places on the pin, and both dither pins are driven through buf_2 cells too, each pin with a 20 fF wire. It runs
+60 comparisons a corner with a free step between edges at `trtol=1`: a survey over ±4 ns, inputs at the range's
+ends, four inputs near zero at each dither setting, and two inputs near zero at each setting with every bit's
+wire at 5, 20 and 40 fF in turn, whose zeros it prints with the shift of each from the one at 20 fF. A
+mismatch sample runs 12, four inputs inside the range and two near zero at each setting. Then a short loop (`benches/tdc_loop.py`) closes the
+transistor ref_buffer, divider output stage, TDC and PFD around the logic and a DCO model fitted from a 24 ns
+ring run, which gives the divided edges alone, and takes the mean error over its last 10 of 24 cycles as the
+static phase error.
 
-| figure (tdc bench, schematic, CI run of 45eb6bb) | tt | ss | ff | ss −40 °C |
+| figure (tdc bench, schematic, `signoff sim` of a157560) | tt | ss | ff | ss −40 °C |
 |---|---|---|---|---|
-| step | 9.23 ps | 11.85 ps | 6.31 ps | 11.44 ps |
-| range | 402 ps | 510 ps | 261 ps | 499 ps |
-| zero with the dither running | +0.90 ps | +0.06 ps | −0.29 ps | −0.44 ps |
-| dither step over a quarter step | 1.00 | 1.00 | 1.40 | 1.20 |
-| START to the fall of done | 4.21 ns | 5.92 ns | 3.17 ns | 5.95 ns |
-| static phase error (signed mean, short loop) | +1.10 ps | +0.80 ps | −2.79 ps | −1.52 ps |
-| simulated time, CPU time | 635 ns, 332 s | 635 ns, 325 s | 635 ns, 339 s | 635 ns, 346 s |
+| step | 9.03 ps | 11.49 ps | 8.14 ps | 10.19 ps |
+| range | 386 ps | 494 ps | 369 ps | 433 ps |
+| zero with the dither running | −0.95 ps | −2.07 ps | +0.57 ps | +0.28 ps |
+| zero at 5, 20 and 40 fF on every q wire (wire passes) | −1.27, −1.32, −1.28 ps | −3.93, −3.93, −3.93 ps | +0.39, +0.39, +0.40 ps | −0.29, −0.28, −0.30 ps |
+| dither step over a quarter step | 0.70 | 0.70 | 0.70 | 0.60 |
+| START to the fall of done | 4.24 ns | 5.83 ns | 3.20 ns | 5.90 ns |
+| static phase error (signed mean, short loop) | −1.62 ps | −2.97 ps | +0.02 ps | −0.50 ps |
+| simulated time, CPU time | 890 ns, 544 s | 890 ns, 516 s | 890 ns, 708 s | 890 ns, 626 s |
+
+The wire passes' zeros differ from the dither pass's zero by up to 1.9 ps, because they sample the step at other
+inputs. Each wire is therefore compared with the 20 fF pass on the same inputs. In the ten mismatch seeds at tt the zero
+read −2.11, +5.98, −4.94, +2.56, −0.52, −3.90, −1.97, −1.27, −1.28 and −0.36 ps (seeds 1 to 10, σ 3.1 ps), at 88
+to 124 CPU s a seed. The TDC draws 1.65 mA at tt (2.97 mW) over 16 comparisons near zero at the 100 MHz
+reference, in a scratch run of the tdc deck with the TDC on its own supply.
 
 ## Logic
 
@@ -552,7 +569,7 @@ run outside CI).
 | dir_sampler, dir_load (×6) | circuits/dir_sampler.spice, circuits/dir_load.spice | 30, 4 |
 | divider, divider_load (×7) | circuits/divider.spice, circuits/divider_load.spice | 59, 2 |
 | ref_buffer | circuits/ref_buffer.spice | 4 |
-| tdc | circuits/tdc.spice | 733 |
+| tdc | circuits/tdc.spice | 909 (176 of them in the arbiters' output inverters) |
 | pfd | circuits/pfd.spice | 106 (kit flip-flops and gates) |
 | ring and analog levels | circuits/aborot_ring.spice, circuits/aborot_analog.spice | |
 | logic | rtl/aborot_logic.sv and its parts | |
