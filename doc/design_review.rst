@@ -377,6 +377,24 @@ the entry says so and the item stands in ``signoff/pending``.
      - medium
      - The locked limits open with the closed-loop rows, and the loop bench comes first in the configuration.
      - README's CI time table.
+   * - R39
+     - Each TDC arbiter's q drove the retiming flop's D pin and its wire, balanced by a 1.09 fF MIM on qn under
+       the drawn minimum width. A few tenths of a femtofarad between the sides move the zero by a step, so the
+       5 to 30 fF of routed wire to each flop would move each bit by many steps.
+     - high
+     - Equal inverters on both sides of every arbiter, the bus driven from the one on grant_n, no MIM on the
+       latch. The benches load each bit with the dfxtp_1 D pin's measured 1.09 fF and a 20 fF wire.
+     - tdc bench, own row tdc_zero_wire: the zero with every q wire at 5 and at 40 fF against 20 fF, at tt, ss,
+       ff and ss -40 C.
+   * - R40
+     - The TDC's zero under mismatch: ten seeds at tt read -10.9 to +22.8 ps (sigma 11.5 ps) against 20 ps, with
+       the zero path (arbiters near code 22, the 88 line cells before them, the front ends, the dither
+       varactors) at minimum size.
+     - high
+     - The front ends, the dither varactors, the offset section and the first 28 stages with their arbiters five
+       times as wide, the clear drivers, ref_buffer and divider output stage scaled with them.
+     - tdc bench, own row tdc_zero_mismatch in ten seeds at tt; step, range, recovery, zero and dither rows at
+       tt, ss, ff and ss -40 C.
    * - R45
      - The loop, cycles and settle decks drove the analog control pins from XSPICE bridges with 50 ps edges,
        so the fine bank's carry kick and the TDC's clear were judged on ideal edges in the loop.
