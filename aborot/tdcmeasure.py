@@ -13,6 +13,30 @@ REF_PERIOD = 10e-9
 TIE = 1e-12
 
 
+# CLEAR DELAY
+# tdc_clear rises after done rises through a rising-edge toggle flop and an xor2_1, and falls after done
+# falls through a falling-edge flop and the same xor2_1; the buf_2 on the TDC's clear pin is in the deck.
+# Each delay is the sum of the slower output edge of each cell in the kit's Liberty tables (80 ps input
+# slew, 4 fF) at the Liberty corner nearest the run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and
+# ff_n40C_1v95. These are the earlier sums through a buf_4 less that buffer's slower edge at 12 fF (157,
+# 261, 311 and 112 ps). The slow tables are at 1.60 V against the corner's 1.71 V, which makes the
+# recovery at ss a little pessimistic.
+CLEAR_DELAYS = {
+    "tt": (0.543e-9, 0.583e-9),
+    "ss": (1.059e-9, 1.089e-9),
+    "ss_cold": (1.139e-9, 1.219e-9),
+    "ff": (0.358e-9, 0.388e-9),
+}
+
+
+def clear_delays(process, temp):
+    """tdc_clear's rise and fall delays after done, in seconds, at the Liberty corner nearest the run."""
+    key = "ss_cold" if process == "ss" and temp < 27 else process
+    if key not in CLEAR_DELAYS:
+        raise MeasureError(f"no clear delay for process {process!r} at {temp:g} C")
+    return CLEAR_DELAYS[key]
+
+
 @dataclass(frozen=True)
 class Comparison:
     e: float            # t(stop) - t(start) at the TDC inputs

@@ -15,7 +15,7 @@ for path in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(path))
 
 import dco_bench  # noqa: E402
-from aborot import measure, model, ringrun  # noqa: E402
+from aborot import measure, model, ringrun, tdcmeasure  # noqa: E402
 
 REF_PERIOD = 10e-9
 REF_EDGE = 300e-12
@@ -485,18 +485,13 @@ def pre_refusals(pre):
         raise BenchError(f"a DCO edge lies {pre['release_margin'] * 1e12:.1f} ps from the divider release")
 
 
-# CLEAR DELAYS
-# tdc_clear leaves the logic through the retiming toggle flop and an xor, whose delays after done rises and
-# falls come from the kit's Liberty tables (80 ps input slew, 4 fF) at the Liberty corner nearest the run.
-# The whole deck adds the pin's buf_2 itself.
-CLEAR_DELAYS = {"tt": (550e-12, 580e-12), "ss": (1060e-12, 1090e-12), "ff": (370e-12, 390e-12)}
-
-
-def clear_defines(corner):
-    """The harness's defines for the corner's clear delays."""
-    if corner not in CLEAR_DELAYS:
-        raise BenchError(f"no clear delays for corner {corner}")
-    rise, fall = CLEAR_DELAYS[corner]
+def clear_defines(corner, temp=27.0):
+    """The harness's defines for tdc_clear's delays through the logic's toggle flop and xor at the corner;
+    the whole deck adds the pin's buf_2 itself."""
+    try:
+        rise, fall = tdcmeasure.clear_delays(corner, temp)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from error
     return (f"CLEAR_RISE_PS={rise * 1e12:.1f}", f"CLEAR_FALL_PS={fall * 1e12:.1f}")
 
 

@@ -35,8 +35,8 @@ Xring en dir c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 div_rst_n
 * DIVIDER OUTPUT LOAD
 * The wire, the TDC stop input inverter and the PFD clock pin on div in the loop deck
 Xwire_div div 0 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-Xstop_load_n 0 div 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xstop_load_p vdd div vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xstop_load_n 0 div 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+Xstop_load_p vdd div vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 Xdn_load div vdd vdd 0 0 vdd vdd dn_load_q sky130_fd_sc_hd__dfrtp_1
 
 * DIRECTION SENSE LOAD

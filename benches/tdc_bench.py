@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from aborot import measure, ringrun, tdcmeasure  # noqa: E402
 from aborot.measure import MeasureError  # noqa: E402
 from aborot.ringrun import RunError  # noqa: E402
-from aborot.tdcmeasure import K, N, REF_PERIOD, SETTINGS  # noqa: E402
+from aborot.tdcmeasure import CLEAR_DELAYS, K, N, REF_PERIOD, SETTINGS, clear_delays  # noqa: E402
 import tdc_loop  # noqa: E402
 
 DECK = "tdc.sp"
@@ -31,21 +31,6 @@ RESET_END = 0.5e-9
 FIRST_EDGE = 5e-9               # room for a STOP 4 ns early after the reset
 EDGE_LIMIT = 4.5e-9             # a STOP stays within half a period of its START
 MAX_STEP = 2e-9                 # free step between edges
-
-# CLEAR DELAY
-# tdc_clear rises after done rises through a rising-edge toggle flop and an xor2_1, and falls after done
-# falls through a falling-edge flop and the same xor2_1; the buf_2 on the TDC's clear pin is in the deck.
-# Each delay is the sum of the slower output edge of each cell in the kit's Liberty tables (80 ps input
-# slew, 4 fF) at the Liberty corner nearest the run: tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and
-# ff_n40C_1v95. These are the earlier sums through a buf_4 less that buffer's slower edge at 12 fF (157,
-# 261, 311 and 112 ps). The slow tables are at 1.60 V against the corner's 1.71 V, which makes the
-# recovery at ss a little pessimistic.
-CLEAR_DELAYS = {
-    "tt": (0.543e-9, 0.583e-9),
-    "ss": (1.059e-9, 1.089e-9),
-    "ss_cold": (1.139e-9, 1.219e-9),
-    "ff": (0.358e-9, 0.388e-9),
-}
 
 # Q WIRES
 # The side of the MIM on each q bit: 5, 20 and 40 fF at the kit's 2 fF a square micron. The survey, ends
@@ -69,13 +54,6 @@ INTERIOR = [0.14, 0.38, 0.62, 0.86]
 END_OFFSET = 0.75               # second-pass inputs this many steps either side of each predicted end
 
 VECTORS = ["v(ref_clk)", "v(div)", "v(done)", "v(clear)"] + [f"v(q{bit})" for bit in range(N)]
-
-
-def clear_delays(process, temp):
-    key = "ss_cold" if process == "ss" and temp < 27 else process
-    if key not in CLEAR_DELAYS:
-        raise RunError(f"no clear delay for process {process!r} at {temp:g} C")
-    return CLEAR_DELAYS[key]
 
 
 # PLANS

@@ -409,8 +409,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - medium
      - The harness passed ``tdc_clear`` without the delay of the logic's clear path, so clear fell with
        ``done`` and the NAND arbiters six cells after each line reset point kept a one. The harness now passes
-       it through the toggle flop's and xor's Liberty delays, and the settle benches give their corner's whole
-       path with the pin's buffer.
+       it through the toggle flop's and xor's Liberty delays at the run's corner, and every deck adds the
+       pin's kit buf_2.
      - Loop and cycles benches at tt (``signoff sim`` of bd4f78c: locked, flag 21 cycles after the first
        comparison) and settle bench at tt, ss and ff (36 clean words each, mean error +0.66, −0.57 and
        −0.19 ps), with the 60 ns copies of the cycles deck named in the failure note on stray ones in the

@@ -722,8 +722,8 @@ def test_clear_follows_done_through_the_retiming_path_delays(tmp_path):
 
 
 def test_clear_defines_for_each_corner():
-    assert loopbench.clear_defines("tt") == ("CLEAR_RISE_PS=550.0", "CLEAR_FALL_PS=580.0")
-    assert loopbench.clear_defines("ff") == ("CLEAR_RISE_PS=370.0", "CLEAR_FALL_PS=390.0")
+    assert loopbench.clear_defines("tt") == ("CLEAR_RISE_PS=543.0", "CLEAR_FALL_PS=583.0")
+    assert loopbench.clear_defines("ff") == ("CLEAR_RISE_PS=358.0", "CLEAR_FALL_PS=388.0")
     # the slow corner holds clear longest
     slow = [float(d.split("=")[1]) for d in loopbench.clear_defines("ss")]
     assert slow[0] > 1000 and slow[1] > slow[0]

@@ -176,7 +176,7 @@ def test_clear_delays_by_corner():
     assert bench.clear_delays("ss", -40) == bench.CLEAR_DELAYS["ss_cold"]
     assert bench.clear_delays("ss", 100) == bench.CLEAR_DELAYS["ss"]
     assert bench.clear_delays("ff", -40)[1] < bench.clear_delays("tt", 27)[1] < bench.clear_delays("ss", 100)[1]
-    with pytest.raises(RunError):
+    with pytest.raises(MeasureError):
         bench.clear_delays("nokit", 27)
 
 
