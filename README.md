@@ -629,8 +629,8 @@ run outside CI).
 
 The loop deck holds 1,631 MOSFETs with the twelve kit buf_2 on its switching control pins
 (`tests/test_deck_size.py`). Its limit of 1,650 follows the loop bench's measured cost: the deck of 1,631 ran
-the bench at tt in 1,478 CPU s (437 simulated ns, other runs beside it, `signoff sim` of the merged tree before
-93cb5bd). The retiming flops run inside the logic there, each TDC bit carries the measured dfxtp_1 D pin
+the bench at tt in 1,478 CPU s (437 simulated ns, other runs beside it, `signoff sim` at tt of these benches
+with the first cut of the widened TDC, schematic). The retiming flops run inside the logic there, each TDC bit carries the measured dfxtp_1 D pin
 (1.09 fF) and 20 fF of wire, and each data-path load is a capacitor equal to the measured clkbuf_4 input
 (1.71 fF) plus 20 fF of wire.
 
