@@ -4,6 +4,12 @@
 .include levels.spice
 .include loop_run.inc
 
+* SOLVER
+* The operating point at ff found no solution with the TDC's buf_2 on clear at the default gmin of 1 pS, as in
+* the tdc deck, and each of the bridges' event iterations at t = 0 repeated the failed stepping; 10 pS carries
+* tens of picoamperes at the supply.
+.options gmin=1e-11
+
 * SUPPLY AND REFERENCE
 Vsupply vdd 0 {vdd}
 Rsource ref_source ref_in 50
