@@ -24,7 +24,7 @@ Xanalog ref_in en dir c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 div_rst_n tdc_cl
 * LOGIC
 * The bridges stand for the input and output cells of the logic, which runs in Icarus.
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1e-15)
+.model drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p input_load=1e-15)
 .model harness d_cosim simulation="ivlng" sim_args=["loop_harness.vvp"] delay=20p
 
 asense [ ref_clk done p000 div q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q29 q28

@@ -46,6 +46,11 @@ START_RANGE = (5.0, 8.0)
 # exactly 8 ps stalled ring runs one step short of a breakpoint (timestep too small), so it is held just under.
 MAX_STEP = 7.9937e-12
 
+# The whole decks start from zero with the supply on (uic) rather than from an operating point. At ff the
+# widened TDC's operating point needed the solver's fallback ramp, and the XSPICE bridges' event iterations at
+# t = 0 repeated it more than 75 times in 26 minutes. Every node settles within a nanosecond of the start,
+# while the logic still holds reset and the ring is off.
+#
 # Any XSPICE device makes ngspice lower trtol to 1 for the whole deck, which holds the TDC's edges to steps
 # of a few hundred femtoseconds. The whole decks set it back to the default of 7, as the tdc bench and
 # the ring run have it, through the control variable that ngspice reads for this case.
@@ -143,9 +148,10 @@ def first_compared_error(times, errors, release):
     return float(errors[after[0]]), float(times[after[0]])
 
 
-def control_block(stop, max_step, vectors, waves="waves.txt", klu=False, xspice_trtol=None):
-    """Transient of `stop` seconds at steps of at most `max_step`; KLU for the transistor decks, and the
-    truncation tolerance that a deck with XSPICE devices runs at."""
+def control_block(stop, max_step, vectors, waves="waves.txt", klu=False, xspice_trtol=None, uic=False):
+    """Transient of `stop` seconds at steps of at most `max_step`; KLU for the transistor decks, the
+    truncation tolerance that a deck with XSPICE devices runs at, and a start from zero without an
+    operating point."""
     return "\n".join([
         ".option method=trap",
         ".options klu" if klu else "* Sparse 1.3",
@@ -155,7 +161,7 @@ def control_block(stop, max_step, vectors, waves="waves.txt", klu=False, xspice_
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(vectors),
-        f"tran 1p {stop:.6e} 0 {max_step:.3e}",
+        f"tran 1p {stop:.6e} 0 {max_step:.3e}" + (" uic" if uic else ""),
         f"wrdata {waves} " + " ".join(vectors),
         ".endc",
         "",
@@ -424,7 +430,8 @@ def pre_run(run, coarse, fine, norm):
     run.compile_harness(quick_presets(writes), ("PRE_RUN", "QUICK_START"))
     stop = edge_time(START_EDGE) + PRE_STOP_AFTER
     text = f"Vref ref_source 0 PWL({quick_reference_pwl(run.vdd, START_EDGE)})\n"
-    text += control_block(stop, MAX_STEP, PRE_VECTORS, "pre_waves.txt", klu=True, xspice_trtol=XSPICE_TRTOL)
+    text += control_block(stop, MAX_STEP, PRE_VECTORS, "pre_waves.txt", klu=True, xspice_trtol=XSPICE_TRTOL,
+                          uic=True)
     run.ngspice("loop_pre.sp", "loop_run.inc", text, "loop_pre.log")
     run.simulated += stop
     return pre_figures(measure.read_wrdata(run.folder / "pre_waves.txt", PRE_VECTORS), run.vdd)
@@ -509,7 +516,7 @@ def whole_loop(run, coarse, fine, norm, shifts, last_edge, corner, tail=RUN_TAIL
     stop = edge_time(last_edge) - last_shift + tail
     vectors = LOOP_VECTORS + FINE_VECTORS
     text = f"Vref ref_source 0 PWL({quick_reference_pwl(run.vdd, last_edge, shifts)})\n"
-    text += control_block(stop, MAX_STEP, vectors, "waves.txt", klu=True, xspice_trtol=XSPICE_TRTOL)
+    text += control_block(stop, MAX_STEP, vectors, "waves.txt", klu=True, xspice_trtol=XSPICE_TRTOL, uic=True)
     run.ngspice("loop.sp", "loop_run.inc", text, "loop.log")
     run.simulated += stop
     return measure.read_wrdata(run.folder / "waves.txt", vectors)

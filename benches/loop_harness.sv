@@ -90,12 +90,24 @@ module loop_harness (
     localparam real CLEAR_RISE_PS = `CLEAR_RISE_PS;
     localparam real CLEAR_FALL_PS = `CLEAR_FALL_PS;
 
+    // The logic holds clear high through reset, and so does the pin from t = 0. A delayed continuous
+    // assignment would leave it unknown for the first delay, which the deck's bridge reads as low, and the
+    // TDC's latches then float at the operating point, which failed to converge at ff.
+    logic clear_source;
+    logic clear_delayed = 1'b1;
 `ifdef DIVIDED_EDGES
     // The logic uses no comparison from before the divider release, so the TDC is held in clear until
-    // then, which spares the short loop seven conversions.
-    assign #(CLEAR_RISE_PS, CLEAR_FALL_PS) tdc_clear = tdc_clear_logic | !div_rst_n;
+    // then, which spares the short loop seven conversions. The short loop's deck takes free steps between
+    // edges, and a clear change scheduled ahead of ngspice's time was lost whenever ngspice then rejected a
+    // step (time reversal in the cosim shim), which left the TDC in clear for good. Its clear therefore
+    // leaves with done, and the deck's buf_2 and wire give the fall its delay.
+    assign tdc_clear = tdc_clear_logic | !div_rst_n;
 `else
-    assign #(CLEAR_RISE_PS, CLEAR_FALL_PS) tdc_clear = tdc_clear_logic;
+    assign clear_source = tdc_clear_logic;
+    always @(clear_source)
+        if (clear_source) clear_delayed <= #(CLEAR_RISE_PS) 1'b1;
+        else clear_delayed <= #(CLEAR_FALL_PS) 1'b0;
+    assign tdc_clear = clear_delayed;
 `endif
 
     // LOGIC CLOCK

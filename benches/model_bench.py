@@ -678,6 +678,32 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+# An operating point whose dynamic gmin stepping fails goes on to true gmin stepping, source stepping and a
+# transient ramp. A step that failed is therefore harmless when a later step of the same search completed,
+# and only a search that ended without a solution voids the run.
+STEPPING_FAILED = ("gmin stepping failed", "source stepping failed")
+STEPPING_DONE = ("stepping completed", "transient op finished successfully")
+
+
+def log_failures(text):
+    """Lines of an ngspice log that report a failure: a missing vector, a failed command, or the failed steps
+    of an operating point search that found no solution."""
+    bad = []
+    pending = []
+    for line in text.splitlines():
+        lower = line.lower()
+        if "starting dynamic gmin stepping" in lower:
+            bad += pending
+            pending = []
+        if any(key in lower for key in STEPPING_FAILED):
+            pending.append(line)
+        elif any(key in lower for key in STEPPING_DONE):
+            pending = []
+        elif "failed" in lower or "no such vector" in lower:
+            bad.append(line)
+    return bad + pending
+
+
 class Deck:
     """An ngspice run of a deck in the bench's folder, with its CPU time."""
 
@@ -697,8 +723,7 @@ class Deck:
             result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
         self.cpu += children_cpu() - before
         text = log_path.read_text(errors="replace")
-        bad = ringrun.ngspice_errors(text) + [line for line in text.splitlines()
-                                              if "failed" in line.lower() or "no such vector" in line.lower()]
+        bad = ringrun.ngspice_errors(text) + log_failures(text)
         missing = [name for name in outputs if not (self.folder / name).exists()]
         if result.returncode != 0 or bad or missing:
             raise RunError(f"ngspice {deck} failed (exit {result.returncode}): " + "; ".join(bad[:5])

@@ -178,7 +178,7 @@ def settle(folder, header, netlist, vdd, delays, start):
 
     before = tdc_loop.children_cpu()
     waves, spans = tdc_loop.run_loop(ring.folder, vdd, norm, k_fine, start_error, rise, fall,
-                                     tdc_loop.model_path(rise, path), CYCLES, LOCK_COUNT, VECTORS, delays)
+                                     tdc_loop.model_path(rise, path), CYCLES, LOCK_COUNT, VECTORS)
     loop_cpu = tdc_loop.children_cpu() - before
     # The code lines carry the monitor's count of ones, which an isolated bubble moves, so the start is
     # judged on the code that the logic decodes.

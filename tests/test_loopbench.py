@@ -101,6 +101,7 @@ def test_control_block_step_and_solver():
     # the truncation tolerance is set inside the control block, before the transient
     lines = text.splitlines()
     assert lines.index("set xtrtol=7") < lines.index("tran 1p 4.400000e-07 0 8.000e-12")
+    assert "tran 1p 4.400000e-07 0 8.000e-12 uic" in loopbench.control_block(440e-9, 8e-12, ["v(div)"], uic=True)
     plain = loopbench.control_block(100e-9, 5e-12, ["v(div)"])
     assert ".options klu" not in plain and "xtrtol" not in plain.replace("trtol 1", "")
 
@@ -683,6 +684,7 @@ module clear_top;
         .div_rst_n, .tdc_clear, .locked, .lol, .div_out, .code, .dither
     );
     always @(tdc_clear) $display("clear %b %0.1f", tdc_clear, $realtime);
+    initial #1 $display("clear %b %0.1f", tdc_clear, $realtime);
     initial begin
         repeat (3) begin
             #2000 clk_ref = 1'b1;
@@ -715,10 +717,11 @@ def clear_edges(tmp_path, defines=()):
 def test_clear_follows_done_through_the_retiming_path_delays(tmp_path):
     # reset leaves the logic's synchroniser on the second clk_ref edge, at 5 ns; done rises at 20 ns and
     # falls at 22 ns
+    # clear is high from t = 0, as the logic holds it through reset, so the TDC's latches never float
     default = clear_edges(tmp_path)
-    assert default == [("1", 370.0), ("0", 5390.0), ("1", 20370.0), ("0", 22390.0)]
+    assert default == [("1", 1.0), ("0", 5390.0), ("1", 20370.0), ("0", 22390.0)]
     corner = clear_edges(tmp_path, ("CLEAR_RISE_PS=1320.0", "CLEAR_FALL_PS=1350.0"))
-    assert corner == [("1", 1320.0), ("0", 6350.0), ("1", 21320.0), ("0", 23350.0)]
+    assert corner == [("1", 1.0), ("0", 6350.0), ("1", 21320.0), ("0", 23350.0)]
 
 
 def test_clear_defines_for_each_corner():

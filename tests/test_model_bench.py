@@ -445,3 +445,18 @@ def test_run_name_gives_corner_and_temperature(monkeypatch):
     assert mb.run_name() == "model bench ss 100 C, schematic"
     monkeypatch.delenv("SIGNOFF_CORNER")
     assert "outside signoff" in mb.run_name()
+
+
+def test_log_failures_pass_a_search_that_completes_and_keep_one_that_does_not():
+    completed = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                 "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert mb.log_failures(completed) == []
+    failed = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+              "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+              "Note: Starting source stepping\nWarning: source stepping failed\n")
+    assert len(mb.log_failures(failed)) == 3
+    # a search that found nothing stays failed whether a good one follows it or comes first
+    assert len(mb.log_failures(failed + completed)) == 3
+    assert len(mb.log_failures(completed + failed)) == 3
+    assert mb.log_failures("Error: meas failed\nno such vector v(x)\n") == ["Error: meas failed",
+                                                                              "no such vector v(x)"]
