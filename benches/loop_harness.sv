@@ -90,11 +90,10 @@ module loop_harness (
     localparam real CLEAR_RISE_PS = `CLEAR_RISE_PS;
     localparam real CLEAR_FALL_PS = `CLEAR_FALL_PS;
 
-    // The logic holds clear high through reset, and so does the pin from t = 0. A delayed continuous
-    // assignment would leave it unknown for the first delay, which the deck's bridge reads as low, and the
-    // TDC's latches then float at the operating point, which failed to converge at ff.
+    // The pin follows the logic's clear through the path's rise and fall delays, so it comes up a rise delay
+    // after t = 0. A value set at t = 0 would reach the deck as no event at all.
     logic clear_source;
-    logic clear_delayed = 1'b1;
+    logic clear_delayed;
 `ifdef DIVIDED_EDGES
     // The logic uses no comparison from before the divider release, so the TDC is held in clear until
     // then, which spares the short loop seven conversions. The short loop's deck takes free steps between

@@ -717,11 +717,11 @@ def clear_edges(tmp_path, defines=()):
 def test_clear_follows_done_through_the_retiming_path_delays(tmp_path):
     # reset leaves the logic's synchroniser on the second clk_ref edge, at 5 ns; done rises at 20 ns and
     # falls at 22 ns
-    # clear is high from t = 0, as the logic holds it through reset, so the TDC's latches never float
+    # clear comes up from unknown a rise delay after t = 0, as an event that the deck's bridge sees
     default = clear_edges(tmp_path)
-    assert default == [("1", 1.0), ("0", 5390.0), ("1", 20370.0), ("0", 22390.0)]
+    assert default == [("x", 1.0), ("1", 370.0), ("0", 5390.0), ("1", 20370.0), ("0", 22390.0)]
     corner = clear_edges(tmp_path, ("CLEAR_RISE_PS=1320.0", "CLEAR_FALL_PS=1350.0"))
-    assert corner == [("1", 1.0), ("0", 6350.0), ("1", 21320.0), ("0", 23350.0)]
+    assert corner == [("x", 1.0), ("1", 1320.0), ("0", 6350.0), ("1", 21320.0), ("0", 23350.0)]
 
 
 def test_clear_defines_for_each_corner():
