@@ -5,9 +5,7 @@
 .include loop_run.inc
 
 * SOLVER
-* The operating point at ff found no solution with the TDC's buf_2 on clear at the default gmin of 1 pS, as in
-* the tdc deck, and each of the bridges' event iterations at t = 0 repeated the failed stepping; 10 pS carries
-* tens of picoamperes at the supply.
+* The gmin of the tdc and short-loop decks, which carry the same TDC; the run itself starts from zero (uic).
 .options gmin=1e-11
 
 * SUPPLY AND REFERENCE
@@ -24,6 +22,7 @@ Xanalog ref_in en dir c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 div_rst_n tdc_cl
 * LOGIC
 * The bridges stand for the input and output cells of the logic, which runs in Icarus.
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+* an output still unknown at the start drives low, as the logic's outputs are in reset
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p input_load=1e-15)
 .model harness d_cosim simulation="ivlng" sim_args=["loop_harness.vvp"] delay=20p
 

@@ -674,6 +674,35 @@ Stray ones in the loop's TDC words
    falls: 140 ps at tt and 165 ps at ss and 100 °C in the tdc bench's deck. At ss that deck gave the same stray
    ones with clear 1 ps after ``done`` and clean words with the harness's ff pair and no pin buffer.
 
+Whole loop's operating point at ff with the widened TDC
+   The first CI run with the widened TDC left the cycles bench at ff in its operating point for 26 minutes:
+   every search failed its gmin and source stepping and ended in the solver's transient ramp, and the XSPICE
+   bridges' event iterations at t = 0 repeated it more than 75 times. A gmin of 10 pS, as in the tdc deck, and
+   a defined low on the bridges' unknown outputs did not change it. The whole decks now start from zero with
+   the supply on (``uic``), while the logic holds reset and the ring is off, and a 3 ns start at ff ran
+   without a search.
+
+Clear lost at the start of the whole loop
+   The harness first held its delayed clear at one from t = 0, so that the TDC would sit in clear at the
+   operating point. A value set at t = 0 reaches the deck as no event at all, so the deck's clear stayed low,
+   the first conversion after the start never cleared and every later code read 33 at ff (a 48 ns copy of
+   the cycles deck with the q lines saved). The clear now comes up from unknown a rise delay after t = 0, as
+   it did before.
+
+Short loop's clear lost to a rejected step
+   With the logic's clear delays in the harness, the settle bench at tt stopped converting at 390 ns: the
+   TDC sat in clear with ``done`` low for the rest of the run, and its log carried 21 time reversals of the
+   cosim shim. The short loop's deck takes free steps between edges, and a clear change that the harness had
+   scheduled ahead of ngspice's time was lost when ngspice rejected the step. In that deck the harness now
+   passes clear with ``done``, and the deck's buf_2 and wire give the fall its delay. The rerun at tt locked
+   with a mean error of 1.34 ps (``signoff sim`` of 8ef2c10). The whole decks keep the delays, since their
+   8 ps step gave no time reversal.
+
+Model bench stopped by a warning of a search that completed
+   The model bench refused every log line with "failed" in it, and at ff the edge-noise deck's operating
+   points with the widened front ends each reported a failed dynamic gmin stepping before true gmin stepping
+   completed. The bench now refuses the stepping warnings only of a search that ended without a solution.
+
 Model bench edge jitter from the output noise at threshold
    The first model bench gave 1.08, 1.25 and 1.37 ps of jitter a reference, TDC and divider edge at tt, from
    each stage's output noise at its threshold bias, integrated to 100 GHz and divided by the output slope.
