@@ -234,8 +234,9 @@ back with `set xtrtol=7`. With the same deck and stimulus the ten-cycle run of t
 points at 7 against 29,931 at 1, the TDC's codes followed the tdc bench's transfer to within one code either way,
 and the ring ran 2.1 MHz slower at 7, so the ring run that sets the presets shares the setting.
 The harness passes `tdc_clear` through the delays of the logic's toggle flop and xor from the kit's Liberty
-tables, 0.37 ns after `done` rises and 0.39 ns after it falls (ff, the shortest, unless a bench gives its
-corner's), ahead of the pin's kit buffer.
+tables at the run's corner (0.54 ns after `done` rises and 0.58 ns after it falls at tt), ahead of the pin's kit
+buffer. The whole decks start from zero with the supply on (`uic`) rather than from an operating point, which
+the widened TDC made the solver search for at length at ff.
 
 The bench starts the ring at once, as the cycles bench does. A 30 ns ring-alone run at the corner's first coarse
 code gives the frequency and the fine gain, and moves the code or the fine side until the preset for 2.4 GHz lies
@@ -317,11 +318,9 @@ right on every saturated comparison, but the flag rises too late to hold 10 cycl
 their own rows are missed and listed in `signoff/pending`.
 
 The cycles bench (`benches/cycles_bench.py`) runs the whole loop deck on transistors for ten reference cycles
-at each corner. A 30 ns ring-alone run at `trtol=1` gives the preset frequency and fine gain, and 27.5 ns of the
-pre-run deck the first divided edge's error. The loop deck then starts the ring at once through the harness's
-quick start (`QUICK_START`, which gives the logic its first edges itself), releases the divider on its first
-reference edge in lock, steps the reference by 10 planned TDC steps (90 ps) on the next edge and runs ten
-compared cycles, 127 ns, with KLU and the 7.9937 ps step. `count` is the number of DCO cycles in each divided
+at each corner, on the loop bench's ring run, pre-run and quick start with the same decks and settings. The
+loop deck releases the divider on its first reference edge in lock, steps the reference by 10 planned TDC steps
+(90 ps) on the next edge and runs ten compared cycles, 127 ns. `count` is the number of DCO cycles in each divided
 period, `correction_ok` is 1 when the fine code moves against the step and the error shrinks, and
 `step_error_pct` compares the model on the same start.
 
