@@ -48,17 +48,17 @@ schematic runs (no block is drawn yet); the model rows come from the model run o
 | tdc_range | tdc.range_ps | ≥ 250 ps | 386 tt, 494 ss, 369 ff | tdc bench, schematic, `signoff sim` of a157560 | met |
 | tdc_step_cold / tdc_range_cold | tdc.step_ps / range_ps at ss −40 °C | < 15 ps / ≥ 250 ps | 10.19 ps / 433 ps | tdc bench, schematic, `signoff sim` of a157560 | met |
 | static_phase_error | tdc.static_phase_error_ps | ≤ 20 ps | 1.62 tt, 2.97 ss, 0.02 ff | tdc bench's short loop, schematic, `signoff sim` of a157560 | met |
-| jitter | model.jitter_rms_ps | ≤ 2.5 ps rms | 0.54 tt, 0.64 ss, 0.36 ff (quantisation 0.35 to 0.63, random under 0.1) | model bench, schematic blocks and the model, CI run of 9d7c776 | met |
-| bandwidth | model.bandwidth_mhz | 1.4 to 2.6 MHz | 1.957 tt, 1.949 ss, 1.949 ff | model bench, as above | met |
+| jitter | model.jitter_rms_ps | ≤ 2.5 ps rms | 0.48 tt, 0.64 ss, 0.44 ff (almost all quantisation, random under 0.1) | model bench, schematic blocks and the model, CI run of 32f7732 | met |
+| bandwidth | model.bandwidth_mhz | 1.4 to 2.6 MHz | 1.962 tt, 1.951 ss, 1.954 ff | model bench, as above | met |
 | peaking | model.peaking_db | ≤ 1 dB | 0.42 at tt, ss and ff | model bench, as above | met |
-| lock_time | model.lock_time_us | ≤ 10 us | 6.66 tt, 6.58 ss, 7.46 ff (worst of 80 starts) | model bench: the logic in Icarus against the model with the corner's measured blocks, CI run of 9d7c776 | met |
-| lock_typical | loop.locked | 1 | 1 (flag held, mean \|t(div) − t(ref)\| 3.90 ps over the last 10 cycles, TDC dither on) | loop bench, schematic, tt, CI run of 45eb6bb | met |
-| model_agreement_typical | loop.step_error_pct | ≤ 20 % | 6.02 % | loop bench, schematic, tt, CI run of 9d7c776 | met |
-| analog_power | loop.power_mw | ≤ 50 mW | 41.49 mW | loop bench, schematic, tt, CI run of 45eb6bb | met |
-| lock_settling | settle.locked | 1 | 1 at tt, ss and ff (mean \|e\| 4.7, 6.1, 4.6 ps) | settle bench, schematic, CI run of 9d7c776 | met |
-| lock_count | cycles.count | 24 | 24 at tt, ss and ff | cycles bench, schematic, CI run of 9d7c776 | met |
+| lock_time | model.lock_time_us | ≤ 10 us | 7.25 tt, 6.58 ss, 6.92 ff (worst of 80 starts) | model bench: the logic in Icarus against the model with the corner's measured blocks, CI run of 32f7732 | met |
+| lock_typical | loop.locked | 1 | 1 (start 4.47 steps off, flag 20 cycles after the first comparison with 6 of margin, mean \|t(div) − t(ref)\| 1.93 ps over the last 10 cycles, TDC dither on) | loop bench, schematic, tt, CI run of 32f7732 | met |
+| model_agreement_typical | loop.step_error_pct | ≤ 20 % | 6.24 % | loop bench, schematic, tt, CI run of 32f7732 | met |
+| analog_power | loop.power_mw | ≤ 50 mW | 43.67 mW | loop bench, schematic, tt, CI run of 32f7732 | met |
+| lock_settling | settle.locked | 1 | 1 at tt and ff (mean e −1.34 and −0.05 ps); at ss the run lost a divided edge of the cosim harness and was refused | settle bench, schematic, CI run of 32f7732 | missed at ss, pending |
+| lock_count | cycles.count | 24 | 24 at tt, ss and ff | cycles bench, schematic, CI run of 32f7732 | met |
 | lock_correction | cycles.correction_ok | 1 | 1 at tt, ss and ff | cycles bench, as above | met |
-| model_agreement | cycles.step_error_pct | ≤ 20 % | 0.63 tt, 2.59 ss, 0.50 ff | cycles bench, as above | met |
+| model_agreement | cycles.step_error_pct | ≤ 20 % | 0.79 tt, 1.14 ss, 0.83 ff | cycles bench, as above | met |
 | logic_failures | logic.failures | 0 | 0 | logic bench, Icarus around the cycle model, CI run | met |
 | logic_cases | logic.cases | ≥ 5 | 22 | logic bench, CI run | met |
 | calibration_failure | logic.cal_fail_flagged | 1 | 1 | logic bench, CI run | met |
