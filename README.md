@@ -256,23 +256,21 @@ arithmetic moves the trajectory (another host's run of the earlier bench raised 
 ours). The bench prints the flag's cycle and that margin. `locked` is 1 when the flag holds over the last 10
 cycles, the wave runs clockwise and the mean |t(div) − t(ref)| at the TDC inputs over those cycles is under 20 ps.
 
-| figure (loop bench, schematic, tt) | `signoff sim` of 1b2a4eb |
+| figure (loop bench, schematic, tt) | CI run of 32f7732 |
 |---|---|
 | coarse code, fine side, ring there | 18, 256, 2.39819 GHz |
 | fine gain (ring run) | 76.81 kHz a code |
-| fine preset, preset error (ring run, pre-run) | 280, +0.036 / +0.020 MHz |
-| arbiter settling after switch-on | 3.18 ns |
-| release margin (nearest DCO edge to the release) | 66.6 ps |
-| start error | 40.4 ps, 4.49 steps of 9 ps, 4.34 of the fitted 9.31 ps |
-| flag | rose 21 cycles after the first comparison, held over the last 10 |
-| mean \|t(div) − t(ref)\|, last 10 cycles | 1.55 ps |
-| power | 41.48 mW |
-| model on the same start: step error, fitted TDC step and zero | 4.76 %, 9.31 ps, +4.64 ps |
+| fine preset, preset error (ring run, pre-run) | 280, +0.036 / +0.026 MHz |
+| arbiter settling after switch-on | within the first ns |
+| release margin (nearest DCO edge to the release) | 32.7 ps |
+| start error | 40.2 ps, 4.47 steps of 9 ps, 4.43 of the fitted 9.08 ps |
+| flag | rose 20 cycles after the first comparison, 6 cycles of margin, held over the last 10 |
+| mean \|t(div) − t(ref)\|, last 10 cycles | 1.93 ps |
+| power | 43.67 mW |
+| model on the same start: step error, fitted TDC step and zero | 6.24 %, 9.08 ps, +5.13 ps |
 | filter replayed over the run's codes against its fine lines | 0 mismatches |
-| ring against the ring run's line above fine 256 | −0.040 MHz |
-| simulated time, CPU time | 414 ns (30 of ring run, 27.5 of pre-run, 357 of loop), 1,190 s with ten runs on eight cores |
-
-That run ended 33 compared cycles after the first comparison; the window is now 36.
+| ring against the ring run's line above fine 256 | +0.0001 MHz |
+| simulated time, CPU time | 437 ns (30 of ring run, 27.5 of pre-run, 379 of loop), 950 s |
 
 ![Loop run at tt](doc/lock_transient.png)
 
