@@ -261,7 +261,7 @@ cycles, the wave runs clockwise and the mean |t(div) − t(ref)| at the TDC inpu
 | coarse code, fine side, ring there | 18, 256, 2.39819 GHz |
 | fine gain (ring run) | 76.81 kHz a code |
 | fine preset, preset error (ring run, pre-run) | 280, +0.036 / +0.026 MHz |
-| arbiter settling after switch-on | within the first ns |
+| dir_sense after switch-on | low throughout (clockwise), no change |
 | release margin (nearest DCO edge to the release) | 32.7 ps |
 | start error | 40.2 ps, 4.47 steps of 9 ps, 4.43 of the fitted 9.08 ps |
 | flag | rose 20 cycles after the first comparison, 6 cycles of margin, held over the last 10 |
