@@ -647,8 +647,10 @@ Stray ones in the loop's TDC words
 
    The harness now passes ``tdc_clear`` through the flop's and xor's delays from the kit's Liberty tables (80 ps
    input slew, 4 fF). A bench can give its corner's pair, and without one the harness takes the ff pair, 0.37
-   and 0.39 ns, the shortest. The settle benches give their corner's whole path with the pin's buffer, as the
-   tdc bench does, because the short loop's deck has no buffer on the pin. With the delays at 0.47 and 0.50 ns,
+   and 0.39 ns, the shortest. The settle benches first gave their corner's whole path with the pin's buffer,
+   as the tdc bench does; since the short loop's deck carries the buf_2 itself and the delays in its harness
+   lost clear edges to rejected steps (see the note on the short loop's clear), its clear leaves with ``done``
+   and the buf_2 and wire give the fall its delay. With the delays at 0.47 and 0.50 ns,
    the ff path with the pin's buffer, the same 60 ns copy had the qn of every arbiter at 1.84 V when the
    internal clear released and clean words (22, then 12 three times), and the cycles run of 34c18b1 decoded 22
    and 14 at those two edges, fitted a TDC step of 9.20 ps and a zero of +4.01 ps against 8.68 and −1.43 ps, and
