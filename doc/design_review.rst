@@ -422,7 +422,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - The loop starts from the quick start with a ring run instead of a 145 ns pre-run, and every whole deck
        runs at ngspice's default truncation tolerance (``set xtrtol=7``), which XSPICE devices otherwise lower
        to 1. This halves the time points of the whole deck. Every bench's time-out is at least 2.5 times its
-       CPU in the CI table.
+       CPU in the CI table. The dco bench at ff, the tdc bench and the settle benches stay over their caps,
+       and the spec stage over its total (``signoff/pending``).
      - README's CI time table, with each bench's simulated ns and CPU s and the host's ratio to it.
    * - R48
      - The run-time targets did not add up, and a loop of 1,600 CPU s would have left a start of 2 to 3

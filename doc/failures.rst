@@ -697,7 +697,7 @@ Short loop's clear lost to a rejected step
    cosim shim. The short loop's deck takes free steps between edges, and a clear change that the harness had
    scheduled ahead of ngspice's time was lost when ngspice rejected the step. In that deck the harness now
    passes clear with ``done``, and the deck's buf_2 and wire give the fall its delay. The rerun at tt locked
-   with a mean error of 1.34 ps (``signoff sim`` of 8ef2c10), and its run in the CI run of c78858d read 36
+   with a mean error of −1.34 ps (``signoff sim`` of 8ef2c10), and its run in the CI run of c78858d read 36
    words, every one a clean thermometer code. The whole decks keep the delays, since their 8 ps step gave no
    time reversal.
 
