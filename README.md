@@ -322,17 +322,16 @@ loop deck releases the divider on its first reference edge in lock, steps the re
 period, `correction_ok` is 1 when the fine code moves against the step and the error shrinks, and
 `step_error_pct` compares the model on the same start.
 
-| cycles bench, schematic, CI run of 9d7c776 | tt | ss | ff |
+| cycles bench, schematic, CI run of 32f7732 | tt | ss | ff |
 |---|---|---|---|
-| coarse, fine preset | 18, 252 | 19, 357 | 17, 314 |
-| error after the step, at the end | −90.4, −49.9 ps | +90.1, +58.9 ps | +90.3, +30.5 ps |
+| coarse, fine preset | 18, 280 | 19, 376 | 17, 358 |
+| error after the step, at the end | +89.6, +44.6 ps | +89.9, +53.7 ps | +89.9, +37.3 ps |
 | count, correction_ok | 24, 1 | 24, 1 | 24, 1 |
-| step_error_pct | 0.63 % | 2.59 % | 0.50 % |
-| simulated ns, CPU s | 184.5, 880 | 184.3, 740 | 184.2, 1,255 |
+| step_error_pct | 0.79 % | 1.14 % | 0.83 % |
+| simulated ns, CPU s | 184.4, 380 | 184.3, 386 | 184.2, 449 |
 
 The model takes the TDC's step and zero from a line fitted to the codes that the run visits, about three codes
-after the step, so the fitted line describes that stretch only (7.2 ps and +36 ps at ss against the tdc bench's
-11.85 ps). At ff the run is over the plan's 15 CPU minutes (`signoff/pending`).
+after the step, so the fitted line describes that stretch only.
 
 ## TDC
 
