@@ -651,38 +651,32 @@ The Python environment is a virtual environment with numpy, scipy, control, pyte
 ## CI time
 
 signoff runs the benches side by side on 8 cores, in the order of the specification's rows, and the faults after
-every bench. The closed-loop rows come first, so the loop bench starts at once. The figures below come from one
-run of `.ci/run` on a clean clone with an empty HOME (commit 9d7c776, started 22:40, nothing else running). The
-figures in the tables above that say "CI run" come from the same run; every row that the earlier CI runs of
-45eb6bb and b4dd8b7 also printed gave the same value in it.
+every bench. The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (commit
+32f7732, nothing else running). This host ran the phases bench at tt in 118 CPU s against 145 in the previous CI
+table, so it is about 0.81 times the time of that table's host.
 
 | bench | corner | simulated ns | CPU s |
 |---|---|---|---|
-| loop | tt | 585 | 2,425 |
-| cycles | tt, ss, ff | 184 each | 880, 740, 1,255 |
-| settle | tt, ss, ff | 515 each | 257, 236, 253 |
-| settle_early | tt, ss, ff | 515 each | 216, 211, 222 |
-| settle_late | tt, ss, ff | 515 each | 219, 217, 216 |
-| model | tt, ss, ff | 190 each | 145, 132, 310 |
-| dco | tt, ss, ff | 486 each | 435, 421, 1,427 |
-| phases | tt, ss, ff, ss −40 °C | 176 each | 145, 149, 191, 182 |
-| phases | seeds 1 to 10 at tt | 176 each | 132 to 163 |
-| tdc | tt, ss, ff, ss −40 °C | 635 each | 335, 302, 349, 320 |
-| tdc | seeds 1 to 10 at tt | 250 each | 91 to 107 |
-| startup | tt, ss, ff, ss −40 °C | an operating point and one AC point | 1.7, 1.7, 4.4, 2.1 |
-| logic | no corner | 2,359,720 (235,972 reference cycles in the cycle model) | 18.7 |
-| pfd_sign | tt, ss, ff | 70 each | 18.4, 19.1, 20.1 |
-| arbiter | tt, ss, ff | 15 each | 5.0, 4.3, 5.4 |
+| loop | tt | 437 | 1,126 |
+| cycles | tt, ss, ff | 184 each | 380, 386, 449 |
+| settle | tt, ss, ff | 515 each | 339, refused (lost divided edge), 410 |
+| settle_early | tt, ss, ff | 515 each | 374, 343, 391 |
+| settle_late | tt, ss, ff | 515 each | 318, 300, 330 |
+| model | tt, ss, ff | 190 each | 198, 199, 280 |
+| dco | tt, ss, ff | 486 each | 382, 346, 1,297 |
+| phases | tt, ss, ff, ss −40 °C | 176 each | 118, 114, 155, 133 |
+| tdc | tt, ss, ff, ss −40 °C | 890 each | 702, 681, 867, 697 |
+| tdc | seeds 1 to 10 at tt | 130 each | 72 to 86 |
+| startup | tt, ss, ff, ss −40 °C | an operating point and one AC point | 1.6, 1.7, 4.5, 1.9 |
+| logic | no corner | 2,359,720 (cycle model) | 18.7 |
 
-The whole of `.ci/run` took 2,941 s (49 minutes) on 8 cores: the build and 416 tests, then signoff's spec stage in
-2,432 s with 14,754 CPU s (246 CPU minutes) of benches, and the four faults in 449 s, of which the model-row
-fault's run of the model bench at ff is the longest. The loop bench sets the spec stage's wall time. The CPU times
-were taken with up to eight runs at once. Three figures are over the run-time plan, and `signoff/pending` lists
-them: the dco bench at ff (1,427 CPU s against 10 minutes, because it runs with `trtol=1` there), the cycles bench
-at ff (1,255 CPU s against 15 minutes) and the model bench at ff (310 CPU s against 5 minutes). The loop bench's
-2,425 CPU s are inside its 45 minutes (2,368 in a second CI run of f141c45), and its time-out is 60 minutes.
-Earlier CI runs of older loop decks took 3,481 and 4,014 CPU s; a run that slow would now time out and fail
-lock_typical.
+The whole of `.ci/run` took 37 minutes (2,234 s): the build and 425 tests, signoff's spec stage in 1,805 s with
+about 13,440 CPU s of the benches listed (the phases seeds, pfd_sign and arbiter included), and the four faults in
+356 s. The loop bench's 1,126 CPU s are inside its 1,800. Scaled to the previous table's host, the spec stage's
+total is about 16,600 CPU s against the plan's 13,000 and the run about 46 minutes against 40, and the tdc
+bench (up to 867 CPU s against 8 minutes), the settle benches (up to 410 against 5 minutes) and the dco bench at
+ff (1,297 against 10 minutes) are over their caps; `signoff/pending` lists them. Every time-out is at least 2.5
+times its bench's CPU here.
 
 ## Documents
 
