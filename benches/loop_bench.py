@@ -279,9 +279,7 @@ def ring_figures(data, vdd, side):
     try:
         gain = fine_gain(edges, RING_WINDOWS, (first, first + step), RING_SETTLED_SHARE)
         frequency, _ = dco_bench.settled_frequency(edges, RING_WINDOWS[0], np.inf)
-    except dco_bench.BenchError as error:
-        raise BenchError(f"ring run: {error}") from error
-    except BenchError as error:
+    except (dco_bench.BenchError, BenchError) as error:
         raise BenchError(f"ring run: {error}") from error
     return {"fine_first": first, "f_settled": frequency, "k_fine": gain}
 
@@ -348,10 +346,15 @@ def fine_preset(pre):
     return fine, delta_f, pre["f_settled"] + delta_f - F_TARGET
 
 
+# The filter's gains are set for a loop gain G = K_fine * T_ref / (f * step) of 0.035 TDC steps a cycle a
+# fine code; norm scales them by 256ths.
+NOMINAL_GAIN = 0.035
+
+
 def loop_norm(k_fine):
     """norm register for the loop gain of the measured fine gain and the planned TDC step."""
     gain = k_fine * REF_PERIOD / (F_TARGET * TDC_STEP)
-    return int(round(256 * 0.035 / gain))
+    return int(round(256 * NOMINAL_GAIN / gain))
 
 
 # QUICK START

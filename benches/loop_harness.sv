@@ -78,9 +78,9 @@ module loop_harness (
     // tdc_clear leaves the logic through the retiming toggle flop and the xor, whose delays follow done's
     // edges as the kit's Liberty tables give them (80 ps input slew, 4 fF). The TDC needs the fall delay:
     // its rising-edge arbiters six cells after a line reset point finish their reset about 150 ps after
-    // done falls at tt, and a clear that fell with done left them holding a one. A bench gives its corner's
-    // pair, and adds the pin's buffer where its deck has none; without one it gets the ff pair, the
-    // shortest, which leaves the reset the least time.
+    // done falls at tt, and a clear that fell with done left them holding a one. The whole-loop benches give
+    // their corner's pair and their decks add the pin's buffer; without a pair the harness takes the ff pair,
+    // the shortest, which leaves the reset the least time.
 `ifndef CLEAR_RISE_PS
 `define CLEAR_RISE_PS 370.0
 `endif
@@ -90,10 +90,6 @@ module loop_harness (
     localparam real CLEAR_RISE_PS = `CLEAR_RISE_PS;
     localparam real CLEAR_FALL_PS = `CLEAR_FALL_PS;
 
-    // The pin follows the logic's clear through the path's rise and fall delays, so it comes up a rise delay
-    // after t = 0. A value set at t = 0 would reach the deck as no event at all.
-    logic clear_source;
-    logic clear_delayed;
 `ifdef DIVIDED_EDGES
     // The logic uses no comparison from before the divider release, so the TDC is held in clear until
     // then, which spares the short loop seven conversions. The short loop's deck takes free steps between
@@ -102,6 +98,10 @@ module loop_harness (
     // leaves with done, and the deck's buf_2 and wire give the fall its delay.
     assign tdc_clear = tdc_clear_logic | !div_rst_n;
 `else
+    // The pin follows the logic's clear through the path's rise and fall delays, so it comes up a rise delay
+    // after t = 0. A value set at t = 0 would reach the deck as no event at all.
+    logic clear_source;
+    logic clear_delayed;
     assign clear_source = tdc_clear_logic;
     always @(clear_source)
         if (clear_source) clear_delayed <= #(CLEAR_RISE_PS) 1'b1;

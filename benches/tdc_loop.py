@@ -83,9 +83,8 @@ GRID_MARGIN = 50e-12
 GRID_STEP = 1e-12
 START_TOLERANCE = 3e-12
 
-# The filter's gains are set for a loop gain G = K_fine * T_ref / (f * step) of 0.035 TDC steps a cycle a
-# fine code (alpha * G = 0.088 with alpha = 2.5 fine codes a step); norm scales them by 256 / 256ths.
-NOMINAL_GAIN = 0.035
+# alpha * G = 0.088 with alpha = 2.5 fine codes a step at the loop bench's nominal loop gain
+NOMINAL_GAIN = loop_bench.NOMINAL_GAIN
 
 # The reference and divided edges are free steps apart: only the edges stop the solver. ngspice runs a deck
 # with XSPICE devices at trtol = 1, and the loop keeps that: with trtol = 7 (set xtrtol) the reference
