@@ -450,3 +450,8 @@ the entry says so and the item stands in ``signoff/pending``.
        comparison, 5 cycles beyond the latest flag seen (21 at tt) and the 10-cycle hold. The bench prints
        the flag's cycle and its margin.
      - Loop bench figures flag_cycles_after_first_comparison and flag_margin_cycles at tt in CI.
+   * - R54
+     - The README did not say that at ss a band chosen at −40 °C misses 2.4 GHz at 100 °C, and the reverse.
+     - low
+     - The README's Logic section says so.
+     - Documents only.

@@ -438,7 +438,10 @@ Manual mode (control bit 1) leaves out band search, acquisition and normalisatio
 coarse preset from the control write on and through the direction check, so the ring settles in its band before
 the divider starts. After the check the logic loads the fine and integrator presets, releases the divider on the
 next edge and tracks. Loss of lock is 4 of the last 8 errors at or beyond the loss threshold, or the integrator at
-a rail, and an automatic start then returns to band search. A band search that finds no band restarts the ring
+a rail, and an automatic start then returns to band search. A band found at one temperature need not hold
+2.4 GHz at another. At ss a band chosen at −40 °C no longer covers 2.4 GHz at 100 °C, nor one chosen at 100 °C
+at −40 °C, so such a temperature change after calibration ends in loss of lock and a new band search, during
+which the phases are not locked. A band search that finds no band restarts the ring
 once at coarse 0, and a second failure, or a settled integrator at a rail, sets `cal_fail`. The default
 `dir_wait` of 16 cycles judges samples from 120 ns after switch-on, far beyond the slowest start-up of the
 phases bench (10.1 ns at ss, and 9.6 ns with the arbiter's reading 8.2 ns after switch-on at ss −40 °C).
